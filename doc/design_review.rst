@@ -1,0 +1,85 @@
+Design review
+=============
+
+The comparator plan was reviewed twice before the first cut was drawn. The first review found faults R1 to R8, each with a failing case, and the plan was changed for each one. The second review, read from the plan and the specification, gave cases S1 to S3. Each row below names the test or run that covers it. Where no test or run covers a row yet, the row says so, and ``signoff/pending`` holds a ``release:`` row for the part that will cover it.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The MDAC switch SWG, an nfet 0.5/0.15 at 0.9 V with its body at vss, is nearly off at tt and off at ss, so the MDAC does not settle, the Section III hand formula gives a negative resistance and epsilon is near -0.95.
+     - high
+     - SWG is an nfet 0.42/0.15 to a summing-node common mode of 0.5 V. The stage module refuses a stage whose switches have no positive overdrive, whose network does not settle in the track phase, or whose fin τ exceeds 0.1, at any corner, and stops on a negative or non-finite resistance.
+     - Nothing yet. The stage model and aperture study (``release:stage-model``).
+   * - R2
+     - The offset budget left out the divider α = Cinf/(Cinf + Crf + Cp) at the summing node, so 2 mV sigma at the node is 4.4 mV at the pins and 3 sigma misses the 10 mV row.
+     - high
+     - Every offset and noise term is referred to the pins through α. A preamplifier gain of at least 8 at every corner, from the bleed sources, and a latch pair sized for 6 mV sigma give about 5.7 mV at 3 sigma.
+     - Nothing yet. The tool's offset model against a simulated trip shift from a known offset on one pair gate (``release:offset-model``).
+   * - R3
+     - ``.noise`` in the compare state has no path from the input and no DC path at the summing nodes, so every design fails the noise row.
+     - high
+     - ``.noise`` runs in the track state on the differential summing node from 1 MHz to 10 GHz and is divided by the pin-to-node gain measured in the same deck. S2 and S3 below change what the bench integrates.
+     - Nothing yet. The noise bench, with its gain compared with Cinf/(Cinf + Crf + Cp) (``release:bench-noise``).
+   * - R4
+     - A decision-time bench that reads a held output sees no edge when a decision repeats, and the hold latch shows the MDAC the previous decision for t_pre.
+     - high
+     - The outputs return to zero, both low while lat is low. Each bench instance first decides the opposite way at 20 mV, then at 1 mV, and the rising edge of the output that must rise is timed. A wrong decision prints no value.
+     - The return-to-zero output stage is in ``cells/comparator.spice.in``, and ``tests/test_latch.py`` runs it through alternating decisions at 1 mV. The decision-time bench is not built (``release:bench-decision_time``).
+   * - R5
+     - With one auto-zero switch open, every trial of a ±125 mV offset search decides the same way, so the bench printed no value instead of a large offset.
+     - high
+     - The search spans ±500 mV from an operating point taken at the opposite threshold, and every trial runs a full period.
+     - Nothing yet. The offset bench and the two faults (``release:bench-offset_3sigma``, ``release:fault-mis_sized_pair``, ``release:fault-az_switch_open``).
+   * - R6
+     - An aperture bound of 0.398 gave the aperture error the whole correction range, which the comparator offset also used.
+     - medium
+     - The correction range is split into Vref/8 for aperture error, 50 mV for comparator offset, noise and kickback, and 12.5 mV for MDAC offset. The aperture share gives epsilon < 0.199 at fin τ = 0.1.
+     - Nothing yet. Stage-model tests of the shares and of the paper's 0.199 (``release:stage-model``).
+   * - R7
+     - A kickback figure taken only as the difference of two instances is a few µV on every design, so the row can not fail.
+     - medium
+     - Kickback is taken on each instance with the MDAC's 1 pF load, at the fall of p1e and as its largest value during p2. The two-instance difference is a second figure.
+     - Nothing yet. The transient bench, compared once with a hand estimate of the auto-zero charge injection (``release:bench-kickback``).
+   * - R8
+     - An nfet auto-zero switch at the summing-node voltage measures about 350 kΩ at ss, so the auto-zero loop settles only to about 5% inside p1e.
+     - high
+     - The auto-zero switches are transmission gates, and the tool checks at every corner that the loop settles in ten time constants inside p1e.
+     - The transmission gates are in ``cells/comparator.spice.in``. The settling check is part of the aperture study (``release:stage-model``), and the offset bench at ss (``release:bench-offset_3sigma``).
+
+Cases of the second review
+--------------------------
+
+Each case was tried with the shortest simulation that shows it, on the schematic netlist of the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - What was found
+     - Resolution
+     - Covered by
+   * - S1
+     - A return-to-zero latch with plain inverters on its precharged nodes raises both outputs at 1 mV. The losing output peaked at 1.20 V at ss and 1.06 V at tt. A gated stage of unskewed gates still let the winning output rise through vdd/2 twice at ss. The case held.
+     - Each output is a NOR of its own latch node and the inverse of the other node. The NOR has strong nfets and weak series pfets and the inverters have strong pfets and a weak nfet, so an output rises only once its own node is well below the other. At 1 mV the winner rises once at every corner and the loser stays under 17 mV. The decision-time bench must print no value when the losing output leaves a valid low (0.1 vdd) while lat is high, and must time the winning output at its last rising vdd/2 crossing.
+     - ``tests/test_latch.py`` (first cut at ss, the unskewed stage and the plain inverters as failing variants). The bench rule waits for the decision-time bench (``release:bench-decision_time``).
+   * - S2
+     - The compare-phase noise of the preamplifier is not gated by any row. At tt the first cut shows 4.47 mV rms on the preamplifier outputs with a gain of 9.63, which is 0.46 mV at the summing node and about 1.1 mV at the pins with α = 0.41, above the plan's 0.4 mV estimate. The case held.
+     - The noise bench must print noise.noise_mv as the root sum of squares of the frozen track-state noise and the compare-phase noise, both referred to the pins, and print the two parts as further figures. The first cut is expected to miss the row until the sizing search lowers the compare-phase noise.
+     - Not built yet (``release:bench-noise``).
+   * - S3
+     - In track the differential summing-node voltage carries 0.548 mV rms at tt, but the charge that the fall of p1e freezes, referred to the node, is 0.242 mV. At the pins these are 1.32 mV and 0.58 mV, so a figure taken from the node voltage fails a good design. A hand estimate of the frozen part, the square root of 2kT/Ctot with Ctot = 249 fF, gives 0.18 mV, and the auto-zero loop adds the rest. The case held.
+     - The noise bench must take as output the differential node charge over the total node capacitance, the node voltage less (Cinf times the Cinf bottom-plate voltage plus Crf times the Crf bottom-plate voltage) over Ctot, and divide it by the measured pin-to-node gain.
+     - Not built yet (``release:bench-noise``).
+
+The figures of S1 come from ``python -m shoalfit.latch --corner ss`` and ``--corner tt`` on the first-cut netlist and on the two variants that ``tests/test_latch.py`` builds. The figures of S2 and S3 come from ``shoalfit sim sim/noise_compare.sp --corner tt --flat`` and ``shoalfit sim sim/noise_track.sp --corner tt``, with α = 0.4145 from ``shoalfit sim sim/gain.sp --corner tt``. These runs use the process corner of the model library only, not the resistor and capacitor corners of the specification.

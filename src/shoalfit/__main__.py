@@ -1,0 +1,5 @@
+import sys
+
+from shoalfit.cli import main
+
+sys.exit(main())

@@ -1,0 +1,90 @@
+import argparse
+import sys
+from pathlib import Path
+
+from shoalfit import spice
+from shoalfit.render import RenderError, read_template, render_netlist, render_tcl, write_outputs
+from shoalfit.sizing import SizingError, load_sizing
+
+EXIT_ERROR = 2
+
+
+class Parser(argparse.ArgumentParser):
+    # subcommand parsers would otherwise report as "shoalfit render: error:"
+    def error(self, message):
+        self.print_usage(sys.stderr)
+        self.exit(EXIT_ERROR, f"shoalfit: error: {message}\n")
+
+
+def build_parser():
+    parser = Parser(prog="shoalfit", description="Comparator sizing tool.")
+    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND", parser_class=Parser)
+
+    render = commands.add_parser(
+        "render",
+        help="render the netlist template and the Tcl sizes for the layout",
+        description="Validate a sizing file, then write the rendered netlist and the Tcl sizes.",
+    )
+    render.add_argument("sizing", metavar="SIZING", help="sizing file (TOML)")
+    render.add_argument("--template", required=True, help="netlist template with {GROUP.KEY} placeholders")
+    render.add_argument("--netlist", required=True, help="rendered SPICE netlist to write")
+    render.add_argument("--tcl", required=True, help="Tcl sizes to write for the layout script")
+
+    sim = commands.add_parser(
+        "sim",
+        help="run one deck of sim/ at one corner and print its figures",
+        description="Run a deck on the rendered netlist at one corner, in its own folder, with one thread.",
+    )
+    sim.add_argument("deck", metavar="DECK", help="ngspice deck whose first line is its title")
+    sim.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    sim.add_argument("--netlist", default="build/netlist/comparator.spice")
+    sim.add_argument("--folder", help="run folder, emptied first (default build/sim/DECK_CORNER)")
+    sim.add_argument("--flat", action="store_true", help="include the subcircuit body at the top level")
+    return parser
+
+
+def run_sim(arguments):
+    folder = arguments.folder or f"build/sim/{Path(arguments.deck).stem}_{arguments.corner}"
+    printed = spice.run(arguments.deck, arguments.corner, folder, arguments.netlist, flat=arguments.flat)
+    if not printed:
+        raise spice.SpiceError(f"{arguments.deck} printed no figure")
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run_render(arguments):
+    inputs = {Path(arguments.sizing).resolve(), Path(arguments.template).resolve()}
+    netlist, tcl = Path(arguments.netlist).resolve(), Path(arguments.tcl).resolve()
+    if netlist == tcl:
+        raise RenderError([f"{arguments.netlist}: given as both --netlist and --tcl"])
+    for output in (netlist, tcl):
+        if output in inputs:
+            raise RenderError([f"{output}: an input cannot also be an output"])
+
+    groups = load_sizing(arguments.sizing)
+    template = read_template(arguments.template)
+    netlist_text = render_netlist(template, groups, arguments.template, arguments.sizing)
+    tcl_text = render_tcl(groups, arguments.sizing)
+    write_outputs([(arguments.netlist, netlist_text), (arguments.tcl, tcl_text)])
+
+
+def main(argv=None):
+    parser = build_parser()
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "render":
+            run_render(arguments)
+        elif arguments.command == "sim":
+            run_sim(arguments)
+    except (SizingError, RenderError) as error:
+        for message in error.messages:
+            print(f"shoalfit: error: {message}", file=sys.stderr)
+        return EXIT_ERROR
+    except spice.SpiceError as error:
+        print(f"shoalfit: error: {error}", file=sys.stderr)
+        return EXIT_ERROR
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,65 @@
+# Shoalfit
+
+## The block and the tool
+
+The comparator serves the sub-ADC of a 1.5-bit pipeline stage that runs at 2 MS/s on SKY130. An auto-zeroed NMOS-pair preamplifier with PMOS diode loads and bleed current sources drives a regenerative latch whose outputs return to zero. Only the nfet_01v8, pfet_01v8 and cap_mim_m3_1 devices are used.
+
+Every transistor and capacitor size is kept in sizing/comparator.toml. The `shoalfit` tool checks those sizes against the sky130 grid and device limits, renders the netlist template cells/comparator.spice.in with them, and exports the same values as Tcl for the Magic layout script. The netlist and the layout are therefore drawn from one set of numbers.
+
+## Sizing file
+
+A transistor group is a table `[mos.NAME]` with the keys `w` (total width, um), `l` (length, um) and `nf` (finger count, an integer). A capacitor group is a table `[cap.NAME]` with the keys `w` and `l` in um. The template refers to a value as `{NAME.KEY}`, and `{NAME.wf}` gives the finger width of a transistor group. Every group must be used by the template.
+
+| quantity | rule |
+| --- | --- |
+| every size | positive and on the 0.005 um grid |
+| transistor finger width `w/nf` | at least 0.42 um |
+| transistor length `l` | at least 0.15 um |
+| capacitor `w` and `l` | 2.0 um to 30.0 um |
+
+A sizing file that breaks a rule is rejected with a message naming the group and key, and no output is written.
+
+## Set-up
+
+Magic, Netgen, ngspice, KLayout and `signoff`, the machine's sign-off command, are already installed on the machine. The sky130A PDK is read from `PDK_ROOT`, which defaults to /opt/pdk. The Python tool needs Python 3.11 or later and is installed into a virtual environment:
+
+    python3 -m venv .venv && . .venv/bin/activate && pip install -e ".[test]"
+
+## Build and sign off
+
+    make signoff
+
+This builds everything under build/ and then runs `signoff run signoff/comparator.toml`. Only a last line of SIGNOFF PASS means that the comparator is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason. The reports are written to build/signoff/comparator/.
+
+| target | result |
+| --- | --- |
+| `make` or `make all` | the netlist, the layout and the LEF view |
+| `make netlist` | build/netlist/comparator.spice and build/sizing/comparator.tcl |
+| `make layout` | build/gds/comparator.gds, build/lef/comparator.lef and build/mag/ |
+| `make signoff` | the sign-off verdict |
+| `make test` | the test results |
+| `make golden` | tests/cases/first_cut.spice rewritten from tests/cases/first_cut.toml |
+| `make clean` | build/ removed |
+
+The renderer can be run on its own:
+
+    shoalfit render sizing/comparator.toml --template cells/comparator.spice.in \
+        --netlist build/netlist/comparator.spice --tcl build/sizing/comparator.tcl
+
+## Tests
+
+    make test
+
+The tests run with pytest after a full build, because the layout tests read the built GDS. The renderer tests take their inputs from tests/cases/. The file tests/cases/first_cut.spice is the expected netlist for tests/cases/first_cut.toml and is compared byte for byte, so `make golden` must be run after an intended change to the renderer or to that case.
+
+## Repository layout
+
+| folder | contents |
+| --- | --- |
+| sizing/ | the device sizes |
+| cells/ | the netlist template |
+| layout/ | the Magic layout script |
+| signoff/ | the sign-off configuration and the pending list |
+| src/shoalfit/ | the sizing tool |
+| tests/ | the tests, with their inputs in tests/cases/ |
+| doc/ | the design documentation |
