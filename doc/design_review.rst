@@ -74,7 +74,7 @@ Each case was tried with the shortest simulation that shows it, on the schematic
      - Each output is a NOR of its own latch node and the inverse of the other node. The NOR has strong nfets and weak series pfets and the inverters have strong pfets and a weak nfet, so an output rises only once its own node is well below the other. At 1 mV the winner rises once at every corner and the loser stays under 17 mV. The decision-time bench must print no value when the losing output leaves a valid low (0.1 vdd) while lat is high, and must time the winning output at its last rising vdd/2 crossing.
      - ``tests/test_latch.py`` (first cut at ss, the unskewed stage and the plain inverters as failing variants). The bench rule waits for the decision-time bench (``release:bench-decision_time``).
    * - S2
-     - The compare-phase noise of the preamplifier is not gated by any row. At tt the first cut shows 4.47 mV rms on the preamplifier outputs with a gain of 9.63, which is 0.46 mV at the summing node and about 1.1 mV at the pins with α = 0.41, above the plan's 0.4 mV estimate. The case held.
+     - The compare-phase noise of the preamplifier is not gated by any row. At tt the first cut shows 4.57 mV rms on the preamplifier outputs with a gain of 9.61, which is 0.48 mV at the summing node and 1.15 mV at the pins with α = 0.414, above the plan's 0.4 mV estimate. Together with the frozen track-state noise this gives about 1.3 mV at the pins. A hand estimate from the operating point (gm of 52.9, 4.96 and 21.1 µS for pair, diode and bleed, γ = 0.7, output resistance 181 kΩ, 120 MHz bandwidth) gives 3.4 mV at the outputs and a gain of 9.6. The case held.
      - The noise bench must print noise.noise_mv as the root sum of squares of the frozen track-state noise and the compare-phase noise, both referred to the pins, and print the two parts as further figures. The first cut is expected to miss the row until the sizing search lowers the compare-phase noise.
      - Not built yet (``release:bench-noise``).
    * - S3
@@ -82,4 +82,4 @@ Each case was tried with the shortest simulation that shows it, on the schematic
      - The noise bench must take as output the differential node charge over the total node capacitance, the node voltage less (Cinf times the Cinf bottom-plate voltage plus Crf times the Crf bottom-plate voltage) over Ctot, and divide it by the measured pin-to-node gain.
      - Not built yet (``release:bench-noise``).
 
-The figures of S1 come from ``python -m shoalfit.latch --corner ss`` and ``--corner tt`` on the first-cut netlist and on the two variants that ``tests/test_latch.py`` builds. The figures of S2 and S3 come from ``shoalfit sim sim/noise_compare.sp --corner tt --flat`` and ``shoalfit sim sim/noise_track.sp --corner tt``, with α = 0.4145 from ``shoalfit sim sim/gain.sp --corner tt``. These runs use the process corner of the model library only, not the resistor and capacitor corners of the specification.
+The figures of S1 come from ``python -m shoalfit.latch --corner ss`` and ``--corner tt`` on the first-cut netlist and on the two variants that ``tests/test_latch.py`` builds. The figures of S2 and S3 come from ``shoalfit sim sim/noise_compare.sp --corner tt --flat``, ``shoalfit sim sim/preamp_gm.sp --corner tt --flat`` and ``shoalfit sim sim/noise_track.sp --corner tt``, with α = 0.4145 from ``shoalfit sim sim/gain.sp --corner tt``. These runs use the process corner of the model library only, not the resistor and capacitor corners of the specification.

@@ -1,5 +1,4 @@
 * compare-phase noise of the preamplifier, flat netlist
-.param xaz=0.85
 vss vss 0 0
 vdd vdd 0 {vdd}
 iib vdd ibias 1u
@@ -11,16 +10,18 @@ vip vinp 0 0.9
 vin vinn 0 0.9
 vrp refp 0 0.9
 vrn refn 0 0.9
-* the floating summing nodes are held at their auto-zero level by noiseless resistors
-vbxp bxp 0 dc {xaz} ac 0.5
-vbxn bxn 0 dc {xaz} ac 0.5 180
-rxp xp bxp 1e9 noisy=0
-rxn xn bxn 1e9 noisy=0
+* the summing nodes take their auto-zero level from the outputs through noiseless resistors, and are driven at ac through large capacitors
+rxp xp dp 1e9 noisy=0
+rxn xn dn 1e9 noisy=0
+cxp xp axp 1
+cxn xn axn 1
+vaxp axp 0 dc 0 ac 0.5
+vaxn axn 0 dc 0 ac 0.5 180
 .control
 ac lin 1 10 10
 let preamp_gain = mag(v(dp)-v(dn))/mag(v(xp)-v(xn))
 print preamp_gain
-noise v(dp,dn) vbxp dec 20 1e6 1e10
+noise v(dp,dn) vaxp dec 20 1e6 1e10
 setplot noise2
 let out_uv = onoise_total*1e6
 print out_uv

@@ -94,3 +94,8 @@ def test_sim_command_fails_on_missing_deck(tmp_path, capsys):
                    "--folder", str(tmp_path / "run")])
     assert status == 2
     assert "shoalfit: error:" in capsys.readouterr().err
+
+
+def test_temperature_replaces_the_corner_one(tmp_path):
+    text = spice.deck_text("* title\n", "ss", tmp_path / "n.spice", temp=-40)
+    assert ".temp -40" in text and ".param vdd=1.6" in text

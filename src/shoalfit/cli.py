@@ -40,12 +40,13 @@ def build_parser():
     sim.add_argument("--netlist", default="build/netlist/comparator.spice")
     sim.add_argument("--folder", help="run folder, emptied first (default build/sim/DECK_CORNER)")
     sim.add_argument("--flat", action="store_true", help="include the subcircuit body at the top level")
+    sim.add_argument("--temp", type=float, help="temperature in degrees C in place of the corner's")
     return parser
 
 
 def run_sim(arguments):
     folder = arguments.folder or f"build/sim/{Path(arguments.deck).stem}_{arguments.corner}"
-    printed = spice.run(arguments.deck, arguments.corner, folder, arguments.netlist, flat=arguments.flat)
+    printed = spice.run(arguments.deck, arguments.corner, folder, arguments.netlist, flat=arguments.flat, temp=arguments.temp)
     if not printed:
         raise spice.SpiceError(f"{arguments.deck} printed no figure")
     for name, value in printed.items():

@@ -53,11 +53,13 @@ def flatten(netlist_text):
     return "\n".join(kept) + "\n"
 
 
-def deck_text(template, corner_name, netlist):
+def deck_text(template, corner_name, netlist, temp=None):
     lines = template.splitlines()
     if not lines or lines[0].startswith("."):
         raise SpiceError("a deck must begin with its title line")
     setting = corner(corner_name)
+    if temp is not None:
+        setting = Corner(setting.name, setting.process, setting.vdd, float(temp))
     header = [
         f".lib {model_library()} {setting.process}",
         f".temp {setting.temp:g}",
@@ -76,7 +78,7 @@ def figures(output):
     return found
 
 
-def run(deck, corner_name, folder, netlist, flat=False):
+def run(deck, corner_name, folder, netlist, flat=False, temp=None):
     """Run one deck at one corner in an emptied folder and return its printed figures."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
@@ -91,7 +93,7 @@ def run(deck, corner_name, folder, netlist, flat=False):
     if flat:
         (folder / "flat.spice").write_text(flatten(Path(netlist).read_text()))
         netlist = folder / "flat.spice"
-    (folder / "deck.sp").write_text(deck_text(Path(deck).read_text(), corner_name, netlist))
+    (folder / "deck.sp").write_text(deck_text(Path(deck).read_text(), corner_name, netlist, temp))
     result = subprocess.run(
         ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL
     )

@@ -1,0 +1,52 @@
+* trip point of the comparator by bisection, each trial a full period after one at the opposite threshold
+.param dtrial=0.125
+vdd vdd 0 {vdd}
+iib vdd ib 1u
+vp1 p1 0 pulse(0 {vdd} 0 1n 1n 239n 500n)
+vp1e p1e 0 pulse(0 {vdd} 0 1n 1n 236n 500n)
+vp2 p2 0 pulse(0 {vdd} 245n 1n 1n 244n 500n)
+vlat lat 0 pulse(0 {vdd} 265n 1n 1n 224n 500n)
+vip sip 0 pwl(0 0.8375 499n 0.8375 500n {0.9+dtrial/2})
+vin sin 0 pwl(0 0.9625 499n 0.9625 500n {0.9-dtrial/2})
+vrp srp 0 0.9625
+vrn srn 0 0.8375
+rip sip vinp 1k
+rin sin vinn 1k
+rrp srp refp 1k
+rrn srn refn 1k
+cip vinp 0 1p
+cin vinn 0 1p
+xdut vinp vinn refp refn p1 p1e p2 lat outp outn ib vdd 0 comparator
+.control
+let low = -0.5
+let high = 0.5
+let decided_high = 0
+let decided_low = 0
+repeat 15
+  let middle = (low + high)/2
+  alterparam dtrial = $&middle
+  reset
+  tran 0.1n 985n
+  let up = v(outp)[length(v(outp))-1]
+  let down = v(outn)[length(v(outn))-1]
+  if up > down
+    let high = middle
+    let decided_high = decided_high + 1
+  else
+    let low = middle
+    let decided_low = decided_low + 1
+  end
+  destroy tran1
+end
+* a search in which every trial decides the same way has found no trip point and prints none
+if decided_high > 0
+  if decided_low > 0
+    let trip_mv = (low + high)/2*1000
+    let offset_mv = trip_mv - 125
+    print trip_mv offset_mv
+  end
+end
+print decided_high decided_low
+quit
+.endc
+.end

@@ -50,7 +50,26 @@ The renderer can be run on its own:
 
     make test
 
-The tests run with pytest after a full build, because the layout tests read the built GDS. The renderer tests take their inputs from tests/cases/. The file tests/cases/first_cut.spice is the expected netlist for tests/cases/first_cut.toml and is compared byte for byte, so `make golden` must be run after an intended change to the renderer or to that case.
+The tests run with pytest after a full build, because the layout tests read the built GDS. The simulation tests run ngspice and take about six minutes. The renderer tests take their inputs from tests/cases/. The file tests/cases/first_cut.spice is the expected netlist for tests/cases/first_cut.toml and is compared byte for byte, so `make golden` must be run after an intended change to the renderer or to that case.
+
+## Design runs
+
+The decks in sim/ characterise the comparator on the rendered netlist, or on an extracted one given with `--netlist`. Each run works in its own folder under build/sim/ with one ngspice thread, and prints its figures as `name = value`:
+
+    shoalfit sim sim/trip.sp --corner ss
+    python -m shoalfit.latch --corner ss
+
+| deck | figures |
+| --- | --- |
+| sim/bias.sp | operating point of the preamplifier in track (run with `--flat`) |
+| sim/preamp_gm.sp | gm of pair, diode and bleed and the preamplifier bandwidth (`--flat`) |
+| sim/gain.sp | pin-to-summing-node gain α |
+| sim/trip.sp | trip point by bisection over ±500 mV, and its distance from the 125 mV threshold |
+| sim/latch_decision.sp | four decisions at 20 mV and 1 mV from the threshold, read by `shoalfit.latch` |
+| sim/noise_track.sp | track-state noise at the summing nodes, as node voltage and as frozen charge |
+| sim/noise_compare.sp | compare-phase noise at the preamplifier outputs and the preamplifier gain (`--flat`) |
+
+These are design runs, not sign-off. The specification's rows are judged by `signoff` on the extracted layout, and doc/first_cut.rst gives the figures of the first cut.
 
 ## Repository layout
 
@@ -61,5 +80,6 @@ The tests run with pytest after a full build, because the layout tests read the 
 | layout/ | the Magic layout script |
 | signoff/ | the sign-off configuration and the pending list |
 | src/shoalfit/ | the sizing tool |
+| sim/ | design runs |
 | tests/ | the tests, with their inputs in tests/cases/ |
-| doc/ | the design documentation |
+| doc/ | the first cut, the layout and the design review |
