@@ -1,7 +1,7 @@
 Design review
 =============
 
-The comparator plan was reviewed twice before the first cut was drawn. The first review found faults R1 to R8, each with a failing case, and the plan was changed for each one. The second review, read from the plan and the specification, gave cases S1 to S3. Each row below names the test or run that covers it. Where no test or run covers a row yet, the row says so, and ``signoff/pending`` holds a ``release:`` row for the part that will cover it.
+Two design reviews of the plan came before the first cut was drawn. The first found faults R1 to R8, each with a failing case, and the plan was changed for each one. The second review, read from the plan and the specification, gave cases S1 to S3. Each row below names the test or run that covers it. Where no test or run covers a row yet, the row says so, and ``signoff/pending`` holds a ``release:`` row for the part that will cover it.
 
 Findings of the first review
 ----------------------------

@@ -1,7 +1,7 @@
 Comparator first cut
 ====================
 
-The first cut of the comparator is sized by hand from the budget of the plan and checked by simulation of the schematic netlist. Every size lives in ``sizing/comparator.toml``, which ``shoalfit render`` turns into ``build/netlist/comparator.spice`` and into the Tcl sizes read by the layout script. The sizing search will replace these values.
+The first cut of the comparator is sized from a hand calculation against the budget of the plan and checked by simulation of the schematic netlist. Every size lives in ``sizing/comparator.toml``, which ``shoalfit render`` turns into ``build/netlist/comparator.spice`` and into the Tcl sizes read by the layout script. The sizing search will replace these values.
 
 Circuit
 -------
