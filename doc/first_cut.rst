@@ -125,4 +125,35 @@ The figures below are from the schematic netlist, at the process corners of the 
 
 Each run takes ``--corner`` and writes its folder under ``build/sim/``. The trip point has a resolution of 0.03 mV. The noise figures of ``sim/noise_track.sp`` take α = 0.4145 and Cinf = Crf = 103 fF as parameters. Referred to the pins, the frozen noise is 0.58 mV at tt and the compare-phase noise 1.15 mV, so the noise row is expected to fail once the noise bench adds both parts, as design review case S2 describes.
 
+After extraction
+----------------
+
+The same runs on the netlist that signoff simulates, written by ``signoff extract signoff/comparator.toml comparator`` to ``build/extracted/comparator.spice`` and given to each run with ``--netlist``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Run
+   * - pin-to-node gain α
+     - 0.406
+     - 0.409
+     - 0.402
+     - ``shoalfit sim sim/gain.sp``
+   * - trip point less the 125 mV threshold (mV)
+     - -0.26
+     - +0.78
+     - -0.66
+     - ``shoalfit sim sim/trip.sp``
+   * - slowest decision at 1 mV, from the rise of p2 (ns)
+     - 24.5
+     - 30.3
+     - 23.2
+     - ``python -m shoalfit.latch``
+
+Every decision at 1 mV from the threshold was correct and clean at the three corners. The slowest one at ss is the decision for outp, whose overdrive the +0.78 mV of systematic offset reduces to about 0.2 mV. The first layout of this cut had a systematic offset of -8.0 mV at tt and α = 0.343, from clocks coupling unequally into the two halves of the latch, from unequal coupling of the summing node to the Cinf and Crf bottom plates, and from summing-node wiring beside the preamplifier outputs, whose swing multiplies that capacitance by the gain. The present layout mirrors both halves, as ``doc/layout.rst`` describes.
+
 At ss, 1.6 V and -40 °C, outside the corners of the specification, the bleed takes nearly all of the half current. The diode carries 8 nA, the preamplifier gain rises to 77 and the tail drain sits at 0.046 V, below the tail's saturation voltage of 0.063 V (``shoalfit sim sim/bias.sp --corner ss --temp -40 --flat`` and ``sim/noise_compare.sp`` likewise). The sizing search has to hold a floor on the diode current.

@@ -18,52 +18,76 @@ cells beside it, ``build/gds/comparator.gds`` and
 Any error stops the script with a message on standard error and a non-zero
 exit status.
 
+The layout is drawn about a vertical axis at x = 0. Every net of the p half
+of the circuit has its mirror image in the n half, and the nets that the two
+halves share are drawn symmetric about the axis where they pass the latch
+or the summing nodes. A difference of a few
+hundredths of a femtofarad between the two halves in the coupling to a
+clock is enough to move the trip point by a tenth of a millivolt.
+
 Floorplan
 ---------
 
-The transistors stand in four rows. The p and n halves of the circuit are
-placed as mirror images about a vertical centre line, with the xp side on
-the left.
+The transistors stand in four rows, and the four MIM capacitors form a two
+by two block over the upper two. Row 1 is at the bottom.
 
 ======  =====  ==============================================================
 Row     Kind   Contents
 ======  =====  ==============================================================
-1       nfet   input and reference switches, auto-zero switches, clock
-               buffers, latch and output stage, bottom-plate shorts
-2       pfet   the p-channel halves of the same circuits, in the same order
-3       nfet   tail transistor, input pair in its guard ring, bias mirror
-4       pfet   bleed transistors, loads with their dummies, bias transistor
+1       nfet   clock buffers of p1e and p1 at the left end and of p2 and lat
+               at the right end, input and reference switches, then the
+               output stage, the bottom-plate shorts and the latch, with the
+               latch tail transistor on the axis
+2       pfet   the p-channel halves of the same circuits in the same places,
+               with the axis between the two precharge transistors of qp
+               and qn
+3       nfet   auto-zero switch, tail transistor, input pair in its guard
+               ring, bias mirror, auto-zero switch
+4       pfet   auto-zero switch, bleed transistors, loads with their
+               dummies, bias transistor, auto-zero switch
 ======  =====  ==============================================================
 
-Row 1 is at the bottom. The input pair sits on the centre line of row 3 and
-the loads above it in row 4. The four MIM capacitors form a two by two block
-over rows 3 and 4. The left column holds the xp capacitors (``xcinp`` above
-``xcrfp``) and the right column the xn capacitors, mirrored so that the
-bottom-plate contacts of both columns face outwards.
+Rows 1 and 2 are exact mirror images, device outline for device outline,
+with the partner of each device opposite it, and the script stops if they
+are not. Row 3 is centred on the guard ring and row 4 on the two loads. The
+auto-zero switches stand at the ends of rows 3 and 4, outside the capacitor
+block and next to the columns of the summing nodes, so that xp and xn never
+enter the switch rows.
+
+The left column of capacitors holds ``xcinp`` above ``xcrfp`` and the right
+column ``xcinn`` above ``xcrfn``, mirrored so that the bottom-plate contacts
+face outwards. The two columns stand 3.8 um apart, which leaves room for dp
+and dn to run down the middle 1.34 um clear of the capacitors (capm.11). The
+two rows stand 2.6 um apart, and the gap is centred on the track on which xp
+and xn leave the pair row, so that each summing node sees its Cinf and its
+Crf alike. The pair row is raised until the lower capacitors stand 1.5 um
+above the switch rows.
 
 Each row has a tap strip below it, a source-drain routing channel between
 the tap strip and the transistors, and a gate routing channel above the
-transistors. The tap strips of the nfet rows are p-tap tied to vss. The
-tap strips of the pfet rows are n-tap inside an nwell that covers the whole
-row, tied to vdd. Every transistor is therefore within a few microns of a
-tap of its own kind. The vss rails end on a metal 1 spine along the left
-edge and the vdd rails on a metal 1 spine along the right edge.
+transistors. The tap strips of the nfet rows are p-tap tied to vss, and
+those of the pfet rows are n-tap inside an nwell that covers the whole row,
+tied to vdd. The vss rails end on a metal 1 spine along the left edge and
+the vdd rails on a metal 1 spine along the right edge.
 
 Transistors have their gate contacts on the gate channel side only. A
 transistor with more than one finger and a length under 0.26 um is drawn as
 single-finger transistors, because the generator alternates the gate
 contacts of such fingers between the two sides. Dummy transistors have
 their gate contacts on the tap side and are covered by a metal 1 block that
-ties all their terminals to the rail.
+ties all their terminals to the rail. The diode-connected loads, ``xbias``
+and ``xbiasp`` have a metal 1 strap from drain to gate.
 
 Input pair and guard ring
 -------------------------
 
 The pair is one row of single-finger transistors in the order
 D A B B A D for two fingers per side, where A is ``xpairp``, B is
-``xpairn`` and D is a dummy. More fingers repeat the ABBA group. Fingers
-are mirrored where needed so that the row is symmetric about its centre and
-the tail contacts of neighbouring A and B fingers face each other.
+``xpairn`` and D is a dummy. More fingers repeat the ABBA group. Each A
+finger has its drain next to the drain of the neighbouring B finger, the
+two B sources meet on the axis and the A sources face the dummies, so that
+dp and dn both have the other output as their neighbour and neither faces a
+dummy.
 
 The row and its two routing channels are enclosed by a closed rectangular
 p-tap ring. Tap diffusion, li and metal 1 run unbroken round all four sides,
@@ -76,35 +100,77 @@ Routing
 -------
 
 Every transistor terminal reaches its net with a vertical metal 1 stub into
-its channel, where each net has a metal 2 track. A net that appears in more
-than one channel has one metal 3 column with a via2 on each of its tracks.
-Nets of the p and n halves are given mirrored columns and, where their spans
-allow, the same track, so that for example xp and xn are mirror images in
-rows 1 and 2.
+its channel, where the net has a metal 2 track. Channels are joined by
+metal 3 columns, which stand on a grid of slots mirrored about the axis.
 
 =======  ==================================================================
 Layer    Use
 =======  ==================================================================
 li       inside the device cells, tap strips and guard ring
-met1     terminal stubs, tap rails, guard ring, supply spines
+met1     terminal stubs, diode straps, tap rails, guard ring, supply spines
 met2     channel tracks, guard ring straps
-met3     columns, bottom-plate straps, capacitor bottom plates
+met3     columns, twists, bottom-plate straps, capacitor bottom plates
 met4     capacitor top plates and their straps to the xp and xn columns
 =======  ==================================================================
 
-No metal 3 column runs under a capacitor. Columns are kept out of the
-capacitor block's width in every channel from row 3 upwards. The lower
-capacitors start 1.5 um above row 2, which keeps the 1.34 um that capm.11
-asks between a capacitor and unrelated metal 3. The bottom plate of each
-capacitor is strapped in metal 3 from its outer contact to its column
-(ap, bp, an or bn). The two top plates of a side are joined in metal 4
-across the gap between the capacitors, and a metal 4 strap in that gap
-leads to a via3 on the xp or xn column, which reaches the pair gates and the
-auto-zero switches.
+No metal 3 column runs under a capacitor. Only dp and dn cross the block,
+down the gap between the two columns of capacitors from the load row to the
+latch gates. All other columns of the pair and load rows stand outside the
+block, in the order bp, xp, ap, p1e_d and p1e_b from the bottom plates
+outwards, with pbias beyond them on the right. The bottom plate of each
+capacitor is strapped in metal 3 from its outer contact to its column. The
+two top plates of a side are joined by a 0.8 um metal 4 bar at their outer
+edge, and a metal 4 strap in the middle of the gap leads to a via3 on the xp
+or xn column. Metal 4 across the whole gap would lie over the tracks of dp
+and dn.
 
 The gate connections of the four auto-zero switches are each drawn by their
 own ``gate_strap`` line in ``layout/comparator.tcl``, so that one of them can
 be changed without touching the rest of the wiring.
+
+Symmetry of the wiring
+----------------------
+
+A mirror pair of nets gets mirrored columns and, in each channel, mirrored
+tracks. Where the two nets of a pair do not meet, they share a track, so
+that each sees the same neighbours as its partner. Every other net is drawn
+symmetric about the axis wherever it has a track in the latch, and the latch
+clock lat_d also has a mirrored pair of columns. The columns of lat and
+lat_b stay out of the latch, because these nets switch at the decision.
+
+The cross-coupled latch nodes sp and sn, and the bottom plates an and bp,
+cross the axis. Each pair changes tracks in a twist on the axis in the
+source-drain channel of row 1, where no column passes near the axis. The
+first net of the
+pair changes track through a metal 3 jog and the second through a short
+metal 2 jog. sp and sn have one column for their own side and one for the
+gates across the axis, and the two meet only in the twist.
+
+In the switch rows ap is drawn as the mirror image of bn, and an as that of
+bp, because the two bottom plates that p2 shorts together belong to opposite
+sides. A net drawn symmetric about the axis then couples to ap as to bn and
+to an as to bp, which gives the same kick to xp and xn as long as Cinf equals
+Crf.
+
+The edge of p1e is the sampling instant. Any difference between the two
+sides in the coupling of p1e_b and p1e_d to the summing nodes, to dp and dn,
+or to the bottom plates is stored on the capacitors as offset. These two
+clocks therefore have full mirrored columns outside the block, next to
+both pairs of bottom-plate columns, and are joined across the switch rows in
+the gate channel of row 2. The xp column stands between the bp and ap
+columns, which are carried over its whole length, so that Cinf and Crf see
+the same length of it.
+
+In the gate channel of the pair row, ibias lies next to the transistors and
+the summing nodes above it, so that the stubs of ibias cross neither of
+them. xn jogs onto the track of xp beyond the last gate of xp, and both
+leave the ring on that track as mirror images. In the source-drain channel
+the tail is drawn on both sides of the dn and dp tracks, so that both
+outputs see the tail as their neighbour, and pbias lies beyond the second
+tail track.
+
+The script checks that every net is drawn in one connected piece and stops
+if the track planner would leave a net open.
 
 Ports
 -----
@@ -135,23 +201,83 @@ Results
 -------
 
 The results below were obtained with the sizes of ``sizing/comparator.toml``
-after ``make netlist`` and ``make layout``, from the project root, with::
+after ``make netlist`` and ``make layout`` in a copy of the project. The
+layout checks come from::
 
-    signoff run signoff/comparator.toml --only drc,lvs,pex -v
+    signoff run signoff/comparator.toml --only drc,lvs,pex,lef -v
 
-=====================  ======================================================
-Check                  Result
-=====================  ======================================================
-DRC, KLayout kit deck  no violation
-DRC, Magic full rules  no violation
-LVS                    73 devices and 13 ports match, ports in the
-                       configured order
-PEX                    netlist written, 315.6 fF of wiring capacitance
-Area                   1149.9 um\ :sup:`2` (30.4 um by 37.8 um)
-=====================  ======================================================
+The extracted netlist ``build/extracted/comparator.spice`` is written by
+``signoff extract signoff/comparator.toml comparator``. The offsets and
+alpha come from the decks of ``sim/`` run on it, for example::
+
+    shoalfit sim sim/trip.sp --corner tt --netlist build/extracted/comparator.spice --folder build/sim/trip_tt
+    shoalfit sim sim/gain.sp --corner tt --netlist build/extracted/comparator.spice --folder build/sim/gain_tt
+    python -m shoalfit.latch --corner ss --netlist build/extracted/comparator.spice --folder build/sim/latch_ss
+
+The rendered netlist ``build/netlist/comparator.spice`` gives the column
+for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Layout
+     - Rendered netlist
+     - Source
+   * - DRC, KLayout kit deck and Magic full rules
+     - no violation
+     -
+     - ``signoff run``
+   * - LVS
+     - 73 devices and 13 ports match, ports in the configured order
+     -
+     - ``signoff run``
+   * - PEX
+     - 348.5 fF of wiring capacitance
+     -
+     - ``signoff run``
+   * - LEF
+     - 13 pins, 31.26 um by 37.99 um
+     -
+     - ``signoff run``
+   * - Area
+     - 1196.2 um\ :sup:`2`
+     -
+     - ``signoff run``
+   * - Offset at tt
+     - -0.26 mV
+     - -0.14 mV
+     - ``sim/trip.sp``
+   * - Offset at ss
+     - +0.78 mV
+     - +0.02 mV
+     - ``sim/trip.sp``
+   * - Offset at ff
+     - -0.66 mV
+     - +0.02 mV
+     - ``sim/trip.sp``
+   * - Alpha at tt
+     - 0.406
+     - 0.414
+     - ``sim/gain.sp``
+   * - Decisions at ss, 1 mV from the threshold
+     - every period decides once and correctly
+     -
+     - ``shoalfit.latch``
 
 The area is the bounding box of the GDS, implant layers included, as
 reported in ``comparator.area_um2``. The locked limit is 1500 um\ :sup:`2`.
+Alpha at ss and ff is 0.409 and 0.402.
+
+The offsets stay within 1 mV at every corner but are not zero. In a trial
+run of ``sim/trip.sp`` on a copy of the extracted netlist in which every
+coupling capacitance was made equal between the two halves (the copy is not
+kept), the trip point still moved by +0.38 mV at ss and by -0.23 mV at ff,
+so about half of the figure comes from the added parasitics as such. Most of
+the rest at ss comes from the clock buffers of lat at the right end of the
+switch rows, which couple to an and bn more than to ap and bp and kick the
+shorted bottom plates at the decision.
 
 ``tests/test_layout_labels.py`` reads the GDS back into Magic and checks
-that every port is a label on metal 1 to metal 5 in the top cell.
+that every port, and every internal net named above, is a label on metal 1
+to metal 5 in the top cell.

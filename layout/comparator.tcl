@@ -105,27 +105,82 @@ foreach {left right} {
 } {
     set partner($left) $right
     set partner($right) $left
+    set track_partner($left) $right
+    set track_partner($right) $left
 }
+
+# In the switch rows a bottom plate faces the other bottom plate that has
+# the same voltage once p2 has shorted them, so ap is drawn as the image
+# of bn and an as the image of bp.
+foreach {left right} {ap bn an bp} {
+    set track_partner($left) $right
+    set track_partner($right) $left
+}
+
+# Nets drawn as their own mirror image.  Of these, lat_d also gets a
+# mirrored pair of columns, because it is the clock that times the latch.
+set symmetric_nets {lat_d lt tail ibias p1e_b p1e_d}
+set mirrored_columns {lat_d}
+
+# Any other net with a track in the latch, in the switch rows, is drawn
+# symmetric too, because it loads the latch nodes.
+set latch {
+    xltail xlinp xlinn xlxnp xlxnn xlxpp xlxpn xlprsp xlprsn xlprqp xlprqn
+    xoivp xoivpp xoivn xoivnp xonpa xonpb xonpc xonpd xonna xonnb xonnc xonnd
+    xshinn xshrfn xshinp xshrfp
+}
+set symmetric_channels {r0.sd r0.g r1.sd r1.g}
+
+# diode-connected transistors and the channel of their net
+array set diodes {xloadp sd xloadn sd xbias g xbiasp g}
 
 # Rows from the bottom.  A leading minus mirrors a transistor, exchanging
-# its drain and source sides.  The guard-ringed pair row is centred on the
-# axis, other rows on their own middle or on the marker "axis".
+# its drain and source sides.  The two switch rows are mirror images about
+# x = 0 with the partner of every device opposite it.  The guard-ringed pair
+# row is centred on the ring, the load row on the marker "axis".
 set rows {
-    n {xsrfpn xsinpn xazpn xip1a xip1c xip1ea xip1ec xonpb xonpa xoivp
-       xlxnp xlinp xshinn xltail xshrfn -xlinn -xlxnn -xoivn -xonna -xonnb
-       xip2a xip2c xilata xilatc -xaznn -xsinnn -xsrfnn}
-    p {xsrfpp xsinpp xazpp xip1b xip1d xip1eb xip1ed xonpd xonpc xoivpp
-       xlprqp xlxpp xlprsp xshinp xshrfp -xlprsn -xlxpn -xlprqn -xoivnp
-       -xonnc -xonnd xip2b xip2d xilatb xilatd -xaznp -xsinnp -xsrfnp}
-    n {xtail ring xbias xbiasn}
-    p {xbleedp xloadd1 xloadp axis -xloadn xloadd2 -xbleedn xbiasp}
+    n {xip1ea xip1ec xip1a xip1c -xsrfpn -xsinpn -xonpb xonpa -xoivn xshinn
+       xlxnp xlinp xltail -xlinn -xlxnn xshrfn xoivp -xonna xonnb xsinnn
+       xsrfnn xip2c xip2a xilatc xilata}
+    p {xip1eb xip1ed xip1b xip1d -xsrfpp -xsinpp xonpd xonpc -xoivnp -xlxpp
+       xlprsp xshinp -xlprqp axis xlprqn xshrfp -xlprsn xlxpn xoivpp -xonnc
+       -xonnd xsinnp xsrfnp xip2d xip2b xilatd xilatb}
+    n {xazpn xtail ring xbias xbiasn -xaznn}
+    p {xazpp xbleedp xloadd1 -xloadp axis xloadn xloadd2 -xbleedn -xbiasp -xaznp}
 }
+set mirrored_rows {0 1}
 
-# first row under the capacitors
-set capacitor_row 2
+# devices placed outside the capacitor block
+set pinned {xazpn xaznn xazpp xaznp}
 
 # gates wired by gate_strap
 set strapped {xazpn xazpp xaznn xaznp}
+
+# Spacing of the capacitors.  The gap between the two columns carries dp
+# and dn, 1.34 um (capm.11) clear of the capacitors on either side, and
+# the gap between the rows is centred on the track of xp and xn.
+set capacitor_gap_x 760
+set capacitor_gap_y 520
+
+# Columns outside the block, by distance from the bottom plates: the
+# summing node lies between its two bottom plates, so that it sees both
+# alike.  The p row bias has one column on the right.
+set side_columns {bp 114 xp 254 ap 394 p1e_d 534 p1e_b 674}
+set pbias_offset 814
+
+# Mirror pairs that cross over in a twist on the axis, and the channel of
+# the twist.  The auto-zero clocks join their two columns in r1.g.
+set crossings {sp r0.sd sn r0.sd an r0.sd bp r0.sd}
+set clock_bridges {p1e_d r1.g p1e_b r1.g}
+
+# Fixed track order in the pair row.  The bias line lies under the
+# summing nodes, so that its stubs cross neither of them.  In the
+# source-drain channel the tail is drawn on both sides of the dn and dp
+# pair, which then see the same neighbours.  Anything that kicks dp and dn
+# unequally at the sampling edge is stored on the capacitors as offset.
+set track_order(r2.g) {ibias xn xp}
+set track_order(r2.sd) {tail dn dp tail pbias}
+set overlap_hull {r2.sd}
 
 # sizes
 foreach key {w l nf wf} {
@@ -187,8 +242,8 @@ proc pair_row {} {
     global size
     set row [draw_device xpaird1 xpaird1 0]
     for {set k 0} {$k < $size(pair.nf)} {incr k} {
-        set a [draw_device xpairp xpairp_[expr {$k + 1}] [expr {$k % 2}] 1]
-        set b [draw_device xpairn xpairn_[expr {$k + 1}] [expr {1 - $k % 2}] 1]
+        set a [draw_device xpairp xpairp_[expr {$k + 1}] [expr {1 - $k % 2}] 1]
+        set b [draw_device xpairn xpairn_[expr {$k + 1}] [expr {$k % 2}] 1]
         if {$k % 2 == 0} {
             lappend row {*}$a {*}$b
         } else {
@@ -198,6 +253,62 @@ proc pair_row {} {
     lappend row {*}[draw_device xpaird2 xpaird2 1]
     return $row
 }
+
+# capacitor cells
+
+foreach {name group top_plate bottom_plate} $capacitors {
+    set cell [generate $name sky130_fd_pr__cap_mim_m3_1 \
+        [list w $size($group.w) l $size($group.l)]]
+    set shapes $cell_shapes($cell)
+    set capacitor($name,capm) [bounds [dict get $shapes mimcap]]
+    set capacitor($name,plate) [bounds [dict get $shapes metal3]]
+    set capacitor($name,all) [bounds [concat {*}[dict values $shapes]]]
+    set plate [dict get $shapes mimcapcontact]
+    foreach r [dict get $shapes metal4] {
+        if {[overlaps $r $capacitor($name,capm)]} {
+            lappend plate $r
+        }
+    }
+    set capacitor($name,top) [bounds $plate]
+}
+# The left column of capacitors is mirrored so that the bottom-plate
+# contacts face outwards on both sides.
+proc capacitor_x {name x} {
+    global capacitor
+    if {$capacitor($name,flip)} {
+        return [expr {$capacitor($name,x) - $x}]
+    }
+    return [expr {$capacitor($name,x) + $x}]
+}
+
+proc capacitor_rect {name which} {
+    global capacitor
+    lassign $capacitor($name,$which) x1 y1 x2 y2
+    set a [capacitor_x $name $x1]
+    set b [capacitor_x $name $x2]
+    return [list [expr {min($a, $b)}] [expr {$y1 + $capacitor($name,y)}] \
+        [expr {max($a, $b)}] [expr {$y2 + $capacitor($name,y)}]]
+}
+
+foreach {name group top_plate bottom_plate} $capacitors {
+    lassign $capacitor($name,capm) mx1 my1 mx2 my2
+    set capacitor($name,flip) [expr {$top_plate eq "xp"}]
+    if {$capacitor($name,flip)} {
+        set capacitor($name,x) [expr {-$capacitor_gap_x / 2 + $mx1}]
+    } else {
+        set capacitor($name,x) [expr {$capacitor_gap_x / 2 - $mx1}]
+    }
+    set capacitor($name,y) 0
+}
+set block_left [expr {min([lindex [capacitor_rect xcinp plate] 0], [lindex [capacitor_rect xcrfp plate] 0])}]
+set block_right [expr {-$block_left}]
+foreach {name group top_plate bottom_plate} $capacitors {
+    lassign $capacitor($name,capm) - y1 - y2
+    set capm_height($group) [expr {$y2 - $y1}]
+}
+
+# auto-zero switches, outside the block under the columns of ap and an
+set pinned_distance [expr {-$block_left + [dict get $side_columns ap] + 34}]
 
 # placement along x
 
@@ -255,15 +366,52 @@ foreach {kind items} $rows {
     if {$anchor eq ""} {
         set anchor [expr {$cursor / 2}]
     }
+    # Pinned devices move outwards when the rest of the row needs the room.
+    set reach 0
+    foreach part $members {
+        if {[lsearch $pinned [dict get $part device]] < 0} {
+            lassign [dict get $part terminals core] cx1 - cx2
+            set x [expr {[dict get $part x] - $anchor}]
+            set reach [expr {max($reach, -($x + $cx1), $x + $cx2)}]
+        }
+    }
+    if {[info exists ring($row)]} {
+        lassign $ring($row) left right
+        set reach [expr {max($reach, $anchor - $left + 41 + $ring_gap - $gap, $right - $anchor + 41 + $ring_gap - $gap)}]
+    }
     set shifted {}
     foreach part $members {
         dict set part x [expr {[dict get $part x] - $anchor}]
+        set name [dict get $part device]
+        if {[lsearch $pinned $name] >= 0} {
+            set side [expr {[dict get $part x] < 0 ? -1 : 1}]
+            set half [lindex [dict get $part terminals core] 2]
+            dict set part x [expr {$side * max($pinned_distance, $reach + $gap + $half)}]
+        }
         lappend shifted $part
     }
     if {[info exists ring($row)]} {
         lassign $ring($row) left right
         set ring($row) [list [expr {$left - $anchor}] [expr {$right - $anchor}]]
         lappend placed xpairp xpairn xpaird1 xpaird2
+    }
+    set spans {}
+    foreach part $shifted {
+        if {[string match xpair* [dict get $part device]]} {
+            continue
+        }
+        lassign [dict get $part terminals core] cx1 - cx2
+        lappend spans [list [expr {[dict get $part x] + $cx1}] [expr {[dict get $part x] + $cx2}] [dict get $part instance]]
+    }
+    if {[info exists ring($row)]} {
+        lassign $ring($row) left right
+        lappend spans [list [expr {$left - 41}] [expr {$right + 41}] ring]
+    }
+    set spans [lsort -integer -index 0 $spans]
+    for {set k 1} {$k < [llength $spans]} {incr k} {
+        if {[lindex $spans $k 0] < [lindex $spans [expr {$k - 1}] 1] + $gap} {
+            error "[lindex $spans $k 2] is too close to [lindex $spans [expr {$k - 1}] 2] in row $row"
+        }
     }
     set row_members($row) $shifted
     lappend row_names $row
@@ -273,6 +421,33 @@ foreach {kind items} $rows {
 foreach {name kind group drain gate source} $devices {
     if {[lsearch $placed $name] < 0} {
         error "device $name is in no row"
+    }
+}
+
+set symmetric_zone 0
+foreach row $row_names {
+    foreach part $row_members($row) {
+        if {[lsearch $latch [dict get $part device]] >= 0} {
+            set edge [expr {abs([dict get $part x]) + [lindex [dict get $part terminals core] 2] + $gap}]
+            set symmetric_zone [expr {max($symmetric_zone, $edge)}]
+        }
+    }
+}
+
+# The mirrored rows must be exact mirror images, device outline for
+# device outline, or the parasitics of the two halves differ.
+foreach index $mirrored_rows {
+    set outlines {}
+    foreach part $row_members(r$index) {
+        lassign [dict get $part terminals core] cx1 cy1 cx2 cy2
+        set x [dict get $part x]
+        lappend outlines [list [expr {$x + $cx1}] [expr {$x + $cx2}] $cy1 $cy2]
+    }
+    foreach outline $outlines {
+        lassign $outline x1 x2 y1 y2
+        if {[lsearch $outlines [list [expr {-$x2}] [expr {-$x1}] $y1 $y2]] < 0} {
+            error "row r$index is not a mirror image about x = 0 at $x1..$x2"
+        }
     }
 }
 
@@ -314,6 +489,7 @@ foreach row $row_names {
 
 set pins {}
 set tiedowns {}
+set straps {}
 foreach row $row_names {
     set supply [expr {$row_kind($row) eq "n" ? "vss" : "vdd"}]
     foreach part $row_members($row) {
@@ -333,13 +509,23 @@ foreach row $row_names {
         if {[dict get $part flip]} {
             set contacts [lreverse $contacts]
         }
+        set diode ""
+        if {[info exists diodes($name)]} {
+            set diode $diodes($name)
+            lappend straps [list $row $x $base [lindex $contacts 0] [lindex [dict get $terminals gates] 0]]
+        }
         set k 0
         foreach contact $contacts {
             set net [expr {$k % 2 == 0 ? $drain : $source}]
             set pin_kind [expr {$net eq $supply ? "rail" : "track"}]
-            add_pin $net $row.sd [expr {$x + [lindex $contact 0]}] \
-                [expr {[lindex $contact 2] - $base}] $pin_kind $row $name
+            if {!($diode eq "g" && $k % 2 == 0)} {
+                add_pin $net $row.sd [expr {$x + [lindex $contact 0]}] \
+                    [expr {[lindex $contact 2] - $base}] $pin_kind $row $name
+            }
             incr k
+        }
+        if {$diode eq "sd"} {
+            continue
         }
         set pin_kind [expr {[lsearch $strapped $name] >= 0 ? "strap" : "track"}]
         foreach contact [dict get $terminals gates] {
@@ -349,68 +535,32 @@ foreach row $row_names {
     }
 }
 
-# capacitor cells
+# columns
 
-foreach {name group top_plate bottom_plate} $capacitors {
-    set cell [generate $name sky130_fd_pr__cap_mim_m3_1 \
-        [list w $size($group.w) l $size($group.l)]]
-    set shapes $cell_shapes($cell)
-    set capacitor($name,capm) [bounds [dict get $shapes mimcap]]
-    set capacitor($name,plate) [bounds [dict get $shapes metal3]]
-    set capacitor($name,all) [bounds [concat {*}[dict values $shapes]]]
-    set plate [dict get $shapes mimcapcontact]
-    foreach r [dict get $shapes metal4] {
-        if {[overlaps $r $capacitor($name,capm)]} {
-            lappend plate $r
-        }
-    }
-    set capacitor($name,top) [bounds $plate]
+set keepouts {}
+foreach {net channel} [concat $crossings $clock_bridges] {
+    set bridges($net,$channel) 1
 }
 
-# The left column of capacitors is mirrored so that the bottom-plate
-# contacts face outwards on both sides.
-proc capacitor_x {name x} {
-    global capacitor
-    if {$capacitor($name,flip)} {
-        return [expr {$capacitor($name,x) - $x}]
-    }
-    return [expr {$capacitor($name,x) + $x}]
+# Bottom plates, summing nodes and the auto-zero clocks leave the block on
+# its sides.  The auto-zero clocks get full mirrored columns: their edge is
+# the sampling instant, so the bottom plates of both sides must see them
+# alike.
+foreach {net offset} $side_columns {
+    set channels [lsort -integer -unique [concat [net_channels $net] [net_channels [image $net]]]]
+    set x [expr {$block_left - $offset}]
+    set mate [expr {[info exists partner($net)] ? $partner($net) : $net}]
+    add_column $net $x [lindex $channels 0] [lindex $channels end]
+    add_column $mate [expr {-$x}] [lindex $channels 0] [lindex $channels end]
+    set side_column($net) $x
+    set side_column($mate) [expr {-$x}]
 }
+set channels [net_channels pbias]
+add_column pbias [expr {$block_right + $pbias_offset}] [lindex $channels 0] [lindex $channels end]
 
-proc capacitor_rect {name which} {
-    global capacitor
-    lassign $capacitor($name,$which) x1 y1 x2 y2
-    set a [capacitor_x $name $x1]
-    set b [capacitor_x $name $x2]
-    return [list [expr {min($a, $b)}] [expr {$y1 + $capacitor($name,y)}] \
-        [expr {max($a, $b)}] [expr {$y2 + $capacitor($name,y)}]]
-}
-
-set capacitor_gap_x 320
-set capacitor_gap_y 360
-foreach {name group top_plate bottom_plate} $capacitors {
-    lassign $capacitor($name,capm) mx1 my1 mx2 my2
-    set capacitor($name,flip) [expr {$top_plate eq "xp"}]
-    if {$capacitor($name,flip)} {
-        set capacitor($name,x) [expr {-$capacitor_gap_x / 2 + $mx1}]
-    } else {
-        set capacitor($name,x) [expr {$capacitor_gap_x / 2 - $mx1}]
-    }
-    set capacitor($name,y) 0
-}
-set block_left [expr {min([lindex [capacitor_rect xcinp plate] 0], [lindex [capacitor_rect xcrfp plate] 0])}]
-set block_right [expr {max([lindex [capacitor_rect xcinn plate] 2], [lindex [capacitor_rect xcrfn plate] 2])}]
-
-set keepouts [list [list [expr {$block_left - 114}] [expr {$block_right + 114}] \
-    [expr {2 * $capacitor_row}] 99]]
-
-set channels [net_channels]
-foreach {net x} [list bp [expr {$block_left - 114}] ap [expr {$block_left - 254}] \
-        xp [expr {$block_left - 394}] bn [expr {$block_right + 114}] \
-        an [expr {$block_right + 254}] xn [expr {$block_right + 394}]] {
-    lassign [channel_span [dict get $channels $net]] low high
-    fix_column $net $x $low 99
-}
+# dp and dn down the middle of the block
+add_column dp -65 $channel_index(r0.g) $channel_index(r3.sd)
+add_column dn 65 $channel_index(r0.g) $channel_index(r3.sd)
 
 set core_left 1e9
 set core_right -1e9
@@ -418,45 +568,118 @@ foreach row $row_names {
     set core_left [expr {min($core_left, $row_left($row))}]
     set core_right [expr {max($core_right, $row_right($row))}]
 }
-set core_left [expr {int(min($core_left, $block_left - 394))}]
-set core_right [expr {int(max($core_right, $block_right + 394))}]
+set core_right [expr {int(max(-$core_left, $core_right, $block_right + $pbias_offset))}]
+set core_left [expr {-$core_right}]
 
+# keep-outs: the capacitor block, and the twists on the axis
+lappend keepouts [list [expr {$block_left - 60}] [expr {$block_right + 60}] $channel_index(r2.sd) 99]
+foreach channel [lsort -unique [dict values $crossings]] {
+    lappend keepouts [list -$twist_keepout $twist_keepout $channel_index($channel) $channel_index($channel)]
+}
+
+# The latch nodes have a column for their own side and one for the gates
+# across the axis, and the two meet only in the twist.
+set low $channel_index(r0.sd)
+set high $channel_index(r1.g)
+foreach side {-1 1} {
+    set x [find_column [median [net_pin_xs sp $side]] $low $high $core_left $core_right 1]
+    add_column sp $x $low $high
+    add_column sn [expr {-$x}] $low $high
+}
+
+# The short across the input plates in the p row has its own column near
+# the axis, so that an and bp cross over only once.
+set low $channel_index(r0.sd)
+set high $channel_index(r1.sd)
+set xs {}
+foreach pin $pins {
+    if {[dict get $pin net] eq "an" && [dict get $pin owner] eq "xshinp"} {
+        lappend xs [dict get $pin x]
+    }
+}
+set x [find_column [median $xs] $low $high $core_left $core_right 1]
+add_column an $x $low $high
+add_column bp [expr {-$x}] $low $high
+
+# The latch clock and its buffer nets switch at the decision, so their
+# columns stay out of the latch.
+foreach net {lat lat_b} {
+    lappend net_keepouts($net) [list -$symmetric_zone $symmetric_zone 0 99]
+}
 plan_columns $core_left $core_right
 plan_tracks
 
-# placement along y
-
-set y 100
-foreach row $row_names {
-    set rail_y($row.sd) $y
-    set channel_bottom [expr {$y + 62}]
-    set row_base($row) [expr {$channel_bottom + [channel_height $row.sd]}]
-    set channel_edge($row.sd) $row_base($row)
-    set channel_edge($row.g) [expr {$row_base($row) + $row_top($row)}]
-    set channel_top($row) [expr {$channel_edge($row.g) + [channel_height $row.g]}]
-    set y [expr {$channel_top($row) + 100}]
-    if {[info exists ring($row)]} {
-        set ring_top($row) $y
-        set y [expr {$y + 200}]
+# In the pair gate channel xn leaves the ring on the track of xp, so that
+# the two summing nodes run out to their columns as mirror images.
+set jogs {}
+foreach piece $tracks(r2.g) {
+    lassign $piece net low high t
+    if {$net eq "xp"} {
+        set exit_track $t
+        set exit_end $high
     }
 }
-set rows_top [expr {$y - 100}]
+set pieces {}
+foreach piece $tracks(r2.g) {
+    lassign $piece net low high t
+    if {$net eq "xn" && $t != $exit_track} {
+        set jog [expr {$exit_end + 160}]
+        lappend pieces [list xn $low [expr {$jog + 40}] $t] [list xn [expr {$jog - 40}] $high $exit_track]
+        lappend jogs [list r2.g $jog $t $exit_track]
+    } else {
+        lappend pieces $piece
+    }
+}
+set tracks(r2.g) $pieces
 
-# The lower capacitors start 1.5 um above the row below them, so that the
-# metal 3 columns ending in that row keep the 1.34 um of capm.11.
-set below_block [lindex $row_names [expr {$capacitor_row - 1}]]
-set capacitor_bottom [expr {$channel_top($below_block) + 300}]
+# placement along y
+
+# The pair row is raised until its gate channel lies in the middle of the
+# gap between the capacitors and the lower capacitors clear the switch rows.
+proc place_rows {raise} {
+    global row_names rail_y row_base channel_edge row_top channel_top ring ring_top rows_top
+    set y 100
+    foreach row $row_names {
+        if {$row eq "r2"} {
+            incr y $raise
+        }
+        set rail_y($row.sd) $y
+        set channel_bottom [expr {$y + 62}]
+        set row_base($row) [expr {$channel_bottom + [channel_height $row.sd]}]
+        set channel_edge($row.sd) $row_base($row)
+        set channel_edge($row.g) [expr {$row_base($row) + $row_top($row)}]
+        set channel_top($row) [expr {$channel_edge($row.g) + [channel_height $row.g]}]
+        set y [expr {$channel_top($row) + 100}]
+        if {[info exists ring($row)]} {
+            set ring_top($row) $y
+            set y [expr {$y + 200}]
+        }
+    }
+    set rows_top [expr {$y - 100}]
+}
+
+proc clearance {} {
+    global channel_top capacitor_gap_y capm_height exit_track
+    set bottom [expr {[track_position r2.g $exit_track] - $capacitor_gap_y / 2 - $capm_height(cref)}]
+    return [expr {$bottom - $channel_top(r1) - 300}]
+}
+
+place_rows 0
+set raise [expr {max(0, -[clearance])}]
+place_rows $raise
+if {[clearance] < 0} {
+    error "the lower capacitors overlap the switch rows"
+}
+set gap_middle [track_position r2.g $exit_track]
+
+check_connections
+
 foreach {name group top_plate bottom_plate} $capacitors {
     lassign $capacitor($name,capm) mx1 my1 mx2 my2
     if {$group eq "cref"} {
-        set capacitor($name,y) [expr {$capacitor_bottom - $my1}]
-    }
-}
-set reference_top [lindex [capacitor_rect xcrfp capm] 3]
-foreach {name group top_plate bottom_plate} $capacitors {
-    lassign $capacitor($name,capm) mx1 my1 mx2 my2
-    if {$group eq "cin"} {
-        set capacitor($name,y) [expr {$reference_top + $capacitor_gap_y - $my1}]
+        set capacitor($name,y) [expr {$gap_middle - $capacitor_gap_y / 2 - $capm_height(cref) - $my1}]
+    } else {
+        set capacitor($name,y) [expr {$gap_middle + $capacitor_gap_y / 2 - $my1}]
     }
 }
 
@@ -485,7 +708,7 @@ foreach {name group top_plate bottom_plate} $capacitors {
 
 set spine_left [expr {$core_left - 100}]
 set spine_right [expr {$core_right + 100}]
-set layout_top [expr {max($rows_top, [lindex [capacitor_rect xcinp plate] 3])}]
+set layout_top [expr {max($rows_top, [lindex [capacitor_rect xcinp plate] 3], [lindex [capacitor_rect xcrfp plate] 3])}]
 
 foreach row $row_names {
     set yc $rail_y($row.sd)
@@ -528,9 +751,23 @@ foreach tiedown $tiedowns {
     rect m1 $x1 $rail_y($row.sd) $x2 [expr {$row_base($row) + $top}]
 }
 
+# diode straps
+foreach strap $straps {
+    lassign $strap row x base contact gate
+    set dy [expr {$row_base($row) - $base}]
+    lassign $contact - cx1 cy1 cx2 cy2
+    lassign $gate - gx1 gy1 gx2 gy2
+    rect m1 [expr {$x + $cx1}] [expr {$dy + $cy2 - 12}] [expr {$x + $cx2}] [expr {$dy + $gy2}]
+    rect m1 [expr {$x + min($cx1, $gx1)}] [expr {$dy + $gy1}] [expr {$x + max($cx2, $gx2)}] [expr {$dy + $gy2}]
+}
+
 # wiring
 
 draw_tracks
+foreach jog $jogs {
+    lassign $jog channel x near far
+    rect m2 [expr {$x - 14}] [track_position $channel $near] [expr {$x + 14}] [track_position $channel $far]
+}
 draw_pins
 
 # auto-zero switch gates
@@ -539,35 +776,59 @@ gate_strap xazpp p1e_b
 gate_strap xaznn p1e_d
 gate_strap xaznp p1e_b
 
-# bottom plates to columns
+# bottom plates to their columns
 foreach {name side column} {xcinp left ap xcrfp left bp xcinn right an xcrfn right bn} {
     lassign [capacitor_rect $name plate] x1 y1 x2 y2
     set yc [expr {($y1 + $y2) / 2}]
-    set x [lindex $columns($column) 0]
+    set x $side_column($column)
     if {$side eq "left"} {
         rect m3 [expr {$x - 34}] [expr {$yc - 40}] $x1 [expr {$yc + 40}]
     } else {
         rect m3 $x2 [expr {$yc - 40}] [expr {$x + 34}] [expr {$yc + 40}]
     }
-    set column_ends($column) $yc
+    lappend column_ends($column,$x) $yc
 }
 
-# top plates to their via3
+# top plates to their via3, in the middle of the gap
 foreach {upper lower net side} {xcinp xcrfp xp left xcinn xcrfn xn right} {
     lassign [capacitor_rect $upper top] ux1 uy1 ux2 uy2
+    lassign [capacitor_rect $lower top] lx1 ly2 lx2 ly2
     lassign [capacitor_rect $lower top] lx1 ly1 lx2 ly2
     set x1 [expr {max($ux1, $lx1)}]
     set x2 [expr {min($ux2, $lx2)}]
-    rect m4 $x1 $ly2 $x2 $uy1
     set yc [expr {($ly2 + $uy1) / 2}]
-    set x [lindex $columns($net) 0]
+    set x $side_column($net)
+
+    # The plates are joined by a narrow bar at their outer edge, because
+    # metal 4 across the gap would couple the summing node to dp and dn.
     if {$side eq "left"} {
+        rect m4 $x1 $ly2 [expr {$x1 + 160}] $uy1
         rect m4 [expr {$x - 40}] [expr {$yc - 40}] [expr {$x1 + 40}] [expr {$yc + 40}]
     } else {
+        rect m4 [expr {$x2 - 160}] $ly2 $x2 $uy1
         rect m4 [expr {$x2 - 40}] [expr {$yc - 40}] [expr {$x + 40}] [expr {$yc + 40}]
     }
     via3_at $x $yc
-    set column_ends($net) $yc
+    lappend column_ends($net,$x) $yc
+}
+
+# The bottom-plate columns beside xp and xn cover the whole length of the
+# summing-node column, so that both plates see the same length of it.
+foreach {summing reference input} {xp bp ap xn bn an} {
+    set x $side_column($summing)
+    set ys $column_ends($summing,$x)
+    foreach channel [array names channel_index] {
+        foreach piece [net_pieces $channel $summing] {
+            lassign $piece low high y
+            if {$x >= $low && $x <= $high} {
+                lappend ys $y
+            }
+        }
+    }
+    set ys [lsort -integer $ys]
+    foreach net [list $reference $input] {
+        lappend column_ends($net,$side_column($net)) [expr {[lindex $ys 0] - 20}] [expr {[lindex $ys end] + 20}]
+    }
 }
 
 draw_columns

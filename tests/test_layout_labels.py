@@ -8,6 +8,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 
 PORTS = "vinp vinn refp refn p1 p1e p2 lat outp outn ibias vdd vss".split()
+INTERNAL_NETS = "xp xn dp dn ap an bp bn tail sp sn".split()
 METALS = {"metal1", "metal2", "metal3", "metal4", "metal5"}
 
 # Magic prints each selected label as "text layer cell"; the cell is empty
@@ -71,6 +72,12 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(tmp_path):
     assert GDS.is_file(), f"{GDS} is missing; run make layout first"
     labels = read_labels(GDS, tmp_path)
     assert unlabelled_ports(labels, PORTS) == []
+
+
+def test_internal_nets_carry_labels_for_probes(tmp_path):
+    assert GDS.is_file(), f"{GDS} is missing; run make layout first"
+    labels = read_labels(GDS, tmp_path)
+    assert unlabelled_ports(labels, INTERNAL_NETS) == []
 
 
 def test_a_missing_port_is_reported():
