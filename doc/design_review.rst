@@ -82,4 +82,4 @@ Each case was tried with the shortest simulation that shows it, on the schematic
      - The noise bench must take as output the differential node charge over the total node capacitance, the node voltage less (Cinf times the Cinf bottom-plate voltage plus Crf times the Crf bottom-plate voltage) over Ctot, and divide it by the measured pin-to-node gain.
      - Not built yet (``release:bench-noise``).
 
-The figures of S1 come from ``python -m shoalfit.latch --corner ss`` and ``--corner tt`` on the first-cut netlist and on the two variants that ``tests/test_latch.py`` builds. The figures of S2 and S3 come from ``shoalfit sim sim/noise_compare.sp --corner tt --flat``, ``shoalfit sim sim/preamp_gm.sp --corner tt --flat`` and ``shoalfit sim sim/noise_track.sp --corner tt``, with α = 0.4145 from ``shoalfit sim sim/gain.sp --corner tt``. These runs use the process corner of the model library only, not the resistor and capacitor corners of the specification.
+The figures of S1 come from ``python -m shoalfit.latch --corner ss`` and ``--corner tt`` on the first-cut netlist and on the two variants that ``tests/test_latch.py`` builds. The figures of S2 and S3 come from ``shoalfit sim sim/noise_compare.sp --corner tt --flat`` and ``shoalfit sim sim/noise_track.sp --corner tt``, with α = 0.4145 from ``shoalfit sim sim/gain.sp --corner tt``. These runs use the process corner of the model library only, not the resistor and capacitor corners of the specification.

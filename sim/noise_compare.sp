@@ -1,4 +1,4 @@
-* compare-phase noise of the preamplifier, flat netlist
+* compare-phase noise, gain, bandwidth and small-signal parameters of the preamplifier, flat netlist
 vss vss 0 0
 vdd vdd 0 {vdd}
 iib vdd ibias 1u
@@ -18,9 +18,18 @@ cxn xn axn 1
 vaxp axp 0 dc 0 ac 0.5
 vaxn axn 0 dc 0 ac 0.5 180
 .control
-ac lin 1 10 10
-let preamp_gain = mag(v(dp)-v(dn))/mag(v(xp)-v(xn))
+op
+let gm_pair = @m.xpairp.msky130_fd_pr__nfet_01v8[gm]*1e6
+let gm_load = @m.xloadp.msky130_fd_pr__pfet_01v8[gm]*1e6
+let gm_bleed = @m.xbleedp.msky130_fd_pr__pfet_01v8[gm]*1e6
+let gds_sum = (@m.xpairp.msky130_fd_pr__nfet_01v8[gds]+@m.xloadp.msky130_fd_pr__pfet_01v8[gds]+@m.xbleedp.msky130_fd_pr__pfet_01v8[gds])*1e6
+print gm_pair gm_load gm_bleed gds_sum
+ac dec 20 10 1e10
+let gain = mag(v(dp)-v(dn))/mag(v(xp)-v(xn))
+let preamp_gain = gain[0]
+let corner_gain = preamp_gain/sqrt(2)
 print preamp_gain
+meas ac f3db when gain=$&corner_gain fall=1
 noise v(dp,dn) vaxp dec 20 1e6 1e10
 setplot noise2
 let out_uv = onoise_total*1e6

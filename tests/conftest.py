@@ -36,3 +36,16 @@ class Case:
 @pytest.fixture
 def case(tmp_path):
     return Case(tmp_path)
+
+
+def render_comparator(sizing, folder):
+    """Render the real template with a sizing file into folder and return the netlist path."""
+    netlist = folder / "comparator.spice"
+    status = main([
+        "render", str(sizing),
+        "--template", str(ROOT / "cells" / "comparator.spice.in"),
+        "--netlist", str(netlist),
+        "--tcl", str(folder / "sizing.tcl"),
+    ])
+    assert status == 0, f"shoalfit render failed on {sizing}"
+    return netlist

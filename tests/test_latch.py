@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import render_comparator
 from shoalfit import latch
 
 ROOT = Path(__file__).parent.parent
@@ -60,13 +61,7 @@ def test_wrong_output_rising_leaves_no_decision():
     assert rows[3]["decision_ns"] is None and not rows[3]["clean"]
 
 
-def simulate(sizing, tmp_path, corner):
-    netlist = tmp_path / "comparator.spice"
-    subprocess.run(
-        [sys.executable, "-m", "shoalfit", "render", str(sizing), "--template", str(ROOT / "cells/comparator.spice.in"),
-         "--netlist", str(netlist), "--tcl", str(tmp_path / "sizing.tcl")],
-        check=True, cwd=ROOT,
-    )
+def decide(netlist, tmp_path, corner):
     return subprocess.run(
         [sys.executable, "-m", "shoalfit.latch", "--corner", corner, "--netlist", str(netlist),
          "--folder", str(tmp_path / "run")],
@@ -75,13 +70,13 @@ def simulate(sizing, tmp_path, corner):
 
 
 def test_first_cut_decides_once_at_ss(tmp_path):
-    result = simulate(ROOT / "sizing/comparator.toml", tmp_path, "ss")
+    result = decide(render_comparator(ROOT / "sizing/comparator.toml", tmp_path), tmp_path, "ss")
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.count("| yes |") == 4
 
 
 def test_unskewed_output_stage_rises_twice_at_ss(tmp_path):
-    result = simulate(CASES / "even_output_stage.toml", tmp_path, "ss")
+    result = decide(render_comparator(CASES / "even_output_stage.toml", tmp_path), tmp_path, "ss")
     assert result.returncode == 1, result.stdout + result.stderr
     assert "| 2 |" in result.stdout
 
@@ -100,19 +95,10 @@ def inverter_outputs(netlist):
 
 
 def test_plain_inverter_outputs_raise_both_outputs_at_ss(tmp_path):
-    netlist = tmp_path / "comparator.spice"
-    subprocess.run(
-        [sys.executable, "-m", "shoalfit", "render", str(ROOT / "sizing/comparator.toml"), "--template",
-         str(ROOT / "cells/comparator.spice.in"), "--netlist", str(netlist), "--tcl", str(tmp_path / "sizing.tcl")],
-        check=True, cwd=ROOT,
-    )
+    netlist = render_comparator(ROOT / "sizing/comparator.toml", tmp_path)
     inverter_outputs(netlist)
     assert "xoivp" not in netlist.read_text() and "xoutpn" in netlist.read_text()
-    result = subprocess.run(
-        [sys.executable, "-m", "shoalfit.latch", "--corner", "ss", "--netlist", str(netlist),
-         "--folder", str(tmp_path / "run")],
-        cwd=ROOT, capture_output=True, text=True,
-    )
+    result = decide(netlist, tmp_path, "ss")
     assert result.returncode == 1, result.stdout + result.stderr
     peaks = [float(line.split("|")[5]) for line in result.stdout.splitlines() if line.startswith("| 1 ") or line.startswith("| 2 ")]
     assert len(peaks) == 2 and min(peaks) > VDD / 2

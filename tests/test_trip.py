@@ -1,8 +1,7 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+from conftest import render_comparator
 
 from shoalfit import spice
 
@@ -12,14 +11,7 @@ DECK = ROOT / "sim/trip.sp"
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlist")
-    subprocess.run(
-        [sys.executable, "-m", "shoalfit", "render", str(ROOT / "sizing/comparator.toml"), "--template",
-         str(ROOT / "cells/comparator.spice.in"), "--netlist", str(folder / "comparator.spice"),
-         "--tcl", str(folder / "sizing.tcl")],
-        check=True, cwd=ROOT,
-    )
-    return folder / "comparator.spice"
+    return render_comparator(ROOT / "sizing/comparator.toml", tmp_path_factory.mktemp("netlist"))
 
 
 def variant(tmp_path, old, new):

@@ -62,12 +62,11 @@ The decks in sim/ characterise the comparator on the rendered netlist, or on an 
 | deck | figures |
 | --- | --- |
 | sim/bias.sp | operating point of the preamplifier in track (run with `--flat`) |
-| sim/preamp_gm.sp | gm of pair, diode and bleed and the preamplifier bandwidth (`--flat`) |
 | sim/gain.sp | pin-to-summing-node gain α |
 | sim/trip.sp | trip point by bisection over ±500 mV, and its distance from the 125 mV threshold |
 | sim/latch_decision.sp | four decisions at 20 mV and 1 mV from the threshold, read by `shoalfit.latch` |
 | sim/noise_track.sp | track-state noise at the summing nodes, as node voltage and as frozen charge |
-| sim/noise_compare.sp | compare-phase noise at the preamplifier outputs and the preamplifier gain (`--flat`) |
+| sim/noise_compare.sp | compare-phase noise at the preamplifier outputs, the preamplifier gain and bandwidth, and the gm of pair, diode and bleed (`--flat`) |
 
 These are design runs, not sign-off. The specification's rows are judged by `signoff` on the extracted layout, and doc/first_cut.rst gives the figures of the first cut.
 
