@@ -12,10 +12,11 @@ NETLIST = build/netlist/comparator.spice
 SIZES = build/sizing/comparator.tcl
 GDS = build/gds/comparator.gds
 LEF = build/lef/comparator.lef
+GUARD_RING_REPORT = build/guard_ring/comparator.lyrdb
 
 RENDERER = $(wildcard src/shoalfit/*.py)
 
-.PHONY: all netlist layout signoff test golden clean
+.PHONY: all netlist layout guard-ring signoff test golden clean
 
 all: netlist layout
 
@@ -36,6 +37,9 @@ $(GDS) $(LEF) &: $(LAYOUT_SOURCES) $(SIZES)
 	    echo "make: Magic did not write $$view" >&2; rm -f $(GDS) $(LEF); exit 1; \
 	  fi; \
 	done
+
+guard-ring: $(GDS)
+	$(SHOALFIT) guard-ring $(GDS) --report $(GUARD_RING_REPORT)
 
 signoff: all
 	signoff run signoff/comparator.toml

@@ -96,6 +96,99 @@ of the corners. The ring is separate from the tap strip of row 3 and is tied
 to it, and so to vss, by a metal 2 strap on each side. Signals leave the
 ring in metal 2 over its sides.
 
+Guard-ring rule deck
+--------------------
+
+The KLayout deck ``rules/guard_ring.drc`` confirms that a closed ring of
+p-tap encloses the input pair and its dummies, and that licon, li, mcon and
+metal 1 run along the whole ring. It is run on the built layout by::
+
+    make guard-ring
+
+which calls ``shoalfit guard-ring build/gds/comparator.gds --report
+build/guard_ring/comparator.lyrdb``. The command prints the markers of each
+category and exits with status 1 on any marker. It exits with status 2, and
+no verdict, when the layout is missing or can not be read, when KLayout
+reports an error or is not found, when no report is written, or when the
+report lacks a category or holds an item it can not read.
+
+The deck finds the pair from the circuit. It extracts the nets from poly to
+metal 3, names them by their labels, and takes as the pair every transistor
+gate on ``xp`` or ``xn``, the summing nodes, which only the pair has as its
+gates. A marker shape drawn by the layout script would be placed from the
+same coordinates as the ring, so an error that moved the pair could move the
+marker with it, and Magic writes no annotation layer that is free of meaning
+for DRC and extraction. The dummies are the gates in line with the pair
+(overlapping its gates in y) within 2 um of one of them. The ring must
+enclose the bounding box of the diffusion of the pair and its dummies. A
+layout without a gate on either summing node stops the deck with an error,
+because the ring can then not be judged.
+
+P-tap is tap under psdm and outside nwell. The ring is the innermost loop of
+p-tap whose hole covers the box of the pair. Along that loop, li and metal 1
+must each close on themselves, with no gap of any length. The contacts are
+separate squares, so licon and mcon must leave no stretch of the ring longer
+than 0.7 um without a contact. Along each side they stand at a pitch of
+0.34 um (licon) and 0.36 um (mcon), and the rows stop short of the corners,
+where the present layout leaves 0.32 um and 0.42 um. Magic centres each row
+of contacts in its area, so with other sizes a corner gap can grow by up to
+a pitch. One missing contact (a gap of 0.51 or 0.55 um) is therefore not
+reported, and two adjacent missing contacts are.
+
+Every break is one marker item. The deck bridges breaks of up to 3 um and
+reports each bridge that the loop needs, so two gaps in one side give two
+items. A longer break is reported as the stretch of the ring that lies more
+than 1.5 um from the layer. When no closed ring encloses the pair, one item
+in category ``ring`` covers the box of the pair and its dummies, and the
+other layers are not judged.
+
+========  ==============================================================
+Category  Marker
+========  ==============================================================
+ring      no closed p-tap ring encloses the input pair and its dummies
+tap       break in the p-tap of the ring (tap, or psdm over it)
+licon     stretch of the ring longer than 0.7 um without licon
+li        break in li along the ring
+mcon      stretch of the ring longer than 0.7 um without mcon
+met1      break in metal 1 along the ring
+========  ==============================================================
+
+The deck does not check that the ring is tied to vss, nor any width or
+spacing, which the DRC of ``signoff run`` covers.
+
+``tests/test_guard_ring.py`` runs the deck on the built layout and on
+faults planted in copies of it by ``tests/cases/guard_ring_cases.py``. The
+script finds the ring as the one rectangular loop of p-tap in the flattened
+layout and edits its shapes. No planted layout is committed.
+
+==================  ===========================================  ==========
+Case                Change to the built layout                   Markers
+==================  ===========================================  ==========
+ring_removed        tap, licon, li, mcon and metal 1 of the      ring 1
+                    ring removed
+ring_moved_aside    every layer of the ring moved right by half  ring 1
+                    its width
+dummy_outside       left side moved in past the gate of the      ring 1
+                    left dummy
+tap_gap             1 um of tap removed across the left side     tap 1
+tap_gaps_two_sides  the same on the left and right sides         tap 2
+psdm_gap            1 um of psdm removed across the left side    tap 1
+li_gap              1 um of li removed across the top side       li 1
+met1_side_removed   metal 1 removed along the right side         met1 1
+met1_cut            a 5 nm cut in metal 1 across the left side   met1 1
+licon_side_removed  licon removed along the left side            licon 1
+mcon_side_removed   mcon removed along the top side              mcon 1
+licon_gap_0p700     a gap of exactly 0.700 um between licon      none
+licon_gap_0p705     a gap of 0.705 um between licon              licon 1
+labels_removed      labels xp and xn removed                     error
+==================  ===========================================  ==========
+
+The tests also give the command a missing layout, a text file and a GDS cut
+short, a missing deck, a deck that writes no report, and garbled reports,
+and each of these fails. Every case gave the markers of the table in the
+``pytest`` run of ``tests/test_guard_ring.py`` on this layout, and the built
+layout gave no marker.
+
 Routing
 -------
 

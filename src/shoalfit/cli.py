@@ -3,9 +3,11 @@ import sys
 from pathlib import Path
 
 from shoalfit import spice
+from shoalfit.guard_ring import RULES, GuardRingError, run_deck
 from shoalfit.render import RenderError, read_template, render_netlist, render_tcl, write_outputs
 from shoalfit.sizing import SizingError, load_sizing
 
+EXIT_MARKERS = 1
 EXIT_ERROR = 2
 
 
@@ -41,6 +43,15 @@ def build_parser():
     sim.add_argument("--folder", help="run folder, emptied first (default build/sim/DECK_CORNER)")
     sim.add_argument("--flat", action="store_true", help="include the subcircuit body at the top level")
     sim.add_argument("--temp", type=float, help="temperature in degrees C in place of the corner's")
+
+    guard_ring = commands.add_parser(
+        "guard-ring",
+        help="run the guard-ring rule deck on a layout and list its markers",
+        description="Run the guard-ring rule deck in KLayout; any marker fails with exit status 1.",
+    )
+    guard_ring.add_argument("layout", metavar="GDS", help="layout of the comparator")
+    guard_ring.add_argument("--report", required=True, help="KLayout report database to write")
+    guard_ring.add_argument("--rules", default=RULES, help=f"rule deck (default {RULES})")
     return parser
 
 
@@ -69,6 +80,20 @@ def run_render(arguments):
     write_outputs([(arguments.netlist, netlist_text), (arguments.tcl, tcl_text)])
 
 
+def run_guard_ring(arguments):
+    markers = run_deck(arguments.layout, arguments.report, arguments.rules)
+    total = sum(len(found) for found in markers.values())
+    print("| category | markers |")
+    print("| --- | --- |")
+    for category, found in markers.items():
+        print(f"| {category} | {len(found)} |")
+    for category, found in markers.items():
+        for value in found:
+            print(f"{category}: {value}")
+    print(f"guard ring: {total} marker{'' if total == 1 else 's'} in {arguments.report}")
+    return EXIT_MARKERS if total else 0
+
+
 def main(argv=None):
     parser = build_parser()
     arguments = parser.parse_args(argv)
@@ -77,11 +102,13 @@ def main(argv=None):
             run_render(arguments)
         elif arguments.command == "sim":
             run_sim(arguments)
+        elif arguments.command == "guard-ring":
+            return run_guard_ring(arguments)
     except (SizingError, RenderError) as error:
         for message in error.messages:
             print(f"shoalfit: error: {message}", file=sys.stderr)
         return EXIT_ERROR
-    except spice.SpiceError as error:
+    except (spice.SpiceError, GuardRingError) as error:
         print(f"shoalfit: error: {error}", file=sys.stderr)
         return EXIT_ERROR
     return 0

@@ -36,6 +36,7 @@ This builds everything under build/ and then runs `signoff run signoff/comparato
 | `make` or `make all` | the netlist, the layout and the LEF view |
 | `make netlist` | build/netlist/comparator.spice and build/sizing/comparator.tcl |
 | `make layout` | build/gds/comparator.gds, build/lef/comparator.lef and build/mag/ |
+| `make guard-ring` | the markers of the guard-ring rule deck on build/gds/comparator.gds, failing on any |
 | `make signoff` | the sign-off verdict |
 | `make test` | the test results |
 | `make golden` | tests/cases/first_cut.spice rewritten from tests/cases/first_cut.toml |
@@ -50,7 +51,7 @@ The renderer can be run on its own:
 
     make test
 
-The tests run with pytest after a full build, because the layout tests read the built GDS. The simulation tests run ngspice and take about six minutes. The renderer tests take their inputs from tests/cases/. The file tests/cases/first_cut.spice is the expected netlist for tests/cases/first_cut.toml and is compared byte for byte, so `make golden` must be run after an intended change to the renderer or to that case.
+The tests run with pytest after a full build, because the layout tests read the built GDS. The simulation tests run ngspice and take about six minutes. The renderer tests take their inputs from tests/cases/. The guard-ring tests run the rule deck on the built layout and on copies of it with the ring broken in known ways, which tests/cases/guard_ring_cases.py writes into a temporary folder; doc/layout.rst lists them. The file tests/cases/first_cut.spice is the expected netlist for tests/cases/first_cut.toml and is compared byte for byte, so `make golden` must be run after an intended change to the renderer or to that case.
 
 ## Design runs
 
@@ -77,8 +78,9 @@ These are design runs, not sign-off. The specification's rows are judged by `sig
 | sizing/ | the device sizes |
 | cells/ | the netlist template |
 | layout/ | the Magic layout script |
+| rules/ | the guard-ring rule deck (KLayout) |
 | signoff/ | the sign-off configuration and the pending list |
 | src/shoalfit/ | the sizing tool |
 | sim/ | design runs |
 | tests/ | the tests, with their inputs in tests/cases/ |
-| doc/ | the first cut, the layout and the design review |
+| doc/ | the first cut, the layout with its guard-ring deck, and the design review |
