@@ -135,12 +135,15 @@ of contacts in its area, so with other sizes a corner gap can grow by up to
 a pitch. One missing contact (a gap of 0.51 or 0.55 um) is therefore not
 reported, and two adjacent missing contacts are.
 
-Every break is one marker item. The deck bridges breaks of up to 3 um and
-reports each bridge that the loop needs, so two gaps in one side give two
-items. A longer break is reported as the stretch of the ring that lies more
-than 1.5 um from the layer. When no closed ring encloses the pair, one item
-in category ``ring`` covers the box of the pair and its dummies, and the
-other layers are not judged.
+Every break is one marker item. A loop whose pieces touch only at a corner
+point is broken. The deck bridges breaks of up to 3 um and reports each
+bridge that the loop needs, so two gaps in one side give two items. A break
+that a bridge can not close, because it is longer or lies at a corner, is
+reported as each stretch of the ring that lies more than 0.2 um from the
+layer. When no closed ring encloses the pair, one item in category ``ring``
+covers the box of the pair and its dummies, and the other layers are not
+judged. A gap in the tap longer than 3 um is reported in this way, because
+the deck then has no ring to follow.
 
 ========  ==============================================================
 Category  Marker
@@ -158,36 +161,46 @@ spacing, which the DRC of ``signoff run`` covers.
 
 ``tests/test_guard_ring.py`` runs the deck on the built layout and on
 faults planted in copies of it by ``tests/cases/guard_ring_cases.py``. The
-script finds the ring as the one rectangular loop of p-tap in the flattened
-layout and edits its shapes. No planted layout is committed.
+script finds the ring as the one rectangular loop of p-tap in the layout and
+edits the flattened shapes. No planted layout is committed.
 
-==================  ===========================================  ==========
-Case                Change to the built layout                   Markers
-==================  ===========================================  ==========
-ring_removed        tap, licon, li, mcon and metal 1 of the      ring 1
-                    ring removed
-ring_moved_aside    every layer of the ring moved right by half  ring 1
-                    its width
-dummy_outside       left side moved in past the gate of the      ring 1
-                    left dummy
-tap_gap             1 um of tap removed across the left side     tap 1
-tap_gaps_two_sides  the same on the left and right sides         tap 2
-psdm_gap            1 um of psdm removed across the left side    tap 1
-li_gap              1 um of li removed across the top side       li 1
-met1_side_removed   metal 1 removed along the right side         met1 1
-met1_cut            a 5 nm cut in metal 1 across the left side   met1 1
-licon_side_removed  licon removed along the left side            licon 1
-mcon_side_removed   mcon removed along the top side              mcon 1
-licon_gap_0p700     a gap of exactly 0.700 um between licon      none
-licon_gap_0p705     a gap of 0.705 um between licon              licon 1
-labels_removed      labels xp and xn removed                     error
-==================  ===========================================  ==========
+===================  ==========================================  ==========
+Case                 Change to the built layout                  Markers
+===================  ==========================================  ==========
+ring_removed         tap, licon, li, mcon and metal 1 of the     ring 1
+                     ring removed
+ring_moved_aside     every layer of the ring moved right by      ring 1
+                     half its width
+dummy_outside        left side moved in past the gate of the     ring 1
+                     left dummy
+dummy_at_reach       left dummy moved onto the ring, its gate    ring 1
+                     2.000 um from the pair
+dummy_past_reach     the same at 2.005 um, where it is no        none
+                     longer a dummy of the pair
+tap_gap              1 um of tap removed across the left side    tap 1
+tap_gaps_two_sides   the same on the left and right sides        tap 2
+tap_gap_3p000        3.000 um of tap removed, the longest        tap 1
+                     bridged break
+tap_gap_3p005        3.005 um of tap removed                     ring 1
+tap_corner_removed   tap removed at the lower left corner,       tap 1
+                     leaving the sides touching at a point
+psdm_gap             1 um of psdm removed across the left side   tap 1
+li_gap               1 um of li removed across the top side      li 1
+li_removed           li removed along the whole ring             li 1
+met1_side_removed    metal 1 removed along the right side        met1 1
+met1_corner_removed  metal 1 removed at the upper right corner   met1 1
+met1_cut             a 5 nm cut in metal 1 across the left side  met1 1
+licon_side_removed   licon removed along the left side           licon 1
+mcon_side_removed    mcon removed along the top side             mcon 1
+licon_gap_0p700      a gap of exactly 0.700 um between licon     none
+licon_gap_0p705      a gap of 0.705 um between licon             licon 1
+labels_removed       labels xp and xn removed                    error
+===================  ==========================================  ==========
 
 The tests also give the command a missing layout, a text file and a GDS cut
 short, a missing deck, a deck that writes no report, and garbled reports,
-and each of these fails. Every case gave the markers of the table in the
-``pytest`` run of ``tests/test_guard_ring.py`` on this layout, and the built
-layout gave no marker.
+and each of these fails. The markers of the table are those of the CI run
+that landed the deck, in which the built layout gave no marker.
 
 Routing
 -------

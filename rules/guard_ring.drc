@@ -18,6 +18,7 @@ summing_nodes = %w(xp xn)
 contact_gap = 0.7
 dummy_reach = 2.0
 bridge = 1.5
+margin = 0.2
 
 nwell = input(64, 20)
 diff = input(65, 20)
@@ -67,13 +68,15 @@ centre = devices.bbox.center
 probe = polygon_layer
 probe.insert(RBA::DBox::new(centre.x - 0.005, centre.y - 0.005, centre.x + 0.005, centre.y + 0.005))
 
+# A loop whose pieces touch only at a corner point does not close, so the
+# shapes lose one database unit before their holes are taken.
 def closes_round(shapes, target)
-  !shapes.holes.covering(target).is_empty?
+  !shapes.sized(-1).holes.covering(target).is_empty?
 end
 
 # innermost loop of shapes whose hole covers target, as a band
 def loop_round(shapes, target)
-  hole = shapes.holes.covering(target)
+  hole = shapes.sized(-1).holes.covering(target)
   hole.is_empty? and return nil
   smallest = hole.data.each.min_by(&:area)
   inner = polygon_layer
@@ -81,11 +84,17 @@ def loop_round(shapes, target)
   shapes.interacting(inner).not_inside(inner)
 end
 
+# breaks of up to twice bridge closed
+def bridged_over(shapes, bridge)
+  shapes.sized(bridge.um).sized(-bridge.um)
+end
+
 # Where a bridged copy closes, each bridging fill that the loop needs is
-# one break.  Longer breaks are the stretches of the band more than
-# bridge from the layer.
-def breaks(shapes, band, target, bridge)
-  bridged = shapes.sized(bridge.um).sized(-bridge.um)
+# one break.  Otherwise each stretch of the band more than margin from the
+# layer is one, which also finds a break at a corner, where a bridge can
+# not close the loop.
+def breaks(shapes, band, target, bridge, margin)
+  bridged = bridged_over(shapes, bridge)
   markers = polygon_layer
   if closes_round(bridged, target)
     fills = bridged - shapes
@@ -95,7 +104,7 @@ def breaks(shapes, band, target, bridge)
       closes_round(bridged - one, target) or markers.insert(fill)
     end
   else
-    markers = band - shapes.sized(bridge.um)
+    markers = band - shapes.sized(margin.um)
   end
   markers.is_empty? and markers = band.extents
   markers
@@ -107,10 +116,9 @@ found = { "ring" => none, "tap" => none, "licon" => none, "li" => none, "mcon" =
 
 band = loop_round(ptap, pair_box)
 if !band
-  bridged = ptap.sized(bridge.um).sized(-bridge.um)
-  band = loop_round(bridged, pair_box)
+  band = loop_round(bridged_over(ptap, bridge), pair_box)
   if band
-    found["tap"] = breaks(ptap, band, probe, bridge)
+    found["tap"] = breaks(ptap, band, probe, bridge, margin)
   else
     found["ring"] = pair_box
   end
@@ -119,11 +127,11 @@ end
 if band
   { "licon" => licon, "mcon" => mcon }.each do |name, contacts|
     chain = (contacts & band).sized((contact_gap / 2).um)
-    closes_round(chain, probe) or found[name] = breaks(chain, band, probe, bridge)
+    closes_round(chain, probe) or found[name] = breaks(chain, band, probe, bridge, margin)
   end
   { "li" => li, "met1" => met1 }.each do |name, metal|
     along = metal & band
-    closes_round(along, probe) or found[name] = breaks(along, band, probe, bridge)
+    closes_round(along, probe) or found[name] = breaks(along, band, probe, bridge, margin)
   end
 end
 

@@ -1,3 +1,4 @@
+import os
 import shutil
 from pathlib import Path
 
@@ -7,6 +8,13 @@ from shoalfit.cli import main
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
+
+
+def source_environment():
+    """The environment with src/ on PYTHONPATH, for a child process that imports shoalfit."""
+    environment = dict(os.environ)
+    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT / "src"), environment.get("PYTHONPATH")]))
+    return environment
 
 
 class Case:

@@ -1,16 +1,13 @@
-import os
 import subprocess
 import sys
 
-from conftest import ROOT
+from conftest import source_environment
 
 
 def run_module(*arguments, cwd):
-    environment = dict(os.environ)
-    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT / "src"), environment.get("PYTHONPATH")]))
     return subprocess.run(
         [sys.executable, "-m", "shoalfit", *arguments],
-        cwd=cwd, env=environment, capture_output=True, text=True, timeout=60,
+        cwd=cwd, env=source_environment(), capture_output=True, text=True, timeout=60,
     )
 
 

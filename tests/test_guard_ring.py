@@ -1,11 +1,9 @@
-import os
-import shutil
 import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, source_environment
 from shoalfit.cli import main
 from shoalfit.guard_ring import CATEGORIES, GuardRingError, read_report, run_deck
 
@@ -18,11 +16,18 @@ PLANTED = {
     "ring_removed": {"ring": 1},
     "ring_moved_aside": {"ring": 1},
     "dummy_outside": {"ring": 1},
+    "dummy_at_reach": {"ring": 1},
+    "dummy_past_reach": {},
     "tap_gap": {"tap": 1},
     "tap_gaps_two_sides": {"tap": 2},
+    "tap_gap_3p000": {"tap": 1},
+    "tap_gap_3p005": {"ring": 1},
+    "tap_corner_removed": {"tap": 1},
     "psdm_gap": {"tap": 1},
     "li_gap": {"li": 1},
+    "li_removed": {"li": 1},
     "met1_side_removed": {"met1": 1},
+    "met1_corner_removed": {"met1": 1},
     "met1_cut": {"met1": 1},
     "licon_side_removed": {"licon": 1},
     "mcon_side_removed": {"mcon": 1},
@@ -112,13 +117,11 @@ def test_make_guard_ring_fails_on_a_bad_layout(tmp_path, layout):
     gds = tmp_path / f"{layout}.gds"
     if layout == "garbled":
         gds.write_text("this is not a layout\n")
-    environment = dict(os.environ)
-    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT / "src"), environment.get("PYTHONPATH")]))
     # -o keeps make from rebuilding the layout in place of the given one
     result = subprocess.run(
         ["make", "-C", str(ROOT), "-o", str(gds), "guard-ring", f"GDS={gds}",
          f"GUARD_RING_REPORT={tmp_path / 'report.lyrdb'}", f"SHOALFIT={sys.executable} -m shoalfit"],
-        env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600,
+        env=source_environment(), stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600,
     )
     assert result.returncode != 0
     assert f"{layout}.gds" in result.stderr

@@ -28,11 +28,10 @@ def as_region(area):
 
 
 class Ring:
-    def __init__(self, path):
+    def __init__(self, path, prepare=None):
         self.layout = pya.Layout()
         self.layout.read(path)
         self.top = self.layout.top_cell()
-        self.top.flatten(-1, True)
 
         ptap = (self.region(TAP) & self.region(PSDM)) - self.region(NWELL)
         loops = [polygon for polygon in ptap.merged().each() if polygon.holes() > 0]
@@ -53,6 +52,10 @@ class Ring:
             "top": pya.Box(outer.left, inner.top, outer.right, outer.top),
         }
 
+        if prepare:
+            prepare(self)
+        self.top.flatten(-1, True)
+
     def dbu(self, microns):
         return round(microns / self.layout.dbu)
 
@@ -60,7 +63,13 @@ class Ring:
         return self.top.shapes(self.layout.layer(*layer))
 
     def region(self, layer):
-        return pya.Region(self.shapes(layer))
+        return pya.Region(self.top.begin_shapes_rec(self.layout.layer(*layer)))
+
+    def gates_inside(self):
+        gates = (self.region(POLY) & self.region(DIFF)) & pya.Region(self.inner)
+        if gates.is_empty():
+            raise RuntimeError("guard_ring_cases: no gate inside the ring")
+        return sorted((polygon.bbox() for polygon in gates.each()), key=lambda box: box.left)
 
     def replace(self, layer, region):
         shapes = self.shapes(layer)
@@ -102,12 +111,22 @@ def ring_moved_aside(ring):
 # The left side is moved in past the gate of the leftmost device inside the
 # ring, which is the left dummy of the pair.
 def dummy_outside(ring):
-    gates = (ring.region(POLY) & ring.region(DIFF)) & pya.Region(ring.inner)
-    if gates.is_empty():
-        raise RuntimeError("guard_ring_cases: no gate inside the ring")
-    leftmost = min((polygon.bbox() for polygon in gates.each()), key=lambda box: box.left)
     side = ring.sides["left"]
-    ring.move_ring(side, leftmost.right + ring.dbu(0.005) - side.left)
+    ring.move_ring(side, ring.gates_inside()[0].right + ring.dbu(0.005) - side.left)
+
+
+# The left dummy is moved left, before the layout is flattened, until its
+# gate stands `spacing` um from the gate beside it.
+def dummy_moved(spacing):
+    def prepare(ring):
+        dummy, neighbour = ring.gates_inside()[:2]
+        centre = dummy.center()
+        found = [instance for instance in ring.top.each_inst() if instance.bbox().contains(centre)]
+        if not found:
+            raise RuntimeError("guard_ring_cases: no instance holds the left dummy gate")
+        holder = min(found, key=lambda instance: abs(instance.bbox().center().x - centre.x))
+        holder.transform(pya.Trans(neighbour.left - dummy.right - ring.dbu(spacing), 0))
+    return prepare
 
 
 def tap_gap(ring):
@@ -119,6 +138,16 @@ def tap_gaps_two_sides(ring):
     ring.cut(TAP, ring.window("right", 1.0))
 
 
+def tap_gap_long(length):
+    def plant(ring):
+        ring.cut(TAP, ring.window("left", length))
+    return plant
+
+
+def tap_corner_removed(ring):
+    ring.cut(TAP, pya.Box(ring.outer.left, ring.outer.bottom, ring.inner.left, ring.inner.bottom))
+
+
 def psdm_gap(ring):
     ring.cut(PSDM, ring.window("left", 1.0))
 
@@ -127,8 +156,16 @@ def li_gap(ring):
     ring.cut(LI, ring.window("top", 1.0))
 
 
+def li_removed(ring):
+    ring.cut(LI, ring.band)
+
+
 def met1_side_removed(ring):
     ring.cut(MET1, ring.sides["right"])
+
+
+def met1_corner_removed(ring):
+    ring.cut(MET1, pya.Box(ring.inner.right, ring.inner.top, ring.outer.right, ring.outer.top))
 
 
 def met1_cut(ring):
@@ -179,9 +216,14 @@ CASES = {
     "dummy_outside": dummy_outside,
     "tap_gap": tap_gap,
     "tap_gaps_two_sides": tap_gaps_two_sides,
+    "tap_gap_3p000": tap_gap_long(3.000),
+    "tap_gap_3p005": tap_gap_long(3.005),
+    "tap_corner_removed": tap_corner_removed,
     "psdm_gap": psdm_gap,
     "li_gap": li_gap,
+    "li_removed": li_removed,
     "met1_side_removed": met1_side_removed,
+    "met1_corner_removed": met1_corner_removed,
     "met1_cut": met1_cut,
     "licon_side_removed": licon_side_removed,
     "mcon_side_removed": mcon_side_removed,
@@ -190,9 +232,18 @@ CASES = {
     "labels_removed": labels_removed,
 }
 
+# cases that change the layout before it is flattened
+PREPARED = {
+    "dummy_at_reach": dummy_moved(2.000),
+    "dummy_past_reach": dummy_moved(2.005),
+}
+
 os.makedirs(output, exist_ok=True)
 for name, plant in CASES.items():
     ring = Ring(input)
     plant(ring)
     ring.write(os.path.join(output, f"{name}.gds"))
+    print(f"guard_ring_cases: wrote {name}")
+for name, prepare in PREPARED.items():
+    Ring(input, prepare).write(os.path.join(output, f"{name}.gds"))
     print(f"guard_ring_cases: wrote {name}")
