@@ -3,7 +3,7 @@
 #
 #   klayout -b -r tests/cases/guard_ring_cases.py -rd input=build/gds/comparator.gds -rd output=DIR
 #
-# writes DIR/NAME.gds for every case in CASES.  Errors are raised as
+# writes DIR/NAME.gds for every case in CASES and PREPARED.  Errors are raised as
 # RuntimeError, because KLayout exits 0 on SystemExit.
 
 import os
@@ -126,6 +126,9 @@ def dummy_moved(spacing):
             raise RuntimeError("guard_ring_cases: no instance holds the left dummy gate")
         holder = min(found, key=lambda instance: abs(instance.bbox().center().x - centre.x))
         holder.transform(pya.Trans(neighbour.left - dummy.right - ring.dbu(spacing), 0))
+        gates = ring.region(POLY) & ring.region(DIFF)
+        if not any(polygon.bbox().right == neighbour.left - ring.dbu(spacing) for polygon in gates.each()):
+            raise RuntimeError("guard_ring_cases: the left dummy gate did not move as planned")
     return prepare
 
 
