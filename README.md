@@ -51,7 +51,7 @@ The renderer can be run on its own:
 
     make test
 
-The tests run with pytest after a full build, because the layout tests read the built GDS. The renderer tests take their inputs from tests/cases/. The guard-ring tests run the rule deck on the built layout and on copies of it with the ring broken in known ways, which tests/cases/guard_ring_cases.py writes into a temporary folder. doc/layout.rst lists them. In the clean-clone run of .ci/run on 2026-12-20 that landed the guard-ring deck, `make test` ran 128 tests in 8 minutes on 8 cores, most of it in the ngspice tests. tests/test_guard_ring.py alone took 81 s in a run in the work tree. The file tests/cases/first_cut.spice is the expected netlist for tests/cases/first_cut.toml and is compared byte for byte, so `make golden` must be run after an intended change to the renderer or to that case.
+The tests run with pytest after a full build, because the layout tests read the built GDS. The renderer tests take their inputs from tests/cases/. The guard-ring tests run the rule deck on the built layout and on copies of it with the ring broken in known ways, which tests/cases/guard_ring_cases.py writes into a temporary folder. doc/layout.rst lists them. In the clean-clone run of .ci/run at commit 3716ebc on 2026-12-20, `make test` ran 128 tests in 7 minutes on 8 cores, most of it in the ngspice tests. tests/test_guard_ring.py alone took 81 s in a run in the work tree. The file tests/cases/first_cut.spice is the expected netlist for tests/cases/first_cut.toml and is compared byte for byte, so `make golden` must be run after an intended change to the renderer or to that case.
 
 ## Design runs
 
