@@ -40,12 +40,20 @@ PLANTED = {
 def planted(tmp_path_factory):
     assert GDS.is_file(), f"{GDS} is missing; run make layout first"
     folder = tmp_path_factory.mktemp("guard_ring_cases")
-    result = subprocess.run(
-        ["klayout", "-b", "-r", str(CASE_SCRIPT), "-rd", f"input={GDS}", "-rd", f"output={folder}"],
-        stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600,
-    )
+    result = write_cases(GDS, folder)
     assert result.returncode == 0, result.stdout + result.stderr
     return folder
+
+
+def write_cases(layout, folder):
+    return subprocess.run(
+        ["klayout", "-b", "-r", str(CASE_SCRIPT), "-rd", f"input={layout}", "-rd", f"output={folder}"],
+        stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600,
+    )
+
+
+def guard_ring(layout, folder):
+    return main(["guard-ring", str(layout), "--report", str(folder / "report.lyrdb"), "--rules", str(RULES)])
 
 
 def counts(markers):
@@ -63,7 +71,7 @@ def test_planted_case(planted, tmp_path, case):
 
 
 def test_markers_fail_the_command(planted, tmp_path, capsys):
-    status = main(["guard-ring", str(planted / "tap_gap.gds"), "--report", str(tmp_path / "report.lyrdb"), "--rules", str(RULES)])
+    status = guard_ring(planted / "tap_gap.gds", tmp_path)
     out = capsys.readouterr().out
     assert status == 1
     assert "| tap | 1 |" in out
@@ -77,7 +85,7 @@ def test_a_layout_without_summing_node_labels_stops_the_deck(planted, tmp_path):
 
 
 def test_a_missing_layout_fails(tmp_path, capsys):
-    status = main(["guard-ring", str(tmp_path / "absent.gds"), "--report", str(tmp_path / "report.lyrdb"), "--rules", str(RULES)])
+    status = guard_ring(tmp_path / "absent.gds", tmp_path)
     assert status == 2
     assert "absent.gds: no such layout" in capsys.readouterr().err
 
@@ -89,7 +97,7 @@ def test_a_garbled_layout_fails(tmp_path, capsys, garble):
         layout.write_text("this is not a layout\n")
     else:
         layout.write_bytes(GDS.read_bytes()[:5000])
-    status = main(["guard-ring", str(layout), "--report", str(tmp_path / "report.lyrdb"), "--rules", str(RULES)])
+    status = guard_ring(layout, tmp_path)
     assert status == 2
     assert "klayout stopped with exit status 1" in capsys.readouterr().err
     assert not (tmp_path / "report.lyrdb").exists()
@@ -177,9 +185,6 @@ def test_a_garbled_report_fails(tmp_path, text, message):
 
 
 def test_the_case_script_refuses_a_layout_without_a_ring(tmp_path, planted):
-    result = subprocess.run(
-        ["klayout", "-b", "-r", str(CASE_SCRIPT), "-rd", f"input={planted / 'ring_removed.gds'}", "-rd", f"output={tmp_path}"],
-        stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600,
-    )
+    result = write_cases(planted / "ring_removed.gds", tmp_path)
     assert result.returncode != 0
     assert "expected one p-tap ring" in result.stdout + result.stderr
