@@ -13,10 +13,11 @@ SIZES = build/sizing/comparator.tcl
 GDS = build/gds/comparator.gds
 LEF = build/lef/comparator.lef
 GUARD_RING_REPORT = build/guard_ring/comparator.lyrdb
+STAGE = stages/stage_1p5b_2msps.toml
 
 RENDERER = $(wildcard src/shoalfit/*.py)
 
-.PHONY: all netlist layout guard-ring signoff test golden clean
+.PHONY: all netlist layout guard-ring study signoff test golden clean
 
 all: netlist layout
 
@@ -40,6 +41,9 @@ $(GDS) $(LEF) &: $(LAYOUT_SOURCES) $(SIZES)
 
 guard-ring: $(GDS)
 	$(SHOALFIT) guard-ring $(GDS) --report $(GUARD_RING_REPORT)
+
+study: $(NETLIST)
+	$(SHOALFIT) study aperture $(STAGE) --netlist $(NETLIST) --pending signoff/pending
 
 signoff: all
 	signoff run signoff/comparator.toml

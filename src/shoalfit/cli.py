@@ -1,13 +1,16 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
-from shoalfit import spice
+from shoalfit import aperture, spice
 from shoalfit.guard_ring import RULES, GuardRingError, run_deck
 from shoalfit.render import RenderError, read_template, render_netlist, render_tcl, write_outputs
 from shoalfit.sizing import SizingError, load_sizing
+from shoalfit.stage import StageError, load_stage
 
 EXIT_MARKERS = 1
+EXIT_MISSED = 1
 EXIT_ERROR = 2
 
 
@@ -52,6 +55,25 @@ def build_parser():
     guard_ring.add_argument("layout", metavar="GDS", help="layout of the comparator")
     guard_ring.add_argument("--report", required=True, help="KLayout report database to write")
     guard_ring.add_argument("--rules", default=RULES, help=f"rule deck (default {RULES})")
+
+    study = commands.add_parser(
+        "study",
+        help="run a study of the stage and the comparator",
+        description="Run one of the tool's studies.",
+    )
+    studies = study.add_subparsers(dest="study", required=True, metavar="STUDY", parser_class=Parser)
+    matching = studies.add_parser(
+        "aperture",
+        help="match the comparator's sampling network to the MDAC's at every corner",
+        description="Model the MDAC switches and the auto-zeroed preamplifier from operating points, then run a step "
+        "and a full-scale sine into both sampling networks at every corner.",
+    )
+    matching.add_argument("stage", metavar="STAGE", help="stage file (TOML)")
+    matching.add_argument("--netlist", default="build/netlist/comparator.spice", help="comparator netlist")
+    matching.add_argument("--folder", default="build/study/aperture", help="parent of the run folders")
+    matching.add_argument("--csv", default="build/study/aperture.csv", help="table to write")
+    matching.add_argument("--pending", help="open items; a missed check listed as release:aperture:CHECK:CORNER does not fail")
+    matching.add_argument("--jobs", type=int, default=min(6, os.cpu_count() or 1), help="ngspice runs at once")
     return parser
 
 
@@ -94,6 +116,29 @@ def run_guard_ring(arguments):
     return EXIT_MARKERS if total else 0
 
 
+def run_aperture(arguments):
+    stage = load_stage(arguments.stage)
+    pending = aperture.read_pending(arguments.pending)
+    result = aperture.run_study(stage, arguments.netlist, arguments.folder, arguments.jobs)
+    aperture.write_csv(result.rows, arguments.csv)
+    for line in aperture.table(result.rows, stage.aperture_share):
+        print(line)
+    print()
+    for label, field, largest, magnitude in (
+        ("largest equation (2) error", "error_eq2", True, True),
+        ("largest epsilon", "epsilon", True, True),
+        ("slowest auto-zero loop", "tau_autozero", True, False),
+        ("slowest MDAC network", "tau_mdac", True, False),
+    ):
+        print(f"{label}: {aperture.worst(result.rows, field, largest, magnitude)}")
+    print()
+    lines, passed = aperture.judge(result.checks, pending)
+    for line in lines:
+        print(line)
+    print(f"aperture study: {'pass' if passed else 'FAIL'}; table in {arguments.csv}")
+    return 0 if passed else EXIT_MISSED
+
+
 def main(argv=None):
     parser = build_parser()
     arguments = parser.parse_args(argv)
@@ -104,11 +149,13 @@ def main(argv=None):
             run_sim(arguments)
         elif arguments.command == "guard-ring":
             return run_guard_ring(arguments)
-    except (SizingError, RenderError) as error:
+        elif arguments.command == "study":
+            return run_aperture(arguments)
+    except (SizingError, RenderError, StageError, aperture.Refused) as error:
         for message in error.messages:
             print(f"shoalfit: error: {message}", file=sys.stderr)
         return EXIT_ERROR
-    except (spice.SpiceError, GuardRingError) as error:
+    except (spice.SpiceError, GuardRingError, aperture.ApertureError) as error:
         print(f"shoalfit: error: {error}", file=sys.stderr)
         return EXIT_ERROR
     return 0

@@ -53,7 +53,7 @@ def flatten(netlist_text):
     return "\n".join(kept) + "\n"
 
 
-def deck_text(template, corner_name, netlist, temp=None):
+def deck_text(template, corner_name, netlist, temp=None, parameters=None):
     lines = template.splitlines()
     if not lines or lines[0].startswith("."):
         raise SpiceError("a deck must begin with its title line")
@@ -64,6 +64,7 @@ def deck_text(template, corner_name, netlist, temp=None):
         f".lib {model_library()} {setting.process}",
         f".temp {setting.temp:g}",
         f".param vdd={setting.vdd:g}",
+        *(f".param {name}={value:.9g}" for name, value in (parameters or {}).items()),
         f".include {Path(netlist).resolve()}",
     ]
     return "\n".join([lines[0], *header, *lines[1:]]) + "\n"
@@ -78,7 +79,7 @@ def figures(output):
     return found
 
 
-def run(deck, corner_name, folder, netlist, flat=False, temp=None):
+def run(deck, corner_name, folder, netlist, flat=False, temp=None, parameters=None):
     """Run one deck at one corner in an emptied folder and return its printed figures."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
@@ -93,7 +94,7 @@ def run(deck, corner_name, folder, netlist, flat=False, temp=None):
     if flat:
         (folder / "flat.spice").write_text(flatten(Path(netlist).read_text()))
         netlist = folder / "flat.spice"
-    (folder / "deck.sp").write_text(deck_text(Path(deck).read_text(), corner_name, netlist, temp))
+    (folder / "deck.sp").write_text(deck_text(Path(deck).read_text(), corner_name, netlist, temp, parameters))
     result = subprocess.run(
         ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL
     )
