@@ -19,7 +19,7 @@ Findings of the first review
      - The MDAC switch SWG, an nfet 0.5/0.15 at 0.9 V with its body at vss, is nearly off at tt and off at ss, so the MDAC does not settle, the Section III hand formula gives a negative resistance and epsilon is near -0.95.
      - high
      - SWG is an nfet 0.42/0.15 to a summing-node common mode of 0.5 V. The stage module refuses a stage whose switches have no positive overdrive, whose network does not settle in the track phase, or whose fin τ exceeds 0.1, at any corner, and stops on a negative or non-finite resistance.
-     - Nothing yet. The stage model and aperture study (``release:stage-model``).
+     - ``tests/test_aperture.py``: ``test_switch_without_overdrive_is_refused`` (the stage of this row, ``tests/cases/stage_r1_swg.toml``, refused at tt and ss), ``test_mdac_network_that_does_not_settle_is_refused``, ``test_fin_tau_just_above_the_limit_is_refused``, ``test_overdrive_just_below_zero_is_refused``, ``test_settling_just_short_of_a_thousandth_is_refused``, ``test_negative_or_non_finite_resistance_stops`` and ``test_hand_formula_against_the_operating_point``. The aperture study at three corners (``make study``, in CI), which measured R_SWG at 4.05, 11.22 and 2.24 kΩ at tt, ss and ff at commit 597545b (doc/aperture.rst).
    * - R2
      - The offset budget left out the divider α = Cinf/(Cinf + Crf + Cp) at the summing node, so 2 mV sigma at the node is 4.4 mV at the pins and 3 sigma misses the 10 mV row.
      - high
@@ -44,7 +44,7 @@ Findings of the first review
      - An aperture bound of 0.398 gave the aperture error the whole correction range, which the comparator offset also used.
      - medium
      - The correction range is split into Vref/8 for aperture error, 50 mV for comparator offset, noise and kickback, and 12.5 mV for MDAC offset. The aperture share gives epsilon < 0.199 at fin τ = 0.1.
-     - Nothing yet. Stage-model tests of the shares and of the paper's 0.199 (``release:stage-model``).
+     - ``tests/test_stage.py``: ``test_paper_bound_is_reproduced_to_three_digits``, ``test_stage_bound_follows_from_the_aperture_share``, ``test_shares_just_past_the_correction_range_fail`` and ``test_shares_just_short_of_the_correction_range_fail``. The study checks the equation (2) error against the 62.5 mV share at every corner (``aperture:share``), and |ε| against 0.199 at tt (``aperture:epsilon:tt``), which the first cut misses at +0.256 (``release:aperture:epsilon:tt``).
    * - R7
      - A kickback figure taken only as the difference of two instances is a few µV on every design, so the row can not fail.
      - medium
@@ -54,7 +54,7 @@ Findings of the first review
      - An nfet auto-zero switch at the summing-node voltage measures about 350 kΩ at ss, so the auto-zero loop settles only to about 5% inside p1e.
      - high
      - The auto-zero switches are transmission gates, and the tool checks at every corner that the loop settles in ten time constants inside p1e.
-     - The transmission gates are in ``cells/comparator.spice.in``. The settling check is part of the aperture study (``release:stage-model``), and the offset bench at ss (``release:bench-offset_3sigma``).
+     - The transmission gates are in ``cells/comparator.spice.in``. The aperture study checks ten time constants inside p1e at every corner (``aperture:autozero``, ``make study``), and took 81.0, 184.3 and 46.5 ns of the 236 ns at tt, ss and ff at commit 597545b. ``tests/test_aperture.py``: ``test_autozero_loop_just_past_ten_time_constants_fails``, ``test_preamplifier_impedance_against_a_hand_figure`` and ``test_preamplifier_model_against_the_ac_impedance``. The offset bench at ss is not built (``release:bench-offset_3sigma``).
 
 Cases of the second review
 --------------------------

@@ -9,7 +9,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from shoalfit import spice
-from shoalfit.stage import FIN_TAU_LIMIT, SETTLING_ACCURACY, aperture_error
+from shoalfit.stage import FIN_TAU_LIMIT, SETTLING_ACCURACY, StageError, aperture_error
 
 SWITCH_DECK = "sim/aperture_switch.sp"
 PREAMP_DECK = "sim/aperture_preamp.sp"
@@ -38,10 +38,8 @@ class ApertureError(RuntimeError):
     pass
 
 
-class Refused(ApertureError):
-    def __init__(self, messages):
-        self.messages = list(messages)
-        super().__init__("\n".join(self.messages))
+class Refused(StageError):
+    pass
 
 
 @dataclass(frozen=True)

@@ -126,7 +126,7 @@ def run_aperture(arguments):
     print()
     for label, field, largest, magnitude in (
         ("largest equation (2) error", "error_eq2", True, True),
-        ("largest epsilon", "epsilon", True, True),
+        ("largest magnitude of epsilon", "epsilon", True, True),
         ("slowest auto-zero loop", "tau_autozero", True, False),
         ("slowest MDAC network", "tau_mdac", True, False),
     ):
@@ -151,7 +151,7 @@ def main(argv=None):
             return run_guard_ring(arguments)
         elif arguments.command == "study":
             return run_aperture(arguments)
-    except (SizingError, RenderError, StageError, aperture.Refused) as error:
+    except (SizingError, RenderError, StageError) as error:
         for message in error.messages:
             print(f"shoalfit: error: {message}", file=sys.stderr)
         return EXIT_ERROR

@@ -4,7 +4,7 @@
 
 The comparator serves the sub-ADC of a 1.5-bit pipeline stage that runs at 2 MS/s on SKY130. An auto-zeroed NMOS-pair preamplifier with PMOS diode loads and bleed current sources drives a regenerative latch whose outputs return to zero. Only the nfet_01v8, pfet_01v8 and cap_mim_m3_1 devices are used.
 
-Every transistor and capacitor size is kept in sizing/comparator.toml. The `shoalfit` tool checks those sizes against the sky130 grid and device limits, renders the netlist template cells/comparator.spice.in with them, and exports the same values as Tcl for the Magic layout script. The netlist and the layout are therefore drawn from one set of numbers.
+The stage that the comparator serves is described in stages/stage_1p5b_2msps.toml, which the tool reads to match the comparator's sampling network to the MDAC's (doc/aperture.rst). Every transistor and capacitor size is kept in sizing/comparator.toml. The `shoalfit` tool checks those sizes against the sky130 grid and device limits, renders the netlist template cells/comparator.spice.in with them, and exports the same values as Tcl for the Magic layout script. The netlist and the layout are therefore drawn from one set of numbers.
 
 ## Sizing file
 
@@ -37,6 +37,7 @@ This builds everything under build/ and then runs `signoff run signoff/comparato
 | `make netlist` | build/netlist/comparator.spice and build/sizing/comparator.tcl |
 | `make layout` | build/gds/comparator.gds, build/lef/comparator.lef and build/mag/ |
 | `make guard-ring` | the markers of the guard-ring rule deck on build/gds/comparator.gds, failing on any |
+| `make study` | the aperture study of the stage and the rendered netlist, and build/study/aperture.csv |
 | `make signoff` | the sign-off verdict |
 | `make test` | the test results |
 | `make golden` | tests/cases/first_cut.spice rewritten from tests/cases/first_cut.toml |
@@ -69,12 +70,19 @@ The decks in sim/ characterise the comparator on the rendered netlist, or on an 
 | sim/noise_track.sp | track-state noise at the summing nodes, as node voltage and as frozen charge |
 | sim/noise_compare.sp | compare-phase noise at the preamplifier outputs, the preamplifier gain and bandwidth, and the gm of pair, diode and bleed (`--flat`) |
 
+The aperture study runs three more decks at every corner, sim/aperture_switch.sp (the MDAC switches and the points of the hand formula), sim/aperture_preamp.sp (the preamplifier's operating point and summing-node impedance, flat) and sim/aperture_networks.sp (a step and a sine into both sampling networks):
+
+    shoalfit study aperture stages/stage_1p5b_2msps.toml --pending signoff/pending
+
+It prints a table for each corner, writes build/study/aperture.csv, and fails on a missed check that signoff/pending does not list as `release:aperture:CHECK:CORNER`. A stage file with a bad key, or a stage whose switches do not conduct or whose MDAC network does not settle, stops it with exit status 2. doc/aperture.rst gives the models and the results.
+
 These are design runs, not sign-off. The specification's rows are judged by `signoff` on the extracted layout, and doc/first_cut.rst gives the figures of the first cut.
 
 ## Repository layout
 
 | folder | contents |
 | --- | --- |
+| stages/ | the pipeline stage that the comparator serves |
 | sizing/ | the device sizes |
 | cells/ | the netlist template |
 | layout/ | the Magic layout script |
@@ -83,4 +91,4 @@ These are design runs, not sign-off. The specification's rows are judged by `sig
 | src/shoalfit/ | the sizing tool |
 | sim/ | design runs |
 | tests/ | the tests, with their inputs in tests/cases/ |
-| doc/ | the first cut, the layout with its guard-ring deck, and the design review |
+| doc/ | the first cut, the layout with its guard-ring deck, the aperture study, and the design review |
