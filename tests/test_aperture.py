@@ -296,6 +296,8 @@ def test_preamplifier_model_against_the_ac_impedance(study_tt):
     result = study_tt.rows[0]
     assert result.z_preamp_model == pytest.approx(result.z_preamp_ac, rel=0.05)
     assert result.tau_autozero > result.c_summing * result.z_preamp_ac
+    # Crf equals Cinf in the first cut, and the pair gate and switches add some tens of fF
+    assert 2 * result.c_input < result.c_summing < 2 * result.c_input + 40e-15
 
 
 def test_step_time_constants_against_the_models(study_tt):

@@ -246,7 +246,7 @@ def step_response(time, charge, start, step, name):
     """First moment of the normalised step response (Elmore delay) and charge per volt."""
     final = charge[-1]
     if not math.isfinite(final) or final * step <= 0:
-        raise ApertureError(f"{name}: the step moved no charge through the sampling switch")
+        raise ApertureError(f"{name}: the step moved no charge through the sampling switch in its own direction")
     late = interpolate(time, charge, time[0] + 0.9 * (time[-1] - time[0]))
     if abs(final - late) > DRIFT_LIMIT * abs(final):
         raise ApertureError(f"{name}: the step response has not settled by the end of the run")
@@ -292,8 +292,8 @@ class CornerResult:
 CSV_UNITS = {
     "vdd": "v", "temp": "c", "r_swg_op": "ohm", "r_swg_hand": "ohm", "r_swi_op": "ohm", "r_swi_hand": "ohm",
     "swg_overdrive": "v", "swi_overdrive": "v", "swi_top_overdrive": "v", "r_input": "ohm", "r_autozero": "ohm",
-    "z_preamp_model": "ohm", "z_preamp_ac": "ohm", "c_summing": "f", "tau_autozero": "s", "tau_mdac_model": "s",
-    "tau_mdac": "s", "tau_comparator_model": "s", "tau_comparator": "s", "c_input": "f", "error_eq2": "v",
+    "z_preamp_model": "ohm", "z_preamp_ac": "ohm", "c_summing": "farad", "tau_autozero": "s", "tau_mdac_model": "s",
+    "tau_mdac": "s", "tau_comparator_model": "s", "tau_comparator": "s", "c_input": "farad", "error_eq2": "v",
     "error_sine": "v",
 }
 
