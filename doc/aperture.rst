@@ -76,7 +76,7 @@ Every model is evaluated from ngspice operating points at the corners of ``src/s
      - Source
    * - R_SWG, R_SWI from .op
      - ``sim/aperture_switch.sp``: 1 mV across the switch at its own bias (SWG with both ends at Vcm1 and its gate at vdd, SWI at the input common mode with its gate at the input plus vdd, body at vss), divided by the current. This includes the source and drain series resistance of the kit model, which 1/gds leaves out (4.05 kΩ against 3.62 kΩ for SWG at tt).
-   * - R_SWG, R_SWI by hand
+   * - R_SWG, R_SWI from the formula
      - The formula of Section III, R = L/(µn Cox W (Vgs − Vt)), with Vt = Vt0 + γ (√(2φF + Vsb) − √(2φF)) and 2φF = 0.8 V. For each geometry and corner, µn Cox W/L and Vt0 come from the triode conductance at Vsb = 0 with the gate at vdd and at vdd − 0.5 V, and γ from the conductance at Vsb = 1 V. The formula is then applied at the switch's own Vgs and Vsb.
    * - overdrive of SWG and SWI
      - Vgs minus the threshold that the kit model reports at the switch's bias. SWI is also checked at the top of the input range, the common mode plus Vref/2.
@@ -96,7 +96,7 @@ The step run is long enough for 60 model time constants, and a step response tha
 Refusals and checks
 -------------------
 
-The stage is refused, with exit status 2 and nothing written, when at any corner a switch has no positive overdrive, the MDAC network τ_MDAC = Cs (R_SWI + R_SWG) from .op needs more than the 236 ns of track to settle to 0.1% (6.9 τ), or fin τ exceeds 0.1. A resistance that is negative or not finite, from .op or from the hand formula, stops the tool with the same status, and so does a run that fails or prints too little.
+The stage is refused, with exit status 2 and no table written, when at any corner a switch has no positive overdrive, the MDAC network τ_MDAC = Cs (R_SWI + R_SWG) from .op needs more than the 236 ns of track to settle to 0.1% (6.9 τ), or fin τ exceeds 0.1. A resistance that is negative or not finite, from .op or from the hand formula, stops the tool with the same status, and so does a run that fails or prints too little.
 
 The study then judges each corner.
 
@@ -126,9 +126,9 @@ The table below is the output of ``make study`` at commit 597545b on the first-c
 
    * - Corner
      - R_SWG .op
-     - R_SWG hand
+     - R_SWG formula
      - R_SWI .op
-     - R_SWI hand
+     - R_SWI formula
      - Z model
      - Z .ac
      - τ MDAC

@@ -288,8 +288,8 @@ def study_tt(tmp_path_factory):
 
 def test_hand_formula_against_the_operating_point(study_tt):
     result = study_tt.rows[0]
-    assert 0.75 < result.r_swg_hand / result.r_swg_op < 1.33
-    assert 0.75 < result.r_swi_hand / result.r_swi_op < 1.33
+    assert 0.75 < result.r_swg_formula / result.r_swg_op < 1.33
+    assert 0.75 < result.r_swi_formula / result.r_swi_op < 1.33
 
 
 def test_preamplifier_model_against_the_ac_impedance(study_tt):
@@ -347,3 +347,42 @@ def test_mdac_network_that_does_not_settle_is_refused(tmp_path):
     assert result.returncode == 2, result.stdout + result.stderr
     refusals = [line for line in result.stderr.splitlines() if "refused" in line]
     assert len(refusals) == 1 and "stage refused at ss: MDAC network settles to 0.1%" in refusals[0]
+
+
+SWITCH_TT = {
+    "swg_r_op": 4050.82, "swi_r_op": 210.26, "swi_top_r_op": 214.17, "swg_vth": 0.8678, "swi_vth": 0.8483,
+    "swi_top_vth": 0.8721, "swg_g_full": 4.352e-4, "swg_g_low": 2.947e-4, "swg_g_fit": 3.767e-4,
+    "swi_g_full": 5.278e-3, "swi_g_low": 3.533e-3, "swi_g_fit": 4.719e-3,
+}
+PREAMP_TT = {
+    "pair_gm": 5.292e-5, "pair_gds": 4.87e-7, "load_gm": 4.956e-6, "load_gds": 3.6e-8, "bleed_gds": 4.2e-8,
+    "az_g": 5.088e-5, "input_g": 9.92e-5, "ac_g": 5.261e-5, "ac_c": 2.194e-13,
+}
+
+
+def test_operating_point_figures_of_tt_give_the_models():
+    result, refusals = aperture.corner_models(load_stage(STAGE), "tt", SWITCH_TT, PREAMP_TT)
+    assert refusals == []
+    assert result.tau_mdac_model == pytest.approx(1e-12 * (4050.82 + 210.26))
+    assert result.r_swg_formula == pytest.approx(3809, rel=2e-3)
+    assert result.swg_overdrive == pytest.approx(1.3 - 0.8678)
+
+
+@pytest.mark.parametrize("figures, name, value, fragment", [
+    ("preamp", "ac_g", -5e-5, "from .ac at tt"),
+    ("preamp", "az_g", 0.0, "auto-zero switch from .op at tt is inf"),
+    ("preamp", "input_g", math.nan, "input switch"),
+    ("switch", "swg_r_op", -4050.0, "R_SWG from .op"),
+])
+def test_operating_point_that_gives_no_positive_resistance_stops(figures, name, value, fragment):
+    switch, preamp = dict(SWITCH_TT), dict(PREAMP_TT)
+    (switch if figures == "switch" else preamp)[name] = value
+    with pytest.raises(ApertureError, match=fragment.replace("(", r"\(").replace(".", r"\.")):
+        aperture.corner_models(load_stage(STAGE), "tt", switch, preamp)
+
+
+def test_switch_threshold_above_its_gate_drive_is_refused_before_any_resistance():
+    switch = dict(SWITCH_TT, swg_vth=1.301, swg_r_op=-1.0)
+    result, refusals = aperture.corner_models(load_stage(STAGE), "tt", switch, PREAMP_TT)
+    assert result is None
+    assert [check.key for check in refusals] == ["overdrive_swg"]

@@ -15,7 +15,7 @@ SWITCH_DECK = "sim/aperture_switch.sp"
 PREAMP_DECK = "sim/aperture_preamp.sp"
 NETWORKS_DECK = "sim/aperture_networks.sp"
 
-# hand-formula fit: a lowered gate drive and a reversed body, both in volts
+# hand-formula fit: a lowered gate drive and a source-body bias, in volts
 VGS_STEP = 0.5
 VSB_FIT = 1.0
 PHI2F = 0.8
@@ -74,6 +74,10 @@ def positive_resistance(name, corner, value):
     if not math.isfinite(value) or value <= 0:
         raise ApertureError(f"{name} at {corner} is {value:.4g} ohm; a resistance must be positive and finite")
     return value
+
+
+def reciprocal(value):
+    return math.inf if value == 0 else 1.0 / value
 
 
 def preamp_impedance(pair_gm, pair_gds, load_gm, load_gds, bleed_gds, az_g):
@@ -266,9 +270,9 @@ class CornerResult:
     vdd: float
     temp: float
     r_swg_op: float
-    r_swg_hand: float
+    r_swg_formula: float
     r_swi_op: float
-    r_swi_hand: float
+    r_swi_formula: float
     swg_overdrive: float
     swi_overdrive: float
     swi_top_overdrive: float
@@ -290,7 +294,7 @@ class CornerResult:
 
 
 CSV_UNITS = {
-    "vdd": "v", "temp": "c", "r_swg_op": "ohm", "r_swg_hand": "ohm", "r_swi_op": "ohm", "r_swi_hand": "ohm",
+    "vdd": "v", "temp": "c", "r_swg_op": "ohm", "r_swg_formula": "ohm", "r_swi_op": "ohm", "r_swi_formula": "ohm",
     "swg_overdrive": "v", "swi_overdrive": "v", "swi_top_overdrive": "v", "r_input": "ohm", "r_autozero": "ohm",
     "z_preamp_model": "ohm", "z_preamp_ac": "ohm", "c_summing": "farad", "tau_autozero": "s", "tau_mdac_model": "s",
     "tau_mdac": "s", "tau_comparator_model": "s", "tau_comparator": "s", "c_input": "farad", "error_eq2": "v",
@@ -377,9 +381,8 @@ def switch_models(stage, corner, figures):
     swi_top_vgs = vdd + (top if stage.swi.boosted else 0.0) - top
     return {
         "swg_vgs": swg_vgs, "swi_vgs": swi_vgs, "swi_top_vgs": swi_top_vgs,
-        "r_swg_hand": swg_model.resistance(swg_vgs, vcm1),
-        "r_swi_hand": swi_model.resistance(swi_vgs, vcm),
-        "swg_model": swg_model, "swi_model": swi_model,
+        "r_swg_formula": swg_model.resistance(swg_vgs, vcm1),
+        "r_swi_formula": swi_model.resistance(swi_vgs, vcm),
     }
 
 
@@ -398,13 +401,13 @@ def corner_models(stage, corner, switch, preamp):
 
     r_swg = positive_resistance("R_SWG from .op", corner, switch["swg_r_op"])
     r_swi = positive_resistance("R_SWI from .op", corner, switch["swi_r_op"])
-    positive_resistance("R_SWG from the hand formula", corner, models["r_swg_hand"])
-    positive_resistance("R_SWI from the hand formula", corner, models["r_swi_hand"])
-    r_input = positive_resistance("input switch from .op", corner, 1.0 / preamp["input_g"])
-    r_autozero = positive_resistance("auto-zero switch from .op", corner, 1.0 / preamp["az_g"])
+    positive_resistance("R_SWG from the hand formula", corner, models["r_swg_formula"])
+    positive_resistance("R_SWI from the hand formula", corner, models["r_swi_formula"])
+    r_input = positive_resistance("input switch from .op", corner, reciprocal(preamp["input_g"]))
+    r_autozero = positive_resistance("auto-zero switch from .op", corner, reciprocal(preamp["az_g"]))
     z_model = positive_resistance("preamplifier impedance from .op", corner, preamp_impedance(
         preamp["pair_gm"], preamp["pair_gds"], preamp["load_gm"], preamp["load_gds"], preamp["bleed_gds"], preamp["az_g"]))
-    z_ac = positive_resistance("preamplifier impedance from .ac", corner, 1.0 / preamp["ac_g"])
+    z_ac = positive_resistance("preamplifier impedance from .ac", corner, reciprocal(preamp["ac_g"]))
     c_summing = preamp["ac_c"]
     if not math.isfinite(c_summing) or c_summing <= 0:
         raise ApertureError(f"summing-node capacitance from .ac at {corner} is {c_summing:.4g} F; it must be positive")
@@ -412,7 +415,7 @@ def corner_models(stage, corner, switch, preamp):
     tau_mdac_model = stage.sampling_capacitance * (r_swg + r_swi)
     result = CornerResult(
         corner=corner, vdd=setting.vdd, temp=setting.temp,
-        r_swg_op=r_swg, r_swg_hand=models["r_swg_hand"], r_swi_op=r_swi, r_swi_hand=models["r_swi_hand"],
+        r_swg_op=r_swg, r_swg_formula=models["r_swg_formula"], r_swi_op=r_swi, r_swi_formula=models["r_swi_formula"],
         swg_overdrive=refusals[0].value, swi_overdrive=refusals[1].value, swi_top_overdrive=refusals[2].value,
         r_input=r_input, r_autozero=r_autozero, z_preamp_model=z_model, z_preamp_ac=z_ac, c_summing=c_summing,
         tau_autozero=autozero_tau(c_summing, r_autozero, preamp["pair_gm"], preamp["load_gm"]),
@@ -564,14 +567,14 @@ def judge(checks, pending):
 
 
 def table(rows, share):
-    head = ("corner", "R_SWG op (kΩ)", "R_SWG hand (kΩ)", "R_SWI op (Ω)", "R_SWI hand (Ω)", "Z model (kΩ)",
+    head = ("corner", "R_SWG op (kΩ)", "R_SWG formula (kΩ)", "R_SWI op (Ω)", "R_SWI formula (Ω)", "Z model (kΩ)",
             "Z .ac (kΩ)", "τ MDAC (ns)", "τ comparator (ns)", "epsilon", "eq. (2) (mV)", "sine (mV)",
             "share (mV)", "10 τ auto-zero (ns)")
     lines = ["| " + " | ".join(head) + " |", "|" + " --- |" * len(head)]
     for row in rows:
         cells = (
-            row.corner, f"{row.r_swg_op / 1e3:.2f}", f"{row.r_swg_hand / 1e3:.2f}", f"{row.r_swi_op:.0f}",
-            f"{row.r_swi_hand:.0f}", f"{row.z_preamp_model / 1e3:.2f}", f"{row.z_preamp_ac / 1e3:.2f}",
+            row.corner, f"{row.r_swg_op / 1e3:.2f}", f"{row.r_swg_formula / 1e3:.2f}", f"{row.r_swi_op:.0f}",
+            f"{row.r_swi_formula:.0f}", f"{row.z_preamp_model / 1e3:.2f}", f"{row.z_preamp_ac / 1e3:.2f}",
             f"{row.tau_mdac * 1e9:.3f}", f"{row.tau_comparator * 1e9:.3f}", f"{row.epsilon:+.3f}",
             f"{row.error_eq2 * 1e3:+.3f}", f"{row.error_sine * 1e3:+.3f}", f"{share * 1e3:g}",
             f"{AUTOZERO_TIME_CONSTANTS * row.tau_autozero * 1e9:.1f}",
