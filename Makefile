@@ -1,7 +1,12 @@
-SHOALFIT ?= shoalfit
+VENV = .venv
+VENV_TOOL = $(VENV)/bin/shoalfit
+SHOALFIT ?= $(VENV_TOOL)
+PYTHON = $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON = $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+
+# the rules that run the tool wait for the virtual environment only when the tool is taken from it
+TOOL = $(if $(filter $(abspath $(VENV_TOOL)),$(abspath $(SHOALFIT))),$(VENV_TOOL))
 
 SIZING = sizing/comparator.toml
 TEMPLATE = cells/comparator.spice.in
@@ -17,15 +22,22 @@ STAGE = stages/stage_1p5b_2msps.toml
 
 RENDERER = $(wildcard src/shoalfit/*.py)
 
-.PHONY: all netlist layout guard-ring study signoff test golden clean
+.PHONY: all venv netlist layout guard-ring study signoff test golden clean
 
 all: netlist layout
+
+venv: $(VENV_TOOL)
+
+# Remove the tool when the install fails, so that the next make tries again.
+$(VENV_TOOL):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -e ".[test]" || { rm -f $@; exit 1; }
 
 netlist: $(NETLIST) $(SIZES)
 
 layout: $(GDS) $(LEF)
 
-$(NETLIST) $(SIZES) &: $(SIZING) $(TEMPLATE) $(RENDERER)
+$(NETLIST) $(SIZES) &: $(SIZING) $(TEMPLATE) $(RENDERER) | $(TOOL)
 	$(SHOALFIT) render $(SIZING) --template $(TEMPLATE) --netlist $(NETLIST) --tcl $(SIZES)
 
 # Remove the old views first, so a Magic run that stops early cannot leave a stale GDS or LEF behind.
@@ -39,19 +51,20 @@ $(GDS) $(LEF) &: $(LAYOUT_SOURCES) $(SIZES)
 	  fi; \
 	done
 
-guard-ring: $(GDS)
+guard-ring: $(GDS) | $(TOOL)
 	$(SHOALFIT) guard-ring $(GDS) --report $(GUARD_RING_REPORT)
 
-study: $(NETLIST)
+study: $(NETLIST) | $(TOOL)
 	$(SHOALFIT) study aperture $(STAGE) --netlist $(NETLIST) --pending signoff/pending
 
-signoff: all
-	signoff run signoff/comparator.toml
+# The fault builds run make in a copy of the project, with the tool taken from PATH.
+signoff: venv all
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/comparator.toml
 
-test: all
+test: venv all
 	$(PYTHON) -m pytest -q tests
 
-golden:
+golden: | $(TOOL)
 	$(SHOALFIT) render tests/cases/first_cut.toml --template tests/cases/first_cut.spice.in \
 	  --netlist tests/cases/first_cut.spice --tcl build/golden/first_cut.tcl
 

@@ -67,7 +67,7 @@ The correction range of the 1.5-bit stage is ±Vref/4 = ±125 mV. The paper's fi
 Models
 ------
 
-Every model is evaluated from ngspice operating points at the corners of ``src/shoalfit/spice.py`` (tt at 1.80 V and 25 °C, ss at 1.60 V and 100 °C, ff at 1.95 V and -40 °C). The runs use the process corner of the model library only, not the resistor and capacitor corners of the specification.
+Every model is evaluated from ngspice operating points at the corners of ``signoff/comparator.limits.toml`` (tt at 1.80 V and 25 °C, ss at 1.60 V and 100 °C, ff at 1.95 V and -40 °C). The runs use the process corner of the model library with typical resistors and capacitors, because the MDAC's sampling capacitors are ideal in these decks and the capacitor corner would move the comparator's MIM capacitors alone.
 
 .. list-table::
    :header-rows: 1

@@ -29,17 +29,17 @@ Findings of the first review
      - ``.noise`` in the compare state has no path from the input and no DC path at the summing nodes, so every design fails the noise row.
      - high
      - ``.noise`` runs in the track state on the differential summing node from 1 MHz to 10 GHz and is divided by the pin-to-node gain measured in the same deck. S2 and S3 below change what the bench integrates.
-     - Nothing yet. The noise bench, with its gain compared with Cinf/(Cinf + Crf + Cp) (``release:bench-noise``).
+     - ``benches/noise.sp`` (bench ``noise`` in signoff), which runs ``.noise`` in track and in compare and measures α by transient. ``tests/test_noise_bench.py``: ``test_alpha_against_the_capacitor_divider`` (α 0.4172 at tt on the schematic against 0.472 from Cinf/(Cinf + Crf + Cp)). The row is met on the extracted netlist (doc/benches.rst).
    * - R4
      - A decision-time bench that reads a held output sees no edge when a decision repeats, and the hold latch shows the MDAC the previous decision for t_pre.
      - high
      - The outputs return to zero, both low while lat is low. Each bench instance first decides the opposite way at 20 mV, then at 1 mV, and the rising edge of the output that must rise is timed. A wrong decision prints no value.
-     - The return-to-zero output stage is in ``cells/comparator.spice.in``, and ``tests/test_latch.py`` runs it through alternating decisions at 1 mV. The decision-time bench is not built (``release:bench-decision_time``).
+     - The return-to-zero output stage is in ``cells/comparator.spice.in``, and ``tests/test_latch.py`` runs it through alternating decisions at 1 mV. ``benches/transient.sp`` times each instance's 1 mV decision after an opposite one. ``tests/test_transient_bench.py``: ``test_wrong_output_rising_prints_no_decision_time``.
    * - R5
      - With one auto-zero switch open, every trial of a ±125 mV offset search decides the same way, so the bench printed no value instead of a large offset.
      - high
      - The search spans ±500 mV from an operating point taken at the opposite threshold, and every trial runs a full period.
-     - Nothing yet. The offset bench and the two faults (``release:bench-offset_3sigma``, ``release:fault-mis_sized_pair``, ``release:fault-az_switch_open``).
+     - ``benches/offset.sp`` and ``tests/test_offset_bench.py`` (a search that never changes its decision prints no offset). The two ``[[fault]]`` entries in ``signoff/comparator.toml``, both caught by ``spec:offset_3sigma`` (doc/benches.rst). With one auto-zero switch open the trip point moved by 31.7, 67.3 and 30.4 mV at tt, ss and ff in nominal runs of the offset bench on the extracted faulted copy, less than the plan expected but far outside the row.
    * - R6
      - An aperture bound of 0.398 gave the aperture error the whole correction range, which the comparator offset also used.
      - medium
@@ -49,12 +49,12 @@ Findings of the first review
      - A kickback figure taken only as the difference of two instances is a few µV on every design, so the row can not fail.
      - medium
      - Kickback is taken on each instance with the MDAC's 1 pF load, at the fall of p1e and as its largest value during p2. The two-instance difference is a second figure.
-     - Nothing yet. The transient bench, compared once with a hand estimate of the auto-zero charge injection (``release:bench-kickback``).
+     - ``benches/transient.sp`` with ``benches/kickback.py`` prints the differential kick on each instance, the single-pin kick and the two-instance difference (``tests/test_kickback.py``). ``test_sampling_kick_on_the_extracted_layout_against_the_clock_coupling`` compares the kick at the sampling instant with the charge that the p1e clock lines couple into the Cinf bottom plates, which sets it in this layout (doc/benches.rst).
    * - R8
      - An nfet auto-zero switch at the summing-node voltage measures about 350 kΩ at ss, so the auto-zero loop settles only to about 5% inside p1e.
      - high
      - The auto-zero switches are transmission gates, and the tool checks at every corner that the loop settles in ten time constants inside p1e.
-     - The transmission gates are in ``cells/comparator.spice.in``. The aperture study checks ten time constants inside p1e at every corner (``aperture:autozero``, ``make study``), and took 81.0, 184.3 and 46.5 ns of the 236 ns at tt, ss and ff at commit 597545b. ``tests/test_aperture.py``: ``test_autozero_loop_just_past_ten_time_constants_fails``, ``test_preamplifier_impedance_against_a_hand_figure`` and ``test_preamplifier_model_against_the_ac_impedance``. The offset bench at ss is not built (``release:bench-offset_3sigma``).
+     - The transmission gates are in ``cells/comparator.spice.in``. The aperture study checks ten time constants inside p1e at every corner (``aperture:autozero``, ``make study``), and took 81.0, 184.3 and 46.5 ns of the 236 ns at tt, ss and ff at commit 597545b. ``tests/test_aperture.py``: ``test_autozero_loop_just_past_ten_time_constants_fails``, ``test_preamplifier_impedance_against_a_hand_figure`` and ``test_preamplifier_model_against_the_ac_impedance``. signoff runs the offset bench at tt only. A nominal run of it at ss on the extracted netlist gave +0.78 mV (``benches/offset.sp`` through ``spice.run``).
 
 Cases of the second review
 --------------------------
@@ -72,14 +72,57 @@ Each case was tried with the shortest simulation that shows it, on the schematic
    * - S1
      - A return-to-zero latch with plain inverters on its precharged nodes raises both outputs at 1 mV. The losing output peaked at 1.20 V at ss and 1.06 V at tt. A gated stage of unskewed gates still let the winning output rise through vdd/2 twice at ss. The case held.
      - Each output is a NOR of its own latch node and the inverse of the other node. The NOR has strong nfets and weak series pfets and the inverters have strong pfets and a weak nfet, so an output rises only once its own node is well below the other. At 1 mV the winner rises once at every corner and the loser stays under 17 mV. The decision-time bench must print no value when the losing output leaves a valid low (0.1 vdd) while lat is high, and must time the winning output at its last rising vdd/2 crossing.
-     - ``tests/test_latch.py`` (first cut at ss, the unskewed stage and the plain inverters as failing variants). The bench rule waits for the decision-time bench (``release:bench-decision_time``).
+     - ``tests/test_latch.py`` (first cut at ss, the unskewed stage and the plain inverters as failing variants). ``benches/transient.sp`` applies the rule, and ``test_wrong_output_rising_prints_no_decision_time`` covers it.
    * - S2
      - The compare-phase noise of the preamplifier is not gated by any row. At tt the first cut shows 4.57 mV rms on the preamplifier outputs with a gain of 9.61, which is 0.48 mV at the summing node and 1.15 mV at the pins with α = 0.414, above the plan's 0.4 mV estimate. Together with the frozen track-state noise this gives about 1.3 mV at the pins. A hand estimate from the operating point (gm of 52.9, 4.96 and 21.1 µS for pair, diode and bleed, γ = 0.7, output resistance 181 kΩ, 120 MHz bandwidth) gives 3.4 mV at the outputs and a gain of 9.6. The case held.
      - The noise bench must print noise.noise_mv as the root sum of squares of the frozen track-state noise and the compare-phase noise, both referred to the pins, and print the two parts as further figures. The first cut is expected to miss the row until the sizing search lowers the compare-phase noise.
-     - Not built yet (``release:bench-noise``).
+     - ``benches/noise.sp`` prints noise_frozen_mv, noise_compare_mv and noise_mv. ``tests/test_noise_bench.py``: ``test_total_is_the_root_sum_of_squares_of_the_parts``, ``test_compare_part_against_the_design_deck`` and ``test_part_that_can_not_be_measured_leaves_no_total``.
    * - S3
      - In track the differential summing-node voltage carries 0.548 mV rms at tt, but the charge that the fall of p1e freezes, referred to the node, is 0.242 mV. At the pins these are 1.32 mV and 0.58 mV, so a figure taken from the node voltage fails a good design. A hand estimate of the frozen part, the square root of 2kT/Ctot with Ctot = 249 fF, gives 0.18 mV, and the auto-zero loop adds the rest. The case held.
      - The noise bench must take as output the differential node charge over the total node capacitance, the node voltage less (Cinf times the Cinf bottom-plate voltage plus Crf times the Crf bottom-plate voltage) over Ctot, and divide it by the measured pin-to-node gain.
-     - Not built yet (``release:bench-noise``).
+     - ``benches/noise.sp`` takes the charge output. ``test_frozen_part_against_kt_over_c`` (0.576 mV against 0.437 mV from the square root of 2kT/Ctot over α, at tt on the schematic).
 
 The figures of S1 come from ``python -m shoalfit.latch --corner ss`` and ``--corner tt`` on the first-cut netlist and on the two variants that ``tests/test_latch.py`` builds. The figures of S2 and S3 come from ``shoalfit sim sim/noise_compare.sp --corner tt --flat`` and ``shoalfit sim sim/noise_track.sp --corner tt``, with α = 0.4145 from ``shoalfit sim sim/gain.sp --corner tt``. These runs use the process corner of the model library only, not the resistor and capacitor corners of the specification.
+They were also run without the kit's ngspice setting ``ngbehavior=hsa``, which signoff applies and design runs now apply too. Under it the preamplifier gain of the schematic at tt is 11.0 rather than 9.8, because ``nf`` then divides the total width of the multi-finger pair, tail and bleed devices into fingers.
+
+Cases of the review of the change after the first cut
+------------------------------------------------------
+
+The first cut was measured on its extracted netlist, and the plan was changed for what that showed. C1 and C2 come from the measurements, C3 to C7 from a review of the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - What was found
+     - Resolution
+     - Covered by
+   * - C1
+     - No bench loaded outp and outn, so offset and decision time were signed off unloaded. An unequal load that shifts the latch trip by 20 mV adds 4.7 mV at the pins.
+     - Each output drives any load up to 30 fF (README, Ports). The offset bench runs with 30 fF on outp and then on outn and takes the worse trip shift.
+     - ``benches/offset.sp`` and ``test_worse_load_case_is_picked_with_its_sign`` (both orders). In the signoff run of doc/benches.rst the two load cases gave the same trip point in all 40 samples, because the output stage isolates the latch from its load.
+   * - C2
+     - Kickback read at one instant sees a fraction of the kick, which peaks about 2 ns after p1e starts to fall.
+     - The figure is the largest deviation over the window from the start of the fall of p1e to the start of the fall of p1, and over the whole of p2.
+     - ``benches/kickback.py``; ``tests/test_kickback.py`` (a peak 2 ns after the edge is caught, one just outside is not, the larger peak wins in both orders, a missing or garbled waveform fails). On the extracted first cut the peak falls 1.6 ns after the edge starts.
+   * - C3
+     - A single-pin figure fails a good design, because the common-mode kick enters neither differential sample.
+     - The row is the differential deviation, and the single-pin deviation is a further figure.
+     - ``kickback_mv`` and ``kickback_pin_mv`` of ``benches/transient.sp`` (1.18 and 2.59 mV at tt, 0.98 and 3.40 mV at ff).
+   * - C4
+     - Cband alone can not close the noise row at ss, because the settling-noise product is fixed by gm and α.
+     - Cband, the tail current and t_pre are sized together by the search, which checks the settling-noise product.
+     - Not built (``release:sizing-search``). The first cut meets the noise row on its extracted netlist without Cband (0.763 mV at ss), because the layout adds about 20 fF to each preamplifier output.
+   * - C5
+     - The first cut was expected to miss the noise row at about 1.3 mV.
+     - The row stays pending until it is met.
+     - ``benches/noise.sp``. The extracted first cut meets the row (0.755, 0.763 and 0.724 mV), so no row is pending.
+   * - C6
+     - 30 fF on both outputs is legal and the slowest case for decision time.
+     - Decision time and supply run with 30 fF on both outputs.
+     - ``benches/transient.sp``; ``test_decision_time_with_30_ff_is_longer_than_unloaded``.
+   * - C7
+     - Corners taken only from the limits file drop ss at 1.60 V and -40 °C.
+     - The stage file names margin corners that gate nothing.
+     - ``ss_cold`` in ``stages/stage_1p5b_2msps.toml``, validated by ``tests/test_stage.py`` and run through ``shoalfit sim --stage`` in ``tests/test_spice.py``. The search's summary table is not built (``release:sizing-search``).

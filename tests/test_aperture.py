@@ -326,6 +326,60 @@ def test_switch_without_overdrive_is_refused(tmp_path):
     assert not (tmp_path / "aperture.csv").exists()
 
 
+class Stopped(Exception):
+    pass
+
+
+TWO_CORNERS = """
+[[corner]]
+name = "ff"
+process = "ff"
+vdd = 1.95
+temp = -40
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.80
+temp = 25
+"""
+
+
+@pytest.mark.parametrize("limits, expected", [
+    (None, ["tt", "ss", "ff"]),
+    (TWO_CORNERS, ["ff", "tt"]),
+])
+def test_study_runs_the_corners_of_the_limits_file_by_default(tmp_path, monkeypatch, limits, expected):
+    if limits:
+        (tmp_path / "limits.toml").write_text(limits)
+        monkeypatch.setattr(spice, "LIMITS", tmp_path / "limits.toml")
+    labels, settings = [], []
+
+    def record(tasks, jobs, progress):
+        for label, function in tasks:
+            labels.append(label)
+            function()
+        raise Stopped
+
+    monkeypatch.setattr(aperture, "run_parallel", record)
+    monkeypatch.setattr(spice, "run", lambda deck, corner, *arguments, **options: settings.append(corner))
+    netlist = render_comparator(ROOT / "sizing" / "comparator.toml", tmp_path)
+    here = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        with pytest.raises(Stopped):
+            aperture.run_study(load_stage(STAGE), netlist, tmp_path / "runs", 1, io.StringIO())
+    finally:
+        os.chdir(here)
+    assert labels == [f"{name} {part}" for name in expected for part in ("switches", "preamplifier")]
+    # process, supply and temperature of the limits file, without its resistor and capacitor corners
+    assert [setting.name for setting in settings] == [name for name in expected for _ in range(2)]
+    for setting in settings:
+        specified = spice.corner(setting.name)
+        assert (setting.process, setting.vdd, setting.temp) == (specified.process, specified.vdd, specified.temp)
+        assert (setting.res, setting.cap) == (None, None)
+
+
 def test_deck_parameters_follow_the_corner_header(tmp_path):
     netlist = tmp_path / "n.spice"
     netlist.write_text(".subckt a b\n.ends a\n")

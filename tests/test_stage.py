@@ -4,8 +4,9 @@ from pathlib import Path
 import pytest
 from conftest import CASES, ROOT
 
-from shoalfit import stage
+from shoalfit import spice, stage
 from shoalfit.cli import main
+from shoalfit.spice import Corner
 from shoalfit.stage import StageError, load_stage
 
 STAGE = ROOT / "stages" / "stage_1p5b_2msps.toml"
@@ -121,3 +122,52 @@ def test_stage_case_of_the_review_loads():
     loaded = load_stage(CASES / "stage_r1_swg.toml")
     assert loaded.summing_common_mode == pytest.approx(0.9)
     assert Path(loaded.path).name == "stage_r1_swg.toml"
+
+
+def test_margin_corners_are_read_with_their_units():
+    assert load_stage(STAGE).margin_corners == (Corner("ss_cold", "ss", 1.6, -40.0),)
+
+
+def test_stage_without_margin_corners_has_none():
+    assert load_stage(CASES / "stage_r1_swg.toml").margin_corners == ()
+
+
+@pytest.mark.parametrize("text, value", [
+    ("-40 °C", -40.0), ("+125 °C", 125.0), ("27.5°C", 27.5), ("-40 C", None), ("233 K", None), ("-40", None), ("°C", None),
+])
+def test_temperatures(text, value):
+    assert stage.parse_temperature(text) == value
+
+
+COLD = 'name = "ss_cold"\nprocess = "ss"\nvdd = "1.60 V"\ntemp = "-40 °C"\n'
+
+
+@pytest.mark.parametrize("old, new, fragments", [
+    ('temp = "-40 °C"', 'temp = "-40 °C"\nres = "high"', ["margin_corner.ss_cold.res: unknown key"]),
+    ('temp = "-40 °C"\n', "", ["margin_corner.ss_cold.temp: missing key"]),
+    ('name = "ss_cold"\n', "", ["margin_corner.1.name: missing key"]),
+    ('vdd = "1.60 V"', 'vdd = "1.60 mA"', ["margin_corner.ss_cold.vdd", "a voltage in V"]),
+    ('vdd = "1.60 V"', "vdd = 1.60", ["margin_corner.ss_cold.vdd", "with its unit"]),
+    ('vdd = "1.60 V"', 'vdd = "0 V"', ["margin_corner.ss_cold.vdd: must be positive"]),
+    ('temp = "-40 °C"', 'temp = "233 K"', ["margin_corner.ss_cold.temp", "such as \"-40 °C\""]),
+    ('temp = "-40 °C"', "temp = -40", ["margin_corner.ss_cold.temp", "with its unit"]),
+    ('process = "ss"\nvdd = "1.60 V"', 'process = "nokit"\nvdd = "1.60 V"', ["margin_corner.ss_cold.process: must be one of tt, ss, ff, sf, fs"]),
+    ('process = "ss"\nvdd = "1.60 V"', 'process = "SS"\nvdd = "1.60 V"', ["margin_corner.ss_cold.process"]),
+    ('name = "ss_cold"', 'name = "ss"', ["margin_corner.ss: clashes with a specification corner of comparator.limits.toml"]),
+    ('name = "ss_cold"', 'name = "ss cold"', ["margin_corner.1.name: must be made of letters, digits and _ . + -"]),
+    ("[[margin_corner]]\n" + COLD, "[[margin_corner]]\n" + COLD + "\n[[margin_corner]]\n" + COLD,
+     ["margin_corner.ss_cold: named twice"]),
+    ("[[margin_corner]]\n", "[margin_corner]\n", ["margin_corner: must be an array of tables"]),
+])
+def test_bad_margin_corners_name_their_key(tmp_path, old, new, fragments):
+    rejected(edited(tmp_path, old, new), *fragments)
+
+
+def test_skewed_margin_corner_is_accepted(tmp_path):
+    path = edited(tmp_path, 'process = "ss"\nvdd = "1.60 V"', 'process = "sf"\nvdd = "1.60 V"')
+    assert load_stage(path).margin_corners[0].process == "sf"
+
+
+def test_margin_corners_fail_without_the_limits_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "LIMITS", tmp_path / "none.toml")
+    rejected(STAGE, "margin_corner: the specification corners can not be read", "no limits file")

@@ -5,7 +5,7 @@ import math
 import os
 import sys
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 from shoalfit import spice
@@ -461,7 +461,10 @@ class Study:
 
 
 def run_study(stage, netlist, folder, jobs, progress_stream=None, corners=None):
-    corners = list(corners or spice.CORNERS)
+    corners = list(corners or [setting.name for setting in spice.corners()])
+    # The MDAC's sampling capacitors are ideal in these decks, so the resistor and capacitor corners are left out.
+    # They would move the comparator's MIM capacitors alone and show a mismatch that a MIM-built MDAC would not have.
+    settings = {name: replace(spice.corner(name), res=None, cap=None) for name in corners}
     netlist = Path(netlist)
     if not netlist.is_file():
         raise ApertureError(f"no netlist at {netlist}")
@@ -478,9 +481,9 @@ def run_study(stage, netlist, folder, jobs, progress_stream=None, corners=None):
     first = []
     for corner in corners:
         first.append((f"{corner} switches", lambda c=corner: spice.run(
-            SWITCH_DECK, c, folder / f"{c}_switch", netlist, parameters=switch_parameters(stage))))
+            SWITCH_DECK, settings[c], folder / f"{c}_switch", netlist, parameters=switch_parameters(stage))))
         first.append((f"{corner} preamplifier", lambda c=corner: spice.run(
-            PREAMP_DECK, c, folder / f"{c}_preamp", netlist, flat=True,
+            PREAMP_DECK, settings[c], folder / f"{c}_preamp", netlist, flat=True,
             parameters={"vcm": stage.common_mode, "threshold": 2 * stage.threshold, "f_ac": AC_FREQUENCY})))
     figures = run_parallel(first, jobs, progress)
 
@@ -505,10 +508,10 @@ def run_study(stage, netlist, folder, jobs, progress_stream=None, corners=None):
         timing[row.corner] = sine_timing(stage, longest)
         sample, start = timing[row.corner]
         second.append((f"{row.corner} step", lambda r=row, s=step_stop: spice.run(
-            NETWORKS_DECK, r.corner, folder / f"{r.corner}_step", ammeter_path,
+            NETWORKS_DECK, settings[r.corner], folder / f"{r.corner}_step", ammeter_path,
             parameters=network_parameters(stage, "step", s))))
         second.append((f"{row.corner} sine", lambda r=row, a=sample, b=start: spice.run(
-            NETWORKS_DECK, r.corner, folder / f"{r.corner}_sine", ammeter_path,
+            NETWORKS_DECK, settings[r.corner], folder / f"{r.corner}_sine", ammeter_path,
             parameters=network_parameters(stage, "sine", a, b))))
     run_parallel(second, jobs, progress)
 

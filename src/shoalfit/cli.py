@@ -41,7 +41,9 @@ def build_parser():
         description="Run a deck on the rendered netlist at one corner, in its own folder, with one thread.",
     )
     sim.add_argument("deck", metavar="DECK", help="ngspice deck whose first line is its title")
-    sim.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    sim.add_argument("--corner", default="tt",
+                     help="a corner of the limits file, or a margin corner of the --stage file (default tt)")
+    sim.add_argument("--stage", metavar="STAGE", help="stage file whose margin corners --corner may name")
     sim.add_argument("--netlist", default="build/netlist/comparator.spice")
     sim.add_argument("--folder", help="run folder, emptied first (default build/sim/DECK_CORNER)")
     sim.add_argument("--flat", action="store_true", help="include the subcircuit body at the top level")
@@ -77,9 +79,19 @@ def build_parser():
     return parser
 
 
+def sim_corner(name, stage_path):
+    known = {setting.name: setting for setting in spice.corners()}
+    if stage_path:
+        known |= {setting.name: setting for setting in load_stage(stage_path).margin_corners}
+    if name not in known:
+        raise spice.SpiceError(f"unknown corner {name!r}; known: {', '.join(known)}")
+    return known[name]
+
+
 def run_sim(arguments):
-    folder = arguments.folder or f"build/sim/{Path(arguments.deck).stem}_{arguments.corner}"
-    printed = spice.run(arguments.deck, arguments.corner, folder, arguments.netlist, flat=arguments.flat, temp=arguments.temp)
+    setting = sim_corner(arguments.corner, arguments.stage)
+    folder = arguments.folder or f"build/sim/{Path(arguments.deck).stem}_{setting.name}"
+    printed = spice.run(arguments.deck, setting, folder, arguments.netlist, flat=arguments.flat, temp=arguments.temp)
     if not printed:
         raise spice.SpiceError(f"{arguments.deck} printed no figure")
     for name, value in printed.items():

@@ -1,11 +1,22 @@
-"""Corner headers, batch ngspice runs in their own folders, and printed figures."""
+"""Specification corners, corner headers, batch ngspice runs in their own folders, and printed figures."""
 
+import math
 import os
 import re
 import shutil
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "comparator.limits.toml"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("low", "high")
+CORNER_NAME = re.compile(r"\w[\w.+-]*\Z")
+CORNER_KEYS = ("name", "process", "vdd", "temp", "res", "cap")
+
+# the kit's process sections load these typical passive files, which a res/cap corner swaps out
+TYPICAL_PASSIVES = ("parameters_res_nom", "parameters_cap_nom", "res_typical__cap_typical")
 
 
 @dataclass(frozen=True)
@@ -14,27 +25,91 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    res: str | None = None
+    cap: str | None = None
 
-
-CORNERS = {
-    "tt": Corner("tt", "tt", 1.80, 25.0),
-    "ss": Corner("ss", "ss", 1.60, 100.0),
-    "ff": Corner("ff", "ff", 1.95, -40.0),
-}
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURE = re.compile(r"(?i)^\s*error\b|^\s*meas\S*\s.*\bfailed!|simulation\(s\) aborted|timestep too small")
+
+
+# the kit's own ngspice settings, which signoff applies too: nf counts fingers of the total width
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 class SpiceError(RuntimeError):
     pass
 
 
-def corner(name):
+def _number(where, entry, key):
+    value = entry.get(key)
+    if value is None:
+        raise SpiceError(f"{where}: {key}: missing")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpiceError(f"{where}: {key}: must be a number, got {value!r}")
+    return float(value)
+
+
+def _limits_corner(path, index, entry):
+    if not isinstance(entry, dict):
+        raise SpiceError(f"{path}: corner {index}: must be a table")
+    name = entry.get("name")
+    if not isinstance(name, str) or not CORNER_NAME.match(name):
+        raise SpiceError(f"{path}: corner {index}: name: must be made of letters, digits and _ . + -, such as \"tt\", got {name!r}")
+    where = f"{path}: corner {name}"
+    # stop on a key that design runs would not apply, so that they cannot drift from signoff
+    for key in entry:
+        if key not in CORNER_KEYS:
+            raise SpiceError(f"{where}: {key}: not applied by design runs")
+    process = entry.get("process")
+    if process not in PROCESSES:
+        raise SpiceError(f"{where}: process: must be one of {', '.join(PROCESSES)}, got {process!r}")
+    vdd = _number(where, entry, "vdd")
+    if vdd <= 0:
+        raise SpiceError(f"{where}: vdd: must be positive, got {vdd:g}")
+    temp = _number(where, entry, "temp")
+    passives = [entry.get(key, "typ") for key in ("res", "cap")]
+    for key, value in zip(("res", "cap"), passives):
+        if value not in ("typ", *PASSIVES):
+            raise SpiceError(f"{where}: {key}: must be one of typ, {', '.join(PASSIVES)}, got {value!r}")
+    if (passives[0] == "typ") != (passives[1] == "typ"):
+        raise SpiceError(f"{where}: res and cap: the kit moves them together, so give both or neither")
+    res, cap = (None, None) if passives[0] == "typ" else passives
+    return Corner(name, process, vdd, temp, res, cap)
+
+
+def corners(limits=None):
+    """The specification corners, in the order of the limits file."""
+    path = Path(limits or LIMITS)
+    if not path.is_file():
+        raise SpiceError(f"no limits file at {path}")
     try:
-        return CORNERS[name]
-    except KeyError:
-        raise SpiceError(f"unknown corner {name!r}; known: {', '.join(CORNERS)}") from None
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SpiceError(f"{path}: not valid TOML ({error})") from None
+    entries = data.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise SpiceError(f"{path}: holds no [[corner]] table")
+    found = []
+    for index, entry in enumerate(entries, 1):
+        setting = _limits_corner(path, index, entry)
+        if setting.name in [known.name for known in found]:
+            raise SpiceError(f"{path}: corner {setting.name}: named twice")
+        found.append(setting)
+    return found
+
+
+def corner(name, limits=None):
+    known = corners(limits)
+    for setting in known:
+        if setting.name == name:
+            return setting
+    raise SpiceError(f"unknown corner {name!r}; known: {', '.join(setting.name for setting in known)}")
+
+
+def as_corner(value):
+    """A Corner as given, or the specification corner of that name."""
+    return value if isinstance(value, Corner) else corner(value)
 
 
 def model_library():
@@ -53,16 +128,58 @@ def flatten(netlist_text):
     return "\n".join(kept) + "\n"
 
 
-def deck_text(template, corner_name, netlist, temp=None, parameters=None):
+def model_lines(setting):
+    """The cards that load the kit's models at one corner."""
+    library = model_library()
+    if setting.res is None:
+        return [f".lib {library} {setting.process}"]
+
+    # The kit pairs its passive corners with typical transistors only, so the process section is written out
+    # with its typical resistor and capacitor files swapped, as signoff does.
+    found = re.search(rf"^\.lib {setting.process}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
+    if not found:
+        raise SpiceError(f"{library} has no section {setting.process}")
+    swaps = {
+        "parameters_res_nom": f"parameters_res_{setting.res}",
+        "parameters_cap_nom": f"parameters_cap_{setting.cap}",
+        "res_typical__cap_typical": f"res_{setting.res}__cap_{setting.cap}",
+    }
+    swapped, lines = set(), []
+    for line in found.group(1).splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        card = words[0].lower()
+        if card == ".lib":
+            raise SpiceError(f"{library}: section {setting.process} calls another section, which is not written out")
+        if card in (".inc", ".include"):
+            if len(words) != 2:
+                raise SpiceError(f"{library}: section {setting.process}: cannot read {line.strip()!r}")
+            name = words[1].strip("\"'")
+            for typical, corner_file in swaps.items():
+                if typical in name:
+                    name = name.replace(typical, corner_file)
+                    swapped.add(typical)
+            include = library.parent / name
+            if not include.is_file():
+                raise SpiceError(f"{library}: section {setting.process}: no file {include}")
+            lines.append(f".include {include}")
+        else:
+            lines.append(line)
+    missing = [typical for typical in TYPICAL_PASSIVES if typical not in swapped]
+    if missing:
+        raise SpiceError(f"{library}: section {setting.process} loads no {', '.join(missing)} to swap for {setting.name}")
+    return lines
+
+
+def deck_text(template, corner, netlist, temp=None, parameters=None):
     lines = template.splitlines()
     if not lines or lines[0].startswith("."):
         raise SpiceError("a deck must begin with its title line")
-    setting = corner(corner_name)
-    if temp is not None:
-        setting = Corner(setting.name, setting.process, setting.vdd, float(temp))
+    setting = as_corner(corner)
     header = [
-        f".lib {model_library()} {setting.process}",
-        f".temp {setting.temp:g}",
+        *model_lines(setting),
+        f".temp {setting.temp if temp is None else float(temp):g}",
         f".param vdd={setting.vdd:g}",
         *(f".param {name}={value:.9g}" for name, value in (parameters or {}).items()),
         f".include {Path(netlist).resolve()}",
@@ -79,8 +196,9 @@ def figures(output):
     return found
 
 
-def run(deck, corner_name, folder, netlist, flat=False, temp=None, parameters=None):
-    """Run one deck at one corner in an emptied folder and return its printed figures."""
+def run(deck, corner, folder, netlist, flat=False, temp=None, parameters=None):
+    """Run one deck at one corner (a Corner or the name of a specification corner) in an emptied folder."""
+    setting = as_corner(corner)
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     if not Path(deck).is_file():
@@ -90,11 +208,11 @@ def run(deck, corner_name, folder, netlist, flat=False, temp=None, parameters=No
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     if flat:
         (folder / "flat.spice").write_text(flatten(Path(netlist).read_text()))
         netlist = folder / "flat.spice"
-    (folder / "deck.sp").write_text(deck_text(Path(deck).read_text(), corner_name, netlist, temp, parameters))
+    (folder / "deck.sp").write_text(deck_text(Path(deck).read_text(), setting, netlist, temp, parameters))
     result = subprocess.run(
         ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL
     )
@@ -103,5 +221,5 @@ def run(deck, corner_name, folder, netlist, flat=False, temp=None, parameters=No
     bad = [line for line in output.splitlines() if FAILURE.search(line)]
     if result.returncode != 0 or bad:
         detail = bad[0] if bad else f"exit status {result.returncode}"
-        raise SpiceError(f"{deck} at {corner_name}: {detail} (log in {folder / 'run.log'})")
+        raise SpiceError(f"{deck} at {setting.name}: {detail} (log in {folder / 'run.log'})")
     return figures(output)

@@ -6,10 +6,12 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from shoalfit import spice
 from shoalfit.sizing import GRID, MIN_FINGER_WIDTH, MIN_LENGTH, on_grid
 
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "µ": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6, "G": 1e9}
 QUANTITY = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnuµmkMG]?)(V|F|Hz|s|m)\s*\Z")
+TEMPERATURE = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*°C\s*\Z")
 
 # bound of the reference paper, Section III: eight comparators and fin tau = 0.1
 PAPER_COMPARATORS = 8
@@ -63,6 +65,10 @@ SCHEMA = {
 
 UNIT_NAMES = {"V": "a voltage", "F": "a capacitance", "Hz": "a frequency", "s": "a time", "m": "a length"}
 
+# margin corners, which gate nothing
+MARGIN_CORNER = "margin_corner"
+MARGIN_KEYS = ("name", "process", "vdd", "temp")
+
 
 class StageError(Exception):
     def __init__(self, messages):
@@ -101,6 +107,7 @@ class Stage:
     summing_common_mode: float
     swg: Switch
     swi: Switch
+    margin_corners: tuple = ()
 
     @property
     def period(self):
@@ -155,6 +162,12 @@ def epsilon_bound(share, amplitude, fin_tau):
 def paper_epsilon_bound():
     amplitude = 1.0
     return epsilon_bound(paper_correction_range(amplitude), amplitude, FIN_TAU_LIMIT)
+
+
+def parse_temperature(text):
+    """Degrees Celsius of a string such as '-40 °C'; None when it is not one."""
+    match = TEMPERATURE.match(text)
+    return float(match.group(1)) if match and math.isfinite(float(match.group(1))) else None
 
 
 def _read_toml(path):
@@ -223,7 +236,8 @@ def _unknown_keys(path, dotted, value, errors):
 
 def _read_values(data, path, errors):
     for key, value in data.items():
-        _unknown_keys(path, key, value, errors)
+        if key != MARGIN_CORNER:
+            _unknown_keys(path, key, value, errors)
     values = {}
     for section, keys in SCHEMA.items():
         table = _section(data, section)
@@ -239,6 +253,59 @@ def _read_values(data, path, errors):
                 continue
             values[f"{section}.{key}"] = _value(where, table[key], kind, detail, errors)
     return values
+
+
+def _margin_corner(path, ordinal, entry, errors):
+    """One margin corner as a spice.Corner, or None after adding its problems to errors."""
+    if not isinstance(entry, dict):
+        errors.append(f"{path}: {MARGIN_CORNER} {ordinal}: must be a table")
+        return None
+    name = entry.get("name")
+    named = isinstance(name, str) and spice.CORNER_NAME.match(name)
+    where = f"{path}: {MARGIN_CORNER}.{name if named else ordinal}"
+    before = len(errors)
+    for key in entry:
+        if key not in MARGIN_KEYS:
+            errors.append(f"{where}.{key}: unknown key")
+    for key in MARGIN_KEYS:
+        if key not in entry:
+            errors.append(f"{where}.{key}: missing key")
+    if "name" in entry and not named:
+        errors.append(f"{where}.name: must be made of letters, digits and _ . + -, got {_describe(name)}")
+    if "process" in entry and entry["process"] not in spice.PROCESSES:
+        errors.append(f"{where}.process: must be one of {', '.join(spice.PROCESSES)}, got {_describe(entry['process'])}")
+    vdd = _value(f"{where}.vdd", entry["vdd"], "quantity", "V", errors) if "vdd" in entry else None
+    temp = None
+    if "temp" in entry:
+        value = entry["temp"]
+        temp = parse_temperature(value) if isinstance(value, str) else None
+        if temp is None:
+            errors.append(f"{where}.temp: must be a temperature written with its unit, such as \"-40 °C\", got {_describe(value)}")
+    if len(errors) > before:
+        return None
+    return spice.Corner(name, entry["process"], vdd, temp)
+
+
+def _read_margin_corners(data, path, errors):
+    entries = data.get(MARGIN_CORNER, [])
+    if not isinstance(entries, list):
+        errors.append(f"{path}: {MARGIN_CORNER}: must be an array of tables, written [[{MARGIN_CORNER}]]")
+        return ()
+    found = [_margin_corner(path, ordinal, entry, errors) for ordinal, entry in enumerate(entries, 1)]
+    found = [setting for setting in found if setting is not None]
+    if not found:
+        return ()
+    try:
+        taken = [setting.name for setting in spice.corners()]
+    except spice.SpiceError as error:
+        errors.append(f"{path}: {MARGIN_CORNER}: the specification corners can not be read to check the names ({error})")
+        return ()
+    for index, setting in enumerate(found):
+        if setting.name in taken:
+            errors.append(f"{path}: {MARGIN_CORNER}.{setting.name}: clashes with a specification corner of {spice.LIMITS.name}")
+        elif setting.name in [other.name for other in found[:index]]:
+            errors.append(f"{path}: {MARGIN_CORNER}.{setting.name}: named twice")
+    return tuple(found)
 
 
 def _check_switch(path, name, values, errors):
@@ -296,6 +363,7 @@ def load_stage(path):
     data = _read_toml(path)
     errors = []
     values = _read_values(data, path, errors)
+    margin_corners = _read_margin_corners(data, path, errors)
     if not errors:
         _check_stage(path, values, errors)
     if errors:
@@ -331,4 +399,5 @@ def load_stage(path):
         summing_common_mode=values["mdac.summing_common_mode"],
         swg=switch("swg"),
         swi=switch("swi"),
+        margin_corners=margin_corners,
     )

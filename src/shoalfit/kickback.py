@@ -1,0 +1,139 @@
+"""Kickback figures of the transient bench from its waveform file."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+COLUMNS = (
+    "time", "v(p1e)", "v(p1)", "v(p2)",
+    "v(vinpa)", "v(vinna)", "v(sipa)", "v(sina)",
+    "v(vinpb)", "v(vinnb)", "v(sipb)", "v(sinb)",
+)
+INSTANCES = ("a", "b")
+EDGE_START = 0.01
+
+
+class KickbackError(RuntimeError):
+    pass
+
+
+def read_waves(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KickbackError(f"no waveform file at {path}")
+    lines = path.read_text().splitlines()
+    if not lines or tuple(lines[0].split()) != COLUMNS:
+        raise KickbackError(f"{path}: header is not {' '.join(COLUMNS)}")
+    columns = [[] for _ in COLUMNS]
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != len(COLUMNS) or not all(math.isfinite(value) for value in values):
+            raise KickbackError(f"{path}:{number}: unreadable row {line.strip()!r}")
+        if columns[0] and values[0] <= columns[0][-1]:
+            raise KickbackError(f"{path}:{number}: time does not increase")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 3:
+        raise KickbackError(f"{path}: fewer than three rows")
+    return dict(zip(COLUMNS, columns))
+
+
+def crossings(time, values, level, rising):
+    """Interpolated times at which values cross level in one direction."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def windows(time, p1e, p1, p2):
+    """From the start of each fall of p1e to the start of the next fall of p1, and each whole p2 pulse."""
+    high = max(max(p1), max(p1e), max(p2))
+    if high <= 0:
+        raise KickbackError("the clocks never rise")
+    top, bottom = (1 - EDGE_START) * high, EDGE_START * high
+    found = []
+    p1_falls = crossings(time, p1, top, rising=False)
+    for start in crossings(time, p1e, top, rising=False):
+        ends = [fall for fall in p1_falls if fall > start]
+        if not ends:
+            raise KickbackError(f"p1 does not fall after the fall of p1e at {start * 1e9:.3f} ns")
+        found.append((start, ends[0]))
+    p2_rises = crossings(time, p2, bottom, rising=True)
+    p2_falls = crossings(time, p2, bottom, rising=False)
+    for start in p2_rises:
+        ends = [fall for fall in p2_falls if fall > start]
+        if not ends:
+            raise KickbackError(f"p2 does not fall after its rise at {start * 1e9:.3f} ns")
+        found.append((start, ends[0]))
+    if not found:
+        raise KickbackError("no fall of p1e and no p2 pulse in the waveform")
+    return sorted(found)
+
+
+def interpolate(time, values, at):
+    for index in range(1, len(time)):
+        if time[index] >= at:
+            left, right = time[index - 1], time[index]
+            share = (at - left) / (right - left)
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def largest(time, values, spans):
+    """Largest magnitude of values inside the spans, with the values at their ends."""
+    worst = 0.0
+    for start, end in spans:
+        if start < time[0] or end > time[-1]:
+            raise KickbackError(f"window {start * 1e9:.3f} to {end * 1e9:.3f} ns lies outside the waveform")
+        inside = [abs(value) for moment, value in zip(time, values) if start <= moment <= end]
+        inside += [abs(interpolate(time, values, start)), abs(interpolate(time, values, end))]
+        worst = max(worst, max(inside))
+    return worst
+
+
+def figures(waves):
+    time = waves["time"]
+    spans = windows(time, waves["v(p1e)"], waves["v(p1)"], waves["v(p2)"])
+    differential, single = {}, []
+    for name in INSTANCES:
+        pin_p = [pin - source for pin, source in zip(waves[f"v(vinp{name})"], waves[f"v(sip{name})"])]
+        pin_n = [pin - source for pin, source in zip(waves[f"v(vinn{name})"], waves[f"v(sin{name})"])]
+        differential[name] = [p - n for p, n in zip(pin_p, pin_n)]
+        single += [pin_p, pin_n]
+    between = [a - b for a, b in zip(differential["a"], differential["b"])]
+    return {
+        "kickback_mv": 1e3 * max(largest(time, differential[name], spans) for name in INSTANCES),
+        "kickback_pin_mv": 1e3 * max(largest(time, values, spans) for values in single),
+        "kickback_decision_mv": 1e3 * largest(time, between, spans),
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        path = Path(argv[0])
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / "kickback.txt"
+    else:
+        print("kickback: give the waveform file or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        found = figures(read_waves(path))
+    except KickbackError as error:
+        print(f"kickback: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

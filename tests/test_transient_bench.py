@@ -1,0 +1,114 @@
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+from conftest import CASES, ROOT, render_comparator
+
+from shoalfit import kickback, spice
+from shoalfit.spice import SpiceError
+
+BENCH = ROOT / "benches" / "transient.sp"
+
+
+def variant(folder, name, old, new, count=1):
+    text = BENCH.read_text()
+    assert text.count(old) == count, old
+    deck = folder / f"{name}.sp"
+    deck.write_text(text.replace(old, new))
+    return deck
+
+
+def run(deck, netlist, folder):
+    """Figures of a run, or None when ngspice stops on a failed measure."""
+    try:
+        return spice.run(deck, "tt", folder, netlist)
+    except SpiceError as error:
+        return {"error": str(error)}
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("transient")
+    netlist = render_comparator(ROOT / "sizing" / "comparator.toml", folder)
+    decks = {
+        "loaded": BENCH,
+        "unloaded": variant(folder, "unloaded", " 30f\n", " 1e-18\n", count=4),
+        # instance B's outputs swapped, so that the output that must fall is the one that rises
+        "swapped": variant(folder, "swapped", "p1 p1e p2 lat outpb outnb ibb", "p1 p1e p2 lat outnb outpb ibb"),
+    }
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        futures = {name: pool.submit(run, deck, netlist, folder / name) for name, deck in decks.items()}
+    results = {name: future.result() for name, future in futures.items()}
+    results["folder"] = folder
+    results["netlist"] = netlist
+    return results
+
+
+def test_bench_prints_every_figure(runs):
+    figures = runs["loaded"]
+    for name in ("supply_ua", "decision_ns", "trip_mv"):
+        assert name in figures, figures
+    found = kickback.figures(kickback.read_waves(runs["folder"] / "loaded" / "kickback.txt"))
+    assert set(found) == {"kickback_mv", "kickback_pin_mv", "kickback_decision_mv"}
+
+
+def test_decision_time_with_30_ff_is_longer_than_unloaded(runs):
+    assert runs["loaded"]["decision_ns"] > runs["unloaded"]["decision_ns"] + 0.5
+
+
+def test_wrong_output_rising_prints_no_decision_time(runs):
+    assert "decision_ns" not in runs["swapped"]
+    assert "decision_ns" not in (runs["folder"] / "swapped" / "run.log").read_text()
+
+
+def test_supply_against_the_branch_currents(runs):
+    branches = spice.run(CASES / "transient_branches.sp", "tt", runs["folder"] / "branches", runs["netlist"], flat=True)
+    static = branches["tail_ua"] + branches["bias_ua"] + 1.0
+    assert branches["supply_op_ua"] == pytest.approx(static, rel=0.02)
+    # the latch, the output stage and the clock buffers draw only switching current at 2 MS/s
+    assert static < runs["loaded"]["supply_ua"] < 1.15 * static
+
+
+def test_kickback_windows_against_fixed_bench_times(runs):
+    waves = kickback.read_waves(runs["folder"] / "loaded" / "kickback.txt")
+    time = waves["time"]
+    fixed = []
+    for period in range(3):
+        start = period * 500e-9
+        fixed += [(start + 237e-9, start + 240e-9), (start + 245e-9, start + 491e-9)]
+    worst = 0.0
+    for name in ("a", "b"):
+        deviation = [(p - sp) - (n - sn) for p, n, sp, sn in zip(
+            waves[f"v(vinp{name})"], waves[f"v(vinn{name})"], waves[f"v(sip{name})"], waves[f"v(sin{name})"])]
+        worst = max(worst, max(abs(value) for moment, value in zip(time, deviation)
+                               if any(start <= moment <= end for start, end in fixed)))
+    assert kickback.figures(waves)["kickback_mv"] == pytest.approx(1e3 * worst, rel=0.02)
+
+
+def coupling(netlist_text, node, clock):
+    total = 0.0
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0][0] in "Cc" and {fields[1], fields[2]} == {node, clock}:
+            total += float(fields[3])
+    return total
+
+
+def test_sampling_kick_on_the_extracted_layout_against_the_clock_coupling(tmp_path):
+    # signoff extract writes build/extracted/comparator.spice from the built layout
+    result = subprocess.run(["signoff", "extract", "signoff/comparator.toml"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    netlist = ROOT / "build" / "extracted" / "comparator.spice"
+    spice.run(BENCH, "tt", tmp_path / "run", netlist)
+    waves = kickback.read_waves(tmp_path / "run" / "kickback.txt")
+    text = netlist.read_text()
+    vdd = spice.corner("tt").vdd
+    for pin, source, plate in (("v(vinpa)", "v(sipa)", "ap"), ("v(vinna)", "v(sina)", "an")):
+        # the fall of p1e drives p1e_d down and p1e_b up, and both reach the Cinf bottom plate through wiring
+        charge = (coupling(text, plate, "p1e_b") - coupling(text, plate, "p1e_d")) * vdd
+        bound = 1e3 * charge / 1e-12
+        kick = 1e3 * min(value - reference for moment, value, reference in zip(waves["time"], waves[pin], waves[source])
+                         if 737e-9 <= moment <= 740e-9)
+        assert charge < 0
+        assert 0.3 * bound > kick > 0.8 * bound, (pin, kick, bound)

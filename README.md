@@ -6,6 +6,20 @@ The comparator serves the sub-ADC of a 1.5-bit pipeline stage that runs at 2 MS/
 
 The stage that the comparator serves is described in stages/stage_1p5b_2msps.toml, which the tool reads to match the comparator's sampling network to the MDAC's (doc/aperture.rst). Every transistor and capacitor size is kept in sizing/comparator.toml. The `shoalfit` tool checks those sizes against the sky130 grid and device limits, renders the netlist template cells/comparator.spice.in with them, and exports the same values as Tcl for the Magic layout script. The netlist and the layout are therefore drawn from one set of numbers.
 
+## Ports
+
+| port | direction | description |
+| --- | --- | --- |
+| vinp, vinn | input | stage input, sampled at the fall of p1e |
+| refp, refn | input | threshold, +125 mV or -125 mV differential |
+| p1 | input | track and auto-zero, active high |
+| p1e | input | early track, falls 3 ns before p1 |
+| p2 | input | compare, active high, does not overlap p1 |
+| lat | input | latch strobe, rises t_pre after p2 and falls with p2 |
+| outp, outn | output | return-to-zero decision, outp rises when vinp - vinn > refp - refn; each drives any load up to 30 fF |
+| ibias | input | 1 uA bias current into the block |
+| vdd, vss | supply | 1.8 V and ground |
+
 ## Sizing file
 
 A transistor group is a table `[mos.NAME]` with the keys `w` (total width, um), `l` (length, um) and `nf` (finger count, an integer). A capacitor group is a table `[cap.NAME]` with the keys `w` and `l` in um. The template refers to a value as `{NAME.KEY}`, and `{NAME.wf}` gives the finger width of a transistor group. Every group must be used by the template.
@@ -21,9 +35,12 @@ A sizing file that breaks a rule is rejected with a message naming the group and
 
 ## Set-up
 
-Magic, Netgen, ngspice, KLayout and `signoff`, the machine's sign-off command, are already installed on the machine. The sky130A PDK is read from `PDK_ROOT`, which defaults to /opt/pdk. The Python tool needs Python 3.11 or later and is installed into a virtual environment:
+Magic, Netgen, ngspice, KLayout and `signoff`, the machine's sign-off command, are already installed on the machine. The sky130A PDK is read from `PDK_ROOT`, which defaults to /opt/pdk. The Python tool needs Python 3.11 or later. On a fresh clone the comparator is built and signed off, and the tests are run, with two commands:
 
-    python3 -m venv .venv && . .venv/bin/activate && pip install -e ".[test]"
+    make signoff
+    make test
+
+When .venv/bin/shoalfit is missing, either command first creates the virtual environment .venv and installs the tool and pytest into it (`python3 -m venv .venv`, then `.venv/bin/pip install -e ".[test]"`), which needs access to PyPI. The rules run the tool from .venv unless `SHOALFIT` names another one. After a change to the dependencies in pyproject.toml, .venv must be removed so that it is installed again. To run the tool by hand, the environment is activated with `. .venv/bin/activate`.
 
 ## Build and sign off
 
@@ -34,6 +51,7 @@ This builds everything under build/ and then runs `signoff run signoff/comparato
 | target | result |
 | --- | --- |
 | `make` or `make all` | the netlist, the layout and the LEF view |
+| `make venv` | .venv with the tool and pytest, made only when .venv/bin/shoalfit is missing |
 | `make netlist` | build/netlist/comparator.spice and build/sizing/comparator.tcl |
 | `make layout` | build/gds/comparator.gds, build/lef/comparator.lef and build/mag/ |
 | `make guard-ring` | the markers of the guard-ring rule deck on build/gds/comparator.gds, failing on any |
@@ -42,6 +60,18 @@ This builds everything under build/ and then runs `signoff run signoff/comparato
 | `make test` | the test results |
 | `make golden` | tests/cases/first_cut.spice rewritten from tests/cases/first_cut.toml |
 | `make clean` | build/ removed |
+
+### Benches
+
+signoff simulates the extracted comparator with the benches in benches/, at tt, ss and ff, and the offset bench over 40 mismatch samples at tt. Each bench drives every input and reference pin from an ideal source through 1 kΩ, loads vinp and vinn with 1 pF, clocks the comparator with the timing of the plan (t_pre = 20 ns in the first cut), and prints its figures as `name = value` in the unit of the row. doc/benches.rst gives the measurements and the figures of the last sign-off run.
+
+| bench | row figures | further figures |
+| --- | --- | --- |
+| benches/transient.sp | supply_ua, decision_ns, and kickback_mv from benches/kickback.py | trip_mv, kickback_pin_mv, kickback_decision_mv |
+| benches/offset.sp | offset_mv | offset_outp_loaded_mv, offset_outn_loaded_mv |
+| benches/noise.sp | noise_mv | noise_frozen_mv, noise_compare_mv, alpha, preamp_gain |
+
+The two faults of the specification are patches in tests/faults/, which signoff applies to a copy of the project before it rebuilds the netlist and the layout there with the tool on PATH (`make signoff` puts .venv/bin first).
 
 The renderer can be run on its own:
 
@@ -52,11 +82,11 @@ The renderer can be run on its own:
 
     make test
 
-The tests run with pytest after a full build, because the layout tests read the built GDS. The renderer tests take their inputs from tests/cases/. The guard-ring tests run the rule deck on the built layout and on copies of it with the ring broken in known ways, which tests/cases/guard_ring_cases.py writes into a temporary folder. doc/layout.rst lists them. The stage and aperture tests take the stage file and the review's stage, tests/cases/stage_r1_swg.toml, and run the aperture decks at tt. In the clean-clone run of .ci/run at commit 139ef8a on 2026-12-20, limited to two cores with `taskset -c 0,1`, `make test` ran 215 tests in 8.6 minutes, most of it in the ngspice tests, `make study` took 83 s and the whole run 10.3 minutes. tests/test_guard_ring.py alone took 81 s in a run in the work tree. The file tests/cases/first_cut.spice is the expected netlist for tests/cases/first_cut.toml and is compared byte for byte, so `make golden` must be run after an intended change to the renderer or to that case.
+The tests run with pytest after a full build, because the layout tests read the built GDS. The renderer tests take their inputs from tests/cases/. The guard-ring tests run the rule deck on the built layout and on copies of it with the ring broken in known ways, which tests/cases/guard_ring_cases.py writes into a temporary folder. doc/layout.rst lists them. The stage and aperture tests take the stage file and the review's stage, tests/cases/stage_r1_swg.toml, and run the aperture decks at tt. The bench tests run each bench at tt on the rendered schematic netlist, on variants of it and on a stand-in comparator (tests/cases/offset_stub.spice), and tests/test_kickback.py runs the kickback script on synthetic waveforms. tests/test_faults.py applies the two fault patches to a copy of the tracked files, and tests/test_setup.py makes .venv in a copy that has none. In the clean-clone run of .ci/run at commit 139ef8a on 2026-12-20, limited to two cores with `taskset -c 0,1`, `make test` ran 215 tests in 8.6 minutes, most of it in the ngspice tests, `make study` took 83 s and the whole run 10.3 minutes. tests/test_guard_ring.py alone took 81 s in a run in the work tree. The file tests/cases/first_cut.spice is the expected netlist for tests/cases/first_cut.toml and is compared byte for byte, so `make golden` must be run after an intended change to the renderer or to that case.
 
 ## Design runs
 
-The decks in sim/ characterise the comparator on the rendered netlist, or on an extracted one given with `--netlist`. Each run works in its own folder under build/sim/ with one ngspice thread, and prints its figures as `name = value`:
+The decks in sim/ characterise the comparator on the rendered netlist, or on an extracted one given with `--netlist`. Each run works in its own folder under build/sim/ with one ngspice thread and the kit's ngspice settings (`ngbehavior=hsa`, under which `nf` splits the total width into fingers, as in signoff's runs), and prints its figures as `name = value`:
 
     shoalfit sim sim/trip.sp --corner ss
     python -m shoalfit.latch --corner ss
@@ -70,13 +100,32 @@ The decks in sim/ characterise the comparator on the rendered netlist, or on an 
 | sim/noise_track.sp | track-state noise at the summing nodes, as node voltage and as frozen charge |
 | sim/noise_compare.sp | compare-phase noise at the preamplifier outputs, the preamplifier gain and bandwidth, and the gm of pair, diode and bleed (`--flat`) |
 
-The aperture study runs three more decks at every corner, sim/aperture_switch.sp (the MDAC switches and the points of the hand formula), sim/aperture_preamp.sp (the preamplifier's operating point and summing-node impedance, flat) and sim/aperture_networks.sp (a step and a sine into both sampling networks):
+The aperture study runs three more decks at every specification corner, sim/aperture_switch.sp (the MDAC switches and the points of the hand formula), sim/aperture_preamp.sp (the preamplifier's operating point and summing-node impedance, flat) and sim/aperture_networks.sp (a step and a sine into both sampling networks):
 
     shoalfit study aperture stages/stage_1p5b_2msps.toml --pending signoff/pending
 
 It prints a table for each corner, writes build/study/aperture.csv, and fails on a missed check that signoff/pending does not list as `release:aperture:CHECK:CORNER`. A stage file with a bad key, or a stage whose switches do not conduct or whose MDAC network does not settle, stops it with exit status 2. doc/aperture.rst gives the models and the results.
 
 These are design runs, not sign-off. The specification's rows are judged by `signoff` on the extracted layout, and doc/first_cut.rst gives the figures of the first cut.
+
+### Corners
+
+A design run takes its corner by name. The specification corners (tt, ss and ff) are read from signoff/comparator.limits.toml, the file that signoff judges the specification with, so design runs and signoff use the same process, supply, temperature and resistor and capacitor corners. A limits file that is missing or can not be read, or a corner in it with a missing or unknown key, stops every design run with a message that names it.
+
+Design runs apply the resistor and capacitor corners, except the aperture study. The kit's library sky130.lib.spice pairs each transistor corner with typical resistors and capacitors, and offers its resistor and capacitor corners (sections ll, hh, hl and lh) only with typical transistors. At a corner that gives `res` and `cap`, the deck header therefore writes out the process section of the library with its typical resistor and capacitor files replaced by those of the corner, as signoff does. In this comparator only the MIM capacitors change, because nfet_01v8 and pfet_01v8 take nothing from those files while cap_mim_m3_1 takes its area capacitance and edge growth from them. A 10 µm by 10 µm cap_mim_m3_1 measures 206.0 fF at tt, 234.1 fF at ss (high) and 180.0 fF at ff (low) in tests/cases/kit_devices.sp, run by tests/test_spice.py. The aperture study runs the process, supply and temperature of each corner with typical resistors and capacitors, because the MDAC's sampling capacitors are ideal in its decks. The capacitor corner would move the comparator's capacitors alone and show a mismatch of time constants that an MDAC built from MIM capacitors would not have.
+
+The stage file also names margin corners, which design runs can use and which gate nothing. ss_cold (ss at 1.60 V and -40 °C) is the corner where the diode current and the tail headroom of the preamplifier are smallest. `shoalfit sim` reaches the margin corners of the stage file given with `--stage`:
+
+    shoalfit sim sim/trip.sp --corner ss_cold --stage stages/stage_1p5b_2msps.toml
+
+A margin corner is a `[[margin_corner]]` table with the keys below. It uses typical resistors and capacitors.
+
+| key | value |
+| --- | --- |
+| `name` | letters, digits and `_ . + -`, and not the name of a specification corner |
+| `process` | tt, ss, ff, sf or fs |
+| `vdd` | a voltage with its unit, such as "1.60 V" |
+| `temp` | a temperature with its unit, such as "-40 °C" |
 
 ## Repository layout
 
@@ -90,5 +139,6 @@ These are design runs, not sign-off. The specification's rows are judged by `sig
 | signoff/ | the sign-off configuration and the pending list |
 | src/shoalfit/ | the sizing tool |
 | sim/ | design runs |
-| tests/ | the tests, with their inputs in tests/cases/ |
-| doc/ | the first cut, the layout with its guard-ring deck, the aperture study, and the design review |
+| benches/ | the sign-off benches and the kickback script |
+| tests/ | the tests, with their inputs in tests/cases/ and the fault patches in tests/faults/ |
+| doc/ | the first cut, the layout with its guard-ring deck, the aperture study, the benches, and the design review |
