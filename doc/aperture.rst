@@ -119,7 +119,7 @@ A missed check fails the study with exit status 1, unless ``--pending`` names a 
 Results
 -------
 
-The table below is the output of ``make study`` at commit 597545b on the first-cut netlist. Resistances are in kΩ except R_SWI in Ω, times in ns, errors in mV.
+The table below is the output of ``make study`` at commit 18a39e7 on the first-cut netlist, with the kit's ngspice setting ``ngbehavior=hsa``. Resistances are in kΩ except R_SWI in Ω, times in ns, errors in mV.
 
 .. list-table::
    :header-rows: 1
@@ -142,41 +142,43 @@ The table below is the output of ``make study`` at commit 597545b on the first-c
      - 3.81
      - 210
      - 210
-     - 18.97
-     - 19.01
+     - 19.66
+     - 19.70
      - 4.263
-     - 5.356
-     - +0.256
-     - +3.432
-     - +3.419
-     - 81.0
+     - 5.515
+     - +0.294
+     - +3.932
+     - +3.918
+     - 86.6
    * - ss
      - 11.22
      - 9.88
      - 326
      - 325
-     - 26.68
-     - 26.70
+     - 26.89
+     - 26.91
      - 11.543
-     - 7.708
-     - -0.332
-     - -12.050
-     - -11.918
-     - 184.3
+     - 7.763
+     - -0.327
+     - -11.876
+     - -11.741
+     - 187.6
    * - ff
      - 2.24
      - 2.15
      - 140
      - 140
-     - 15.12
-     - 15.17
+     - 16.83
+     - 16.87
      - 2.380
-     - 3.670
-     - +0.542
-     - +4.054
-     - +4.054
-     - 46.5
+     - 4.051
+     - +0.702
+     - +5.251
+     - +5.253
+     - 54.4
 
-The aperture error is at most 12.1 mV (ss) against the 62.5 mV share, because fin τ is 0.012 at most, far below the 0.1 of the paper's bound. The simulated sine agrees with equation (2) within 1.1% at every corner. The auto-zero loop settles in ten time constants at every corner, with the least room at ss (184 ns of 236 ns).
+The aperture error is at most 11.9 mV (ss) against the 62.5 mV share, because fin τ is 0.012 at most, far below the 0.1 of the paper's bound. The simulated sine agrees with equation (2) within 1.2% at every corner. The auto-zero loop settles in ten time constants at every corner, with the least room at ss (188 ns of 236 ns). With the high capacitor corner applied at ss, which the study leaves out, a trial run gave 210 ns.
 
-The first cut misses the sizing bound on ε at tt (+0.256 against 0.199), and ``signoff/pending`` lists ``release:aperture:epsilon:tt`` for it. The comparator's input transmission gate measures 10.1 kΩ at tt, so Cinf alone adds 1.0 ns, and C_X (219 fF) times Z adds 4.2 ns. The MDAC's τ is set by SWG, whose overdrive falls with the supply and rises with the cold, while the preamplifier impedance moves less, so ε swings from -0.33 at ss to +0.54 at ff. The sizing search holds ε at tt. The spread over the corners follows from the two different devices and stays inside the share.
+The first cut misses the sizing bound on ε at tt (+0.294 against 0.199), and ``signoff/pending`` lists ``release:aperture:epsilon:tt`` for it. The comparator's input transmission gate measures 10.1 kΩ at tt, so Cinf alone adds 1.0 ns, and C_X (219 fF) times Z adds 4.3 ns. The MDAC's τ is set by SWG, whose overdrive falls with the supply and rises with the cold, while the preamplifier impedance moves less, so ε swings from -0.33 at ss to +0.70 at ff. The sizing search holds ε at tt. The spread over the corners follows from the two different devices and stays inside the share.
+
+An earlier run at commit 597545b, without ``ngbehavior=hsa``, read the preamplifier impedance 1% to 10% lower and gave ε of +0.256, -0.332 and +0.542.

@@ -55,7 +55,7 @@ signoff applies each patch to a copy of the project, rebuilds the netlist and th
 Results
 -------
 
-``make signoff`` in the work tree that was committed as 54da13e gave SIGNOFF PASS, with every row met and both faults caught.
+``make signoff`` on 2026-12-20 in the work tree whose benches, configuration, netlist and layout were then committed unchanged as 18a39e7 gave SIGNOFF PASS, with every row met and both faults caught. It took 3 min 13 s on 8 cores.
 
 .. list-table::
    :header-rows: 1

@@ -44,7 +44,7 @@ Findings of the first review
      - An aperture bound of 0.398 gave the aperture error the whole correction range, which the comparator offset also used.
      - medium
      - The correction range is split into Vref/8 for aperture error, 50 mV for comparator offset, noise and kickback, and 12.5 mV for MDAC offset. The aperture share gives epsilon < 0.199 at fin τ = 0.1.
-     - ``tests/test_stage.py``: ``test_paper_bound_is_reproduced_to_three_digits``, ``test_stage_bound_follows_from_the_aperture_share``, ``test_shares_just_past_the_correction_range_fail`` and ``test_shares_just_short_of_the_correction_range_fail``. The study checks the equation (2) error against the 62.5 mV share at every corner (``aperture:share``), and |ε| against 0.199 at tt (``aperture:epsilon:tt``), which the first cut misses at +0.256 (``release:aperture:epsilon:tt``).
+     - ``tests/test_stage.py``: ``test_paper_bound_is_reproduced_to_three_digits``, ``test_stage_bound_follows_from_the_aperture_share``, ``test_shares_just_past_the_correction_range_fail`` and ``test_shares_just_short_of_the_correction_range_fail``. The study checks the equation (2) error against the 62.5 mV share at every corner (``aperture:share``), and |ε| against 0.199 at tt (``aperture:epsilon:tt``), which the first cut misses at +0.294 (``release:aperture:epsilon:tt``, ``make study`` at commit 18a39e7).
    * - R7
      - A kickback figure taken only as the difference of two instances is a few µV on every design, so the row can not fail.
      - medium
@@ -54,7 +54,7 @@ Findings of the first review
      - An nfet auto-zero switch at the summing-node voltage measures about 350 kΩ at ss, so the auto-zero loop settles only to about 5% inside p1e.
      - high
      - The auto-zero switches are transmission gates, and the tool checks at every corner that the loop settles in ten time constants inside p1e.
-     - The transmission gates are in ``cells/comparator.spice.in``. The aperture study checks ten time constants inside p1e at every corner (``aperture:autozero``, ``make study``), and took 81.0, 184.3 and 46.5 ns of the 236 ns at tt, ss and ff at commit 597545b. ``tests/test_aperture.py``: ``test_autozero_loop_just_past_ten_time_constants_fails``, ``test_preamplifier_impedance_against_a_hand_figure`` and ``test_preamplifier_model_against_the_ac_impedance``. signoff runs the offset bench at tt only. A nominal run of it at ss on the extracted netlist gave +0.78 mV (``benches/offset.sp`` through ``spice.run``).
+     - The transmission gates are in ``cells/comparator.spice.in``. The aperture study checks ten time constants inside p1e at every corner (``aperture:autozero``, ``make study``), and took 86.6, 187.6 and 54.4 ns of the 236 ns at tt, ss and ff at commit 18a39e7. ``tests/test_aperture.py``: ``test_autozero_loop_just_past_ten_time_constants_fails``, ``test_preamplifier_impedance_against_a_hand_figure`` and ``test_preamplifier_model_against_the_ac_impedance``. signoff runs the offset bench at tt only. A nominal run of it at ss on the extracted netlist gave +0.78 mV (``benches/offset.sp`` through ``spice.run``).
 
 Cases of the second review
 --------------------------
