@@ -8,8 +8,9 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
-from shoalfit import spice
+from shoalfit import spice, waveform
 from shoalfit.stage import FIN_TAU_LIMIT, SETTLING_ACCURACY, StageError, aperture_error
+from shoalfit.waveform import WaveformError
 
 SWITCH_DECK = "sim/aperture_switch.sp"
 PREAMP_DECK = "sim/aperture_preamp.sp"
@@ -190,28 +191,10 @@ def ammeter_netlist(netlist_text):
 
 
 def read_waves(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ApertureError(f"no waveform file at {path}")
-    lines = path.read_text().splitlines()
-    if not lines or tuple(lines[0].split()) != WAVE_COLUMNS:
-        raise ApertureError(f"{path}: header is not {' '.join(WAVE_COLUMNS)}")
-    columns = [[] for _ in WAVE_COLUMNS]
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            values = []
-        if len(values) != len(WAVE_COLUMNS) or not all(math.isfinite(value) for value in values):
-            raise ApertureError(f"{path}:{number}: unreadable row {line.strip()!r}")
-        if columns[0] and values[0] <= columns[0][-1]:
-            raise ApertureError(f"{path}:{number}: time does not increase")
-        for column, value in zip(columns, values):
-            column.append(value)
-    if len(columns[0]) < 3:
-        raise ApertureError(f"{path}: fewer than three rows")
-    return dict(zip(WAVE_COLUMNS, columns))
+    try:
+        return waveform.read_table(path, WAVE_COLUMNS)
+    except WaveformError as error:
+        raise ApertureError(str(error)) from None
 
 
 def cumulative_charge(time, current):
@@ -230,14 +213,10 @@ def network_charges(waves):
 
 
 def interpolate(time, values, at):
-    if not time[0] <= at <= time[-1]:
-        raise ApertureError(f"{at:.4g} s lies outside the run ({time[0]:.4g} s to {time[-1]:.4g} s)")
-    for index in range(1, len(time)):
-        if time[index] >= at:
-            left, right = time[index - 1], time[index]
-            share = (at - left) / (right - left)
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    return values[-1]
+    try:
+        return waveform.value_at(time, values, at)
+    except WaveformError as error:
+        raise ApertureError(str(error)) from None
 
 
 @dataclass(frozen=True)

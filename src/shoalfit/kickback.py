@@ -1,9 +1,11 @@
 """Kickback figures of the transient bench from its waveform file."""
 
-import math
 import os
 import sys
 from pathlib import Path
+
+from shoalfit import waveform
+from shoalfit.waveform import WaveformError
 
 COLUMNS = (
     "time", "v(p1e)", "v(p1)", "v(p2)",
@@ -19,27 +21,10 @@ class KickbackError(RuntimeError):
 
 
 def read_waves(path):
-    path = Path(path)
-    if not path.is_file():
-        raise KickbackError(f"no waveform file at {path}")
-    lines = path.read_text().splitlines()
-    if not lines or tuple(lines[0].split()) != COLUMNS:
-        raise KickbackError(f"{path}: header is not {' '.join(COLUMNS)}")
-    columns = [[] for _ in COLUMNS]
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != len(COLUMNS) or not all(math.isfinite(value) for value in values):
-            raise KickbackError(f"{path}:{number}: unreadable row {line.strip()!r}")
-        if columns[0] and values[0] <= columns[0][-1]:
-            raise KickbackError(f"{path}:{number}: time does not increase")
-        for column, value in zip(columns, values):
-            column.append(value)
-    if len(columns[0]) < 3:
-        raise KickbackError(f"{path}: fewer than three rows")
-    return dict(zip(COLUMNS, columns))
+    try:
+        return waveform.read_table(path, COLUMNS)
+    except WaveformError as error:
+        raise KickbackError(str(error)) from None
 
 
 def crossings(time, values, level, rising):
@@ -78,15 +63,6 @@ def windows(time, p1e, p1, p2):
     return sorted(found)
 
 
-def interpolate(time, values, at):
-    for index in range(1, len(time)):
-        if time[index] >= at:
-            left, right = time[index - 1], time[index]
-            share = (at - left) / (right - left)
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    return values[-1]
-
-
 def largest(time, values, spans):
     """Largest magnitude of values inside the spans, with the values at their ends."""
     worst = 0.0
@@ -94,7 +70,7 @@ def largest(time, values, spans):
         if start < time[0] or end > time[-1]:
             raise KickbackError(f"window {start * 1e9:.3f} to {end * 1e9:.3f} ns lies outside the waveform")
         inside = [abs(value) for moment, value in zip(time, values) if start <= moment <= end]
-        inside += [abs(interpolate(time, values, start)), abs(interpolate(time, values, end))]
+        inside += [abs(waveform.value_at(time, values, start)), abs(waveform.value_at(time, values, end))]
         worst = max(worst, max(inside))
     return worst
 

@@ -36,6 +36,43 @@ def read_wrdata(path, count):
     return time, signals
 
 
+def read_table(path, columns):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames, whose header names `columns`."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"no waveform file at {path}")
+    lines = path.read_text().splitlines()
+    if not lines or tuple(lines[0].split()) != tuple(columns):
+        raise WaveformError(f"{path}: header is not {' '.join(columns)}")
+    table = [[] for _ in columns]
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != len(columns) or not all(math.isfinite(value) for value in values):
+            raise WaveformError(f"{path}:{number}: unreadable row {line.strip()!r}")
+        if table[0] and values[0] <= table[0][-1]:
+            raise WaveformError(f"{path}:{number}: time does not increase")
+        for column, value in zip(table, values):
+            column.append(value)
+    if len(table[0]) < 3:
+        raise WaveformError(f"{path}: fewer than three rows")
+    return dict(zip(columns, table))
+
+
+def value_at(time, values, at):
+    """The signal at `at`, linearly interpolated between samples."""
+    if not time[0] <= at <= time[-1]:
+        raise WaveformError(f"{at:.4g} s lies outside the waveform ({time[0]:.4g} s to {time[-1]:.4g} s)")
+    for index in range(1, len(time)):
+        if time[index] >= at:
+            left, right = time[index - 1], time[index]
+            share = (at - left) / (right - left)
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
 def _window(time, start, stop):
     if stop <= start:
         raise WaveformError(f"empty window {start} to {stop}")
