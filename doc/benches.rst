@@ -120,7 +120,7 @@ Second opinions
      - Compared with
      - Test
    * - supply_ua
-     - the tail, bias-branch and ibias currents from the operating point in track (6.76 µA at tt on the schematic, against 7.06 µA from the bench)
+     - the tail, bias-branch and ibias currents from the operating point in track of ``sim/bias.sp`` (6.65 µA at tt on the schematic, against 6.95 µA from the bench through ``shoalfit sim``, both in the commit "Supply current of sim/bias.sp counts ibias once")
      - ``test_supply_against_the_branch_currents``
    * - decision_ns
      - 30 fF against no load, and a deck in which the output that must fall rises

@@ -62,7 +62,7 @@ Dummies (pair_dummy, load_dummy), clock inverters and the output stage complete 
 Schematic results
 -----------------
 
-The figures below are from the schematic netlist, at the process corners of the model library with the supply and temperature of each corner.
+The figures below are from the schematic netlist, at the process corners of the model library with the supply and temperature of each corner. The static supply current was first given as 7.76, 7.83 and 7.78 µA, from a version of ``sim/bias.sp`` that drew ibias from vdd and then added it again. The figures in the table come from the corrected deck with the kit's ngspice settings, run in the commit "Supply current of sim/bias.sp counts ibias once". The other rows were run before those settings were applied.
 
 .. list-table::
    :header-rows: 1
@@ -88,10 +88,10 @@ The figures below are from the schematic netlist, at the process corners of the 
      - 4.76, 0.41, 1.97
      - ``shoalfit sim sim/bias.sp --flat``
    * - static supply current in track, ibias included (µA)
-     - 7.76
-     - 7.83
-     - 7.78
-     - ``shoalfit sim sim/bias.sp --flat``
+     - 6.65
+     - 6.72
+     - 6.47
+     - ``shoalfit sim sim/bias.sp --flat``, see below
    * - preamplifier gain
      - 9.61
      - 9.17

@@ -1,7 +1,8 @@
 * operating point of the preamplifier in track, flat netlist
 vss vss 0 0
 vdd vdd 0 {vdd}
-iib vdd ibias 1u
+* ibias is fed from ground, so that the vdd source carries only the block's own current
+iib 0 ibias 1u
 vp1 p1 0 {vdd}
 vp1e p1e 0 {vdd}
 vp2 p2 0 0
@@ -18,8 +19,9 @@ let tail_vdsat = @m.xtail.msky130_fd_pr__nfet_01v8[vdsat]
 let tail_ua = @m.xtail.msky130_fd_pr__nfet_01v8[id]*1e6
 let diode_ua = @m.xloadp.msky130_fd_pr__pfet_01v8[id]*1e6
 let bleed_ua = @m.xbleedp.msky130_fd_pr__pfet_01v8[id]*1e6
+let bias_ua = @m.xbiasn.msky130_fd_pr__nfet_01v8[id]*1e6
 let supply_ua = -i(vdd)*1e6 + 1
-print summing_v tail_v tail_vdsat tail_ua diode_ua bleed_ua supply_ua
+print summing_v tail_v tail_vdsat tail_ua diode_ua bleed_ua bias_ua supply_ua
 quit
 .endc
 .end

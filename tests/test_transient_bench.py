@@ -2,7 +2,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
-from conftest import CASES, ROOT, render_comparator
+from conftest import ROOT, render_comparator
 
 from shoalfit import kickback, spice
 from shoalfit.spice import SpiceError
@@ -62,9 +62,9 @@ def test_wrong_output_rising_prints_no_decision_time(runs):
 
 
 def test_supply_against_the_branch_currents(runs):
-    branches = spice.run(CASES / "transient_branches.sp", "tt", runs["folder"] / "branches", runs["netlist"], flat=True)
+    branches = spice.run(ROOT / "sim" / "bias.sp", "tt", runs["folder"] / "branches", runs["netlist"], flat=True)
     static = branches["tail_ua"] + branches["bias_ua"] + 1.0
-    assert branches["supply_op_ua"] == pytest.approx(static, rel=0.02)
+    assert branches["supply_ua"] == pytest.approx(static, rel=0.02)
     # the latch, the output stage and the clock buffers draw only switching current at 2 MS/s
     assert static < runs["loaded"]["supply_ua"] < 1.15 * static
 

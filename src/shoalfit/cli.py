@@ -79,17 +79,9 @@ def build_parser():
     return parser
 
 
-def sim_corner(name, stage_path):
-    known = {setting.name: setting for setting in spice.corners()}
-    if stage_path:
-        known |= {setting.name: setting for setting in load_stage(stage_path).margin_corners}
-    if name not in known:
-        raise spice.SpiceError(f"unknown corner {name!r}; known: {', '.join(known)}")
-    return known[name]
-
-
 def run_sim(arguments):
-    setting = sim_corner(arguments.corner, arguments.stage)
+    margins = load_stage(arguments.stage).margin_corners if arguments.stage else ()
+    setting = spice.corner(arguments.corner, extra=margins)
     folder = arguments.folder or f"build/sim/{Path(arguments.deck).stem}_{setting.name}"
     printed = spice.run(arguments.deck, setting, folder, arguments.netlist, flat=arguments.flat, temp=arguments.temp)
     if not printed:

@@ -99,8 +99,9 @@ def corners(limits=None):
     return found
 
 
-def corner(name, limits=None):
-    known = corners(limits)
+def corner(name, limits=None, extra=()):
+    """The specification corner of that name, or one of the extra corners (margin corners of a stage file)."""
+    known = [*corners(limits), *extra]
     for setting in known:
         if setting.name == name:
             return setting

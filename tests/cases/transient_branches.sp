@@ -1,21 +1,0 @@
-* branch currents of the comparator in track, flat netlist
-vss vss 0 0
-vdd vdd 0 {vdd}
-iib 0 ibias 1u
-vp1 p1 0 {vdd}
-vp1e p1e 0 {vdd}
-vp2 p2 0 0
-vlat lat 0 0
-vip vinp 0 0.9625
-vin vinn 0 0.8375
-vrp refp 0 0.9625
-vrn refn 0 0.8375
-.control
-op
-let tail_ua = @m.xtail.msky130_fd_pr__nfet_01v8[id]*1e6
-let bias_ua = @m.xbiasn.msky130_fd_pr__nfet_01v8[id]*1e6
-let supply_op_ua = -i(vdd)*1e6 + 1
-print tail_ua bias_ua supply_op_ua
-quit
-.endc
-.end
