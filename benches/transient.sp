@@ -45,6 +45,7 @@ cld outnb 0 30f
 .option trtol=1
 .csparam halfvdd={halfvdd}
 .csparam lowvdd={vdd/10}
+.csparam lose_from={746n+tpre}
 .control
 * trip point of instance A, each trial one period from the opposite threshold
 let low = -0.5
@@ -80,8 +81,8 @@ if decided_high > 0
     meas tran p2_rise when v(p2)=$&halfvdd rise=2
     meas tran a_win when v(outpa)=$&halfvdd rise=last from=745n to=990n
     meas tran b_win when v(outnb)=$&halfvdd rise=last from=745n to=990n
-    meas tran a_lose max v(outna) from=766n to=990n
-    meas tran b_lose max v(outpb) from=766n to=990n
+    meas tran a_lose max v(outna) from=$&lose_from to=990n
+    meas tran b_lose max v(outpb) from=$&lose_from to=990n
     meas tran a_supply avg i(vdda) from=1000n to=1500n
     meas tran b_supply avg i(vddb) from=1000n to=1500n
     let supply_ua = 1 - 1e6*(a_supply lt b_supply ? a_supply : b_supply)

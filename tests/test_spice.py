@@ -273,3 +273,50 @@ def test_runs_take_the_kit_settings_and_one_thread(tmp_path):
     spice.run(CASES / "divider.sp", "tt", tmp_path / "run", CASES / "divider.spice")
     settings = (tmp_path / "run" / ".spiceinit").read_text().splitlines()
     assert settings == ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
+
+
+# mismatch samples
+
+def test_header_with_a_seed_turns_on_the_kit_mismatch(tmp_path):
+    lines = spice.deck_text("* title\n", "tt", tmp_path / "n.spice", seed=7).splitlines()
+    assert lines[0] == "* title"
+    assert lines[1] == ".option seed=7"
+    assert ".param MC_MM_SWITCH=1" in lines
+    assert not [line for line in lines if line.startswith(".lib") or "MC_MM_SWITCH=0" in line]
+    assert "parameters_fet_tt.spice" in {Path(line.split()[1]).name for line in lines if line.startswith(".include")}
+
+
+def test_seed_and_passive_corner_apply_together(tmp_path):
+    lines = spice.deck_text("* title\n", "ss", tmp_path / "n.spice", seed=3).splitlines()
+    includes = {Path(line.split()[1]).name for line in lines if line.startswith(".include")}
+    assert ".param MC_MM_SWITCH=1" in lines
+    assert {"parameters_fet_ss.spice", "parameters_cap_high.spice", "res_high__cap_high.spice"} <= includes
+
+
+def test_without_a_seed_the_library_is_loaded_as_before(tmp_path):
+    assert spice.deck_text("* title\n", "tt", tmp_path / "n.spice", seed=None) == spice.deck_text(
+        "* title\n", "tt", tmp_path / "n.spice")
+
+
+def test_section_without_the_mismatch_switch_fails(tmp_path, monkeypatch):
+    fake_kit(tmp_path, monkeypatch, ".lib tt\n.param MC_PR_SWITCH=0\n.endl tt\n")
+    with pytest.raises(SpiceError, match="section tt has no line .param MC_MM_SWITCH=0"):
+        spice.deck_text("* title\n", "tt", tmp_path / "n.spice", seed=1)
+
+
+@pytest.mark.parametrize("seed", [-1, 1.5, "7", True])
+def test_bad_seed_fails(tmp_path, seed):
+    with pytest.raises(SpiceError, match="seed: must be a whole number"):
+        spice.deck_text("* title\n", "tt", tmp_path / "n.spice", seed=seed)
+
+
+def test_seed_gives_a_repeatable_mismatch_sample(tmp_path):
+    def difference(seed, name):
+        result = spice.run(CASES / "matched_pair.sp", "tt", tmp_path / name, CASES / "matched_pair.spice", seed=seed)
+        return result["vgs_difference_mv"]
+
+    assert difference(None, "plain") == pytest.approx(0, abs=1e-6)
+    first, again, other = difference(11, "first"), difference(11, "again"), difference(12, "other")
+    assert abs(first) > 1 and abs(other) > 1
+    assert first == again
+    assert first != other

@@ -6,7 +6,9 @@ from pathlib import Path
 from shoalfit import aperture, spice
 from shoalfit.guard_ring import RULES, GuardRingError, run_deck
 from shoalfit.render import RenderError, read_template, render_netlist, render_tcl, write_outputs
+from shoalfit.search import METHODS, SearchError, SizeError
 from shoalfit.sizing import SizingError, load_sizing
+from shoalfit.space import SpaceError
 from shoalfit.stage import StageError, load_stage
 
 EXIT_MARKERS = 1
@@ -76,6 +78,27 @@ def build_parser():
     matching.add_argument("--csv", default="build/study/aperture.csv", help="table to write")
     matching.add_argument("--pending", help="open items; a missed check listed as release:aperture:CHECK:CORNER does not fail")
     matching.add_argument("--jobs", type=int, default=min(6, os.cpu_count() or 1), help="ngspice runs at once")
+
+    size = commands.add_parser(
+        "size",
+        help="search the comparator's sizes for a stage",
+        description="Search the sizes of the space file for the stage: every candidate is rendered and simulated with the "
+        "candidate deck and the benches at the corners of the limits file, and the best feasible ones are confirmed over "
+        "mismatch samples. The study is kept in an Optuna storage, so a stopped search resumes where it stopped.",
+    )
+    size.add_argument("stage", metavar="STAGE", help="stage file (TOML)")
+    size.add_argument("--space", default="sizing/comparator.space.toml", help="search variables and their ranges")
+    size.add_argument("--sizing", default="sizing/comparator.toml", help="sizing that sets every size the space leaves fixed")
+    size.add_argument("--method", choices=METHODS, default="tpe", help="Optuna TPE, random search, or SciPy differential evolution")
+    size.add_argument("--trials", type=int, default=60, help="trials the study holds when the search ends (default 60)")
+    size.add_argument("--seed", type=int, default=1, help="seed of the sampler (default 1)")
+    size.add_argument("--study", help="study name (default comparator-METHOD-sSEED)")
+    size.add_argument("--storage", help="Optuna storage URL, such as postgresql://HOST/DB (default sqlite in --folder)")
+    size.add_argument("--folder", default="build/study", help="run folders, plots and the written sizing")
+    size.add_argument("--confirm", type=int, default=3, help="best candidates confirmed over mismatch samples (default 3)")
+    size.add_argument("--samples", type=int, default=10, help="mismatch samples of each confirmation (default 10)")
+    size.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
+    size.add_argument("--write", action="store_true", help="replace the --sizing file with the winner")
     return parser
 
 
@@ -155,11 +178,15 @@ def main(argv=None):
             return run_guard_ring(arguments)
         elif arguments.command == "study":
             return run_aperture(arguments)
-    except (SizingError, RenderError, StageError) as error:
+        elif arguments.command == "size":
+            from shoalfit import sizer
+
+            return sizer.main(arguments)
+    except (SizingError, RenderError, StageError, SpaceError) as error:
         for message in error.messages:
             print(f"shoalfit: error: {message}", file=sys.stderr)
         return EXIT_ERROR
-    except (spice.SpiceError, GuardRingError, aperture.ApertureError) as error:
+    except (spice.SpiceError, GuardRingError, aperture.ApertureError, SearchError, SizeError) as error:
         print(f"shoalfit: error: {error}", file=sys.stderr)
         return EXIT_ERROR
     return 0

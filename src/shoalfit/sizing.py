@@ -197,3 +197,22 @@ def load_sizing(path):
         return parse_sizing(data)
     except SizingError as error:
         raise SizingError(f"{path}: {message}" for message in error.messages) from None
+
+
+def sizing_text(groups, comments):
+    """TOML text of a sizing in the layout of sizing/comparator.toml, which load_sizing reads back."""
+    if isinstance(comments, str):
+        comments = [comments]
+    header = [f"# {line}".rstrip() for comment in comments for line in str(comment).splitlines()]
+
+    tables = []
+    for kind in KEYS:
+        for name, group in groups.items():
+            if group.kind != kind:
+                continue
+            lines = [f"[{kind}.{name}]"]
+            lines += [f"{key} = {format_value(group.values[key])}" for key in KEYS[kind]]
+            tables.append("\n".join(lines))
+
+    blocks = (["\n".join(header)] if header else []) + tables
+    return "\n\n".join(blocks) + "\n"

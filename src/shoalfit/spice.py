@@ -17,6 +17,7 @@ CORNER_KEYS = ("name", "process", "vdd", "temp", "res", "cap")
 
 # the kit's process sections load these typical passive files, which a res/cap corner swaps out
 TYPICAL_PASSIVES = ("parameters_res_nom", "parameters_cap_nom", "res_typical__cap_typical")
+MISMATCH_OFF = re.compile(r"(?i)\s*\.param\s+MC_MM_SWITCH\s*=\s*0\s*$")
 
 
 @dataclass(frozen=True)
@@ -129,23 +130,25 @@ def flatten(netlist_text):
     return "\n".join(kept) + "\n"
 
 
-def model_lines(setting):
-    """The cards that load the kit's models at one corner."""
+def model_lines(setting, seed=None):
+    """The cards that load the kit's models at one corner, with the kit's own device mismatch when seeded."""
     library = model_library()
-    if setting.res is None:
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 0):
+        raise SpiceError(f"seed: must be a whole number of 0 or more, got {seed!r}")
+    if setting.res is None and seed is None:
         return [f".lib {library} {setting.process}"]
 
-    # The kit pairs its passive corners with typical transistors only, so the process section is written out
-    # with its typical resistor and capacitor files swapped, as signoff does.
+    # The kit pairs its passive corners with typical transistors only, and keeps its mismatch switch in the
+    # process section, so that section is written out with its typical resistor and capacitor files swapped
+    # (as signoff does) or with the switch turned on.
     found = re.search(rf"^\.lib {setting.process}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
     if not found:
         raise SpiceError(f"{library} has no section {setting.process}")
-    swaps = {
-        "parameters_res_nom": f"parameters_res_{setting.res}",
-        "parameters_cap_nom": f"parameters_cap_{setting.cap}",
-        "res_typical__cap_typical": f"res_{setting.res}__cap_{setting.cap}",
-    }
-    swapped, lines = set(), []
+    swaps = {}
+    if setting.res is not None:
+        corner_files = (f"parameters_res_{setting.res}", f"parameters_cap_{setting.cap}", f"res_{setting.res}__cap_{setting.cap}")
+        swaps = dict(zip(TYPICAL_PASSIVES, corner_files))
+    swapped, switched, lines = set(), False, []
     for line in found.group(1).splitlines():
         words = line.split()
         if not words or line.startswith("*"):
@@ -165,21 +168,28 @@ def model_lines(setting):
             if not include.is_file():
                 raise SpiceError(f"{library}: section {setting.process}: no file {include}")
             lines.append(f".include {include}")
+        elif seed is not None and MISMATCH_OFF.match(line):
+            lines.append(".param MC_MM_SWITCH=1")
+            switched = True
         else:
             lines.append(line)
-    missing = [typical for typical in TYPICAL_PASSIVES if typical not in swapped]
+    missing = [typical for typical in swaps if typical not in swapped]
     if missing:
         raise SpiceError(f"{library}: section {setting.process} loads no {', '.join(missing)} to swap for {setting.name}")
+    if seed is not None:
+        if not switched:
+            raise SpiceError(f"{library}: section {setting.process} has no line .param MC_MM_SWITCH=0 to turn on mismatch")
+        lines.insert(0, f".option seed={seed}")
     return lines
 
 
-def deck_text(template, corner, netlist, temp=None, parameters=None):
+def deck_text(template, corner, netlist, temp=None, parameters=None, seed=None):
     lines = template.splitlines()
     if not lines or lines[0].startswith("."):
         raise SpiceError("a deck must begin with its title line")
     setting = as_corner(corner)
     header = [
-        *model_lines(setting),
+        *model_lines(setting, seed),
         f".temp {setting.temp if temp is None else float(temp):g}",
         f".param vdd={setting.vdd:g}",
         *(f".param {name}={value:.9g}" for name, value in (parameters or {}).items()),
@@ -197,8 +207,11 @@ def figures(output):
     return found
 
 
-def run(deck, corner, folder, netlist, flat=False, temp=None, parameters=None):
-    """Run one deck at one corner (a Corner or the name of a specification corner) in an emptied folder."""
+def run(deck, corner, folder, netlist, flat=False, temp=None, parameters=None, seed=None):
+    """Run one deck at one corner (a Corner or the name of a specification corner) in an emptied folder.
+
+    With a seed, every device takes the kit's own mismatch, and the same seed gives the same sample.
+    """
     setting = as_corner(corner)
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
@@ -213,7 +226,7 @@ def run(deck, corner, folder, netlist, flat=False, temp=None, parameters=None):
     if flat:
         (folder / "flat.spice").write_text(flatten(Path(netlist).read_text()))
         netlist = folder / "flat.spice"
-    (folder / "deck.sp").write_text(deck_text(Path(deck).read_text(), setting, netlist, temp, parameters))
+    (folder / "deck.sp").write_text(deck_text(Path(deck).read_text(), setting, netlist, temp, parameters, seed))
     result = subprocess.run(
         ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL
     )

@@ -1,0 +1,411 @@
+"""Constraints of the comparator and the evaluation of one candidate sizing on its schematic netlist."""
+
+import math
+import re
+import shutil
+import statistics
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from shoalfit import aperture, kickback, offset, spice
+from shoalfit.render import RenderError, read_template, render_netlist
+from shoalfit.sizing import load_sizing
+from shoalfit.stage import aperture_error
+
+ROOT = Path(__file__).resolve().parents[2]
+TEMPLATE = ROOT / "cells" / "comparator.spice.in"
+CANDIDATE_DECK = ROOT / "sim" / "candidate.sp"
+TRANSIENT_BENCH = ROOT / "benches" / "transient.sp"
+NOISE_BENCH = ROOT / "benches" / "noise.sp"
+OFFSET_BENCH = ROOT / "benches" / "offset.sp"
+
+# the drawn first cut: its sizing and its bounding box from make signoff at 8b92389
+AREA_REFERENCE_SIZING = ROOT / "sizing" / "area_reference.toml"
+AREA_REFERENCE_UM2 = 1196.2
+
+SPEC_MARGIN = 0.2
+ALPHA_FLOOR = 0.45
+GAIN_FLOOR = 8.0
+DIODE_SHARE_FLOOR = 0.1
+HEADROOM_FLOOR = 0.05
+SETTLING_FRACTION = 0.95
+AUTOZERO_TIME_CONSTANTS = 10
+EPSILON_CORNER = "tt"
+OFFSET_CORNER = "tt"
+CONFIRM_SAMPLES = 10
+OVERDRIVE = 0.01
+AC_FREQUENCY = 1e6
+
+# the figure of each row of the limits file in the search; the offset row is taken from the model
+ROW_FIGURES = {
+    "supply_current": "supply_ua",
+    "offset_3sigma": "offset_model_mv",
+    "noise": "noise_mv",
+    "decision_time": "decision_ns",
+    "kickback": "kickback_mv",
+    "area": "area_um2",
+}
+CORNERLESS = ("area_um2",)
+
+CANDIDATE_FIGURES = (
+    "pair_id", "pair_gm", "load_id", "load_gm", "bleed_gm", "tail_vds", "tail_vdsat", "az_g", "c_summing",
+    "tau_comparator", "settled_fraction", "settling_time",
+)
+TRANSIENT_FIGURES = ("supply_ua", "decision_ns")
+NOISE_FIGURES = ("alpha", "preamp_gain", "noise_frozen_mv", "noise_compare_mv", "noise_mv")
+
+TPRE_LINE = re.compile(r"^\.param tpre=\S+[ \t]*$", re.M)
+DEVICE = re.compile(r"sky130_fd_pr__(nfet_01v8|pfet_01v8|cap_mim_m3_1)\b(.*)$")
+SIZE = re.compile(r"\b(w|l|nf)=([0-9.eE+-]+)")
+
+
+class EvaluationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    about: str
+    figure: str
+    limit: float
+    unit: str
+
+
+@dataclass(frozen=True)
+class Constraint:
+    key: str
+    corner: str
+    value: float
+    limit: float
+    sense: str
+    unit: str
+    about: str = ""
+
+    @property
+    def violation(self):
+        """Excess over the limit as a fraction of it; at most zero when met."""
+        excess = self.value - self.limit if self.sense == "max" else self.limit - self.value
+        return excess / (abs(self.limit) or 1.0)
+
+    @property
+    def met(self):
+        return self.violation <= 0
+
+
+def worst(constraints, key):
+    """The constraint of that key with the largest violation; ties keep the first."""
+    chosen = None
+    for constraint in constraints:
+        if constraint.key == key and (chosen is None or constraint.violation > chosen.violation):
+            chosen = constraint
+    if chosen is None:
+        raise EvaluationError(f"no constraint {key}")
+    return chosen
+
+
+def keys(constraints):
+    return list(dict.fromkeys(constraint.key for constraint in constraints))
+
+
+def spec_rows(limits=None):
+    """The binding rows of the limits file, each with its limit less the search margin."""
+    path = Path(limits or spice.LIMITS)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise EvaluationError(f"{path}: cannot read the limits ({error})") from None
+    rows = []
+    for entry in data.get("spec", []):
+        name = entry.get("name")
+        if entry.get("stretch"):
+            continue
+        if name not in ROW_FIGURES:
+            raise EvaluationError(f"{path}: row {name!r} has no figure in the sizing search")
+        high, low = entry.get("max"), entry.get("min")
+        if not isinstance(high, (int, float)) or isinstance(high, bool) or high <= 0:
+            raise EvaluationError(f"{path}: row {name}: the search takes a positive max, got {high!r}")
+        if low is not None and low != -high:
+            raise EvaluationError(f"{path}: row {name}: a min must mirror the max, got {low!r}")
+        rows.append(Row(name, entry.get("about", name), ROW_FIGURES[name], high * (1 - SPEC_MARGIN), entry.get("unit", "")))
+    if not rows:
+        raise EvaluationError(f"{path}: holds no binding row")
+    return rows
+
+
+def with_t_pre(text, t_pre, deck):
+    if len(TPRE_LINE.findall(text)) != 1:
+        raise EvaluationError(f"{deck}: needs exactly one '.param tpre=' line to take the candidate's t_pre")
+    return TPRE_LINE.sub(f".param tpre={t_pre:.6g}", text)
+
+
+def footprints(netlist_text):
+    """Transistor and capacitor footprints in um2: each finger (wf + 0.5) by (l + 0.8), each capacitor (w + 1) by (l + 1)."""
+    devices = capacitors = 0.0
+    for line in netlist_text.splitlines():
+        match = DEVICE.search(line)
+        if not match or not line.lstrip().lower().startswith("x"):
+            continue
+        sizes = {key: float(value) for key, value in SIZE.findall(match.group(2))}
+        if match.group(1) == "cap_mim_m3_1":
+            capacitors += (sizes["w"] + 1.0) * (sizes["l"] + 1.0)
+        else:
+            fingers = sizes.get("nf", 1.0)
+            devices += fingers * (sizes["w"] / fingers + 0.5) * (sizes["l"] + 0.8)
+    if devices <= 0 or capacitors <= 0:
+        raise EvaluationError("the netlist holds no transistor or no capacitor to estimate the area from")
+    return devices, capacitors
+
+
+def area_estimate(netlist_text, template=TEMPLATE, reference=AREA_REFERENCE_SIZING):
+    """The drawn first cut's bounding box, scaled by the growth of the transistor or capacitor footprint."""
+    reference_text = render_netlist(read_template(template), load_sizing(reference), str(template), str(reference))
+    devices, capacitors = footprints(netlist_text)
+    reference_devices, reference_capacitors = footprints(reference_text)
+    return AREA_REFERENCE_UM2 * max(devices / reference_devices, capacitors / reference_capacitors)
+
+
+def candidate_parameters(stage, t_pre):
+    return {
+        "vcm": stage.common_mode, "threshold": 2 * stage.threshold, "overdrive": OVERDRIVE, "f_ac": AC_FREQUENCY,
+        "tpre": t_pre, "p2_rise": stage.p2_rise, "p2_fall": stage.p2_fall,
+    }
+
+
+def mdac_time_constants(stage, corners, folder, netlist, jobs=1):
+    """Cs (R_SWG + R_SWI) from .op at each corner; the MDAC does not depend on the candidate."""
+    def run(setting):
+        figures = spice.run(ROOT / aperture.SWITCH_DECK, setting, Path(folder) / f"{setting.name}_switch", netlist,
+                            parameters=aperture.switch_parameters(stage))
+        for name in ("swg_r_op", "swi_r_op"):
+            if name not in figures:
+                raise EvaluationError(f"{aperture.SWITCH_DECK} at {setting.name} printed no {name}")
+            aperture.positive_resistance(name, setting.name, figures[name])
+        return stage.sampling_capacitance * (figures["swg_r_op"] + figures["swi_r_op"])
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        taus = list(pool.map(run, corners))
+    return {setting.name: tau for setting, tau in zip(corners, taus)}
+
+
+def require(figures, names, what):
+    for name in names:
+        value = figures.get(name)
+        if value is None:
+            raise EvaluationError(f"{what} printed no {name}")
+        if not math.isfinite(value):
+            raise EvaluationError(f"{what} printed {name} = {value}")
+
+
+def corner_constraints(corner, figures, stage, rows, groups, t_pre, tau_mdac):
+    """Every constraint of one corner, from the printed figures of its runs."""
+    alpha, gain = figures["alpha"], figures["preamp_gain"]
+    terms = offset.offset_model(groups, gain, alpha, figures["pair_gm"], figures["load_gm"], figures["bleed_gm"],
+                                figures["c_summing"])
+    figures["offset_model_mv"] = 1e3 * terms.three_sigma
+    figures["offset_latch_mv"] = 1e3 * terms.latch
+    figures["offset_pair_mv"] = 1e3 * terms.pair
+    figures["offset_injection_mv"] = 1e3 * terms.injection
+
+    epsilon = figures["tau_comparator"] / tau_mdac - 1.0
+    figures["epsilon"] = epsilon
+    figures["aperture_error_mv"] = 1e3 * aperture_error(stage.full_scale, stage.max_input_frequency, tau_mdac, epsilon)
+    tau_autozero = aperture.autozero_tau(figures["c_summing"], 1.0 / figures["az_g"], figures["pair_gm"], figures["load_gm"])
+    figures["autozero_ns"] = 1e9 * AUTOZERO_TIME_CONSTANTS * tau_autozero
+    figures["diode_share"] = figures["load_id"] / figures["pair_id"]
+    figures["tail_headroom_v"] = figures["tail_vds"] - figures["tail_vdsat"]
+    product = figures["settling_time"] * figures["noise_compare_mv"] ** 2
+    figures["settling_noise_mv"] = math.sqrt(figures["noise_frozen_mv"] ** 2 + product / t_pre)
+
+    found = []
+    noise_limit = None
+    for row in rows:
+        if row.figure in CORNERLESS:
+            continue
+        found.append(Constraint(row.name, corner, figures[row.figure], row.limit, "max", row.unit, row.about))
+        if row.name == "noise":
+            noise_limit = row.limit
+    if noise_limit is None:
+        raise EvaluationError("the limits hold no noise row for the settling-noise bound")
+    budget = figures["offset_model_mv"] + 3 * figures["noise_mv"] + figures["kickback_mv"]
+    share_mv = 1e3 * stage.comparator_share
+    found += [
+        Constraint("comparator_share", corner, budget, share_mv, "max", "mV",
+                   "3 sigma offset (model), 3 sigma noise and kickback within the comparator's share"),
+        Constraint("alpha", corner, alpha, ALPHA_FLOOR, "min", "", "gain from the pins to the summing node"),
+        Constraint("gain", corner, gain, GAIN_FLOOR, "min", "", "preamplifier gain in compare"),
+        Constraint("diode_share", corner, figures["diode_share"], DIODE_SHARE_FLOOR, "min", "",
+                   "diode-load current over the pair current"),
+        Constraint("tail_headroom", corner, figures["tail_headroom_v"], HEADROOM_FLOOR, "min", "V",
+                   "tail Vds above its Vdsat in auto-zero"),
+        Constraint("autozero", corner, figures["autozero_ns"], 1e9 * stage.track_time, "max", "ns",
+                   "ten auto-zero time constants within p1e"),
+        Constraint("aperture_share", corner, abs(figures["aperture_error_mv"]), 1e3 * stage.aperture_share, "max", "mV",
+                   "equation (2) error within the aperture share"),
+        Constraint("settling", corner, figures["settled_fraction"], SETTLING_FRACTION, "min", "",
+                   "preamplifier output at the rise of lat over its final value"),
+        Constraint("settling_noise", corner, figures["settling_noise_mv"], noise_limit, "max", "mV",
+                   "noise if the compare part settled to 5% exactly at t_pre"),
+    ]
+    if corner == EPSILON_CORNER:
+        found.append(Constraint("epsilon", corner, abs(epsilon), stage.epsilon_bound, "max", "",
+                                "aperture time-constant mismatch"))
+    return found
+
+
+@dataclass
+class Evaluation:
+    figures: dict = field(default_factory=dict)
+    constraints: list = field(default_factory=list)
+    reason: str | None = None
+
+    @property
+    def feasible(self):
+        return self.reason is None and all(constraint.met for constraint in self.constraints)
+
+    @property
+    def violations(self):
+        return [max(0.0, constraint.violation) for constraint in self.constraints]
+
+    @property
+    def objective(self):
+        """Worst supply current over the corners, in uA."""
+        return max(figures["supply_ua"] for name, figures in self.figures.items() if "supply_ua" in figures)
+
+
+def render_candidate(groups, folder, template=TEMPLATE):
+    netlist = Path(folder) / "comparator.spice"
+    netlist.write_text(render_netlist(read_template(template), groups, str(template), "the candidate"))
+    return netlist
+
+
+def run_tasks(tasks, jobs):
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = [(label, pool.submit(function)) for label, function in tasks]
+        return {label: future.result() for label, future in futures}
+
+
+def evaluate(groups, t_pre, stage, folder, corners, tau_mdac, jobs=1, limits=None, template=TEMPLATE):
+    """Render a candidate and run the candidate deck and the benches at each corner; a failed run makes it infeasible."""
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    rows = spec_rows(limits)
+    try:
+        netlist = render_candidate(groups, folder, template)
+    except RenderError as error:
+        return Evaluation(reason="; ".join(error.messages))
+    ammeters = folder / "ammeters.spice"
+    ammeters.write_text(aperture.ammeter_netlist(netlist.read_text()))
+    transient = folder / "transient.sp"
+    transient.write_text(with_t_pre(TRANSIENT_BENCH.read_text(), t_pre, TRANSIENT_BENCH))
+
+    tasks = []
+    for setting in corners:
+        tasks += [
+            ((setting.name, "candidate"), lambda s=setting: spice.run(
+                CANDIDATE_DECK, s, folder / f"{s.name}_candidate", ammeters, parameters=candidate_parameters(stage, t_pre))),
+            ((setting.name, "transient"), lambda s=setting: spice.run(transient, s, folder / f"{s.name}_transient", netlist)),
+            ((setting.name, "noise"), lambda s=setting: spice.run(NOISE_BENCH, s, folder / f"{s.name}_noise", netlist)),
+        ]
+    try:
+        printed = run_tasks(tasks, jobs)
+    except spice.SpiceError as error:
+        return Evaluation(reason=str(error))
+
+    result = Evaluation()
+    try:
+        area = area_estimate(netlist.read_text(), template)
+        for setting in corners:
+            name = setting.name
+            figures = {}
+            for deck, names in (("candidate", CANDIDATE_FIGURES), ("transient", TRANSIENT_FIGURES), ("noise", NOISE_FIGURES)):
+                require(printed[(name, deck)], names, f"{deck} at {name}")
+                figures.update(printed[(name, deck)])
+            try:
+                figures.update(kickback.figures(kickback.read_waves(folder / f"{name}_transient" / "kickback.txt")))
+            except kickback.KickbackError as error:
+                raise EvaluationError(f"kickback at {name}: {error}") from None
+            figures["area_um2"] = area
+            result.figures[name] = figures
+            result.constraints += corner_constraints(name, figures, stage, rows, groups, t_pre, tau_mdac[name])
+    except (EvaluationError, ValueError, ZeroDivisionError) as error:
+        return Evaluation(figures=result.figures, reason=str(error))
+    for row in rows:
+        if row.figure in CORNERLESS:
+            result.constraints.append(Constraint(row.name, "layout", area, row.limit, "max", row.unit, row.about))
+    return result
+
+
+@dataclass
+class Confirmation:
+    offsets_mv: list = field(default_factory=list)
+    diode_shares: list = field(default_factory=list)
+    limit_mv: float = 0.0
+    reason: str | None = None
+
+    @property
+    def mean_mv(self):
+        return statistics.fmean(self.offsets_mv)
+
+    @property
+    def sigma_mv(self):
+        return statistics.stdev(self.offsets_mv)
+
+    @property
+    def spread_mv(self):
+        """mean - 3 sigma and mean + 3 sigma over the samples"""
+        return self.mean_mv - 3 * self.sigma_mv, self.mean_mv + 3 * self.sigma_mv
+
+    @property
+    def constraints(self):
+        if self.reason is not None:
+            return []
+        low, high = self.spread_mv
+        return [
+            Constraint("offset_samples", OFFSET_CORNER, max(abs(low), abs(high)), self.limit_mv, "max", "mV",
+                       f"mean ± 3 sigma of {len(self.offsets_mv)} mismatch samples"),
+            Constraint("diode_share_samples", OFFSET_CORNER, min(self.diode_shares), DIODE_SHARE_FLOOR, "min", "",
+                       "least diode-load share over the mismatch samples"),
+        ]
+
+    @property
+    def met(self):
+        return self.reason is None and all(constraint.met for constraint in self.constraints)
+
+
+def confirm(groups, t_pre, stage, folder, samples=CONFIRM_SAMPLES, jobs=1, limits=None, template=TEMPLATE):
+    """The offset bench and the candidate deck over fixed-seed mismatch samples at the typical corner."""
+    if samples < 2:
+        raise EvaluationError(f"a confirmation needs at least two mismatch samples, got {samples}")
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    limit = next(row.limit for row in spec_rows(limits) if row.figure == "offset_model_mv")
+    netlist = render_candidate(groups, folder, template)
+    ammeters = folder / "ammeters.spice"
+    ammeters.write_text(aperture.ammeter_netlist(netlist.read_text()))
+    bench = folder / "offset.sp"
+    bench.write_text(with_t_pre(OFFSET_BENCH.read_text(), t_pre, OFFSET_BENCH))
+    setting = spice.corner(OFFSET_CORNER, limits)
+    tasks = []
+    for seed in range(1, samples + 1):
+        tasks += [
+            (("offset", seed), lambda k=seed: spice.run(bench, setting, folder / f"offset_{k}", netlist, seed=k)),
+            (("candidate", seed), lambda k=seed: spice.run(
+                CANDIDATE_DECK, setting, folder / f"candidate_{k}", ammeters, seed=k,
+                parameters=candidate_parameters(stage, t_pre))),
+        ]
+    try:
+        printed = run_tasks(tasks, jobs)
+        result = Confirmation(limit_mv=limit)
+        for seed in range(1, samples + 1):
+            require(printed[("offset", seed)], ("offset_mv",), f"offset bench, sample {seed}")
+            require(printed[("candidate", seed)], ("load_id", "pair_id"), f"candidate deck, sample {seed}")
+            result.offsets_mv.append(printed[("offset", seed)]["offset_mv"])
+            result.diode_shares.append(printed[("candidate", seed)]["load_id"] / printed[("candidate", seed)]["pair_id"])
+    except (spice.SpiceError, EvaluationError) as error:
+        return Confirmation(limit_mv=limit, reason=str(error))
+    return result

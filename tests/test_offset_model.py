@@ -1,0 +1,214 @@
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+from conftest import ROOT, render_comparator
+
+from shoalfit import offset, spice
+from shoalfit.offset import OffsetError, OffsetTerms, delta_vt_sigma, latch_referred, offset_model
+from shoalfit.sizing import Group
+
+OFFSET_DECK = ROOT / "benches/offset.sp"
+NOISE_DECK = ROOT / "benches/noise.sp"
+SOURCE = 0.030
+TOLERANCE = 0.2
+
+# kit constants, V um and F/um2
+NFET_AVT = 3.356e-3
+PFET_AVT = 5.856e-3
+NFET_COX = 3.9 * 8.8541878128e-12 / 4.148e-9 * 1e-12
+PFET_COX = 3.9 * 8.8541878128e-12 / 4.23e-9 * 1e-12
+
+
+def mos(name, w, l, nf=1):
+    return Group("mos", name, {"w": w, "l": l, "nf": nf})
+
+
+GROUPS = {
+    "latch_in": mos("latch_in", 2.0, 0.5),
+    "pair": mos("pair", 8.0, 0.5, 2),
+    "load": mos("load", 0.5, 0.5),
+    "bleed": mos("bleed", 2.0, 1.0, 2),
+    "az_n": mos("az_n", 0.42, 0.15),
+    "az_p": mos("az_p", 0.84, 0.15),
+}
+INPUTS = {"gain": 10.0, "alpha": 0.4, "pair_gm": 40e-6, "load_gm": 10e-6, "bleed_gm": 20e-6, "c_summing": 200e-15}
+
+
+# threshold difference
+
+def nfet_factor(w, l):
+    # the kit's scaling of the nfet_01v8 threshold shift, read off its delvto line
+    return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+
+
+def test_delta_vt_sigma_of_an_nfet():
+    # 3.356 mV x sqrt(2/1) = 4.746 mV, times 1.12 x 1.0875 x 1.055
+    assert delta_vt_sigma("nfet_01v8", 2.0, 0.5) == pytest.approx(6.099e-3, rel=1e-3)
+
+
+def test_kit_scaling_grows_at_small_nfets_and_leaves_the_pfet():
+    assert offset.geometry_factor("nfet_01v8", 0.42, 0.15) == pytest.approx(nfet_factor(0.42, 0.15), rel=1e-12)
+    assert offset.geometry_factor("nfet_01v8", 0.42, 0.15) == pytest.approx(4.147, rel=1e-3)
+    assert offset.geometry_factor("pfet_01v8", 0.42, 0.15) == 1.0
+
+
+def test_delta_vt_sigma_of_a_pfet_counts_every_finger():
+    # 4 um in two fingers of 2 um at 1 um: 5.856 mV x sqrt(2/4)
+    assert delta_vt_sigma("pfet_01v8", 4.0, 1.0) == pytest.approx(4.141e-3, rel=1e-3)
+
+
+def test_oxide_capacitance_of_the_kit():
+    assert offset.oxide_capacitance("nfet_01v8") == pytest.approx(8.325e-15, rel=1e-3)
+    assert offset.oxide_capacitance("pfet_01v8") == pytest.approx(8.163e-15, rel=1e-3)
+
+
+# terms of the model
+
+def test_latch_term_against_a_hand_calculation():
+    terms = offset_model(GROUPS, **INPUTS)
+    assert terms.latch == pytest.approx(NFET_AVT * nfet_factor(2.0, 0.5) * math.sqrt(2 / 1.0) / (10 * 0.4), rel=1e-9)
+    assert terms.latch == pytest.approx(1.5246e-3, rel=1e-3)
+
+
+def test_pair_term_against_a_hand_calculation():
+    pair = NFET_AVT * nfet_factor(8.0, 0.5) * math.sqrt(2 / 4.0)
+    load = PFET_AVT * math.sqrt(2 / 0.25) * 10 / 40
+    bleed = PFET_AVT * math.sqrt(2 / 2.0) * 20 / 40
+    terms = offset_model(GROUPS, **INPUTS)
+    assert terms.pair == pytest.approx(math.sqrt(pair**2 + load**2 + bleed**2) / (11 * 0.4), rel=1e-9)
+    assert terms.pair == pytest.approx(1.3037e-3, rel=1e-3)
+
+
+def test_injection_term_against_a_hand_calculation():
+    charge_n = 0.5 * 0.42 * 0.15 * NFET_COX * NFET_AVT * nfet_factor(0.42, 0.15) * math.sqrt(2 / (0.42 * 0.15))
+    charge_p = 0.5 * 0.84 * 0.15 * PFET_COX * PFET_AVT * math.sqrt(2 / (0.84 * 0.15))
+    terms = offset_model(GROUPS, **INPUTS)
+    assert terms.injection == pytest.approx(math.hypot(charge_n, charge_p) / 200e-15 / 0.4, rel=1e-6)
+
+
+def test_total_is_the_root_sum_of_squares():
+    terms = OffsetTerms(3e-3, 4e-3, 12e-3)
+    assert terms.total == pytest.approx(13e-3)
+    assert terms.three_sigma == pytest.approx(39e-3)
+
+
+# bad inputs
+
+@pytest.mark.parametrize("name, value", [
+    ("gain", 0.0),
+    ("alpha", -0.4),
+    ("pair_gm", math.nan),
+    ("load_gm", -1e-6),
+    ("bleed_gm", math.inf),
+    ("c_summing", 0),
+])
+def test_model_refuses_a_value_that_is_not_positive_and_finite(name, value):
+    with pytest.raises(ValueError, match=f"{name} must be a positive, finite number"):
+        offset_model(GROUPS, **{**INPUTS, name: value})
+
+
+@pytest.mark.parametrize("offset_volts, gain, alpha, message", [
+    (0.03, 0.0, 0.4, "gain"),
+    (0.03, 10.0, -0.4, "alpha"),
+    (0.03, math.nan, 0.4, "gain"),
+    (math.nan, 10.0, 0.4, "offset_volts"),
+])
+def test_latch_referred_refuses_bad_values(offset_volts, gain, alpha, message):
+    with pytest.raises(ValueError, match=message):
+        latch_referred(offset_volts, gain, alpha)
+
+
+def test_unknown_device_and_bad_size_are_refused():
+    with pytest.raises(ValueError, match="device must be one of nfet_01v8, pfet_01v8"):
+        delta_vt_sigma("nfet_01v8_lvt", 1.0, 1.0)
+    with pytest.raises(ValueError, match="w_um"):
+        delta_vt_sigma("nfet_01v8", 0.0, 1.0)
+
+
+def test_missing_group_is_refused():
+    groups = {name: group for name, group in GROUPS.items() if name != "bleed"}
+    with pytest.raises(ValueError, match="no group bleed"):
+        offset_model(groups, **INPUTS)
+
+
+def fake_kit(tmp_path, monkeypatch, global_text=None):
+    folder = tmp_path / "sky130A" / "libs.tech" / "combined"
+    (folder / "continuous").mkdir(parents=True)
+    (folder / "sky130.lib.spice").write_text("* empty\n")
+    if global_text is not None:
+        (folder / "continuous" / "models_global.spice").write_text(global_text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+
+
+def test_missing_kit_file_fails(tmp_path, monkeypatch):
+    fake_kit(tmp_path, monkeypatch)
+    with pytest.raises(OffsetError, match="no kit file at .*models_global.spice"):
+        delta_vt_sigma("nfet_01v8", 2.0, 0.5)
+
+
+def test_missing_matching_constant_fails(tmp_path, monkeypatch):
+    fake_kit(tmp_path, monkeypatch, ".param\n+ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.456e-03\n")
+    with pytest.raises(OffsetError, match="sw_mm_vth0_sky130_fd_pr__nfet_01v8 is set 0 times"):
+        delta_vt_sigma("nfet_01v8", 2.0, 0.5)
+
+
+def test_missing_oxide_thickness_fails(tmp_path, monkeypatch):
+    fake_kit(tmp_path, monkeypatch)
+    models = tmp_path / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
+    models.write_text(".subckt sky130_fd_pr__pfet_01v8 d g s b\n.model pshort_model.1 pmos\n+ epsrox = 3.9\n.ends\n")
+    with pytest.raises(OffsetError, match="sky130_fd_pr__pfet_01v8 sets no toxe"):
+        offset.oxide_capacitance("pfet_01v8")
+
+
+# known offset at the latch input, simulated
+
+def shifted_copy(netlist, source_volts):
+    """The netlist with a DC source in series with the gate of the latch input device on dp."""
+    text = netlist.read_text()
+    assert text.count("\nxlinp qp dp lt ") == 1
+    text = text.replace("\nxlinp qp dp lt ", "\nxlinp qp dp_os lt ")
+    text = re.sub(r"(?m)^\.ends comparator$", f"vos dp_os dp {source_volts * 1000:g}m\n.ends comparator", text)
+    copy = netlist.with_name("shifted.spice")
+    copy.write_text(text)
+    return copy
+
+
+@pytest.fixture(scope="module")
+def latch_offset(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("latch_offset")
+    clean = render_comparator(ROOT / "sizing/comparator.toml", folder)
+    shifted = shifted_copy(clean, SOURCE)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        clean_run = pool.submit(spice.run, OFFSET_DECK, "tt", folder / "clean", clean)
+        shifted_run = pool.submit(spice.run, OFFSET_DECK, "tt", folder / "shifted", shifted)
+        noise_run = pool.submit(spice.run, NOISE_DECK, "tt", folder / "noise", clean)
+        clean_figures, shifted_figures, noise = clean_run.result(), shifted_run.result(), noise_run.result()
+    simulated = (shifted_figures["offset_mv"] - clean_figures["offset_mv"]) / 1000
+    return simulated, noise["preamp_gain"], noise["alpha"]
+
+
+def prediction(gain, alpha):
+    # A positive source raises the gate of xlinp, so the latch leans to outp and the trip point falls.
+    return -latch_referred(SOURCE, gain, alpha)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: at the first cut the simulated shift is -10.3 mV against -6.6 mV through gain and alpha, "
+    "because the latch's edge kicks dp and dn and the preamplifier must supply about 1.6 times the source"))
+def test_known_latch_offset_comes_back_at_the_pins(latch_offset):
+    simulated, gain, alpha = latch_offset
+    predicted = prediction(gain, alpha)
+    assert simulated < 0
+    assert abs(predicted - simulated) <= TOLERANCE * abs(simulated), (
+        f"simulated {simulated * 1000:.2f} mV, predicted {predicted * 1000:.2f} mV "
+        f"from gain {gain:.3f} and alpha {alpha:.4f}"
+    )
+
+
+@pytest.mark.parametrize("gain_factor, alpha_factor", [(1, 2), (2, 1)])
+def test_factor_of_two_in_the_model_is_caught(latch_offset, gain_factor, alpha_factor):
+    simulated, gain, alpha = latch_offset
+    predicted = prediction(gain * gain_factor, alpha * alpha_factor)
+    assert abs(predicted - simulated) > TOLERANCE * abs(simulated)

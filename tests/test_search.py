@@ -1,0 +1,160 @@
+import multiprocessing
+from pathlib import Path
+
+import pytest
+
+from shoalfit import search
+from shoalfit.search import Outcome, SearchError
+from shoalfit.space import load_space
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def variables():
+    return load_space(CASES / "space_small.toml", CASES / "small.toml", 40e-9).variables
+
+
+# cheap bench: the objective falls with t_pre and the pair width, and the candidate is feasible
+# only with enough capacitor and pair area
+def cheap(values, number):
+    area = values["pair.wf"] * values["pair.nf"]
+    objective = 100.0 / values["t_pre"] + area
+    violations = [(40.0 - values["cin.side"] ** 2) / 40.0, (4.0 - area) / 4.0]
+    return Outcome(objective, violations, None, {"area": area})
+
+
+def study_in(folder, name, method, seed, trials, variables, evaluate=cheap):
+    storage = search.open_storage(search.storage_url(None, folder))
+    return search.run(storage, name, method, seed, trials, variables, evaluate)
+
+
+def params_of(study):
+    return [trial.params for trial in sorted(study.trials, key=lambda trial: trial.number)]
+
+
+@pytest.mark.parametrize("method", search.METHODS)
+def test_same_seed_gives_the_same_trials(tmp_path, variables, method):
+    first = study_in(tmp_path / "a", "s", method, 3, 12, variables)
+    second = study_in(tmp_path / "b", "s", method, 3, 12, variables)
+    other = study_in(tmp_path / "c", "s", method, 4, 12, variables)
+    assert params_of(first) == params_of(second)
+    assert params_of(first) != params_of(other)
+    assert len(first.trials) == 12
+
+
+@pytest.mark.parametrize("method", search.METHODS)
+def test_stopped_and_resumed_study_ends_as_a_straight_run(tmp_path, variables, method):
+    straight = study_in(tmp_path / "straight", "s", method, 5, 14, variables)
+    study_in(tmp_path / "resumed", "s", method, 5, 6, variables)
+    resumed = study_in(tmp_path / "resumed", "s", method, 5, 14, variables)
+    assert params_of(resumed) == params_of(straight)
+    assert search.ranked(resumed)[0].number == search.ranked(straight)[0].number
+    assert search.ranked(resumed)[0].params == search.ranked(straight)[0].params
+
+
+def test_candidates_are_evaluated_on_the_grid(tmp_path, variables):
+    seen = []
+
+    def recording(values, number):
+        seen.append(values)
+        return cheap(values, number)
+
+    study_in(tmp_path, "s", "tpe", 1, 15, variables, recording)
+    assert len(seen) == 15
+    for values in seen:
+        for variable in variables:
+            assert variable.value(variable.index(values[variable.name])) == values[variable.name]
+
+
+def test_failed_candidate_is_kept_with_its_reason_and_never_ranked(tmp_path, variables):
+    def failing(values, number):
+        if number == 1:
+            return Outcome(reason="benches/transient.sp at ss: timestep too small")
+        return cheap(values, number)
+
+    study = study_in(tmp_path, "s", "random", 1, 4, variables, failing)
+    assert search.failures(study) == [(1, "benches/transient.sp at ss: timestep too small")]
+    assert 1 not in [entry.number for entry in search.ranked(study)]
+    assert Outcome(reason="x").penalised == search.FAILED_VIOLATION
+
+
+def test_an_evaluation_that_raises_leaves_a_failed_trial(tmp_path, variables):
+    def broken(values, number):
+        raise RuntimeError("ngspice crashed")
+
+    storage = search.open_storage(search.storage_url(None, tmp_path))
+    with pytest.raises(RuntimeError):
+        search.run(storage, "s", "tpe", 1, 2, variables, broken)
+    study = search.load(storage, "s", "tpe", 1, 0)
+    assert [trial.state.name for trial in study.trials] == ["FAIL"]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_ranking_puts_feasible_first_and_then_the_least_violation(tmp_path, variables, order):
+    outcomes = [
+        [Outcome(5.0, [0.2], None), Outcome(9.0, [-0.1], None)],
+        [Outcome(6.0, [0.5], None), Outcome(3.0, [0.1], None)],
+    ]
+    for case, expected in zip(outcomes, (1, 1)):
+        chosen = [case[index] for index in order]
+        study = study_in(tmp_path / f"{order}{expected}{id(case)}", "s", "random", 1, 2, variables,
+                         lambda values, number, chosen=chosen: chosen[number])
+        best = search.ranked(study)[0]
+        assert best.number == order.index(expected)
+
+
+def test_penalty_orders_feasible_below_infeasible():
+    assert Outcome(15.0, [-0.1], None).penalised < Outcome(1.0, [0.01], None).penalised
+    assert Outcome(1.0, [0.01], None).penalised < Outcome(1.0, [0.02], None).penalised
+
+
+def test_a_study_is_not_resumed_with_another_method(tmp_path, variables):
+    study_in(tmp_path, "s", "tpe", 1, 2, variables)
+    with pytest.raises(SearchError, match="--method tpe --seed 1"):
+        study_in(tmp_path, "s", "random", 1, 3, variables)
+    with pytest.raises(SearchError, match="--method tpe --seed 1"):
+        study_in(tmp_path, "s", "tpe", 2, 3, variables)
+
+
+@pytest.mark.parametrize("trials", [0, -1])
+def test_a_budget_below_one_trial_fails(tmp_path, variables, trials):
+    with pytest.raises(SearchError, match="at least one trial"):
+        study_in(tmp_path, "s", "tpe", 1, trials, variables)
+
+
+def test_unknown_method_fails():
+    with pytest.raises(SearchError, match="unknown method"):
+        search.sampler_for("nokit", 1, 0)
+
+
+def test_unreadable_storage_fails(tmp_path):
+    (tmp_path / "file").write_text("")
+    with pytest.raises(SearchError, match="cannot open the study storage"):
+        search.open_storage(f"sqlite:///{tmp_path}/file/inside/comparator.db")
+
+
+def worker(folder, variables, trials):
+    study_in(folder, "shared", "random", 2, trials, variables)
+
+
+def test_two_worker_processes_share_one_study(tmp_path, variables):
+    context = multiprocessing.get_context("spawn")
+    workers = [context.Process(target=worker, args=(tmp_path, variables, 10)) for _ in range(2)]
+    for process in workers:
+        process.start()
+    for process in workers:
+        process.join(120)
+    assert [process.exitcode for process in workers] == [0, 0]
+    study = search.load(search.open_storage(search.storage_url(None, tmp_path)), "shared", "random", 2, 0)
+    finished = [trial for trial in study.trials if trial.state.name == "COMPLETE"]
+    assert 10 <= len(finished) <= 11
+    assert len({trial.number for trial in finished}) == len(finished)
+
+
+def test_plots_are_written(tmp_path, variables):
+    study = study_in(tmp_path, "s", "tpe", 1, 12, variables)
+    written, missing = search.plots(study, tmp_path / "plots", "s")
+    assert missing == []
+    assert sorted(path.name for path in written) == ["s_history.png", "s_importance.png"]
+    assert all(path.stat().st_size > 1000 for path in written)
