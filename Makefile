@@ -22,7 +22,7 @@ STAGE = stages/stage_1p5b_2msps.toml
 
 RENDERER = $(wildcard src/shoalfit/*.py)
 
-.PHONY: all venv netlist layout guard-ring study signoff test golden clean
+.PHONY: all venv netlist layout guard-ring study size signoff test golden clean
 
 all: netlist layout
 
@@ -56,6 +56,9 @@ guard-ring: $(GDS) | $(TOOL)
 
 study: $(NETLIST) | $(TOOL)
 	$(SHOALFIT) study aperture $(STAGE) --netlist $(NETLIST) --pending signoff/pending
+
+size: | $(TOOL)
+	$(SHOALFIT) size $(STAGE)
 
 # The fault builds run make in a copy of the project, with the tool taken from PATH.
 signoff: venv all

@@ -24,7 +24,7 @@ Findings of the first review
      - The offset budget left out the divider α = Cinf/(Cinf + Crf + Cp) at the summing node, so 2 mV sigma at the node is 4.4 mV at the pins and 3 sigma misses the 10 mV row.
      - high
      - Every offset and noise term is referred to the pins through α. A preamplifier gain of at least 8 at every corner, from the bleed sources, and a latch pair sized for 6 mV sigma give about 5.7 mV at 3 sigma.
-     - Nothing yet. The tool's offset model against a simulated trip shift from a known offset on one pair gate (``release:offset-model``).
+     - ``src/shoalfit/offset.py``, the offset model of the sizing search, and ``tests/test_offset_model.py``: ``test_known_latch_offset_comes_back_at_the_pins`` puts 30 mV in series with the gate of the latch input device on dp and compares the simulated trip shift at tt with the shift referred through the preamplifier gain and α, within 20%. It is a listed miss at the first cut (-10.3 mV simulated against -6.6 mV from a gain of 11.0 and α of 0.411), because the latch's edge kicks dp and dn, and ``signoff/pending`` holds ``release:offset-model:latch-kick``. ``test_factor_of_two_in_the_model_is_caught`` shows that a doubled gain or α misses by more than 20%. The search also runs its best candidates over 10 mismatch samples of the offset bench, which do not rely on the model.
    * - R3
      - ``.noise`` in the compare state has no path from the input and no DC path at the summing nodes, so every design fails the noise row.
      - high
@@ -63,8 +63,7 @@ Each case was tried with the shortest simulation that shows it, on the schematic
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 30 30
-
+   :widths: 5 35 30 30 The sizing search checks the same ten time constants for every candidate at every corner (``autozero`` in ``src/shoalfit/comparator.py``, ``tests/test_comparator.py``: ``test_autozero_takes_ten_time_constants_within_p1e`` and ``test_autozero_time_constant_against_the_aperture_deck``).
    * - Case
      - What was found
      - Resolution
@@ -113,7 +112,7 @@ The first cut was measured on its extracted netlist, and the plan was changed fo
    * - C4
      - Cband alone can not close the noise row at ss, because the settling-noise product is fixed by gm and α.
      - Cband, the tail current and t_pre are sized together by the search, which checks the settling-noise product.
-     - Not built (``release:sizing-search``). The first cut meets the noise row on its extracted netlist without Cband (0.763 mV at ss), because the layout adds about 20 fF to each preamplifier output.
+     - The sizing search checks at every corner that the preamplifier output is within 5% of its final value at the rise of lat (``settling``) and that the noise, with the compare part taken at a 5% settling time of exactly t_pre, stays within the noise row less its margin (``settling_noise``). ``tests/test_comparator.py``: ``test_settling_noise_product_against_t_pre`` and ``test_settling_time_is_where_the_output_reaches_95_percent``. Cband is not in the netlist template yet, so the search sizes the tail current and t_pre against the preamplifier's own output capacitance. The first cut meets the noise row on its extracted netlist without Cband (0.763 mV at ss), because the layout adds about 20 fF to each preamplifier output.
    * - C5
      - The first cut was expected to miss the noise row at about 1.3 mV.
      - The row stays pending until it is met.
@@ -125,4 +124,4 @@ The first cut was measured on its extracted netlist, and the plan was changed fo
    * - C7
      - Corners taken only from the limits file drop ss at 1.60 V and -40 °C.
      - The stage file names margin corners that gate nothing.
-     - ``ss_cold`` in ``stages/stage_1p5b_2msps.toml``, validated by ``tests/test_stage.py`` and run through ``shoalfit sim --stage`` in ``tests/test_spice.py``. The search's summary table is not built (``release:sizing-search``).
+     - ``ss_cold`` in ``stages/stage_1p5b_2msps.toml``, validated by ``tests/test_stage.py`` and run through ``shoalfit sim --stage`` in ``tests/test_spice.py``. ``shoalfit size`` evaluates the winner, or the least-violating candidate, at ss_cold and prints it beside the worst corner of each constraint in its summary table, without gating on it (doc/sizing.rst).

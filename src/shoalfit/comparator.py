@@ -21,12 +21,12 @@ TRANSIENT_BENCH = ROOT / "benches" / "transient.sp"
 NOISE_BENCH = ROOT / "benches" / "noise.sp"
 OFFSET_BENCH = ROOT / "benches" / "offset.sp"
 
-# the drawn first cut: its sizing and its bounding box from make signoff at 8b92389
+# the drawn first cut: its sizing, its bounding box and its LEF outline, from make signoff at 8b92389
 AREA_REFERENCE_SIZING = ROOT / "sizing" / "area_reference.toml"
 AREA_REFERENCE_UM2 = 1196.2
+AREA_REFERENCE_OUTLINE = (31.26, 37.99)
 
 SPEC_MARGIN = 0.2
-ALPHA_FLOOR = 0.45
 GAIN_FLOOR = 8.0
 DIODE_SHARE_FLOOR = 0.1
 HEADROOM_FLOOR = 0.05
@@ -142,8 +142,10 @@ def with_t_pre(text, t_pre, deck):
 
 
 def footprints(netlist_text):
-    """Transistor and capacitor footprints in um2: each finger (wf + 0.5) by (l + 0.8), each capacitor (w + 1) by (l + 1)."""
+    """Transistor and capacitor footprints in um2, and the number of capacitors: each finger (wf + 0.5) by (l + 0.8),
+    each capacitor (w + 1) by (l + 1)."""
     devices = capacitors = 0.0
+    count = 0
     for line in netlist_text.splitlines():
         match = DEVICE.search(line)
         if not match or not line.lstrip().lower().startswith("x"):
@@ -151,20 +153,25 @@ def footprints(netlist_text):
         sizes = {key: float(value) for key, value in SIZE.findall(match.group(2))}
         if match.group(1) == "cap_mim_m3_1":
             capacitors += (sizes["w"] + 1.0) * (sizes["l"] + 1.0)
+            count += 1
         else:
             fingers = sizes.get("nf", 1.0)
             devices += fingers * (sizes["w"] / fingers + 0.5) * (sizes["l"] + 0.8)
     if devices <= 0 or capacitors <= 0:
         raise EvaluationError("the netlist holds no transistor or no capacitor to estimate the area from")
-    return devices, capacitors
+    return devices, capacitors, count
 
 
 def area_estimate(netlist_text, template=TEMPLATE, reference=AREA_REFERENCE_SIZING):
-    """The drawn first cut's bounding box, scaled by the growth of the transistor or capacitor footprint."""
+    """The drawn first cut's outline, both sides scaled with the root of the transistor footprint, and both grown by
+    twice the growth of the capacitor side, because the capacitors form a two-by-two block across the cell."""
     reference_text = render_netlist(read_template(template), load_sizing(reference), str(template), str(reference))
-    devices, capacitors = footprints(netlist_text)
-    reference_devices, reference_capacitors = footprints(reference_text)
-    return AREA_REFERENCE_UM2 * max(devices / reference_devices, capacitors / reference_capacitors)
+    devices, capacitors, count = footprints(netlist_text)
+    reference_devices, reference_capacitors, reference_count = footprints(reference_text)
+    scale = math.sqrt(devices / reference_devices)
+    growth = 2 * (math.sqrt(capacitors / count) - math.sqrt(reference_capacitors / reference_count))
+    width, height = AREA_REFERENCE_OUTLINE
+    return AREA_REFERENCE_UM2 * (width * scale + growth) * (height * scale + growth) / (width * height)
 
 
 def candidate_parameters(stage, t_pre):
@@ -234,7 +241,6 @@ def corner_constraints(corner, figures, stage, rows, groups, t_pre, tau_mdac):
     found += [
         Constraint("comparator_share", corner, budget, share_mv, "max", "mV",
                    "3 sigma offset (model), 3 sigma noise and kickback within the comparator's share"),
-        Constraint("alpha", corner, alpha, ALPHA_FLOOR, "min", "", "gain from the pins to the summing node"),
         Constraint("gain", corner, gain, GAIN_FLOOR, "min", "", "preamplifier gain in compare"),
         Constraint("diode_share", corner, figures["diode_share"], DIODE_SHARE_FLOOR, "min", "",
                    "diode-load current over the pair current"),

@@ -103,8 +103,12 @@ def main(arguments, out=None):
     space = load_space(arguments.space, arguments.sizing, stage.max_t_pre)
     if space.variable("t_pre") is None and "t_pre" not in space.fixed:
         raise SizeError(f"{arguments.space}: gives no t_pre, which the benches need")
+    if arguments.trials < 1:
+        raise SizeError(f"--trials must be at least 1, got {arguments.trials}")
     if arguments.confirm < 0:
         raise SizeError(f"--confirm must not be negative, got {arguments.confirm}")
+    if arguments.confirm and arguments.samples < 2:
+        raise SizeError(f"--samples must be at least 2 for a confirmation, got {arguments.samples}")
     corners = spice.corners()
     comparator.spec_rows()
     name = arguments.study or f"comparator-{arguments.method}-s{arguments.seed}"

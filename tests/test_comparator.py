@@ -1,0 +1,303 @@
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+from conftest import ROOT, render_comparator
+
+from shoalfit import aperture, comparator, offset, spice
+from shoalfit.comparator import Constraint, EvaluationError
+from shoalfit.sizing import load_sizing
+from shoalfit.stage import load_stage
+
+STAGE = load_stage(ROOT / "stages" / "stage_1p5b_2msps.toml")
+SIZING = ROOT / "sizing" / "comparator.toml"
+GROUPS = load_sizing(SIZING)
+ROWS = comparator.spec_rows()
+TAU_MDAC = 4e-9
+T_PRE = 20e-9
+
+# a corner at which every constraint is met with room
+BASE = {
+    "alpha": 0.48, "preamp_gain": 10.0, "pair_gm": 50e-6, "load_gm": 5e-6, "bleed_gm": 20e-6, "c_summing": 200e-15,
+    "tau_comparator": TAU_MDAC, "az_g": 50e-6, "pair_id": 2.5e-6, "load_id": 0.5e-6, "tail_vds": 0.3,
+    "tail_vdsat": 0.1, "settled_fraction": 1.0, "settling_time": 5e-9, "noise_frozen_mv": 0.4,
+    "noise_compare_mv": 0.3, "noise_mv": 0.5, "supply_ua": 8.0, "decision_ns": 30.0, "kickback_mv": 0.5,
+}
+
+
+def met(key, corner="ss", **changes):
+    figures = {**BASE, **changes}
+    found = comparator.corner_constraints(corner, figures, STAGE, ROWS, GROUPS, T_PRE, TAU_MDAC)
+    return comparator.worst(found, key).met
+
+
+def test_base_corner_meets_every_constraint():
+    found = comparator.corner_constraints("tt", dict(BASE), STAGE, ROWS, GROUPS, T_PRE, TAU_MDAC)
+    assert [constraint.key for constraint in found if not constraint.met] == []
+    assert {constraint.key for constraint in found} >= {
+        "supply_current", "offset_3sigma", "noise", "decision_time", "kickback", "comparator_share", "gain",
+        "diode_share", "tail_headroom", "autozero", "aperture_share", "settling", "settling_noise", "epsilon"}
+
+
+# each limit from just inside and just outside; the spec rows carry the 20% search margin
+@pytest.mark.parametrize("key, figure, inside, outside", [
+    ("supply_current", "supply_ua", 15.99, 16.01),
+    ("noise", "noise_mv", 0.799, 0.801),
+    ("decision_time", "decision_ns", 39.99, 40.01),
+    ("kickback", "kickback_mv", 1.599, 1.601),
+    ("gain", "preamp_gain", 8.001, 7.999),
+    ("settling", "settled_fraction", 0.9501, 0.9499),
+])
+def test_limit_of_a_figure(key, figure, inside, outside):
+    assert met(key, **{figure: inside})
+    assert not met(key, **{figure: outside})
+
+
+def test_diode_share_floor():
+    assert met("diode_share", load_id=0.1001 * BASE["pair_id"])
+    assert not met("diode_share", load_id=0.0999 * BASE["pair_id"])
+
+
+def test_tail_headroom_floor():
+    assert met("tail_headroom", tail_vds=BASE["tail_vdsat"] + 0.0501)
+    assert not met("tail_headroom", tail_vds=BASE["tail_vdsat"] + 0.0499)
+
+
+def test_autozero_takes_ten_time_constants_within_p1e():
+    resistance = 1 / BASE["az_g"] + 1 / (BASE["pair_gm"] + BASE["load_gm"])
+    capacitance = STAGE.track_time / (10 * resistance)
+    assert capacitance == pytest.approx(236e-9 / 10 / resistance)
+    assert met("autozero", c_summing=capacitance * 0.999)
+    assert not met("autozero", c_summing=capacitance * 1.001)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_aperture_share_by_equation_2(sign):
+    epsilon = STAGE.aperture_share / (STAGE.full_scale * 2 * math.pi * STAGE.max_input_frequency * TAU_MDAC)
+    assert met("aperture_share", tau_comparator=TAU_MDAC * (1 + sign * epsilon * 0.999))
+    assert not met("aperture_share", tau_comparator=TAU_MDAC * (1 + sign * epsilon * 1.001))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_epsilon_bound_at_tt_only(sign):
+    bound = STAGE.epsilon_bound
+    assert bound == pytest.approx(0.1989, abs=1e-4)
+    assert met("epsilon", "tt", tau_comparator=TAU_MDAC * (1 + sign * bound * 0.999))
+    assert not met("epsilon", "tt", tau_comparator=TAU_MDAC * (1 + sign * bound * 1.001))
+    found = comparator.corner_constraints("ss", dict(BASE), STAGE, ROWS, GROUPS, T_PRE, TAU_MDAC)
+    assert "epsilon" not in comparator.keys(found)
+
+
+def test_settling_noise_product_against_t_pre():
+    # sqrt(frozen^2 + t_5% compare^2 / t_pre) at the noise row less the margin, 0.8 mV
+    settling = (0.8**2 - BASE["noise_frozen_mv"] ** 2) * T_PRE / BASE["noise_compare_mv"] ** 2
+    assert met("settling_noise", settling_time=settling * 0.999)
+    assert not met("settling_noise", settling_time=settling * 1.001)
+
+
+def test_offset_row_and_comparator_share_follow_the_model(monkeypatch):
+    def model(three_sigma):
+        return lambda *arguments: offset.OffsetTerms(three_sigma / 3, 0.0, 0.0)
+
+    monkeypatch.setattr(comparator.offset, "offset_model", model(7.99e-3))
+    assert met("offset_3sigma")
+    monkeypatch.setattr(comparator.offset, "offset_model", model(8.01e-3))
+    assert not met("offset_3sigma")
+    # 3 sigma offset + 3 sigma noise + kickback against the 50 mV share
+    rest = 3 * BASE["noise_mv"] + BASE["kickback_mv"]
+    monkeypatch.setattr(comparator.offset, "offset_model", model(49.99e-3 - rest * 1e-3))
+    assert met("comparator_share")
+    monkeypatch.setattr(comparator.offset, "offset_model", model(50.01e-3 - rest * 1e-3))
+    assert not met("comparator_share")
+
+
+# worst corner
+
+@pytest.mark.parametrize("sense, values, worst", [
+    ("max", (3.0, 5.0), "b"), ("max", (5.0, 3.0), "a"),
+    ("min", (3.0, 5.0), "a"), ("min", (5.0, 3.0), "b"),
+])
+def test_worst_corner_in_both_orders(sense, values, worst):
+    found = [Constraint("x", corner, value, 4.0, sense, "") for corner, value in zip("ab", values)]
+    assert comparator.worst(found, "x").corner == worst
+
+
+def test_worst_of_an_unknown_key_fails():
+    with pytest.raises(EvaluationError, match="no constraint y"):
+        comparator.worst([Constraint("x", "a", 1.0, 2.0, "max", "")], "y")
+
+
+def test_violation_is_a_fraction_of_the_limit():
+    assert Constraint("x", "a", 12.0, 10.0, "max", "").violation == pytest.approx(0.2)
+    assert Constraint("x", "a", 8.0, 10.0, "min", "").violation == pytest.approx(0.2)
+    assert not Constraint("x", "a", float("nan"), 10.0, "max", "").met
+
+
+# limits file
+
+def test_spec_rows_carry_the_margin_and_leave_the_stretch_row():
+    limits = {row.name: row.limit for row in ROWS}
+    assert limits == pytest.approx({"supply_current": 16.0, "offset_3sigma": 8.0, "noise": 0.8,
+                                    "decision_time": 40.0, "kickback": 1.6, "area": 1200.0})
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[spec]]\nname = "jitter"\nmax = 1\n', "has no figure in the sizing search"),
+    ('[[spec]]\nname = "noise"\nmin = 1\n', "takes a positive max"),
+    ('[[spec]]\nname = "offset_3sigma"\nmin = -5\nmax = 10\n', "must mirror the max"),
+    ('[[spec]]\nname = "noise"\nmax = "1"\n', "takes a positive max"),
+    ("kind = 'analog'\n", "holds no binding row"),
+    ("[[spec]\n", "cannot read the limits"),
+])
+def test_bad_limits_fail(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(EvaluationError, match=message):
+        comparator.spec_rows(path)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(EvaluationError, match="cannot read the limits"):
+        comparator.spec_rows(tmp_path / "none.toml")
+
+
+# decks and area
+
+def test_t_pre_is_written_into_the_bench():
+    text = comparator.with_t_pre(comparator.TRANSIENT_BENCH.read_text(), 27e-9, "transient")
+    assert ".param tpre=2.7e-08\n" in text
+    assert ".param tpre=20n" not in text
+
+
+@pytest.mark.parametrize("text", ["* deck\nv1 a 0 1\n", "* deck\n.param tpre=1n\n.param tpre=2n\n"])
+def test_bench_without_one_t_pre_line_fails(text):
+    with pytest.raises(EvaluationError, match="exactly one"):
+        comparator.with_t_pre(text, 20e-9, "deck")
+
+
+def test_footprints_against_a_hand_calculation():
+    netlist = (
+        "x1 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2\n"
+        "x2 d g s b sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1\n"
+        "x3 a b sky130_fd_pr__cap_mim_m3_1 w=7 l=7\n"
+    )
+    devices, capacitors, count = comparator.footprints(netlist)
+    assert devices == pytest.approx(2 * 1.5 * 1.3 + 0.92 * 0.95)
+    assert capacitors == pytest.approx(64.0)
+    assert count == 1
+
+
+def test_footprints_without_a_capacitor_fail():
+    with pytest.raises(EvaluationError, match="no transistor or no capacitor"):
+        comparator.footprints("x1 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2\n")
+
+
+def test_area_estimate_is_the_drawn_area_at_the_reference_and_grows_with_the_capacitors(tmp_path):
+    reference = render_comparator(comparator.AREA_REFERENCE_SIZING, tmp_path).read_text()
+    assert comparator.area_estimate(reference) == pytest.approx(1196.2)
+    # four capacitors of 10 um in place of 7 um widen the block by 6 um both ways
+    larger = reference.replace("w=7 l=7", "w=10 l=10")
+    assert comparator.area_estimate(larger) == pytest.approx(1196.2 * (31.26 + 6) * (37.99 + 6) / (31.26 * 37.99))
+    assert comparator.area_estimate(larger) == pytest.approx(1651.0, abs=0.1)
+
+
+# mismatch confirmation
+
+def test_confirmation_spread_is_mean_plus_and_minus_three_sigma():
+    result = comparator.Confirmation([1.0, 3.0, -1.0, 1.0], [0.2, 0.15, 0.3, 0.12], 8.0)
+    sigma = math.sqrt(8 / 3)
+    assert result.spread_mv == pytest.approx((1 - 3 * sigma, 1 + 3 * sigma))
+    offset_samples, diode = result.constraints
+    assert offset_samples.value == pytest.approx(1 + 3 * sigma)
+    assert diode.value == pytest.approx(0.12)
+    assert result.met
+
+
+@pytest.mark.parametrize("offsets, shares, passes", [
+    ([2.0, -2.0, 2.0, -2.0], [0.2] * 4, True),
+    ([4.0, -4.0, 4.0, -4.0], [0.2] * 4, False),
+    ([2.0, -2.0, 2.0, -2.0], [0.2, 0.099, 0.2, 0.2], False),
+])
+def test_confirmation_limits(offsets, shares, passes):
+    # sigma of +-2 mV alternating is 2.31 mV, so 3 sigma is 6.9 mV; +-4 mV gives 13.9 mV
+    assert comparator.Confirmation(offsets, shares, 8.0).met is passes
+
+
+def test_confirmation_with_a_failed_run_is_not_met():
+    result = comparator.Confirmation([], [], 8.0, "offset bench, sample 3 printed no offset_mv")
+    assert not result.met
+    assert result.constraints == []
+
+
+def test_confirmation_needs_two_samples(tmp_path):
+    with pytest.raises(EvaluationError, match="at least two"):
+        comparator.confirm(GROUPS, T_PRE, STAGE, tmp_path, samples=1)
+
+
+# a candidate whose ngspice run fails is infeasible with its reason
+
+def test_failed_run_makes_the_candidate_infeasible_with_its_reason(tmp_path):
+    template = tmp_path / "broken.spice.in"
+    template.write_text(comparator.TEMPLATE.read_text().replace(
+        "xtail tail ibias vss vss sky130_fd_pr__nfet_01v8", "xtail tail ibias vss vss nokit_nfet"))
+    corners = [spice.corner("tt")]
+    result = comparator.evaluate(GROUPS, T_PRE, STAGE, tmp_path / "run", corners, {"tt": TAU_MDAC}, jobs=3,
+                                 template=template)
+    assert result.reason is not None and "at tt" in result.reason
+    assert not result.feasible
+
+
+# candidate deck against hand calculations and a second simulation, first cut at tt
+
+@pytest.fixture(scope="module")
+def first_cut(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("candidate")
+    netlist = render_comparator(SIZING, folder)
+    ammeters = folder / "ammeters.spice"
+    ammeters.write_text(aperture.ammeter_netlist(netlist.read_text()))
+    parameters = comparator.candidate_parameters(STAGE, T_PRE)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        candidate = pool.submit(spice.run, comparator.CANDIDATE_DECK, "tt", folder / "candidate", ammeters,
+                                parameters=parameters)
+        preamp = pool.submit(spice.run, ROOT / aperture.PREAMP_DECK, "tt", folder / "preamp", netlist, flat=True,
+                             parameters={"vcm": STAGE.common_mode, "threshold": 2 * STAGE.threshold,
+                                         "f_ac": aperture.AC_FREQUENCY})
+        figures, preamp_figures = candidate.result(), preamp.result()
+    settling = figures["settling_time"]
+    again = spice.run(comparator.CANDIDATE_DECK, "tt", folder / "again", ammeters,
+                      parameters={**parameters, "tpre": settling})
+    return figures, preamp_figures, again
+
+
+def test_branch_currents_add_up(first_cut):
+    figures, _, _ = first_cut
+    assert figures["load_id"] > 0 and figures["pair_id"] > 0
+    # the pair current is the diode's plus the bleed's, and the tail carries both halves
+    assert figures["load_id"] + figures["bleed_id"] == pytest.approx(figures["pair_id"], rel=0.01)
+    assert figures["tail_id"] == pytest.approx(2 * figures["pair_id"], rel=0.01)
+    # tail 10/1 against the 2/1 mirror of the 1 uA bias
+    assert figures["tail_id"] == pytest.approx(5e-6, rel=0.1)
+
+
+def test_sampling_delay_against_the_hand_model(first_cut):
+    figures, _, _ = first_cut
+    impedance = aperture.preamp_impedance(figures["pair_gm"], figures["pair_gds"], figures["load_gm"],
+                                          figures["load_gds"], figures["bleed_gds"], figures["az_g"])
+    hand = figures["c_input"] / figures["input_g"] + figures["c_summing"] * impedance
+    assert figures["tau_comparator"] == pytest.approx(hand, rel=0.1)
+    # the aperture study's step gave 5.515 ns at tt for the same sizing (make study at 18a39e7)
+    assert figures["tau_comparator"] == pytest.approx(5.515e-9, rel=0.05)
+
+
+def test_autozero_time_constant_against_the_aperture_deck(first_cut):
+    figures, preamp, _ = first_cut
+    ours = aperture.autozero_tau(figures["c_summing"], 1 / figures["az_g"], figures["pair_gm"], figures["load_gm"])
+    theirs = aperture.autozero_tau(preamp["ac_c"], 1 / preamp["az_g"], preamp["pair_gm"], preamp["load_gm"])
+    assert ours == pytest.approx(theirs, rel=0.02)
+
+
+def test_settling_time_is_where_the_output_reaches_95_percent(first_cut):
+    figures, _, again = first_cut
+    assert 0 < figures["settling_time"] < T_PRE
+    assert again["settled_fraction"] == pytest.approx(0.95, abs=0.01)

@@ -1,0 +1,60 @@
+import pytest
+from conftest import ROOT
+
+from shoalfit.cli import main
+
+STAGE = ROOT / "stages" / "stage_1p5b_2msps.toml"
+SPACE = ROOT / "sizing" / "comparator.space.toml"
+SIZING = ROOT / "sizing" / "comparator.toml"
+
+
+def size(tmp_path, *arguments):
+    return main(["size", *arguments, "--folder", str(tmp_path / "study")])
+
+
+def test_missing_space_file_exits_2_with_its_name(tmp_path, capsys):
+    assert size(tmp_path, str(STAGE), "--space", str(tmp_path / "none.toml")) == 2
+    assert "none.toml" in capsys.readouterr().err
+
+
+def test_garbled_space_file_exits_2(tmp_path, capsys):
+    space = tmp_path / "space.toml"
+    space.write_text("[mos.pair]\nwf = [1.0, 8.0\n")
+    assert size(tmp_path, str(STAGE), "--space", str(space)) == 2
+    assert "space.toml" in capsys.readouterr().err
+
+
+def test_space_key_past_a_device_limit_exits_2_naming_it(tmp_path, capsys):
+    space = tmp_path / "space.toml"
+    space.write_text(SPACE.read_text().replace("[mos.pair]\nwf = [1.0, 8.0]", "[mos.pair]\nwf = [0.415, 8.0]"))
+    assert size(tmp_path, str(STAGE), "--space", str(space)) == 2
+    assert "mos.pair.wf" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", [None, "[stage]\nbits = 1.5\nsample_rate = 2\n"])
+def test_missing_or_garbled_stage_file_exits_2(tmp_path, capsys, text):
+    stage = tmp_path / "stage.toml"
+    if text is not None:
+        stage.write_text(text)
+    assert size(tmp_path, str(stage)) == 2
+    assert "stage.toml" in capsys.readouterr().err
+
+
+def test_space_without_t_pre_exits_2(tmp_path, capsys):
+    space = tmp_path / "space.toml"
+    text = SPACE.read_text()
+    space.write_text(text[:text.index("[timing]")])
+    assert size(tmp_path, str(STAGE), "--space", str(space)) == 2
+    assert "t_pre" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("option, value", [("--trials", "0"), ("--confirm", "-1")])
+def test_bad_budget_exits_2(tmp_path, capsys, option, value):
+    assert size(tmp_path, str(STAGE), option, value) == 2
+    assert "shoalfit: error:" in capsys.readouterr().err
+
+
+def test_unknown_method_exits_2(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        size(tmp_path, str(STAGE), "--method", "nokit")
+    assert stop.value.code == 2
