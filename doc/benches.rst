@@ -1,7 +1,7 @@
 Sign-off benches
 ================
 
-Every row of the specification is measured by a bench in ``benches/`` on the comparator that Magic extracts from the layout. ``signoff run signoff/comparator.toml`` runs the benches at tt, ss and ff, and the offset bench over 40 fixed-seed mismatch samples at tt. Each bench is a plain ngspice deck that instantiates ``comparator`` by name and is fed from ``{vdd}``. Every input and reference pin is driven from an ideal source through 1 kΩ, and vinp and vinn are loaded with the MDAC's 1 pF to ground. The clocks follow the timing of the plan with 1 ns edges, and p1 and p1e are already high at the operating point, so that the input switches are closed when the operating point is solved. lat rises t_pre after p2, and the decks hold the first cut's t_pre of 20 ns.
+Every row of the specification is measured by a bench in ``benches/`` on the comparator that Magic extracts from the layout. ``signoff run signoff/comparator.toml`` runs the benches at tt, ss and ff, and the offset bench over 40 fixed-seed mismatch samples at tt. Each bench is a plain ngspice deck that instantiates ``comparator`` by name and is fed from ``{vdd}``. Every input and reference pin is driven from an ideal source through 1 kΩ, and vinp and vinn are loaded with the MDAC's 1 pF to ground. The clocks follow the timing of the plan with 1 ns edges, and p1 and p1e are already high at the operating point, so that the input switches are closed when the operating point is solved. lat rises t_pre after p2, and the decks hold the first cut's t_pre of 20 ns in their ``.param tpre`` line, which the sizing search rewrites in its copies of the transient and offset benches. The window in which the transient bench watches the losing output opens 1 ns after lat starts to rise, so it follows t_pre.
 
 Transient bench
 ---------------

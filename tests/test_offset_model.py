@@ -212,3 +212,23 @@ def test_factor_of_two_in_the_model_is_caught(latch_offset, gain_factor, alpha_f
     simulated, gain, alpha = latch_offset
     predicted = prediction(gain * gain_factor, alpha * alpha_factor)
     assert abs(predicted - simulated) > TOLERANCE * abs(simulated)
+
+
+@pytest.mark.parametrize("delvto", [
+    "{swx_vth*(0.008*8/l+0.992)*(0.035*7/w)}",
+    "{swx_vth*1.2}",
+])
+def test_unreadable_kit_scaling_fails(tmp_path, monkeypatch, delvto):
+    fake_kit(tmp_path, monkeypatch, "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03\n")
+    models = tmp_path / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
+    models.write_text(f".subckt sky130_fd_pr__nfet_01v8 d g s b\n+ delvto = {delvto}\n.ends\n")
+    with pytest.raises(OffsetError, match="cannot read how sky130_fd_pr__nfet_01v8 scales its mismatch"):
+        delta_vt_sigma("nfet_01v8", 2.0, 0.5)
+
+
+def test_kit_scaling_set_twice_fails(tmp_path, monkeypatch):
+    fake_kit(tmp_path, monkeypatch, "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03\n")
+    models = tmp_path / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
+    models.write_text(".subckt sky130_fd_pr__nfet_01v8 d g s b\n+ delvto = {swx_vth}\n+ delvto = {swx_vth}\n.ends\n")
+    with pytest.raises(OffsetError, match="sets delvto 2 times"):
+        delta_vt_sigma("nfet_01v8", 2.0, 0.5)

@@ -70,7 +70,7 @@ def test_venv_rule_installs_a_working_tool(tmp_path):
 
     tool = subprocess.run([str(copy / ".venv/bin/shoalfit"), "--help"], capture_output=True, text=True, timeout=60)
     assert tool.returncode == 0, tool.stderr
-    assert "render" in tool.stdout and "sim" in tool.stdout
+    assert "render" in tool.stdout and "sim" in tool.stdout and "size" in tool.stdout
 
     # the install is editable, so the tool runs the copy's own source
     where = subprocess.run([str(copy / ".venv/bin/python"), "-c", "import shoalfit, pytest; print(shoalfit.__file__)"],

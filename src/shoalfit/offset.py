@@ -78,14 +78,19 @@ def _matching_constant(path, device):
 
 
 @cache
-def _oxide(path, device):
-    text = Path(path).read_text()
-    block = re.search(rf"(?ms)^\.subckt\s+sky130_fd_pr__{device}\s.*?^\.ends\b", text)
+def _subcircuit(path, device):
+    block = re.search(rf"(?ms)^\.subckt\s+sky130_fd_pr__{device}\s.*?^\.ends\b", Path(path).read_text())
     if not block:
         raise OffsetError(f"{path}: no subcircuit sky130_fd_pr__{device}")
+    return block.group(0)
+
+
+@cache
+def _oxide(path, device):
+    block = _subcircuit(path, device)
     values = {}
     for key in ("toxe", "epsrox"):
-        found = set(re.findall(rf"(?i)\b{key}\s*=\s*(\S+)", block.group(0)))
+        found = set(re.findall(rf"(?i)\b{key}\s*=\s*(\S+)", block))
         if not found:
             raise OffsetError(f"{path}: sky130_fd_pr__{device} sets no {key}")
         if len(found) != 1 or not re.fullmatch(NUMBER, next(iter(found))):
@@ -97,11 +102,7 @@ def _oxide(path, device):
 @cache
 def _geometry_factor_terms(path, device):
     """The kit's nfet scales its whole threshold shift, mismatch included, by three factors of l and w; the pfet does not."""
-    text = Path(path).read_text()
-    block = re.search(rf"(?ms)^\.subckt\s+sky130_fd_pr__{device}\s.*?^\.ends\b", text)
-    if not block:
-        raise OffsetError(f"{path}: no subcircuit sky130_fd_pr__{device}")
-    lines = re.findall(r"(?m)^\+\s*delvto\s*=\s*\{(.*)\}\s*$", block.group(0))
+    lines = re.findall(r"(?m)^\+\s*delvto\s*=\s*\{(.*)\}\s*$", _subcircuit(path, device))
     if len(lines) != 1:
         raise OffsetError(f"{path}: sky130_fd_pr__{device} sets delvto {len(lines)} times, expected once")
     number = r"(\d+\.?\d*)"
@@ -109,8 +110,7 @@ def _geometry_factor_terms(path, device):
         rf"swx_vth\*\({number}\*{number}/l\+{number}\)\*\({number}\*{number}/w\+{number}\)"
         rf"\*\({number}\*{number}/\(w\*l\)\+{number}\)", lines[0].replace(" ", ""))
     if scaled:
-        values = [float(value) for value in scaled.groups()]
-        return tuple(values)
+        return tuple(float(value) for value in scaled.groups())
     if lines[0].replace(" ", "").endswith(
             f"+sw_mm_vth0_sky130_fd_pr__{device}*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)"):
         return None

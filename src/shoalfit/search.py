@@ -85,7 +85,9 @@ def sampler_for(method, seed, number):
     """A sampler seeded from the study's seed and the trial number, so that a resumed study draws what a straight run would."""
     trial_seed = (seed * SEED_STRIDE + number) % 2**32
     if method == "tpe":
-        return optuna.samplers.TPESampler(seed=trial_seed, n_startup_trials=STARTUP_TRIALS)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
+            return optuna.samplers.TPESampler(seed=trial_seed, n_startup_trials=STARTUP_TRIALS, multivariate=True)
     if method in ("random", "de"):
         return optuna.samplers.RandomSampler(seed=trial_seed)
     raise SearchError(f"unknown method {method!r}; known: {', '.join(METHODS)}")

@@ -1,0 +1,177 @@
+Sizing search
+=============
+
+``shoalfit size`` sizes the comparator for a stage. It draws the sizes of the variables in ``sizing/comparator.space.toml``, keeps every other size of ``sizing/comparator.toml``, renders the candidate's netlist from ``cells/comparator.spice.in`` and simulates it on the schematic at the three corners of ``signoff/comparator.limits.toml``. A candidate is feasible when it meets every binding row of the specification less a 20% margin, so that extraction has room, and every constraint that the stage and the paper's equations put on the comparator. The best candidates are then run over 10 fixed-seed mismatch samples of the offset bench. The tool never judges sign-off, which ``signoff run`` does on the extracted layout.
+
+::
+
+    shoalfit size stages/stage_1p5b_2msps.toml
+
+Search space
+------------
+
+The space file names groups of the sizing file. A transistor group takes ``wf`` (finger width), ``l`` and ``nf``, and a capacitor group ``side`` (w = l) or ``w`` and ``l``, each as a range ``[low, high]`` or as a number that fixes it. A key that is left out keeps the sizing file's value. ``follow = "OTHER"`` makes a group follow another: a dummy takes the finger width and length of its device and keeps its own finger count, and ``cref`` takes the size of ``cin``, because the reference capacitor must equal the input capacitor for the threshold to be ``refp - refn``. ``[timing] t_pre`` is given in whole nanoseconds. Sizes lie on the 0.005 µm grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Finger width (µm)
+     - Length (µm)
+     - Fingers
+   * - pair (pair_dummy follows)
+     - 1 to 8
+     - 0.15 to 1
+     - 1 to 4
+   * - load (load_dummy follows)
+     - 0.42 to 4
+     - 0.15 to 2
+     - 1
+   * - bleed
+     - 0.42 to 4
+     - 1
+     - 1 to 4
+   * - tail
+     - 1 to 4
+     - 1
+     - 1 to 8
+   * - latch_in
+     - 0.42 to 4
+     - 0.15 to 1
+     - 1 to 4
+   * - latch_xn, latch_xp
+     - 0.42 to 3
+     - 0.15 to 0.5
+     - 1
+   * - latch_tail
+     - 0.42 to 4
+     - 0.15 to 0.5
+     - 1
+   * - sw_n, sw_p
+     - 0.42 to 4, 0.42 to 6
+     - 0.15
+     - 1
+   * - az_n, az_p
+     - 0.42 to 2, 0.42 to 3
+     - 0.15 to 0.5
+     - 1
+   * - cin (cref follows)
+     - side 5 to 12
+     -
+     -
+   * - t_pre
+     - 10 to 40 ns
+     -
+     -
+
+The bleed and the tail keep the 1 µm length of the devices they mirror (bias_p and mirror, which are not searched), so their widths alone set the bleed and tail currents. The clock buffers and the output stage keep their sizes. An unknown group or key, a group of the wrong kind, a follow that names a missing group or loops, a range that is garbled, reversed or off the grid, a range past the device limits of the sizing rules (finger width 0.42 µm, length 0.15 µm, capacitor side 2 to 30 µm, at least one finger), and a t_pre above the stage's 40 ns stop the tool with a message that names the file and the key.
+
+Cband is not in the netlist template yet, so it is not a variable. It comes with the resize of the comparator, which draws it.
+
+Evaluation of a candidate
+-------------------------
+
+Each candidate is rendered into ``build/study/STUDY/trial_N/`` and three decks run at each corner, each in its own folder with one ngspice thread and the kit's ngspice settings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Figures
+   * - ``sim/candidate.sp``
+     - Operating point in track of the flattened netlist with a 0 V source between each summing node and its auto-zero switches: currents and gm of pair, diode load and bleed, Vds and Vdsat of the tail, conductance of the auto-zero and input gates. A ``.ac`` at 1 MHz of the differential input, whose first moment Re(Y)/(ω Im(Y)) of the charge through the auto-zero switches is the comparator's sampling time constant, the τ of the step in the aperture study. A ``.ac`` of the summing nodes, whose Im(Y)/ω is C_X. A transient of one period with lat held low and the input 10 mV past the threshold, which gives the preamplifier output at the rise of lat over its value at the end of p2, and the time from the rise of p2 at which it last crosses 95% of that value.
+   * - ``benches/transient.sp``
+     - supply_ua, decision_ns, and kickback_mv from the waveforms, the sign-off bench with the candidate's t_pre written into its ``.param tpre`` line
+   * - ``benches/noise.sp``
+     - noise_mv with its frozen and compare parts, α and the preamplifier gain
+The MDAC's time constant Cs (R_SWG + R_SWI) is taken once per corner from ``sim/aperture_switch.sp``. The runs of a candidate go to ``--jobs`` workers at once. A run that fails, a deck that prints too little, or a figure that is not finite makes the candidate infeasible, and the trial is kept in the study as failed with the reason, such as the measure that failed. Trials are run one after another, so that a seed gives the same trials whatever the number of workers.
+
+Constraints
+-----------
+
+Every constraint is evaluated at every corner, and the summary shows the worst corner of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Limit
+     - From
+   * - ``supply_current``, ``noise``, ``decision_time``, ``kickback``
+     - 16 µA, 0.8 mV, 40 ns, 1.6 mV
+     - the rows of the limits file, each at 80% of its limit
+   * - ``offset_3sigma``
+     - 8 mV
+     - three times the offset model's sigma at the pins
+   * - ``area``
+     - 1200 µm²
+     - the area estimate below
+   * - ``comparator_share``
+     - 50 mV
+     - 3 sigma offset (model), three times the rms noise, and the kickback, against the stage's share for the comparator
+   * - ``gain``
+     - at least 8
+     - the preamplifier gain of the noise bench
+   * - ``diode_share``
+     - at least 0.1
+     - diode-load current over the pair current, so that the bleed never starves the diode
+   * - ``tail_headroom``
+     - at least 50 mV
+     - Vds less Vdsat of the tail device in auto-zero
+   * - ``autozero``
+     - 236 ns
+     - ten auto-zero time constants, C_X (R_az + 1/(gm_n + gm_p)), within p1e
+   * - ``aperture_share``
+     - 62.5 mV
+     - the equation (2) error V 2π fin τ_MDAC ε of the stage model
+   * - ``epsilon``
+     - 0.199, at tt only
+     - \|ε\| = \|τ_comparator/τ_MDAC - 1\| against equation (3)
+   * - ``settling``
+     - at least 0.95
+     - the preamplifier output at the rise of lat over its final value
+   * - ``settling_noise``
+     - 0.8 mV
+     - sqrt(frozen² + t_5% compare²/t_pre): the noise if the compare part were filtered to settle in exactly t_pre, because the product of settling time and compare-noise power is fixed by gm and α
+
+α is not a constraint of its own. The noise bench measures it, and the offset model, the noise and the settling-noise product are referred to the pins with it. The kickback figure of the schematic is small (0.02 mV for the first cut), because the kick at the sampling edge comes from the layout's p1e_d route.
+
+Offset model
+------------
+
+Mismatch enters through three terms, each a sigma at the pins:
+
+- the latch: the threshold difference of the latch input pair, divided by the gain A and by α;
+- the pair side: the threshold difference of the input pair, and those of the diode loads and the bleed devices referred to the pair's gate by gm_load/gm_pair and gm_bleed/gm_pair, root sum of squares, divided by (1 + A) α, because the auto-zero stores the pair's offset and leaves the part that the gain does not hold;
+- injection: the channel charge of each device of the auto-zero gate, half of W L Cox times its threshold difference, root sum of squares, over C_X and divided by α.
+
+The threshold difference of two equal devices is A_VT sqrt(2/(W L)) with W the width of all fingers. A_VT is read from the kit (3.356 mV µm for nfet_01v8, 5.856 mV µm for pfet_01v8), and so is the kit's scaling of the nfet threshold shift with l and w (1.285 for 2 by 0.5 µm, 4.15 for 0.42 by 0.15 µm), which also scales its mismatch. Cox comes from the kit's toxe (4.148 nm and 4.23 nm, 8.33 and 8.16 fF/µm²).
+
+The model is checked against a simulated trip shift in ``tests/test_offset_model.py``. A 30 mV source in series with the gate of the latch input device on dp moves the trip point of the first cut at tt by -10.3 mV, while the model refers it to -6.6 mV through the gain of 11.0 and α of 0.411 that the noise bench measures. That is 36% short, outside the 20% of the test, which is therefore a listed miss (``xfail``), and ``signoff/pending`` holds ``release:offset-model:latch-kick``. When lat rises the latch's tail node falls by about 0.65 V in 0.5 ns and kicks dp and dn through the gates of the latch pair, about 160 mV in common mode and 16 mV differentially, so the preamplifier must supply about 1.6 times the source. With ideal unity buffers between the preamplifier and the latch the shift is -6.52 mV, 1.5% from the model. A doubled gain or α misses the simulated shift by more than 20% in the same test. The model is therefore optimistic for the latch term at the first cut, which is why the best candidates are also run over mismatch samples.
+
+Mismatch confirmation
+---------------------
+
+The best candidates (three by default, ``--confirm``) are run over 10 fixed-seed samples (``--samples``) at tt, with the offset bench at the candidate's t_pre and ``sim/candidate.sp``. Each sample writes out the kit's process section with ``MC_MM_SWITCH=1`` and ``.option seed=N``, so every device gets the kit's own mismatch. The mean ± 3 sigma of the samples must lie within ±8 mV, and the diode share of every sample must stay at 0.1 or above. The winner is the best feasible candidate whose samples pass.
+
+Area estimate
+-------------
+
+The area is estimated from the first cut's drawn outline, 31.26 µm by 37.99 µm with a bounding box of 1196.2 µm² (``make signoff`` at commit 8b92389), whose sizing is kept in ``sizing/area_reference.toml``. Both sides are scaled with the square root of the transistor footprint, each finger counted as (wf + 0.5 µm) by (l + 0.8 µm), and both grow by twice the growth of the capacitor side, because the four capacitors form a two-by-two block across the cell. Four capacitors of 10 µm in place of 7 µm give 1651 µm². The estimate gates the search only. The drawn layout of the resize is what signoff judges.
+
+Search
+------
+
+``--method tpe`` uses Optuna's TPE sampler, whose first 10 trials are drawn at random, and which then favours feasible candidates and, among infeasible ones, those with the smallest summed violation (each violation being the excess over the limit as a fraction of the limit). ``--method random`` is Optuna's random sampler, the baseline, and ``--method de`` is SciPy's differential evolution over the grid indices of the variables, with a population of one member per variable and the objective penalised by the violations. The three run the same budget (``--trials``) from the same ``--seed``. TPE and random search draw the same 10 first trials, because each trial's sampler is seeded from the seed and the trial number. The objective is the worst supply current over the corners.
+
+The study is kept in an Optuna storage (SQLite in ``build/study/comparator.db`` by default) after every trial. A search that is started again with the same ``--study`` resumes where it stopped, and ``tests/test_search.py`` shows that a study stopped after 6 trials and resumed to 14 holds the same trials, and the same best one, as one run straight through, for each method, on a small space with a cheap bench. A study that was run with another method or seed is refused. Two worker processes can share one study, and a PostgreSQL URL lets several machines share it (README).
+
+Output
+------
+
+A progress line is printed for each trial. The summary gives the number of trials, the failed ones with their reasons, the trial at which the first feasible candidate was found, and a table of the winner (or, without one, of the candidate with the least violation) against every constraint, with its worst corner, its limit, and the margin corner ss_cold of the stage file beside it, which gates nothing. The optimisation history and the parameter importances are written as ``build/study/STUDY_history.png`` and ``STUDY_importance.png``. The winner's sizes are written to ``build/study/STUDY.toml``, whose first comment names the study, the storage and the trial, and whose second gives the t_pre that the transient and offset benches must then hold. ``--write`` copies it over ``sizing/comparator.toml``.
+
+Results
+-------
+
+RESULTS
