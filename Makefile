@@ -65,7 +65,7 @@ signoff: venv all
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/comparator.toml
 
 test: venv all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 golden: | $(TOOL)
 	$(SHOALFIT) render tests/cases/first_cut.toml --template tests/cases/first_cut.spice.in \

@@ -25,10 +25,10 @@ The space file names groups of the sizing file. A transistor group takes ``wf`` 
      - 1 to 4
    * - load (load_dummy follows)
      - 0.42 to 4
-     - 0.15 to 2
+     - 0.15 to 1
      - 1
    * - bleed
-     - 0.42 to 4
+     - 0.42 to 2
      - 1
      - 1 to 4
    * - tail
@@ -56,7 +56,7 @@ The space file names groups of the sizing file. A transistor group takes ``wf`` 
      - 0.15 to 0.5
      - 1
    * - cin (cref follows)
-     - side 5 to 12
+     - side 5 to 10
      -
      -
    * - t_pre
@@ -64,7 +64,7 @@ The space file names groups of the sizing file. A transistor group takes ``wf`` 
      -
      -
 
-The bleed and the tail keep the 1 µm length of the devices they mirror (bias_p and mirror, which are not searched), so their widths alone set the bleed and tail currents. The clock buffers and the output stage keep their sizes. An unknown group or key, a group of the wrong kind, a follow that names a missing group or loops, a range that is garbled, reversed or off the grid, a range past the device limits of the sizing rules (finger width 0.42 µm, length 0.15 µm, capacitor side 2 to 30 µm, at least one finger), and a t_pre above the stage's 40 ns stop the tool with a message that names the file and the key.
+The bleed and the tail keep the 1 µm length of the devices they mirror (bias_p and mirror, which are not searched), so their widths alone set the bleed and tail currents. The diode loads are at most 1 µm long, because a longer diode at ss and 1.6 V leaves the tail out of saturation. The clock buffers and the output stage keep their sizes. An unknown group or key, a group of the wrong kind, a follow that names a missing group or loops, a range that is garbled, reversed or off the grid, a range past the device limits of the sizing rules (finger width 0.42 µm, length 0.15 µm, capacitor side 2 to 30 µm, at least one finger), and a t_pre above the stage's 40 ns stop the tool with a message that names the file and the key.
 
 Cband is not in the netlist template yet, so it is not a variable. It comes with the resize of the comparator, which draws it.
 

@@ -301,3 +301,13 @@ def test_settling_time_is_where_the_output_reaches_95_percent(first_cut):
     figures, _, again = first_cut
     assert 0 < figures["settling_time"] < T_PRE
     assert again["settled_fraction"] == pytest.approx(0.95, abs=0.01)
+
+
+def test_bench_t_pre_is_read_in_ns(tmp_path):
+    assert comparator.bench_t_pre() == pytest.approx(20e-9)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.param tpre=25.5n\n")
+    assert comparator.bench_t_pre(deck) == pytest.approx(25.5e-9)
+    deck.write_text("* deck\n.param tpre=2e-8\n")
+    with pytest.raises(EvaluationError, match="exactly one"):
+        comparator.bench_t_pre(deck)

@@ -158,3 +158,15 @@ def test_plots_are_written(tmp_path, variables):
     assert missing == []
     assert sorted(path.name for path in written) == ["s_history.png", "s_importance.png"]
     assert all(path.stat().st_size > 1000 for path in written)
+
+
+@pytest.mark.parametrize("method", search.METHODS)
+def test_start_point_is_the_first_trial_and_a_resumed_study_keeps_it(tmp_path, variables, method):
+    start = {"pair.wf": 2.5, "pair.nf": 2, "cin.side": 6.5, "t_pre": 15}
+    storage = search.open_storage(search.storage_url(None, tmp_path / "straight"))
+    straight = search.run(storage, "s", method, 1, 12, variables, cheap, start=start)
+    assert params_of(straight)[0] == start
+    storage = search.open_storage(search.storage_url(None, tmp_path / "resumed"))
+    search.run(storage, "s", method, 1, 5, variables, cheap, start=start)
+    resumed = search.run(storage, "s", method, 1, 12, variables, cheap, start=start)
+    assert params_of(resumed) == params_of(straight)

@@ -85,4 +85,4 @@ def test_venv_rule_installs_a_working_tool(tmp_path):
     again = make(copy, "-n", "test")
     assert again.returncode == 0, again.stderr
     assert VENV_COMMAND not in again.stdout.splitlines()
-    assert ".venv/bin/python -m pytest -q tests" in again.stdout.splitlines()
+    assert ".venv/bin/python -m pytest -q -rx tests" in again.stdout.splitlines()

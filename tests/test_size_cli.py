@@ -58,3 +58,11 @@ def test_unknown_method_exits_2(tmp_path, capsys):
     with pytest.raises(SystemExit) as stop:
         size(tmp_path, str(STAGE), "--method", "nokit")
     assert stop.value.code == 2
+
+
+def test_bad_limits_file_exits_2(tmp_path, capsys, monkeypatch):
+    limits = tmp_path / "limits.toml"
+    limits.write_text((ROOT / "signoff" / "comparator.limits.toml").read_text() + '\n[[spec]]\nname = "jitter"\nmax = 1\n')
+    monkeypatch.setattr("shoalfit.spice.LIMITS", limits)
+    assert size(tmp_path, str(STAGE)) == 2
+    assert "jitter" in capsys.readouterr().err

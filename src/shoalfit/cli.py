@@ -4,7 +4,9 @@ import sys
 from pathlib import Path
 
 from shoalfit import aperture, spice
+from shoalfit.comparator import EvaluationError
 from shoalfit.guard_ring import RULES, GuardRingError, run_deck
+from shoalfit.offset import OffsetError
 from shoalfit.render import RenderError, read_template, render_netlist, render_tcl, write_outputs
 from shoalfit.search import METHODS, SearchError, SizeError
 from shoalfit.sizing import SizingError, load_sizing
@@ -186,7 +188,8 @@ def main(argv=None):
         for message in error.messages:
             print(f"shoalfit: error: {message}", file=sys.stderr)
         return EXIT_ERROR
-    except (spice.SpiceError, GuardRingError, aperture.ApertureError, SearchError, SizeError) as error:
+    except (spice.SpiceError, GuardRingError, aperture.ApertureError, SearchError, SizeError, EvaluationError,
+            OffsetError) as error:
         print(f"shoalfit: error: {error}", file=sys.stderr)
         return EXIT_ERROR
     return 0

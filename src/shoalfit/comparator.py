@@ -135,6 +135,14 @@ def spec_rows(limits=None):
     return rows
 
 
+def bench_t_pre(deck=TRANSIENT_BENCH):
+    """The t_pre that a bench holds, in seconds, from its '.param tpre=NUMBERn' line."""
+    found = re.findall(r"(?m)^\.param tpre=(\d+(?:\.\d+)?)n[ \t]*$", Path(deck).read_text())
+    if len(found) != 1:
+        raise EvaluationError(f"{deck}: needs exactly one '.param tpre=' line in ns, such as '.param tpre=20n'")
+    return float(found[0]) * 1e-9
+
+
 def with_t_pre(text, t_pre, deck):
     if len(TPRE_LINE.findall(text)) != 1:
         raise EvaluationError(f"{deck}: needs exactly one '.param tpre=' line to take the candidate's t_pre")

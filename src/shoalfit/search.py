@@ -158,12 +158,16 @@ def cached_outcome(study, values):
     return None
 
 
-def run(storage, name, method, seed, trials, variables, evaluate, report=None):
-    """Run trials until the study holds `trials` of them; a study that already does is left as it is."""
+def run(storage, name, method, seed, trials, variables, evaluate, report=None, start=None):
+    """Run trials until the study holds `trials` of them; a study that already does is left as it is.
+    A start point, when given, is the first trial of a new study."""
     if trials < 1:
         raise SearchError(f"the budget must be at least one trial, got {trials}")
     report = report or (lambda number, outcome: None)
+    fresh = not load(storage, name, method, seed, 0).get_trials(deepcopy=False)
     if method != "de":
+        if start is not None and fresh:
+            report(*run_trial(storage, name, method, seed, variables, evaluate, params=start))
         while len(counted(load(storage, name, method, seed, 0))) < trials:
             report(*run_trial(storage, name, method, seed, variables, evaluate))
         return load(storage, name, method, seed, 0)
@@ -183,10 +187,11 @@ def run(storage, name, method, seed, trials, variables, evaluate, report=None):
 
     # DE walks the grid indices, so a resumed run repeats its draws and finds them in the study
     bounds = [(0, variable.count - 1) for variable in variables]
+    first = None if start is None else [variable.index(start[variable.name]) for variable in variables]
     try:
         differential_evolution(objective, bounds, integrality=[True] * len(variables), seed=seed, popsize=1,
                                maxiter=10**6, tol=0, atol=0, polish=False, init="latinhypercube",
-                               updating="immediate")
+                               updating="immediate", x0=first)
     except BudgetSpent:
         pass
     return load(storage, name, method, seed, 0)

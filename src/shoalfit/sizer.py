@@ -8,8 +8,8 @@ from shoalfit import comparator, search, spice
 from shoalfit.aperture import Progress
 from shoalfit.comparator import Constraint
 from shoalfit.search import SizeError
-from shoalfit.sizing import sizing_text
-from shoalfit.space import load_space
+from shoalfit.sizing import load_sizing, sizing_text
+from shoalfit.space import SpaceError, load_space
 from shoalfit.stage import load_stage
 
 CONSTRAINT_FIELDS = ("key", "corner", "value", "limit", "sense", "unit", "about")
@@ -122,13 +122,20 @@ def main(arguments, out=None):
     tau_mdac = comparator.mdac_time_constants(stage, corners, study_folder / "mdac", reference, arguments.jobs)
     evaluate = evaluator(space, stage, study_folder, corners, tau_mdac, arguments.jobs)
 
+    # the sizing file and the benches' t_pre are the analytic first cut, so a new study starts there
+    start = None
+    try:
+        start = space.values_of(load_sizing(arguments.sizing), comparator.bench_t_pre())
+    except SpaceError as error:
+        print(f"the study starts without {arguments.sizing}: {error.messages[0]}", file=out)
+
     study = search.load(storage, name, arguments.method, arguments.seed, 0)
     remaining = max(0, arguments.trials - len(search.counted(study)))
     print(f"study {name} in {url}: {len(search.counted(study))} trials held, {remaining} to run "
           f"({arguments.method}, seed {arguments.seed})", file=out)
     progress = Progress(max(1, remaining))
     study = search.run(storage, name, arguments.method, arguments.seed, arguments.trials, space.variables, evaluate,
-                       lambda number, outcome: progress.step(describe(number, outcome)))
+                       lambda number, outcome: progress.step(describe(number, outcome)), start)
 
     entries = search.ranked(study)
     failed = search.failures(study)
