@@ -24,7 +24,7 @@ Findings of the first review
      - The offset budget left out the divider α = Cinf/(Cinf + Crf + Cp) at the summing node, so 2 mV sigma at the node is 4.4 mV at the pins and 3 sigma misses the 10 mV row.
      - high
      - Every offset and noise term is referred to the pins through α. A preamplifier gain of at least 8 at every corner, from the bleed sources, and a latch pair sized for 6 mV sigma give about 5.7 mV at 3 sigma.
-     - ``src/shoalfit/offset.py``, the offset model of the sizing search, and ``tests/test_offset_model.py``: ``test_known_latch_offset_comes_back_at_the_pins`` puts 30 mV in series with the gate of the latch input device on dp and compares the simulated trip shift at tt with the shift referred through the preamplifier gain and α, within 20%. It is a listed miss at the first cut (-10.3 mV simulated against -6.6 mV from a gain of 11.0 and α of 0.411), because the latch's edge kicks dp and dn, and ``signoff/pending`` holds ``release:offset-model:latch-kick``. ``test_factor_of_two_in_the_model_is_caught`` shows that a doubled gain or α misses by more than 20%. The search also runs its best candidates over 10 mismatch samples of the offset bench, which do not rely on the model.
+     - ``src/shoalfit/offset.py``, the offset model of the sizing search, and ``tests/test_offset_model.py``: ``test_known_latch_offset_comes_back_at_the_pins`` puts 30 mV in series with the gate of the latch input device on dp and compares the simulated trip shift at tt with the shift referred through the preamplifier gain and α, within 20%. It is run on two sizings. At ``tests/cases/sizing_large_output.toml``, with larger diode loads and latch pair and a t_pre of 38 ns, the model gives -7.7 mV against -9.0 mV simulated and passes. At the first cut it is a listed miss (-10.3 mV simulated against -6.6 mV from a gain of 11.0 and α of 0.411), because the latch's edge kicks dp and dn, and ``signoff/pending`` holds ``release:offset-model:latch-kick``. ``test_factor_of_two_in_the_model_is_caught`` shows that a doubled gain or α misses by more than 20%. The search also runs its best candidates over 10 mismatch samples of the offset bench, which do not rely on the model.
    * - R3
      - ``.noise`` in the compare state has no path from the input and no DC path at the summing nodes, so every design fails the noise row.
      - high

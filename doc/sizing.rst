@@ -147,7 +147,7 @@ Mismatch enters through three terms, each a sigma at the pins:
 
 The threshold difference of two equal devices is A_VT sqrt(2/(W L)) with W the width of all fingers. A_VT is read from the kit (3.356 mV µm for nfet_01v8, 5.856 mV µm for pfet_01v8), and so is the kit's scaling of the nfet threshold shift with l and w (1.285 for 2 by 0.5 µm, 4.15 for 0.42 by 0.15 µm), which also scales its mismatch. Cox comes from the kit's toxe (4.148 nm and 4.23 nm, 8.33 and 8.16 fF/µm²).
 
-The model is checked against a simulated trip shift in ``tests/test_offset_model.py``. A 30 mV source in series with the gate of the latch input device on dp moves the trip point of the first cut at tt by -10.3 mV, while the model refers it to -6.6 mV through the gain of 11.0 and α of 0.411 that the noise bench measures. That is 36% short, outside the 20% of the test, which is therefore a listed miss (``xfail``), and ``signoff/pending`` holds ``release:offset-model:latch-kick``. When lat rises the latch's tail node falls by about 0.65 V in 0.5 ns and kicks dp and dn through the gates of the latch pair, about 160 mV in common mode and 16 mV differentially, so the preamplifier must supply about 1.6 times the source. With ideal unity buffers between the preamplifier and the latch the shift is -6.52 mV, 1.5% from the model. A doubled gain or α misses the simulated shift by more than 20% in the same test. The model is therefore optimistic for the latch term at the first cut, which is why the best candidates are also run over mismatch samples.
+The model is checked against a simulated trip shift in ``tests/test_offset_model.py``. A 30 mV source in series with the gate of the latch input device on dp moves the trip point of the first cut at tt by -10.3 mV, while the model refers it to -6.6 mV through the gain of 11.0 and α of 0.411 that the noise bench measures. That is 36% short, outside the 20% of the test, which is therefore a listed miss (``xfail``), and ``signoff/pending`` holds ``release:offset-model:latch-kick``. When lat rises the latch's tail node falls by about 0.65 V in 0.5 ns and kicks dp and dn through the gates of the latch pair, about 160 mV in common mode and 16 mV differentially, so the preamplifier must supply about 1.6 times the source. With ideal unity buffers between the preamplifier and the latch the shift is -6.52 mV, 1.5% from the model. The same test on ``tests/cases/sizing_large_output.toml``, the sizes of a trial of an earlier search with diode loads of 3.435 by 1.535 µm, a latch input pair of 6.22 by 0.165 µm and a t_pre of 38 ns, gives -9.0 mV simulated against -7.7 mV from the model (gain 10.0, α 0.387), 16% short and inside the 20%. A doubled gain or α misses the simulated shift by more than 20% at both sizings. The model is optimistic for the latch term where the preamplifier outputs are lightly loaded, which is why the best candidates are also run over mismatch samples.
 
 Mismatch confirmation
 ---------------------
@@ -174,4 +174,138 @@ A progress line is printed for each trial. The summary gives the number of trial
 Results
 -------
 
-RESULTS
+The named run was made on the schematic netlist at commit 0c38b08, from a work tree of that commit, with the two methods started at the same time on an 8-core machine (2026-12-20, 09:03 to 10:03 UTC)::
+
+    shoalfit size stages/stage_1p5b_2msps.toml --method tpe --trials 100 --jobs 4
+    shoalfit size stages/stage_1p5b_2msps.toml --method random --trials 100 --jobs 4
+
+Each study started at the first cut (sizing/comparator.toml with t_pre = 20 ns), which misses the noise row (1.33 mV at ss against 0.8 mV), the settling-noise bound and ε at tt (0.295). Neither method found a feasible candidate in 100 trials, so the number of candidates that each needed to reach the first feasible one, and their ratio, can not be given from this run. The summed violation (the excess over every limit at every corner, each as a fraction of its limit) shows how far each search got:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Trials, completed, failed
+     - Feasible
+     - Least summed violation after 10, 25, 50 and 100 trials
+     - Trials better than the first cut
+   * - TPE
+     - 100, 99, 1
+     - none
+     - 2.15, 1.53, 1.17, 1.09 (trial 94)
+     - 14, the first at trial 11
+   * - random
+     - 100, 96, 4
+     - none
+     - 2.15, 2.15, 2.15, 2.15 (trial 0, the first cut)
+     - none
+
+TPE and random search drew the same first 10 trials. TPE improved on the first cut with the first trial that its model drew, and random search did not improve on it in 100 trials. In the failed trials the output that must rise did not cross vdd/2 within the transient bench's window at one corner, so its ``meas`` failed. The best TPE candidate, trial 94, has t_pre = 37 ns, a pair of 9.11/0.31 µm in two fingers, diode loads of 2.045/0.545 µm, a tail of 20.49/1 µm in six fingers (about 10 µA), bleed devices of 5.04/1 µm in four fingers, a latch input pair of 1.12/0.795 µm and capacitors of 9.23 µm (about 180 fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Worst
+     - Corner
+     - Limit
+     - Met
+   * - supply_current
+     - 11.93 µA
+     - ss
+     - at most 16 µA
+     - yes
+   * - offset_3sigma (model)
+     - 4.615 mV
+     - ff
+     - at most 8 mV
+     - yes
+   * - noise
+     - 0.990 mV
+     - ss
+     - at most 0.8 mV
+     - no
+   * - decision_time
+     - 41.38 ns
+     - ss
+     - at most 40 ns
+     - no
+   * - kickback
+     - 0.103 mV
+     - tt
+     - at most 1.6 mV
+     - yes
+   * - comparator_share
+     - 7.22 mV
+     - ss
+     - at most 50 mV
+     - yes
+   * - gain
+     - 11.5
+     - ff
+     - at least 8
+     - yes
+   * - diode_share
+     - 0.0925
+     - ss
+     - at least 0.1
+     - no
+   * - tail_headroom
+     - 0.0555 V
+     - ss
+     - at least 0.05 V
+     - yes
+   * - autozero
+     - 184.3 ns
+     - ss
+     - at most 236 ns
+     - yes
+   * - aperture_share
+     - 9.64 mV
+     - ss
+     - at most 62.5 mV
+     - yes
+   * - settling
+     - 0.9917
+     - ss
+     - at least 0.95
+     - yes
+   * - settling_noise
+     - 0.756 mV
+     - ss
+     - at most 0.8 mV
+     - yes
+   * - epsilon
+     - 0.083
+     - tt
+     - at most 0.199
+     - yes
+   * - area (estimate)
+     - 1877 µm²
+     -
+     - at most 1200 µm²
+     - no
+   * - offset_samples
+     - +4.51 mV (mean +0.54 mV, -3.42 to +4.51 mV)
+     - tt
+     - within ±8 mV
+     - yes
+   * - diode_share_samples
+     - 1.2e-5
+     - tt
+     - at least 0.1
+     - no
+
+The candidate meets the aperture bound that the first cut misses, with its wider input switches and larger tail current, but it misses the noise row with its compare part of 0.89 mV at ss, and the decision time with its long t_pre. Its settling-noise bound is 0.756 mV: the preamplifier output settles to 5% far sooner than t_pre, so the compare-phase noise is integrated over a wider band than the decision needs. A band-limiting capacitor on each preamplifier output would trade that settling time for noise, and a MIM capacitor over the devices would cost no area, while the search can only add output capacitance here through larger devices, which the area estimate counts. Cband is therefore the next variable of the search, and it comes with the resize, which draws it. The bleed nearly starves the diode in the mismatch samples (least share 1.2e-5, and 0.011 for the first cut), so a candidate needs a nominal diode share well above the floor of 0.1.
+
+The margin corner ss_cold gave no figures for either best candidate, because the transient bench's latch did not decide at 1 mV (``b_win`` failed). The plots of this run are ``build/study/comparator-tpe-s1_history.png`` and ``_importance.png``, the importance being that of each variable for the objective, the worst supply current.
+
+The confirmation of the first cut (trial 0 of the random study) gave an offset spread of -7.99 to +10.13 mV over its 10 samples. ``signoff sim signoff/comparator.toml offset --corner tt --samples 10 --schematic`` at the same commit gave the same figures, -7.9858 to 10.128 mV, so the search's mismatch samples are the kit's and signoff's. The 40 samples of the extracted first cut in ``make signoff`` give -5.95 to +6.51 mV (doc/benches.rst).
+
+Two earlier attempts were stopped before their budget and are kept as records. At commit 47f314a, with the first space file (loads up to 2 µm long, bleed up to 4 µm a finger, capacitors up to 12 µm), univariate TPE and no start point, 44 TPE and 43 random trials found no feasible candidate, with least summed violations of 1.55 and 2.28. At commit f8e168a, with the present space and multivariate TPE but no start point, 50 trials of each found none, with 1.30 and 3.01.
+
+Known misses
+------------
+
+- ``test_known_latch_offset_comes_back_at_the_pins[first_cut]`` in ``tests/test_offset_model.py`` (listed as ``xfail``, ``release:offset-model:latch-kick``).
+- No feasible candidate on the schematic without Cband in the named run, as above.

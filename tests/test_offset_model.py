@@ -6,6 +6,7 @@ import pytest
 from conftest import ROOT, render_comparator
 
 from shoalfit import offset, spice
+from shoalfit.comparator import with_t_pre
 from shoalfit.offset import OffsetError, OffsetTerms, delta_vt_sigma, latch_referred, offset_model
 from shoalfit.sizing import Group
 
@@ -175,18 +176,27 @@ def shifted_copy(netlist, source_volts):
     return copy
 
 
-@pytest.fixture(scope="module")
-def latch_offset(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("latch_offset")
-    clean = render_comparator(ROOT / "sizing/comparator.toml", folder)
+CASES_R2 = {
+    "first_cut": (ROOT / "sizing/comparator.toml", 20e-9),
+    "large_output": (ROOT / "tests/cases/sizing_large_output.toml", 38e-9),
+}
+
+
+@pytest.fixture(scope="module", params=list(CASES_R2))
+def latch_offset(request, tmp_path_factory):
+    sizing, t_pre = CASES_R2[request.param]
+    folder = tmp_path_factory.mktemp(f"latch_offset_{request.param}")
+    clean = render_comparator(sizing, folder)
     shifted = shifted_copy(clean, SOURCE)
+    deck = folder / "offset.sp"
+    deck.write_text(with_t_pre(OFFSET_DECK.read_text(), t_pre, OFFSET_DECK))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        clean_run = pool.submit(spice.run, OFFSET_DECK, "tt", folder / "clean", clean)
-        shifted_run = pool.submit(spice.run, OFFSET_DECK, "tt", folder / "shifted", shifted)
+        clean_run = pool.submit(spice.run, deck, "tt", folder / "clean", clean)
+        shifted_run = pool.submit(spice.run, deck, "tt", folder / "shifted", shifted)
         noise_run = pool.submit(spice.run, NOISE_DECK, "tt", folder / "noise", clean)
         clean_figures, shifted_figures, noise = clean_run.result(), shifted_run.result(), noise_run.result()
     simulated = (shifted_figures["offset_mv"] - clean_figures["offset_mv"]) / 1000
-    return simulated, noise["preamp_gain"], noise["alpha"]
+    return request.param, simulated, noise["preamp_gain"], noise["alpha"]
 
 
 def prediction(gain, alpha):
@@ -194,22 +204,23 @@ def prediction(gain, alpha):
     return -latch_referred(SOURCE, gain, alpha)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "listed miss: at the first cut the simulated shift is -10.3 mV against -6.6 mV through gain and alpha, "
-    "because the latch's edge kicks dp and dn and the preamplifier must supply about 1.6 times the source"))
-def test_known_latch_offset_comes_back_at_the_pins(latch_offset):
-    simulated, gain, alpha = latch_offset
+def test_known_latch_offset_comes_back_at_the_pins(latch_offset, request):
+    case, simulated, gain, alpha = latch_offset
+    if case == "first_cut":
+        request.applymarker(pytest.mark.xfail(strict=True, reason=(
+            "listed miss: at the first cut the simulated shift is -10.3 mV against -6.6 mV through gain and alpha, "
+            "because the latch's edge kicks dp and dn and the preamplifier must supply about 1.6 times the source")))
     predicted = prediction(gain, alpha)
     assert simulated < 0
     assert abs(predicted - simulated) <= TOLERANCE * abs(simulated), (
-        f"simulated {simulated * 1000:.2f} mV, predicted {predicted * 1000:.2f} mV "
+        f"{case}: simulated {simulated * 1000:.2f} mV, predicted {predicted * 1000:.2f} mV "
         f"from gain {gain:.3f} and alpha {alpha:.4f}"
     )
 
 
 @pytest.mark.parametrize("gain_factor, alpha_factor", [(1, 2), (2, 1)])
 def test_factor_of_two_in_the_model_is_caught(latch_offset, gain_factor, alpha_factor):
-    simulated, gain, alpha = latch_offset
+    _, simulated, gain, alpha = latch_offset
     predicted = prediction(gain * gain_factor, alpha * alpha_factor)
     assert abs(predicted - simulated) > TOLERANCE * abs(simulated)
 

@@ -99,12 +99,12 @@ def load(storage, name, method, seed, number):
         warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
         study = optuna.create_study(storage=storage, study_name=name, direction=DIRECTION, load_if_exists=True,
                                     sampler=sampler_for(method, seed, number))
-    recorded = study.user_attrs.get("method")
+    # one attribute for both, so that a second worker never reads one without the other
+    recorded = study.user_attrs.get("search")
     if recorded is None:
-        study.set_user_attr("method", method)
-        study.set_user_attr("seed", seed)
-    elif recorded != method or study.user_attrs.get("seed") != seed:
-        raise SearchError(f"study {name} was run with --method {recorded} --seed {study.user_attrs.get('seed')}; "
+        study.set_user_attr("search", {"method": method, "seed": seed})
+    elif recorded != {"method": method, "seed": seed}:
+        raise SearchError(f"study {name} was run with --method {recorded.get('method')} --seed {recorded.get('seed')}; "
                           "give another --study name to change either")
     return study
 
