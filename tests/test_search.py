@@ -37,9 +37,9 @@ def params_of(study):
 def test_same_seed_gives_the_same_trials(tmp_path, variables, method):
     first = study_in(tmp_path / "a", "s", method, 3, 12, variables)
     second = study_in(tmp_path / "b", "s", method, 3, 12, variables)
-    other = study_in(tmp_path / "c", "s", method, 4, 12, variables)
+    other = study_in(tmp_path / "c", "s", method, 4, 3, variables)
     assert params_of(first) == params_of(second)
-    assert params_of(first) != params_of(other)
+    assert params_of(first)[:3] != params_of(other)
     assert len(first.trials) == 12
 
 
