@@ -62,7 +62,7 @@ Stage file
 
 An unknown or missing key, a value of the wrong type or unit, a value that is not positive, and a value that breaks one of the rules above stop the tool with a message that names the key. Every problem is reported at once, and nothing is run or written. Switch sizes follow the device limits of the sizing file (width at least 0.42 µm, length at least 0.15 µm, on the 0.005 µm grid).
 
-The correction range of the 1.5-bit stage is ±Vref/4 = ±125 mV. The paper's first stage has eight comparators and a correction range of V/8, and the paper gives the aperture error all of it. With fin τ = 0.1, equation (3) then bounds ε by 1/(2π · 0.1 · 8) = 0.199. In this stage the aperture error gets only its share, Vref/8, of the correction range, which gives the same bound, 0.199, for V = Vref. The plan makes |ε| ≤ 0.199 at tt a sizing constraint, and the share itself the limit at every corner.
+The correction range of the 1.5-bit stage is ±Vref/4 = ±125 mV. The paper's first stage has eight comparators and a correction range of V/8, and the paper gives the aperture error all of it. With fin τ = 0.1, equation (3) then bounds ε by 1/(2π · 0.1 · 8) = 0.199. In this stage the aperture error gets only its share, Vref/8, of the correction range, which gives the same bound, 0.199, for V = Vref. The plan makes \|ε\| ≤ 0.199 at tt a sizing constraint, and the share itself the limit at every corner.
 
 Models
 ------
@@ -112,9 +112,9 @@ The study then judges each corner.
    * - ``aperture:sine:CORNER``
      - the sampled error of the same sign as equation (2) and within 20% of it
    * - ``aperture:epsilon:tt``
-     - |ε| at most 0.199 at tt
+     - \|ε\| at most 0.199 at tt
 
-A missed check fails the study with exit status 1, unless ``--pending`` names a list that holds ``release:aperture:CHECK:CORNER`` for it. A listed check that passes also fails, so that its row is removed. The summary names the corner with the largest error, the largest |ε| and the slowest auto-zero loop and MDAC network.
+A missed check fails the study with exit status 1, unless ``--pending`` names a list that holds ``release:aperture:CHECK:CORNER`` for it. A listed check that passes also fails, so that its row is removed. The summary names the corner with the largest error, the largest \|ε\| and the slowest auto-zero loop and MDAC network.
 
 Results
 -------

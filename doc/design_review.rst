@@ -44,7 +44,7 @@ Findings of the first review
      - An aperture bound of 0.398 gave the aperture error the whole correction range, which the comparator offset also used.
      - medium
      - The correction range is split into Vref/8 for aperture error, 50 mV for comparator offset, noise and kickback, and 12.5 mV for MDAC offset. The aperture share gives epsilon < 0.199 at fin τ = 0.1.
-     - ``tests/test_stage.py``: ``test_paper_bound_is_reproduced_to_three_digits``, ``test_stage_bound_follows_from_the_aperture_share``, ``test_shares_just_past_the_correction_range_fail`` and ``test_shares_just_short_of_the_correction_range_fail``. The study checks the equation (2) error against the 62.5 mV share at every corner (``aperture:share``), and |ε| against 0.199 at tt (``aperture:epsilon:tt``), which the first cut misses at +0.294 (``release:aperture:epsilon:tt``, ``make study`` at commit 18a39e7).
+     - ``tests/test_stage.py``: ``test_paper_bound_is_reproduced_to_three_digits``, ``test_stage_bound_follows_from_the_aperture_share``, ``test_shares_just_past_the_correction_range_fail`` and ``test_shares_just_short_of_the_correction_range_fail``. The study checks the equation (2) error against the 62.5 mV share at every corner (``aperture:share``), and \|ε\| against 0.199 at tt (``aperture:epsilon:tt``), which the first cut misses at +0.294 (``release:aperture:epsilon:tt``, ``make study`` at commit 18a39e7).
    * - R7
      - A kickback figure taken only as the difference of two instances is a few µV on every design, so the row can not fail.
      - medium

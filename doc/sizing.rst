@@ -84,12 +84,13 @@ Each candidate is rendered into ``build/study/STUDY/trial_N/`` and three decks r
      - supply_ua, decision_ns, and kickback_mv from the waveforms, the sign-off bench with the candidate's t_pre written into its ``.param tpre`` line
    * - ``benches/noise.sp``
      - noise_mv with its frozen and compare parts, α and the preamplifier gain
+
 The MDAC's time constant Cs (R_SWG + R_SWI) is taken once per corner from ``sim/aperture_switch.sp``. The runs of a candidate go to ``--jobs`` workers at once. A run that fails, a deck that prints too little, or a figure that is not finite makes the candidate infeasible, and the trial is kept in the study as failed with the reason, such as the measure that failed. Trials are run one after another, so that a seed gives the same trials whatever the number of workers.
 
 Constraints
 -----------
 
-Every constraint is evaluated at every corner, and the summary shows the worst corner of each.
+Every constraint except ε and the area is evaluated at every corner, and the summary shows the worst corner of each. Unlike the aperture study, the search runs the comparator's MIM capacitors at the capacitor corner of ss and ff, so its ε at those corners differs from the study's.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +163,7 @@ The area is estimated from the first cut's drawn outline, 31.26 µm by 37.99 µm
 Search
 ------
 
-``--method tpe`` uses Optuna's TPE sampler, whose first 10 trials are drawn at random, and which then favours feasible candidates and, among infeasible ones, those with the smallest summed violation (each violation being the excess over the limit as a fraction of the limit). ``--method random`` is Optuna's random sampler, the baseline, and ``--method de`` is SciPy's differential evolution over the grid indices of the variables, with a population of one member per variable and the objective penalised by the violations. The three run the same budget (``--trials``) from the same ``--seed``. TPE and random search draw the same 10 first trials, because each trial's sampler is seeded from the seed and the trial number. The objective is the worst supply current over the corners.
+``--method tpe`` uses Optuna's TPE sampler, whose first 10 trials are drawn at random, and which then favours feasible candidates and, among infeasible ones, those with the smallest summed violation (each violation being the excess over the limit as a fraction of the limit). ``--method random`` is Optuna's random sampler, the baseline, and ``--method de`` is SciPy's differential evolution over the grid indices of the variables, with a population of one member per variable and the objective penalised by the violations. The three run the same budget (``--trials``) from the same ``--seed``. A new study starts at the sizing file's own point with the t_pre that the benches hold, the analytic first cut. TPE's random startup trials are the random search's trials of the same numbers, because each trial's sampler is seeded from the seed and the trial number. The objective is the worst supply current over the corners.
 
 The study is kept in an Optuna storage (SQLite in ``build/study/comparator.db`` by default) after every trial. A search that is started again with the same ``--study`` resumes where it stopped, and ``tests/test_search.py`` shows that a study stopped after 6 trials and resumed to 14 holds the same trials, and the same best one, as one run straight through, for each method, on a small space with a cheap bench. A study that was run with another method or seed is refused. Two worker processes can share one study, and a PostgreSQL URL lets several machines share it (README).
 
@@ -200,7 +201,7 @@ Each study started at the first cut (sizing/comparator.toml with t_pre = 20 ns),
      - 2.15, 2.15, 2.15, 2.15 (trial 0, the first cut)
      - none
 
-TPE and random search drew the same first 10 trials. TPE improved on the first cut with the first trial that its model drew, and random search did not improve on it in 100 trials. In the failed trials the output that must rise did not cross vdd/2 within the transient bench's window at one corner, so its ``meas`` failed. The best TPE candidate, trial 94, has t_pre = 37 ns, a pair of 9.11/0.31 µm in two fingers, diode loads of 2.045/0.545 µm, a tail of 20.49/1 µm in six fingers (about 10 µA), bleed devices of 5.04/1 µm in four fingers, a latch input pair of 1.12/0.795 µm and capacitors of 9.23 µm (about 180 fF):
+TPE and random search drew the same trials 0 to 10 (the first cut and the startup draws). TPE improved on the first cut with the first trial that its model drew, and random search did not improve on it in 100 trials. In the failed trials the output that must rise did not cross vdd/2 within the transient bench's window at one corner, so its ``meas`` failed. The best TPE candidate, trial 94, has t_pre = 37 ns, a pair of 9.11/0.31 µm in two fingers, diode loads of 2.045/0.545 µm, a tail of 20.49/1 µm in six fingers (about 10 µA), bleed devices of 5.04/1 µm in four fingers, a latch input pair of 1.12/0.795 µm and capacitors of 9.23 µm (about 180 fF):
 
 .. list-table::
    :header-rows: 1
