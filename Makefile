@@ -18,11 +18,12 @@ SIZES = build/sizing/comparator.tcl
 GDS = build/gds/comparator.gds
 LEF = build/lef/comparator.lef
 GUARD_RING_REPORT = build/guard_ring/comparator.lyrdb
+EXTRACTED = build/extracted/comparator.spice
 STAGE = stages/stage_1p5b_2msps.toml
 
 RENDERER = $(wildcard src/shoalfit/*.py)
 
-.PHONY: all venv netlist layout guard-ring study size signoff test golden clean
+.PHONY: all venv netlist layout extract guard-ring study size signoff test golden clean
 
 all: netlist layout
 
@@ -51,6 +52,13 @@ $(GDS) $(LEF) &: $(LAYOUT_SOURCES) $(SIZES)
 	  fi; \
 	done
 
+extract: $(EXTRACTED)
+
+# the tests that read the extracted layout take signoff's own extraction
+$(EXTRACTED): $(GDS) $(NETLIST)
+	rm -f $@
+	signoff extract signoff/comparator.toml
+
 guard-ring: $(GDS) | $(TOOL)
 	$(SHOALFIT) guard-ring $(GDS) --report $(GUARD_RING_REPORT)
 
@@ -64,8 +72,9 @@ size: | $(TOOL)
 signoff: venv all
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/comparator.toml
 
-test: venv all
-	$(PYTHON) -m pytest -q -rx tests
+# one pytest worker for each core, each ngspice run on one thread in its own folder
+test: venv all extract
+	$(PYTHON) -m pytest -q -rx -n $(shell nproc) --dist loadfile tests
 
 golden: | $(TOOL)
 	$(SHOALFIT) render tests/cases/first_cut.toml --template tests/cases/first_cut.spice.in \

@@ -1,23 +1,23 @@
 * residual offset after auto-zero: trip point by bisection, with 30 fF on one output and then on the other
-.param tpre=20n
+.include benches/clocks.sp
 .param dtrial=-0.25
 .param load_outp=30f load_outn=0
 
 vdd vdd 0 {vdd}
 iib vdd ib 1u
 
-* clocks, with p1 and p1e already high at the operating point
-vp1 p1 0 pulse({vdd} 0 240n 1n 1n 258n 500n)
-vp1e p1e 0 pulse({vdd} 0 237n 1n 1n 261n 500n)
-vp2 p2 0 pulse(0 {vdd} 245n 1n 1n 244n 500n)
-vlat lat 0 pulse(0 {vdd} {245n+tpre} 1n 1n {244n-tpre} 500n)
+* clocks, with p1 and p1e high at the operating point
+vp1 p1 0 pulse({vdd} 0 {p1_fall} {edge} {edge} {period-p1_fall-2*edge} {period})
+vp1e p1e 0 pulse({vdd} 0 {p1e_fall} {edge} {edge} {period-p1e_fall-2*edge} {period})
+vp2 p2 0 pulse(0 {vdd} {p2_rise} {edge} {edge} {p2_fall-p2_rise-edge} {period})
+vlat lat 0 pulse(0 {vdd} {p2_rise+tpre} {edge} {edge} {p2_fall-p2_rise-tpre-edge} {period})
 
 * The operating point is solved in track with the input at the opposite
-* threshold (-125 mV), and the trial input follows within 1 ns.  A summing
+* threshold (-125 mV), and the trial input follows within one edge.  A summing
 * node that only the DC solution sets then holds the charge of the opposite
 * threshold, not that of the trial.
-vip sip 0 pwl(0 0.8375 1n {0.9+dtrial/2})
-vin sin 0 pwl(0 0.9625 1n {0.9-dtrial/2})
+vip sip 0 pwl(0 0.8375 {edge} {0.9+dtrial/2})
+vin sin 0 pwl(0 0.9625 {edge} {0.9-dtrial/2})
 vrp srp 0 0.9625
 vrn srn 0 0.8375
 rip sip vinp 1k
@@ -36,52 +36,154 @@ cln outn 0 {load_outn}
 .option trtol=1
 .csparam logic_high={vdd/2}
 .csparam logic_low={vdd/10}
+.csparam trial_end={p2_fall-edge}
 
 .control
 * vector(2) counts 0 and 1, so both start from zero explicitly
 let shift = vector(2)*0
 let valid = vector(2)*0
+let resolution = 0.05e-3
+let range = 0.5
 let side = 0
 repeat 2
+  * The first load order searches a window of 31.25 mV around the threshold, the second one of 0.5 mV
+  * around the first order's trip point, which the two orders shared in every sample of the first cut,
+  * or the first order's window when that found none.  Both step outward, doubling, while the window's
+  * edges decide alike.
+  let center = 0.125
+  let half = 0.015625
   if side = 0
     alterparam load_outp = 30f
     alterparam load_outn = 0
   else
     alterparam load_outp = 0
     alterparam load_outn = 30f
+    if valid[0] = 1
+      let center = shift[0]/1000 + 0.125
+      let half = 0.25e-3
+    end
   end
-
-  * bisection over the whole input range
-  let low = -0.5
-  let high = 0.5
-  let decided_high = 0
-  let decided_low = 0
-  let undecided = 0
-  repeat 15
-    let middle = (low + high)/2
-    alterparam dtrial = $&middle
-    reset
-    * one period, read just before p2 and lat fall
-    tran 1n 489n 0 2n
-    let up = v(outp)[length(v(outp))-1]
-    let down = v(outn)[length(v(outn))-1]
-    if up > logic_high and down < logic_low
-      let high = middle
-      let decided_high = decided_high + 1
-    else
+  let below = center - half
+  let above = center + half
+  let step = 2*half
+  let low = 0
+  let high = 0
+  let level = 0
+  let first = 0
+  let decision = 0
+  let phase = 0
+  let transients = 0
+  * phases: 0 and 1 the window's edges, 2 and 3 outward below and above, 4 halving, 5 found, 6 none
+  repeat 40
+    if phase < 5
+      if phase = 0 or phase = 2
+        let level = below
+      end
+      if phase = 1 or phase = 3
+        let level = above
+      end
+      if phase = 4
+        let level = (low + high)/2
+      end
+      alterparam dtrial = $&level
+      reset
+      * one period, read just before p2 and lat fall
+      tran 1n $&trial_end 0 2n
+      let transients = transients + 1
+      let up = v(outp)[length(v(outp))-1]
+      let down = v(outn)[length(v(outn))-1]
+      let decision = 0
+      if up > logic_high and down < logic_low
+        let decision = 1
+      end
       if down > logic_high and up < logic_low
-        let low = middle
-        let decided_low = decided_low + 1
-      else
-        let undecided = undecided + 1
+        let decision = -1
+      end
+      destroy all
+      if decision = 0
+        echo "search $&side: trial at $&level decides neither way"
+        let phase = 6
+      end
+      if phase = 4
+        if decision = 1
+          let high = level
+        else
+          let low = level
+        end
+        if high - low le resolution
+          let phase = 5
+        end
+      end
+      if phase = 2 or phase = 3
+        if decision = phase*2 - 5
+          if phase = 2
+            let low = below
+          else
+            let high = above
+          end
+          let phase = 4
+        else
+          if phase = 2
+            let high = below
+            let below = below - step
+            if below lt -range
+              let below = -range
+            end
+            if high le -range
+              let phase = 6
+            end
+          else
+            let low = above
+            let above = above + step
+            if above gt range
+              let above = range
+            end
+            if low ge range
+              let phase = 6
+            end
+          end
+          let step = 2*step
+        end
+      end
+      if phase = 1
+        if first = -1 and decision = 1
+          let low = below
+          let high = above
+          let phase = 4
+        end
+        if first = 1 and decision = -1
+          echo "search $&side: the window's edges decide the wrong way round"
+          let phase = 6
+        end
+        if first = 1 and decision = 1
+          let high = below
+          let below = below - step
+          if below lt -range
+            let below = -range
+          end
+          let step = 2*step
+          let phase = 2
+        end
+        if first = -1 and decision = -1
+          let low = above
+          let above = above + step
+          if above gt range
+            let above = range
+          end
+          let step = 2*step
+          let phase = 3
+        end
+      end
+      if phase = 0
+        let first = decision
+        let phase = 1
       end
     end
-    destroy all
   end
-  echo "search $&side: $&decided_high trials high, $&decided_low low, $&undecided undecided"
+  echo "search $&side: $&transients transients, phase $&phase"
 
-  * no trip point unless both decisions were seen, and every trial was clean
-  if decided_high > 0 and decided_low > 0 and undecided = 0
+  * a trip point only where a flip was bracketed and halved to the resolution
+  if phase = 5
     let shift[side] = (low + high)/2*1000 - 125
     let valid[side] = 1
   end

@@ -1,12 +1,13 @@
 * candidate figures of the sizing search: operating point in track, sampling delay, preamplifier settling, flat netlist with summing-node ammeters
+.include benches/clocks.sp
 vss vss 0 0
 vdd vdd 0 {vdd}
 iib vdd ibias 1u
 
 * clocks: track at the operating point, then one compare phase with lat held low
-vp1 p1 0 dc {vdd} pulse({vdd} 0 240n 1n 1n 259n 500n)
-vp1e p1e 0 dc {vdd} pulse({vdd} 0 237n 1n 1n 262n 500n)
-vp2 p2 0 dc 0 pulse(0 {vdd} 245n 1n 1n 244n 500n)
+vp1 p1 0 dc {vdd} pulse({vdd} 0 {p1_fall} {edge} {edge} {period-p1_fall-2*edge} {period})
+vp1e p1e 0 dc {vdd} pulse({vdd} 0 {p1e_fall} {edge} {edge} {period-p1e_fall-2*edge} {period})
+vp2 p2 0 dc 0 pulse(0 {vdd} {p2_rise} {edge} {edge} {p2_fall-p2_rise-edge} {period})
 vlat lat 0 0
 
 * references at the threshold; the inputs step from the common mode to 10 mV above it

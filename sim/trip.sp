@@ -1,13 +1,16 @@
 * trip point of the comparator by bisection, each trial a full period after one at the opposite threshold
+.include benches/clocks.sp
 .param dtrial=0.125
 vdd vdd 0 {vdd}
 iib vdd ib 1u
-vp1 p1 0 pulse(0 {vdd} 0 1n 1n 239n 500n)
-vp1e p1e 0 pulse(0 {vdd} 0 1n 1n 236n 500n)
-vp2 p2 0 pulse(0 {vdd} 245n 1n 1n 244n 500n)
-vlat lat 0 pulse(0 {vdd} 265n 1n 1n 224n 500n)
-vip sip 0 pwl(0 0.8375 499n 0.8375 500n {0.9+dtrial/2})
-vin sin 0 pwl(0 0.9625 499n 0.9625 500n {0.9-dtrial/2})
+vp1 p1 0 pulse({vdd} 0 {p1_fall} {edge} {edge} {period-p1_fall-2*edge} {period})
+vp1e p1e 0 pulse({vdd} 0 {p1e_fall} {edge} {edge} {period-p1e_fall-2*edge} {period})
+vp2 p2 0 pulse(0 {vdd} {p2_rise} {edge} {edge} {p2_fall-p2_rise-edge} {period})
+vlat lat 0 pulse(0 {vdd} {p2_rise+tpre} {edge} {edge} {p2_fall-p2_rise-tpre-edge} {period})
+* the trial level follows one edge after p2 falls in the first period
+.param move={p2_fall+2*edge}
+vip sip 0 pwl(0 0.8375 {move} 0.8375 {move+edge} {0.9+dtrial/2})
+vin sin 0 pwl(0 0.9625 {move} 0.9625 {move+edge} {0.9-dtrial/2})
 vrp srp 0 0.9625
 vrn srn 0 0.8375
 rip sip vinp 1k
@@ -17,6 +20,9 @@ rrn srn refn 1k
 cip vinp 0 1p
 cin vinn 0 1p
 xdut vinp vinn refp refn p1 p1e p2 lat outp outn ib vdd 0 comparator
+* a 2 ns step limit with trtol=1, as in the offset bench
+.option trtol=1
+.csparam run_end={period+p2_fall-edge}
 .control
 let low = -0.5
 let high = 0.5
@@ -26,7 +32,7 @@ repeat 15
   let middle = (low + high)/2
   alterparam dtrial = $&middle
   reset
-  tran 0.1n 985n
+  tran 1n $&run_end 0 2n
   let up = v(outp)[length(v(outp))-1]
   let down = v(outn)[length(v(outn))-1]
   if up > down

@@ -164,16 +164,17 @@ def test_missing_limits_fail(tmp_path):
 
 # decks and area
 
-def test_t_pre_is_written_into_the_bench():
-    text = comparator.with_t_pre(comparator.TRANSIENT_BENCH.read_text(), 27e-9, "transient")
-    assert ".param tpre=2.7e-08\n" in text
-    assert ".param tpre=20n" not in text
+def test_t_pre_reaches_the_clocks_of_every_bench(tmp_path):
+    timing = comparator.timing_with(27e-9)
+    assert timing.t_pre == pytest.approx(27e-9)
+    for deck in (comparator.TRANSIENT_BENCH, comparator.NOISE_BENCH, comparator.OFFSET_BENCH, comparator.CANDIDATE_DECK):
+        text = spice.deck_text(deck.read_text(), "tt", tmp_path / "comparator.spice", timing=timing)
+        assert ".param tpre=27n\n" in text and ".param tpre=20n" not in text, deck
 
 
-@pytest.mark.parametrize("text", ["* deck\nv1 a 0 1\n", "* deck\n.param tpre=1n\n.param tpre=2n\n"])
-def test_bench_without_one_t_pre_line_fails(text):
-    with pytest.raises(EvaluationError, match="exactly one"):
-        comparator.with_t_pre(text, 20e-9, "deck")
+def test_t_pre_past_the_fall_of_p2_fails():
+    with pytest.raises(EvaluationError, match="lat must rise before p2 falls"):
+        comparator.timing_with(244.1e-9)
 
 
 def test_footprints_against_a_hand_calculation():
@@ -256,7 +257,7 @@ def first_cut(tmp_path_factory):
     netlist = render_comparator(SIZING, folder)
     ammeters = folder / "ammeters.spice"
     ammeters.write_text(aperture.ammeter_netlist(netlist.read_text()))
-    parameters = comparator.candidate_parameters(STAGE, T_PRE)
+    parameters = comparator.candidate_parameters(STAGE)
     with ThreadPoolExecutor(max_workers=2) as pool:
         candidate = pool.submit(spice.run, comparator.CANDIDATE_DECK, "tt", folder / "candidate", ammeters,
                                 parameters=parameters)
@@ -265,8 +266,8 @@ def first_cut(tmp_path_factory):
                                          "f_ac": aperture.AC_FREQUENCY})
         figures, preamp_figures = candidate.result(), preamp.result()
     settling = figures["settling_time"]
-    again = spice.run(comparator.CANDIDATE_DECK, "tt", folder / "again", ammeters,
-                      parameters={**parameters, "tpre": settling})
+    again = spice.run(comparator.CANDIDATE_DECK, "tt", folder / "again", ammeters, parameters=parameters,
+                      timing=comparator.timing_with(settling))
     return figures, preamp_figures, again
 
 
@@ -301,13 +302,3 @@ def test_settling_time_is_where_the_output_reaches_95_percent(first_cut):
     figures, _, again = first_cut
     assert 0 < figures["settling_time"] < T_PRE
     assert again["settled_fraction"] == pytest.approx(0.95, abs=0.01)
-
-
-def test_bench_t_pre_is_read_in_ns(tmp_path):
-    assert comparator.bench_t_pre() == pytest.approx(20e-9)
-    deck = tmp_path / "deck.sp"
-    deck.write_text("* deck\n.param tpre=25.5n\n")
-    assert comparator.bench_t_pre(deck) == pytest.approx(25.5e-9)
-    deck.write_text("* deck\n.param tpre=2e-8\n")
-    with pytest.raises(EvaluationError, match="exactly one"):
-        comparator.bench_t_pre(deck)

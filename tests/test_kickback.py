@@ -103,6 +103,45 @@ def test_common_mode_bump_reaches_only_the_single_pin_figure(tmp_path):
     assert found["kickback_mv"] < 1e-6
 
 
+# the rise of p1 at 0 ns reconnects the Cinf bottom plates; its window lasts until p1e falls at 237 ns
+
+def test_kick_at_the_rise_of_p1_reaches_only_the_track_figures(tmp_path):
+    found = figures(tmp_path, waves(bumps_a=[(1e-9, 4e-3)]))
+    assert found["kickback_track_mv"] == pytest.approx(4.0, rel=1e-3)
+    assert found["kickback_mv"] < 1e-6
+    # a Gaussian of 4 mV and 0.5 ns falls to 0.1 mV at 0.5 ns times the root of ln 40 after its peak
+    assert found["kickback_track_settle_ns"] == pytest.approx(1.0 + 0.5 * math.sqrt(math.log(40)), abs=0.02)
+
+
+@pytest.mark.parametrize("heights, expected", [((4e-3, -5e-3), 5.0), ((-5e-3, 4e-3), 5.0)])
+def test_larger_track_kick_wins_in_either_order(tmp_path, heights, expected):
+    found = figures(tmp_path, waves(bumps_a=[(1e-9, heights[0])], bumps_b=[(1e-9, heights[1])]))
+    assert found["kickback_track_mv"] == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("slow_on_a", [True, False])
+def test_later_settling_wins_in_either_order(tmp_path, slow_on_a):
+    early, slow = [(1e-9, 4e-3)], [(1e-9, 4e-3), (20e-9, 4e-3)]
+    found = figures(tmp_path, waves(bumps_a=slow if slow_on_a else early, bumps_b=early if slow_on_a else slow))
+    assert found["kickback_track_settle_ns"] == pytest.approx(20.0 + 0.5 * math.sqrt(math.log(40)), abs=0.02)
+
+
+def test_kick_no_larger_than_the_settling_band_settles_at_once(tmp_path):
+    found = figures(tmp_path, waves(bumps_a=[(1e-9, 0.099e-3)]))
+    assert found["kickback_track_settle_ns"] == 0.0
+
+
+def test_pins_still_off_when_p1e_falls_fail(tmp_path):
+    with pytest.raises(KickbackError, match="still 0.11 mV off"):
+        figures(tmp_path, waves(bumps_a=[(237.01e-9, 0.11e-3)]))
+
+
+def test_rise_of_p1_without_a_fall_of_p1e_fails():
+    columns = waves(stop=200e-9)
+    with pytest.raises(KickbackError, match="p1e does not fall after the rise of p1"):
+        kickback.track_windows(columns["time"], columns["v(p1e)"], columns["v(p1)"])
+
+
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(KickbackError, match="no waveform file"):
         kickback.read_waves(tmp_path / "kickback.txt")

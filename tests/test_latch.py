@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from conftest import render_comparator
-from shoalfit import latch
+from shoalfit import clocks, latch
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -13,15 +13,18 @@ STEP = 0.1e-9
 VDD = 1.6
 
 
-def waveforms(events):
+TIMING = clocks.read()
+
+
+def waveforms(events, timing=TIMING):
     """outp and outn sampled every 0.1 ns over four periods; events maps (signal, period) to a list of (ns after lat, volts)."""
-    count = int(2000e-9 / STEP) + 1
+    count = int(4 * timing.period / STEP) + 1
     time = [index * STEP for index in range(count)]
     signals = {"outp": [0.0] * count, "outn": [0.0] * count}
     for (name, period), steps in events.items():
         for offset_ns, volts in steps:
-            first = int(round((period * latch.PERIOD + latch.LAT_RISE + offset_ns * 1e-9) / STEP))
-            last = int(round((period * latch.PERIOD + latch.LAT_FALL) / STEP))
+            first = int(round((period * timing.period + timing.lat_rise + offset_ns * 1e-9) / STEP))
+            last = int(round((period * timing.period + timing.lat_fall) / STEP))
             for index in range(first, last + 1):
                 signals[name][index] = volts
     return time, signals["outp"], signals["outn"]
@@ -51,6 +54,24 @@ def test_loser_just_under_and_just_over_a_valid_low(peak, clean):
     events[("outn", 1)] = [(1.0, peak), (1.5, 0.0)]
     rows = latch.decisions(*waveforms(events), VDD)
     assert rows[1]["clean"] is clean
+
+
+@pytest.mark.parametrize("t_pre", [10e-9, 40e-9])
+def test_reader_follows_t_pre(t_pre):
+    timing = TIMING.with_t_pre(t_pre)
+    rows = latch.decisions(*waveforms(clean_events(), timing), VDD, timing=timing)
+    assert all(row["clean"] for row in rows)
+    assert rows[1]["decision_ns"] == pytest.approx(t_pre * 1e9 + 2.0, abs=0.1)
+    # read with the first cut's timing, an output that rose 10 ns after p2 is not seen
+    if t_pre < TIMING.t_pre:
+        assert not any(row["clean"] for row in latch.decisions(*waveforms(clean_events(), timing), VDD))
+
+
+def test_winners_of_each_period():
+    events = clean_events()
+    events[("outp", 2)] = [(2.0, VDD)]
+    del events[("outp", 3)]
+    assert latch.winners(*waveforms(events), VDD, 4) == ["outn", "outp", None, None]
 
 
 def test_wrong_output_rising_leaves_no_decision():

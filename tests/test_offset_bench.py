@@ -61,6 +61,48 @@ def test_output_levels_at_the_edges_of_a_clean_decision(tmp_path, level_high, le
         assert result["offset_mv"] == pytest.approx(2.0, abs=0.05)
 
 
+def transients(tmp_path):
+    """Transients of each load order's search, from the bench's log."""
+    found = re.findall(r"search (\d): (\d+) transients", (tmp_path / "run" / "run.log").read_text())
+    return {int(side): int(count) for side, count in found}
+
+
+# The first order tries the edges of a 31.25 mV window around the threshold, the second those of a 0.5 mV
+# window around the first order's trip point, and each halves its bracket to 0.05 mV.
+
+def test_trip_inside_the_window_costs_twelve_and_six_transients(tmp_path):
+    result = run_stub(tmp_path, 2.0, 2.0)
+    assert result["offset_mv"] == pytest.approx(2.0, abs=0.05)
+    assert transients(tmp_path) == {0: 12, 1: 6}
+
+
+# Each doubling step outward adds one transient and one halving, so a trip 40 mV off costs 13 and one
+# 200 mV off 17, against 15 for a search over the whole range.
+@pytest.mark.parametrize("shift_mv, count", [(40.0, 13), (-40.0, 13), (200.0, 17), (-200.0, 17)])
+def test_trip_outside_the_window_is_bracketed_outward(tmp_path, shift_mv, count):
+    result = run_stub(tmp_path, shift_mv, shift_mv)
+    assert result["offset_mv"] == pytest.approx(shift_mv, abs=0.05)
+    assert transients(tmp_path) == {0: count, 1: 6}
+
+
+@pytest.mark.parametrize("outp_loaded_mv, outn_loaded_mv", [(2.0, 40.0), (40.0, 2.0)])
+def test_second_order_widens_when_the_orders_disagree(tmp_path, outp_loaded_mv, outn_loaded_mv):
+    result = run_stub(tmp_path, outp_loaded_mv, outn_loaded_mv)
+    assert result["offset_outp_loaded_mv"] == pytest.approx(outp_loaded_mv, abs=0.05)
+    assert result["offset_outn_loaded_mv"] == pytest.approx(outn_loaded_mv, abs=0.05)
+    assert result["offset_mv"] == pytest.approx(40.0, abs=0.05)
+    assert transients(tmp_path)[1] > 6
+
+
+def test_decisions_the_wrong_way_round_leave_no_offset(tmp_path):
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(STUB.read_text().replace(".subckt comparator vinp vinn refp refn p1 p1e p2 lat outp outn",
+                                                ".subckt comparator vinp vinn refp refn p1 p1e p2 lat outn outp"))
+    result = run_stub(tmp_path, 2.0, 2.0, netlist=swapped)
+    assert not any(name in result for name in FIGURES)
+    assert "decide the wrong way round" in (tmp_path / "run" / "run.log").read_text()
+
+
 def test_netlist_without_the_comparator_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="unknown subckt"):
         run_stub(tmp_path, 0.0, 0.0, netlist=CASES / "divider.spice")

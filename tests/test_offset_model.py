@@ -6,7 +6,7 @@ import pytest
 from conftest import ROOT, render_comparator
 
 from shoalfit import offset, spice
-from shoalfit.comparator import with_t_pre
+from shoalfit.comparator import timing_with
 from shoalfit.offset import OffsetError, OffsetTerms, delta_vt_sigma, latch_referred, offset_model
 from shoalfit.sizing import Group
 
@@ -188,12 +188,11 @@ def latch_offset(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp(f"latch_offset_{request.param}")
     clean = render_comparator(sizing, folder)
     shifted = shifted_copy(clean, SOURCE)
-    deck = folder / "offset.sp"
-    deck.write_text(with_t_pre(OFFSET_DECK.read_text(), t_pre, OFFSET_DECK))
+    timing = timing_with(t_pre)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        clean_run = pool.submit(spice.run, deck, "tt", folder / "clean", clean)
-        shifted_run = pool.submit(spice.run, deck, "tt", folder / "shifted", shifted)
-        noise_run = pool.submit(spice.run, NOISE_DECK, "tt", folder / "noise", clean)
+        clean_run = pool.submit(spice.run, OFFSET_DECK, "tt", folder / "clean", clean, timing=timing)
+        shifted_run = pool.submit(spice.run, OFFSET_DECK, "tt", folder / "shifted", shifted, timing=timing)
+        noise_run = pool.submit(spice.run, NOISE_DECK, "tt", folder / "noise", clean, timing=timing)
         clean_figures, shifted_figures, noise = clean_run.result(), shifted_run.result(), noise_run.result()
     simulated = (shifted_figures["offset_mv"] - clean_figures["offset_mv"]) / 1000
     return request.param, simulated, noise["preamp_gain"], noise["alpha"]

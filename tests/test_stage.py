@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 from conftest import CASES, ROOT
 
-from shoalfit import spice, stage
+from shoalfit import clocks, spice, stage
 from shoalfit.cli import main
 from shoalfit.spice import Corner
 from shoalfit.stage import StageError, load_stage
@@ -101,13 +101,34 @@ def test_garbled_stage_file_fails(tmp_path):
     ('device = "nfet_01v8"\nw = "0.42 um"', 'device = "pfet_01v8"\nw = "0.42 um"', ["mdac.swg.device"]),
     ('w = "0.42 um"', 'w = "0.415 um"', ["mdac.swg.w", "below the nfet_01v8 limit"]),
     ('w = "4 um"', 'w = "4.002 um"', ["mdac.swi.w", "grid"]),
-    ('p1_fall = "240 ns"', 'p1_fall = "236 ns"', ["timing.p1_fall: must come after timing.p1e_fall"]),
-    ('p2_fall = "490 ns"', 'p2_fall = "501 ns"', ["timing.p2_fall", "period"]),
+    ('sample_rate = "2 MHz"', 'sample_rate = "2.001 MHz"', ["stage.sample_rate", "499.75 ns", "500 ns"]),
+    ('max_t_pre = "40 ns"', 'max_t_pre = "19.9 ns"', ["timing.max_t_pre", "tpre of 20 ns"]),
+    ('max_t_pre = "40 ns"', 'max_t_pre = "244.1 ns"', ["timing.max_t_pre", "within p2"]),
     ('max_input_frequency = "1 MHz"', 'max_input_frequency = "1.01 MHz"', ["stage.max_input_frequency"]),
     ('summing_common_mode = "0.5 V"', 'summing_common_mode = "1.8 V"', ["mdac.summing_common_mode"]),
 ])
 def test_bad_stage_values_name_their_key(tmp_path, old, new, fragments):
     rejected(edited(tmp_path, old, new), *fragments)
+
+
+@pytest.mark.parametrize("max_t_pre", ["20 ns", "244 ns"])
+def test_max_t_pre_at_the_clocks_own_limits_is_taken(tmp_path, max_t_pre):
+    assert load_stage(edited(tmp_path, 'max_t_pre = "40 ns"', f'max_t_pre = "{max_t_pre}"')).max_t_pre > 0
+
+
+def test_stage_takes_its_clock_edges_from_the_clock_file(tmp_path):
+    clock_file = tmp_path / "clocks.sp"
+    clock_file.write_text(clocks.CLOCKS.read_text().replace("p1e_fall=237n", "p1e_fall=230n"))
+    loaded = load_stage(STAGE, clock_file)
+    assert loaded.p1e_fall == pytest.approx(230e-9)
+    assert loaded.track_time == pytest.approx(229e-9)
+
+
+def test_garbled_clock_file_stops_the_stage(tmp_path):
+    clock_file = tmp_path / "clocks.sp"
+    clock_file.write_text(clocks.CLOCKS.read_text().replace("p1e_fall=237n", "p1e_fall=237x"))
+    with pytest.raises(StageError, match="p1e_fall must be a time"):
+        load_stage(STAGE, clock_file)
 
 
 def test_bad_stage_file_writes_nothing(tmp_path):

@@ -1,13 +1,13 @@
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 from conftest import ROOT, render_comparator
 
-from shoalfit import kickback, spice
+from shoalfit import clocks, kickback, latch, spice, waveform
 from shoalfit.spice import SpiceError
 
 BENCH = ROOT / "benches" / "transient.sp"
+TIMING = clocks.read()
 
 
 def variant(folder, name, old, new, count=1):
@@ -49,7 +49,8 @@ def test_bench_prints_every_figure(runs):
     for name in ("supply_ua", "decision_ns", "trip_mv"):
         assert name in figures, figures
     found = kickback.figures(kickback.read_waves(runs["folder"] / "loaded" / "kickback.txt"))
-    assert set(found) == {"kickback_mv", "kickback_pin_mv", "kickback_decision_mv"}
+    assert set(found) == {"kickback_mv", "kickback_pin_mv", "kickback_decision_mv", "kickback_track_mv",
+                          "kickback_track_settle_ns"}
 
 
 def test_decision_time_with_30_ff_is_longer_than_unloaded(runs):
@@ -69,13 +70,28 @@ def test_supply_against_the_branch_currents(runs):
     assert static < runs["loaded"]["supply_ua"] < 1.15 * static
 
 
+def decisions(folder, timing=TIMING):
+    """The output that decided in each of the three periods, for instances A and B."""
+    columns = ("time", "v(lat)", "v(outpa)", "v(outna)", "v(outpb)", "v(outnb)")
+    waves = waveform.read_table(folder / "outputs.txt", columns)
+    vdd = spice.corner("tt").vdd
+    return [latch.winners(waves["time"], waves[f"v(outp{name})"], waves[f"v(outn{name})"], vdd, 3, timing)
+            for name in ("a", "b")]
+
+
+def test_each_decision_at_1_mv_follows_an_opposite_one(runs):
+    # A sees the trip less 20 mV, plus 1 mV, less 20 mV; B the mirror
+    assert decisions(runs["folder"] / "loaded") == [["outn", "outp", "outn"], ["outp", "outn", "outp"]]
+
+
 def test_kickback_windows_against_fixed_bench_times(runs):
     waves = kickback.read_waves(runs["folder"] / "loaded" / "kickback.txt")
     time = waves["time"]
     fixed = []
     for period in range(3):
-        start = period * 500e-9
-        fixed += [(start + 237e-9, start + 240e-9), (start + 245e-9, start + 491e-9)]
+        start = period * TIMING.period
+        fixed += [(start + TIMING.p1e_fall, start + TIMING.p1_fall),
+                  (start + TIMING.p2_rise, start + TIMING.p2_fall + TIMING.edge)]
     worst = 0.0
     for name in ("a", "b"):
         deviation = [(p - sp) - (n - sn) for p, n, sp, sn in zip(
@@ -95,11 +111,9 @@ def coupling(netlist_text, node, clock):
 
 
 def test_sampling_kick_on_the_extracted_layout_against_the_clock_coupling(tmp_path):
-    # signoff extract writes build/extracted/comparator.spice from the built layout
-    result = subprocess.run(["signoff", "extract", "signoff/comparator.toml"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
+    # make test extracts the built layout with signoff extract first
     netlist = ROOT / "build" / "extracted" / "comparator.spice"
+    assert netlist.is_file(), f"no {netlist}"
     spice.run(BENCH, "tt", tmp_path / "run", netlist)
     waves = kickback.read_waves(tmp_path / "run" / "kickback.txt")
     text = netlist.read_text()
@@ -108,7 +122,18 @@ def test_sampling_kick_on_the_extracted_layout_against_the_clock_coupling(tmp_pa
         # the fall of p1e drives p1e_d down and p1e_b up, and both reach the Cinf bottom plate through wiring
         charge = (coupling(text, plate, "p1e_b") - coupling(text, plate, "p1e_d")) * vdd
         bound = 1e3 * charge / 1e-12
+        start = TIMING.period + TIMING.p1e_fall
         kick = 1e3 * min(value - reference for moment, value, reference in zip(waves["time"], waves[pin], waves[source])
-                         if 737e-9 <= moment <= 740e-9)
+                         if start <= moment <= start + TIMING.p1_fall - TIMING.p1e_fall)
         assert charge < 0
         assert 0.3 * bound > kick > 0.8 * bound, (pin, kick, bound)
+
+
+@pytest.mark.parametrize("t_pre", [10e-9, 40e-9])
+def test_bench_follows_t_pre(runs, tmp_path, t_pre):
+    timing = TIMING.with_t_pre(t_pre)
+    figures = spice.run(BENCH, "tt", tmp_path / "run", runs["netlist"], timing=timing)
+    # the latch decides a fixed time after lat rises, whatever t_pre is
+    shift = figures["decision_ns"] - runs["loaded"]["decision_ns"]
+    assert shift == pytest.approx((t_pre - TIMING.t_pre) * 1e9, abs=2.0)
+    assert decisions(tmp_path / "run", timing) == [["outn", "outp", "outn"], ["outp", "outn", "outp"]]

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from shoalfit import aperture, kickback, offset, spice
+from shoalfit import aperture, clocks, kickback, offset, spice
 from shoalfit.render import RenderError, read_template, render_netlist
 from shoalfit.sizing import load_sizing
 from shoalfit.stage import aperture_error
@@ -56,7 +56,6 @@ CANDIDATE_FIGURES = (
 TRANSIENT_FIGURES = ("supply_ua", "decision_ns")
 NOISE_FIGURES = ("alpha", "preamp_gain", "noise_frozen_mv", "noise_compare_mv", "noise_mv")
 
-TPRE_LINE = re.compile(r"^\.param tpre=\S+[ \t]*$", re.M)
 DEVICE = re.compile(r"sky130_fd_pr__(nfet_01v8|pfet_01v8|cap_mim_m3_1)\b(.*)$")
 SIZE = re.compile(r"\b(w|l|nf)=([0-9.eE+-]+)")
 
@@ -135,18 +134,12 @@ def spec_rows(limits=None):
     return rows
 
 
-def bench_t_pre(deck=TRANSIENT_BENCH):
-    """The t_pre that a bench holds, in seconds, from its '.param tpre=NUMBERn' line."""
-    found = re.findall(r"(?m)^\.param tpre=(\d+(?:\.\d+)?)n[ \t]*$", Path(deck).read_text())
-    if len(found) != 1:
-        raise EvaluationError(f"{deck}: needs exactly one '.param tpre=' line in ns, such as '.param tpre=20n'")
-    return float(found[0]) * 1e-9
-
-
-def with_t_pre(text, t_pre, deck):
-    if len(TPRE_LINE.findall(text)) != 1:
-        raise EvaluationError(f"{deck}: needs exactly one '.param tpre=' line to take the candidate's t_pre")
-    return TPRE_LINE.sub(f".param tpre={t_pre:.6g}", text)
+def timing_with(t_pre, path=clocks.CLOCKS):
+    """The clock timing of the benches with the candidate's t_pre."""
+    try:
+        return clocks.read(path).with_t_pre(t_pre)
+    except clocks.ClockError as error:
+        raise EvaluationError(str(error)) from None
 
 
 def footprints(netlist_text):
@@ -182,11 +175,8 @@ def area_estimate(netlist_text, template=TEMPLATE, reference=AREA_REFERENCE_SIZI
     return AREA_REFERENCE_UM2 * (width * scale + growth) * (height * scale + growth) / (width * height)
 
 
-def candidate_parameters(stage, t_pre):
-    return {
-        "vcm": stage.common_mode, "threshold": 2 * stage.threshold, "overdrive": OVERDRIVE, "f_ac": AC_FREQUENCY,
-        "tpre": t_pre, "p2_rise": stage.p2_rise, "p2_fall": stage.p2_fall,
-    }
+def candidate_parameters(stage):
+    return {"vcm": stage.common_mode, "threshold": 2 * stage.threshold, "overdrive": OVERDRIVE, "f_ac": AC_FREQUENCY}
 
 
 def mdac_time_constants(stage, corners, folder, netlist, jobs=1):
@@ -313,16 +303,21 @@ def evaluate(groups, t_pre, stage, folder, corners, tau_mdac, jobs=1, limits=Non
         return Evaluation(reason="; ".join(error.messages))
     ammeters = folder / "ammeters.spice"
     ammeters.write_text(aperture.ammeter_netlist(netlist.read_text()))
-    transient = folder / "transient.sp"
-    transient.write_text(with_t_pre(TRANSIENT_BENCH.read_text(), t_pre, TRANSIENT_BENCH))
+    try:
+        timing = timing_with(t_pre)
+    except EvaluationError as error:
+        return Evaluation(reason=str(error))
 
     tasks = []
     for setting in corners:
         tasks += [
             ((setting.name, "candidate"), lambda s=setting: spice.run(
-                CANDIDATE_DECK, s, folder / f"{s.name}_candidate", ammeters, parameters=candidate_parameters(stage, t_pre))),
-            ((setting.name, "transient"), lambda s=setting: spice.run(transient, s, folder / f"{s.name}_transient", netlist)),
-            ((setting.name, "noise"), lambda s=setting: spice.run(NOISE_BENCH, s, folder / f"{s.name}_noise", netlist)),
+                CANDIDATE_DECK, s, folder / f"{s.name}_candidate", ammeters, parameters=candidate_parameters(stage),
+                timing=timing)),
+            ((setting.name, "transient"), lambda s=setting: spice.run(
+                TRANSIENT_BENCH, s, folder / f"{s.name}_transient", netlist, timing=timing)),
+            ((setting.name, "noise"), lambda s=setting: spice.run(
+                NOISE_BENCH, s, folder / f"{s.name}_noise", netlist, timing=timing)),
         ]
     try:
         printed = run_tasks(tasks, jobs)
@@ -401,16 +396,16 @@ def confirm(groups, t_pre, stage, folder, samples=CONFIRM_SAMPLES, jobs=1, limit
     netlist = render_candidate(groups, folder, template)
     ammeters = folder / "ammeters.spice"
     ammeters.write_text(aperture.ammeter_netlist(netlist.read_text()))
-    bench = folder / "offset.sp"
-    bench.write_text(with_t_pre(OFFSET_BENCH.read_text(), t_pre, OFFSET_BENCH))
+    timing = timing_with(t_pre)
     setting = spice.corner(OFFSET_CORNER, limits)
     tasks = []
     for seed in range(1, samples + 1):
         tasks += [
-            (("offset", seed), lambda k=seed: spice.run(bench, setting, folder / f"offset_{k}", netlist, seed=k)),
+            (("offset", seed), lambda k=seed: spice.run(
+                OFFSET_BENCH, setting, folder / f"offset_{k}", netlist, seed=k, timing=timing)),
             (("candidate", seed), lambda k=seed: spice.run(
                 CANDIDATE_DECK, setting, folder / f"candidate_{k}", ammeters, seed=k,
-                parameters=candidate_parameters(stage, t_pre))),
+                parameters=candidate_parameters(stage), timing=timing)),
         ]
     try:
         printed = run_tasks(tasks, jobs)

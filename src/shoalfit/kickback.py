@@ -14,6 +14,7 @@ COLUMNS = (
 )
 INSTANCES = ("a", "b")
 EDGE_START = 0.01
+SETTLED = 0.1e-3
 
 
 class KickbackError(RuntimeError):
@@ -63,6 +64,41 @@ def windows(time, p1e, p1, p2):
     return sorted(found)
 
 
+def track_windows(time, p1e, p1):
+    """From the start of each rise of p1, which reconnects the Cinf bottom plates to the pins, to the start of the
+    next fall of p1e."""
+    high = max(max(p1), max(p1e))
+    if high <= 0:
+        raise KickbackError("the clocks never rise")
+    top, bottom = (1 - EDGE_START) * high, EDGE_START * high
+    p1e_falls = crossings(time, p1e, top, rising=False)
+    found = []
+    for start in crossings(time, p1, bottom, rising=True):
+        ends = [fall for fall in p1e_falls if fall > start]
+        if not ends:
+            raise KickbackError(f"p1e does not fall after the rise of p1 at {start * 1e9:.3f} ns")
+        found.append((start, ends[0]))
+    if not found:
+        raise KickbackError("no rise of p1 in the waveform")
+    return found
+
+
+def settling(time, values, span, within=SETTLED):
+    """Time from the start of the span until the magnitude of values stays within `within`, interpolated."""
+    start, end = span
+    if abs(waveform.value_at(time, values, end)) > within:
+        raise KickbackError(f"the pins are still {1e3 * abs(waveform.value_at(time, values, end)):.3g} mV off "
+                            f"at {end * 1e9:.3f} ns, outside {1e3 * within:g} mV")
+    settled = start
+    for index in range(1, len(time)):
+        if time[index] <= start or time[index - 1] >= end:
+            continue
+        before, after = abs(values[index - 1]), abs(values[index])
+        if before > within >= after:
+            settled = time[index - 1] + (before - within) / (before - after) * (time[index] - time[index - 1])
+    return max(settled, start) - start
+
+
 def largest(time, values, spans):
     """Largest magnitude of values inside the spans, with the values at their ends."""
     worst = 0.0
@@ -85,10 +121,14 @@ def figures(waves):
         differential[name] = [p - n for p, n in zip(pin_p, pin_n)]
         single += [pin_p, pin_n]
     between = [a - b for a, b in zip(differential["a"], differential["b"])]
+    tracks = track_windows(time, waves["v(p1e)"], waves["v(p1)"])
     return {
         "kickback_mv": 1e3 * max(largest(time, differential[name], spans) for name in INSTANCES),
         "kickback_pin_mv": 1e3 * max(largest(time, values, spans) for values in single),
         "kickback_decision_mv": 1e3 * largest(time, between, spans),
+        "kickback_track_mv": 1e3 * max(largest(time, differential[name], tracks) for name in INSTANCES),
+        "kickback_track_settle_ns": 1e9 * max(settling(time, differential[name], span)
+                                              for name in INSTANCES for span in tracks),
     }
 
 

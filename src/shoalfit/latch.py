@@ -1,29 +1,26 @@
-"""Decisions of the comparator at 1 mV from the threshold, read from the latch decision deck."""
+"""Decisions of the comparator, one a period, read from the outputs of the latch decision deck or of a bench."""
 
 import argparse
 import sys
 from pathlib import Path
 
-from shoalfit import spice, waveform
+from shoalfit import clocks, spice, waveform
 
-PERIOD = 500e-9
-P2_RISE = 245e-9
-LAT_RISE = 265e-9
-LAT_FALL = 490e-9
 EXPECTED = ("outn", "outp", "outn", "outp")
 VALID_LOW = 0.1
 
 
-def decisions(time, outp, outn, vdd):
-    """Per period: winner's rising crossings of vdd/2, its last crossing after p2, the loser's peak."""
+def decisions(time, outp, outn, vdd, expected=EXPECTED, timing=None):
+    """Per period while lat is high: winner's rising crossings of vdd/2, its last crossing after p2, the loser's peak."""
+    timing = timing or clocks.read()
     rows = []
-    for period, winner in enumerate(EXPECTED):
-        start = period * PERIOD + LAT_RISE
-        stop = period * PERIOD + LAT_FALL
+    for period, winner in enumerate(expected):
+        start = period * timing.period + timing.lat_rise
+        stop = period * timing.period + timing.lat_fall
         win, lose = (outp, outn) if winner == "outp" else (outn, outp)
         edges = waveform.rising_crossings(time, win, vdd / 2, start, stop)
         peak = waveform.highest(time, lose, start, stop)
-        delay = (edges[-1] - period * PERIOD - P2_RISE) * 1e9 if edges else None
+        delay = (edges[-1] - period * timing.period - timing.p2_rise) * 1e9 if edges else None
         rows.append({
             "period": period,
             "winner": winner,
@@ -33,6 +30,15 @@ def decisions(time, outp, outn, vdd):
             "clean": len(edges) == 1 and peak < VALID_LOW * vdd,
         })
     return rows
+
+
+def winners(time, outp, outn, vdd, periods, timing=None):
+    """The output that decided in each period, or None where neither or both left a valid low."""
+    found = []
+    for guess in ("outp", "outn"):
+        rows = decisions(time, outp, outn, vdd, (guess,) * periods, timing)
+        found.append([row["clean"] for row in rows])
+    return [("outp" if up else "outn") if up != down else None for up, down in zip(*found)]
 
 
 def main(argv=None):

@@ -122,10 +122,10 @@ def main(arguments, out=None):
     tau_mdac = comparator.mdac_time_constants(stage, corners, study_folder / "mdac", reference, arguments.jobs)
     evaluate = evaluator(space, stage, study_folder, corners, tau_mdac, arguments.jobs)
 
-    # the sizing file and the benches' t_pre are the analytic first cut, so a new study starts there
+    # the sizing file and the t_pre of benches/clocks.sp are the analytic first cut, so a new study starts there
     start = None
     try:
-        start = space.values_of(load_sizing(arguments.sizing), comparator.bench_t_pre())
+        start = space.values_of(load_sizing(arguments.sizing), stage.clocks.t_pre)
     except SpaceError as error:
         print(f"the study starts without {arguments.sizing}: {error.messages[0]}", file=out)
 
@@ -198,7 +198,7 @@ def main(arguments, out=None):
         return 0
     comments = [
         f"written by shoalfit size from study {name} ({url}), trial {winner.number}; rerun the search to change it",
-        f"t_pre = {space.t_pre(winner.params) * 1e9:.0f} ns, which benches/transient.sp and benches/offset.sp must hold",
+        f"t_pre = {space.t_pre(winner.params) * 1e9:.0f} ns, which benches/clocks.sp must hold",
     ]
     text = sizing_text(space.groups(winner.params), comments)
     target = folder / f"{name}.toml"

@@ -9,7 +9,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "comparator.limits.toml"
+from shoalfit import clocks
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "comparator.limits.toml"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("low", "high")
 CORNER_NAME = re.compile(r"\w[\w.+-]*\Z")
@@ -18,6 +21,7 @@ CORNER_KEYS = ("name", "process", "vdd", "temp", "res", "cap")
 # the kit's process sections load these typical passive files, which a res/cap corner swaps out
 TYPICAL_PASSIVES = ("parameters_res_nom", "parameters_cap_nom", "res_typical__cap_typical")
 MISMATCH_OFF = re.compile(r"(?i)\s*\.param\s+MC_MM_SWITCH\s*=\s*0\s*$")
+INCLUDE = re.compile(r"(?i)^\s*\.inc(?:lude)?\s+(['\"]?)([^'\"\s]+)\1\s*$")
 
 
 @dataclass(frozen=True)
@@ -183,7 +187,26 @@ def model_lines(setting, seed=None):
     return lines
 
 
-def deck_text(template, corner, netlist, temp=None, parameters=None, seed=None):
+def project_includes(lines, timing=None):
+    """Deck lines with each relative .include taken from the project's root, as signoff does, and the clock file
+    replaced by the given timing."""
+    found = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if not match or Path(match.group(2)).is_absolute():
+            found.append(line)
+            continue
+        path = ROOT / match.group(2)
+        if not path.is_file():
+            raise SpiceError(f"the deck includes {match.group(2)}, which is not in {ROOT}")
+        if timing is not None and path.resolve() == clocks.CLOCKS.resolve():
+            found += timing.text().splitlines()
+        else:
+            found.append(f".include {path}")
+    return found
+
+
+def deck_text(template, corner, netlist, temp=None, parameters=None, seed=None, timing=None):
     lines = template.splitlines()
     if not lines or lines[0].startswith("."):
         raise SpiceError("a deck must begin with its title line")
@@ -195,7 +218,7 @@ def deck_text(template, corner, netlist, temp=None, parameters=None, seed=None):
         *(f".param {name}={value:.9g}" for name, value in (parameters or {}).items()),
         f".include {Path(netlist).resolve()}",
     ]
-    return "\n".join([lines[0], *header, *lines[1:]]) + "\n"
+    return "\n".join([lines[0], *header, *project_includes(lines[1:], timing)]) + "\n"
 
 
 def figures(output):
@@ -207,10 +230,11 @@ def figures(output):
     return found
 
 
-def run(deck, corner, folder, netlist, flat=False, temp=None, parameters=None, seed=None):
+def run(deck, corner, folder, netlist, flat=False, temp=None, parameters=None, seed=None, timing=None):
     """Run one deck at one corner (a Corner or the name of a specification corner) in an emptied folder.
 
-    With a seed, every device takes the kit's own mismatch, and the same seed gives the same sample.
+    With a seed, every device takes the kit's own mismatch, and the same seed gives the same sample. A timing
+    (clocks.Clocks) takes the place of benches/clocks.sp in the deck.
     """
     setting = as_corner(corner)
     if shutil.which("ngspice") is None:
@@ -226,7 +250,7 @@ def run(deck, corner, folder, netlist, flat=False, temp=None, parameters=None, s
     if flat:
         (folder / "flat.spice").write_text(flatten(Path(netlist).read_text()))
         netlist = folder / "flat.spice"
-    (folder / "deck.sp").write_text(deck_text(Path(deck).read_text(), setting, netlist, temp, parameters, seed))
+    (folder / "deck.sp").write_text(deck_text(Path(deck).read_text(), setting, netlist, temp, parameters, seed, timing))
     result = subprocess.run(
         ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL
     )

@@ -6,7 +6,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from shoalfit import spice
+from shoalfit import clocks, spice
+from shoalfit.clocks import Clocks
 from shoalfit.sizing import GRID, MIN_FINGER_WIDTH, MIN_LENGTH, on_grid
 
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "µ": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6, "G": 1e9}
@@ -38,11 +39,6 @@ SCHEMA = {
         "mdac": ("quantity", "V"),
     },
     "timing": {
-        "p1e_fall": ("quantity", "s"),
-        "p1_fall": ("quantity", "s"),
-        "p2_rise": ("quantity", "s"),
-        "p2_fall": ("quantity", "s"),
-        "edge": ("quantity", "s"),
         "max_t_pre": ("quantity", "s"),
     },
     "mdac": {
@@ -97,11 +93,7 @@ class Stage:
     aperture_share: float
     comparator_share: float
     mdac_share: float
-    p1e_fall: float
-    p1_fall: float
-    p2_rise: float
-    p2_fall: float
-    edge: float
+    clocks: Clocks
     max_t_pre: float
     sampling_capacitance: float
     summing_common_mode: float
@@ -112,6 +104,26 @@ class Stage:
     @property
     def period(self):
         return 1.0 / self.sample_rate
+
+    @property
+    def p1e_fall(self):
+        return self.clocks.p1e_fall
+
+    @property
+    def p1_fall(self):
+        return self.clocks.p1_fall
+
+    @property
+    def p2_rise(self):
+        return self.clocks.p2_rise
+
+    @property
+    def p2_fall(self):
+        return self.clocks.p2_fall
+
+    @property
+    def edge(self):
+        return self.clocks.edge
 
     @property
     def full_scale(self):
@@ -343,29 +355,39 @@ def _check_stage(path, values, errors):
     for key in ("stage.common_mode", "mdac.summing_common_mode"):
         if vdd is not None and get(key) is not None and get(key) >= vdd:
             errors.append(f"{path}: {key}: must lie below vdd")
-    order = ["timing.p1e_fall", "timing.p1_fall", "timing.p2_rise", "timing.p2_fall"]
-    times = [get(key) for key in order]
-    if None not in times:
-        for earlier, later, first, second in zip(order, order[1:], times, times[1:]):
-            if not first < second:
-                errors.append(f"{path}: {later}: must come after {earlier}")
-        if rate is not None and times[-1] > 1.0 / rate:
-            errors.append(f"{path}: timing.p2_fall: must fall within the period of {1e9 / rate:g} ns")
-        t_pre = get("timing.max_t_pre")
-        if t_pre is not None and t_pre >= times[3] - times[2]:
-            errors.append(f"{path}: timing.max_t_pre: must be shorter than p2")
     _check_switch(path, "swg", values, errors)
     _check_switch(path, "swi", values, errors)
 
 
-def load_stage(path):
-    """Read and check a stage file; every problem is reported at once, naming its key."""
+def _check_clocks(path, values, timing, errors):
+    rate, t_pre = values.get("stage.sample_rate"), values.get("timing.max_t_pre")
+    if rate is not None and not math.isclose(timing.period * rate, 1.0, rel_tol=1e-6):
+        errors.append(f"{path}: stage.sample_rate: gives a period of {1e9 / rate:g} ns, where the clocks have "
+                      f"{timing.period * 1e9:g} ns")
+    if t_pre is not None:
+        if timing.p2_rise + t_pre + timing.edge > timing.p2_fall:
+            errors.append(f"{path}: timing.max_t_pre: lat would not rise within p2, which lasts "
+                          f"{(timing.p2_fall - timing.p2_rise) * 1e9:g} ns")
+        if timing.t_pre > t_pre * (1 + 1e-9):
+            errors.append(f"{path}: timing.max_t_pre: the clocks' tpre of {timing.t_pre * 1e9:g} ns is above "
+                          f"{t_pre * 1e9:g} ns")
+
+
+def load_stage(path, clock_file=None):
+    """Read and check a stage file and its clock timing (benches/clocks.sp unless another is given); every
+    problem is reported at once, naming its key."""
     data = _read_toml(path)
     errors = []
     values = _read_values(data, path, errors)
     margin_corners = _read_margin_corners(data, path, errors)
+    timing = None
+    try:
+        timing = clocks.read(clock_file or clocks.CLOCKS)
+    except clocks.ClockError as error:
+        errors.append(str(error))
     if not errors:
         _check_stage(path, values, errors)
+        _check_clocks(path, values, timing, errors)
     if errors:
         raise StageError(errors)
 
@@ -389,11 +411,7 @@ def load_stage(path):
         aperture_share=values["shares.aperture"],
         comparator_share=values["shares.comparator"],
         mdac_share=values["shares.mdac"],
-        p1e_fall=values["timing.p1e_fall"],
-        p1_fall=values["timing.p1_fall"],
-        p2_rise=values["timing.p2_rise"],
-        p2_fall=values["timing.p2_fall"],
-        edge=values["timing.edge"],
+        clocks=timing,
         max_t_pre=values["timing.max_t_pre"],
         sampling_capacitance=values["mdac.sampling_capacitance"],
         summing_common_mode=values["mdac.summing_common_mode"],

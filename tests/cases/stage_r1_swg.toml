@@ -15,13 +15,8 @@ aperture = "62.5 mV"
 comparator = "50 mV"
 mdac = "12.5 mV"
 
-# each period starts with the rise of p1
+# the clock edges and the first cut's t_pre are in benches/clocks.sp
 [timing]
-p1e_fall = "237 ns"
-p1_fall = "240 ns"
-p2_rise = "245 ns"
-p2_fall = "490 ns"
-edge = "1 ns"
 max_t_pre = "40 ns"
 
 [mdac]
