@@ -218,7 +218,7 @@ def test_sine_timing_samples_at_a_fall_of_p1e():
     assert start == pytest.approx(237e-9)
     sample, start = aperture.sine_timing(stage, 20e-9)
     assert (sample - start) * stage.max_input_frequency == pytest.approx(1.5)
-    assert (sample - stage.p1e_fall) / stage.period == pytest.approx(round((sample - stage.p1e_fall) / stage.period))
+    assert (sample - stage.clocks.p1e_fall) / stage.period == pytest.approx(round((sample - stage.clocks.p1e_fall) / stage.period))
 
 
 def test_ammeters_join_the_summing_nodes_to_their_auto_zero_switches(tmp_path):

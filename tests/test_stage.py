@@ -120,7 +120,7 @@ def test_stage_takes_its_clock_edges_from_the_clock_file(tmp_path):
     clock_file = tmp_path / "clocks.sp"
     clock_file.write_text(clocks.CLOCKS.read_text().replace("p1e_fall=237n", "p1e_fall=230n"))
     loaded = load_stage(STAGE, clock_file)
-    assert loaded.p1e_fall == pytest.approx(230e-9)
+    assert loaded.clocks.p1e_fall == pytest.approx(230e-9)
     assert loaded.track_time == pytest.approx(229e-9)
 
 

@@ -343,8 +343,8 @@ def sine_timing(stage, tau):
     half = 0.5 / fin
     extra = math.ceil(max(0.0, SINE_TIME_CONSTANTS * tau - half) * fin)
     lead = half + extra / fin
-    periods = math.ceil(max(0.0, lead - stage.p1e_fall) / stage.period - 1e-9)
-    sample = stage.p1e_fall + periods * stage.period
+    periods = math.ceil(max(0.0, lead - stage.clocks.p1e_fall) / stage.period - 1e-9)
+    sample = stage.clocks.p1e_fall + periods * stage.period
     return sample, sample - lead
 
 

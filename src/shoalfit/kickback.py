@@ -39,26 +39,32 @@ def crossings(time, values, level, rising):
     return found
 
 
-def windows(time, p1e, p1, p2):
-    """From the start of each fall of p1e to the start of the next fall of p1, and each whole p2 pulse."""
-    high = max(max(p1), max(p1e), max(p2))
+def levels(*clocks):
+    """The crossing levels 1% into the falling and the rising edges of the clocks."""
+    high = max(max(clock) for clock in clocks)
     if high <= 0:
         raise KickbackError("the clocks never rise")
-    top, bottom = (1 - EDGE_START) * high, EDGE_START * high
+    return (1 - EDGE_START) * high, EDGE_START * high
+
+
+def spans(starts, ends, missing):
+    """Each start with the first end after it; `missing` names the edge that does not follow."""
     found = []
-    p1_falls = crossings(time, p1, top, rising=False)
-    for start in crossings(time, p1e, top, rising=False):
-        ends = [fall for fall in p1_falls if fall > start]
-        if not ends:
-            raise KickbackError(f"p1 does not fall after the fall of p1e at {start * 1e9:.3f} ns")
-        found.append((start, ends[0]))
-    p2_rises = crossings(time, p2, bottom, rising=True)
-    p2_falls = crossings(time, p2, bottom, rising=False)
-    for start in p2_rises:
-        ends = [fall for fall in p2_falls if fall > start]
-        if not ends:
-            raise KickbackError(f"p2 does not fall after its rise at {start * 1e9:.3f} ns")
-        found.append((start, ends[0]))
+    for start in starts:
+        later = [end for end in ends if end > start]
+        if not later:
+            raise KickbackError(f"{missing} at {start * 1e9:.3f} ns")
+        found.append((start, later[0]))
+    return found
+
+
+def windows(time, p1e, p1, p2):
+    """From the start of each fall of p1e to the start of the next fall of p1, and each whole p2 pulse."""
+    top, bottom = levels(p1, p1e, p2)
+    found = spans(crossings(time, p1e, top, rising=False), crossings(time, p1, top, rising=False),
+                  "p1 does not fall after the fall of p1e")
+    found += spans(crossings(time, p2, bottom, rising=True), crossings(time, p2, bottom, rising=False),
+                   "p2 does not fall after its rise")
     if not found:
         raise KickbackError("no fall of p1e and no p2 pulse in the waveform")
     return sorted(found)
@@ -67,17 +73,9 @@ def windows(time, p1e, p1, p2):
 def track_windows(time, p1e, p1):
     """From the start of each rise of p1, which reconnects the Cinf bottom plates to the pins, to the start of the
     next fall of p1e."""
-    high = max(max(p1), max(p1e))
-    if high <= 0:
-        raise KickbackError("the clocks never rise")
-    top, bottom = (1 - EDGE_START) * high, EDGE_START * high
-    p1e_falls = crossings(time, p1e, top, rising=False)
-    found = []
-    for start in crossings(time, p1, bottom, rising=True):
-        ends = [fall for fall in p1e_falls if fall > start]
-        if not ends:
-            raise KickbackError(f"p1e does not fall after the rise of p1 at {start * 1e9:.3f} ns")
-        found.append((start, ends[0]))
+    top, bottom = levels(p1, p1e)
+    found = spans(crossings(time, p1, bottom, rising=True), crossings(time, p1e, top, rising=False),
+                  "p1e does not fall after the rise of p1")
     if not found:
         raise KickbackError("no rise of p1 in the waveform")
     return found

@@ -106,26 +106,6 @@ class Stage:
         return 1.0 / self.sample_rate
 
     @property
-    def p1e_fall(self):
-        return self.clocks.p1e_fall
-
-    @property
-    def p1_fall(self):
-        return self.clocks.p1_fall
-
-    @property
-    def p2_rise(self):
-        return self.clocks.p2_rise
-
-    @property
-    def p2_fall(self):
-        return self.clocks.p2_fall
-
-    @property
-    def edge(self):
-        return self.clocks.edge
-
-    @property
     def full_scale(self):
         """Differential amplitude V of a full-scale sine."""
         return self.vref
@@ -137,7 +117,7 @@ class Stage:
     @property
     def track_time(self):
         """From the end of the p1e rise to the start of its fall, when SWG and the auto-zero switches open."""
-        return self.p1e_fall - self.edge
+        return self.clocks.p1e_fall - self.clocks.edge
 
     @property
     def epsilon_bound(self):
