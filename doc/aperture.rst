@@ -44,12 +44,9 @@ Stage file
    * - ``shares.aperture``, ``shares.comparator``, ``shares.mdac``
      - 62.5, 50 and 12.5 mV
      - must add up to the correction range Vref/4
-   * - ``timing.p1e_fall``, ``p1_fall``, ``p2_rise``, ``p2_fall``
-     - 237, 240, 245 and 490 ns
-     - in this order, within the period
-   * - ``timing.edge``, ``timing.max_t_pre``
-     - 1 ns, 40 ns
-     - clock edges, and the longest preamplifier time, shorter than p2
+   * - ``timing.max_t_pre``
+     - 40 ns
+     - the longest preamplifier time; lat must still rise within p2, and the t_pre of ``benches/clocks.sp`` must not exceed it
    * - ``mdac.sampling_capacitance``
      - 1 pF
      - Cs on each side
@@ -60,7 +57,7 @@ Stage file
      - nfet_01v8, 0.42/0.15 µm, gate at vdd; nfet_01v8, 4/0.15 µm, gate boosted
      - ``device``, ``w``, ``l`` and ``gate`` (``vdd`` or ``boosted``, the source voltage plus vdd)
 
-An unknown or missing key, a value of the wrong type or unit, a value that is not positive, and a value that breaks one of the rules above stop the tool with a message that names the key. Every problem is reported at once, and nothing is run or written. Switch sizes follow the device limits of the sizing file (width at least 0.42 µm, length at least 0.15 µm, on the 0.005 µm grid).
+The clock edges are not in the stage file. The stage takes them from ``benches/clocks.sp``, the file that every bench and design deck includes, and the sample rate must give its period. An unknown or missing key, a value of the wrong type or unit, a value that is not positive, and a value that breaks one of the rules above stop the tool with a message that names the key. Every problem is reported at once, and nothing is run or written. Switch sizes follow the device limits of the sizing file (width at least 0.42 µm, length at least 0.15 µm, on the 0.005 µm grid).
 
 The correction range of the 1.5-bit stage is ±Vref/4 = ±125 mV. The paper's first stage has eight comparators and a correction range of V/8, and the paper gives the aperture error all of it. With fin τ = 0.1, equation (3) then bounds ε by 1/(2π · 0.1 · 8) = 0.199. In this stage the aperture error gets only its share, Vref/8, of the correction range, which gives the same bound, 0.199, for V = Vref. The plan makes \|ε\| ≤ 0.199 at tt a sizing constraint, and the share itself the limit at every corner.
 

@@ -108,7 +108,7 @@ The first cut was measured on its extracted netlist, and the plan was changed fo
    * - C3
      - A single-pin figure fails a good design, because the common-mode kick enters neither differential sample.
      - The row is the differential deviation, and the single-pin deviation is a further figure.
-     - ``kickback_mv`` and ``kickback_pin_mv`` of ``benches/transient.sp`` (1.18 and 2.59 mV at tt, 0.98 and 3.40 mV at ff).
+     - ``kickback_mv`` and ``kickback_pin_mv`` of ``benches/transient.sp`` (1.19 and 2.61 mV at tt, 0.96 and 3.39 mV at ff in the sign-off run at e100568, doc/benches.rst).
    * - C4
      - Cband alone can not close the noise row at ss, because the settling-noise product is fixed by gm and α.
      - Cband, the tail current and t_pre are sized together by the search, which checks the settling-noise product.
@@ -116,7 +116,7 @@ The first cut was measured on its extracted netlist, and the plan was changed fo
    * - C5
      - The first cut was expected to miss the noise row at about 1.3 mV.
      - The row stays pending until it is met.
-     - ``benches/noise.sp``. The extracted first cut meets the row (0.755, 0.763 and 0.724 mV), so no row is pending.
+     - ``benches/noise.sp``. The extracted first cut meets the row with the compare part taken at the rise of lat (0.820, 0.872 and 0.764 mV at tt, ss and ff in the sign-off run at e100568), so no row is pending.
    * - C6
      - 30 fF on both outputs is legal and the slowest case for decision time.
      - Decision time and supply run with 30 fF on both outputs.
@@ -125,3 +125,54 @@ The first cut was measured on its extracted netlist, and the plan was changed fo
      - Corners taken only from the limits file drop ss at 1.60 V and -40 °C.
      - The stage file names margin corners that gate nothing.
      - ``ss_cold`` in ``stages/stage_1p5b_2msps.toml``, validated by ``tests/test_stage.py`` and run through ``shoalfit sim --stage`` in ``tests/test_spice.py``. ``shoalfit size`` evaluates the winner, or the least-violating candidate, at ss_cold and prints it beside the worst corner of each constraint in its summary table, without gating on it (doc/sizing.rst).
+
+Bench repairs at the signed-off first cut
+-----------------------------------------
+
+A reading of the benches of the signed-off first cut found the faults below. None of them flipped a row, but each made a figure claim more than it measured. Rows D2, D3, D6 and D8 of the plan's review name the same faults. Every figure comes from the sign-off run at commit e100568 in doc/benches.rst unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1 (D3)
+     - The measurement run of the transient bench set both instances' first period at the trip point, not 20 mV on the opposite side. In a run of the bench of c9b7f83 with its outputs written out (``shoalfit sim`` at tt on the schematic), both instances decided outn in period 1, at 268.7 ns, so instance B's 1 mV decision followed a decision of the same side.
+     - medium
+     - Instance A's first period is at the trip point less 20 mV and instance B's at the trip point plus 20 mV. The deck writes the four outputs, and ``shoalfit.latch.winners`` names the output that decided in each period.
+     - ``test_each_decision_at_1_mv_follows_an_opposite_one`` (schematic, tt). In the sign-off run every period of both instances decided as its input calls for, at every corner.
+   * - B2 (D2, D8)
+     - The noise bench referred the compare part through the settled gain read 235 ns into p2, but the latch decides at the rise of lat, where the extracted first cut is about 85% settled. The compare part was understated by 1.19 at tt and 1.30 at ss, and the figure never grew when t_pre was shortened.
+     - medium
+     - The bench measures the preamplifier's τ at each corner from its transient and multiplies the settled compare part by sqrt(1 - exp(-2 t_pre/τ))/(1 - exp(-t_pre/τ)). τ, the factor and the settled part are printed. The two instances of the deck now both carry the 1 GΩ holds. The noise row stays met at every corner (0.820, 0.872 and 0.764 mV), so t_pre stays at 20 ns.
+     - ``test_factor_against_the_impulse_response_at_t_pre_below_tau`` (second method at t_pre = 10 ns, below τ = 11.4 ns on the extracted layout: 1.675 against the bench's 1.558), ``test_compare_part_grows_by_the_predicted_factor_when_t_pre_is_halved`` and ``test_factor_is_one_at_a_t_pre_far_longer_than_tau``.
+   * - B3
+     - The clock edges, t_pre, the windows and the read times were written separately in the three benches (259/262 ns against 258/261 ns), in the design decks, in ``src/shoalfit/latch.py`` (``LAT_RISE = 265e-9``), in the search and in the tests. With t_pre = 10 ns the latch reader started at 265 ns and found no decision for an output that rose at 258 ns.
+     - medium
+     - ``benches/clocks.sp`` holds the timing as ``.param`` lines. Every bench and design deck with clocks includes it, ``shoalfit.clocks`` reads it for the stage model, the latch reader and the tests, and a run can take it with another t_pre, which the sizing search uses. The stage file keeps only ``max_t_pre``.
+     - ``tests/test_clocks.py`` (the clock sources of every deck at t_pre of 10 and 40 ns, each limit of the clock file just past and at its edge, garbled files), ``test_bench_follows_t_pre`` (the transient bench at 10 and 40 ns), ``test_reader_follows_t_pre``, ``test_stage_takes_its_clock_edges_from_the_clock_file``.
+   * - B4
+     - At the rise of p1 the Cinf bottom plates reconnect to the pins and kick them by several millivolts differentially. No figure showed it, and the inputs of the transient bench moved at the same instant, which would have hidden it. With the inputs moved, the bench reads 4.8 mV (A) and 5.2 mV (B) at tt on the schematic (``shoalfit sim benches/transient.sp`` at e100568).
+     - low
+     - The inputs move two edges after p2 falls, and ``benches/kickback.py`` prints ``kickback_track_mv`` and ``kickback_track_settle_ns``, the time to 0.1 mV. doc/benches.rst says why the row does not take the kick: it has settled long before the next fall of p1e.
+     - ``tests/test_kickback.py`` (synthetic kicks with a hand figure of the settling time, both orders, pins still off when p1e falls). 6.82 mV at tt and 10.9 mV at ff, within 0.1 mV after 10 to 16 ns.
+   * - B5 (D6)
+     - The trip-point searches started at ±500 mV and spent four or five of their 15 transients far outside any offset of a working design.
+     - medium
+     - Both benches try the edges of a 31.25 mV window around the threshold first, step outward in doubling steps while the edges decide alike, and halve the bracket to 0.05 mV. The offset bench's second load order starts from a 0.5 mV window around the first order's trip point. A search that finds no flip prints no trip point.
+     - ``tests/test_offset_bench.py`` (12 and 6 transients inside the window, 13 and 17 at 40 and 200 mV outside, orders that disagree, decisions the wrong way round, the range edges). In sign-off the clean design took 720 transients for 40 samples against 1200 before, and the faults 745 and 769, each sample with a measured trip point. The sign-off run took 9 min 12 s on two cores against 14 min 3 s at c9b7f83.
+   * - B6
+     - The clean-clone run at cc035be took 49.6 minutes on two cores, ``make test`` alone 21.4 minutes, because pytest ran one test after another.
+     - medium
+     - ``make test`` runs pytest-xdist with one worker for each core and each test file on one worker, so that the runs a file shares are made once. The tests that read the extracted layout read the extraction of ``make extract``. ``sim/trip.sp`` takes the offset bench's 2 ns step.
+     - The clean-clone run of .ci/run under ``taskset -c 0,1`` (README, Tests).
+   * - B7
+     - ``signoff/pending`` had no row for the MDAC op-amp, which the stage needs and the same tool is to size.
+     - low
+     - ``release:mdac-opamp`` is listed with its reason.
+     - ``signoff/pending``.
+

@@ -81,9 +81,11 @@ Each candidate is rendered into ``build/study/STUDY/trial_N/`` and three decks r
    * - ``sim/candidate.sp``
      - Operating point in track of the flattened netlist with a 0 V source between each summing node and its auto-zero switches: currents and gm of pair, diode load and bleed, Vds and Vdsat of the tail, conductance of the auto-zero and input gates. A ``.ac`` at 1 MHz of the differential input, whose first moment Re(Y)/(ω Im(Y)) of the charge through the auto-zero switches is the comparator's sampling time constant, the τ of the step in the aperture study. A ``.ac`` of the summing nodes, whose Im(Y)/ω is C_X. A transient of one period with lat held low and the input 10 mV past the threshold, which gives the preamplifier output at the rise of lat over its value at the end of p2, and the time from the rise of p2 at which it last crosses 95% of that value.
    * - ``benches/transient.sp``
-     - supply_ua, decision_ns, and kickback_mv from the waveforms, the sign-off bench with the candidate's t_pre written into its ``.param tpre`` line
+     - supply_ua, decision_ns, and kickback_mv from the waveforms
    * - ``benches/noise.sp``
-     - noise_mv with its frozen and compare parts, α and the preamplifier gain
+     - noise_mv with its frozen and compare parts, the compare part taken at the rise of lat, α and the preamplifier gain
+
+Every deck includes the clock timing of ``benches/clocks.sp``, and each run of a candidate takes that timing with the candidate's t_pre in its place.
 
 The MDAC's time constant Cs (R_SWG + R_SWI) is taken once per corner from ``sim/aperture_switch.sp``. The runs of a candidate go to ``--jobs`` workers at once. A run that fails, a deck that prints too little, or a figure that is not finite makes the candidate infeasible, and the trial is kept in the study as failed with the reason, such as the measure that failed. Trials are run one after another, so that a seed gives the same trials whatever the number of workers.
 
@@ -135,6 +137,8 @@ Every constraint except ε and the area is evaluated at every corner, and the su
      - 0.8 mV
      - sqrt(frozen² + t_5% compare²/t_pre): the noise if the compare part were filtered to settle in exactly t_pre, because the product of settling time and compare-noise power is fixed by gm and α
 
+Since the noise bench takes the compare part at the rise of lat, ``settling_noise`` counts the shortfall of settling twice and is stricter than the plan intends. It is removed with the repairs of the search, which follow the bench repairs.
+
 α is not a constraint of its own. The noise bench measures it, and the offset model, the noise and the settling-noise product are referred to the pins with it. The kickback figure of the schematic is small (0.02 mV for the first cut), because the kick at the sampling edge comes from the layout's p1e_d route.
 
 Offset model
@@ -163,14 +167,14 @@ The area is estimated from the first cut's drawn outline, 31.26 µm by 37.99 µm
 Search
 ------
 
-``--method tpe`` uses Optuna's TPE sampler, whose first 10 trials are drawn at random, and which then favours feasible candidates and, among infeasible ones, those with the smallest summed violation (each violation being the excess over the limit as a fraction of the limit). ``--method random`` is Optuna's random sampler, the baseline, and ``--method de`` is SciPy's differential evolution over the grid indices of the variables, with a population of one member per variable and the objective penalised by the violations. The three run the same budget (``--trials``) from the same ``--seed``. A new study starts at the sizing file's own point with the t_pre that the benches hold, the analytic first cut. TPE's random startup trials are the random search's trials of the same numbers, because each trial's sampler is seeded from the seed and the trial number. The objective is the worst supply current over the corners.
+``--method tpe`` uses Optuna's TPE sampler, whose first 10 trials are drawn at random, and which then favours feasible candidates and, among infeasible ones, those with the smallest summed violation (each violation being the excess over the limit as a fraction of the limit). ``--method random`` is Optuna's random sampler, the baseline, and ``--method de`` is SciPy's differential evolution over the grid indices of the variables, with a population of one member per variable and the objective penalised by the violations. The three run the same budget (``--trials``) from the same ``--seed``. A new study starts at the sizing file's own point with the t_pre of ``benches/clocks.sp``, the analytic first cut. TPE's random startup trials are the random search's trials of the same numbers, because each trial's sampler is seeded from the seed and the trial number. The objective is the worst supply current over the corners.
 
 The study is kept in an Optuna storage (SQLite in ``build/study/comparator.db`` by default) after every trial. A search that is started again with the same ``--study`` resumes where it stopped, and ``tests/test_search.py`` shows that a study stopped after 6 trials and resumed to 14 holds the same trials, and the same best one, as one run straight through, for each method, on a small space with a cheap bench. A study that was run with another method or seed is refused. Two worker processes can share one study, and a PostgreSQL URL lets several machines share it (README).
 
 Output
 ------
 
-A progress line is printed for each trial. The summary gives the number of trials, the failed ones with their reasons, the trial at which the first feasible candidate was found, and a table of the winner (or, without one, of the candidate with the least violation) against every constraint, with its worst corner, its limit, and the margin corner ss_cold of the stage file beside it, which gates nothing. The optimisation history and the parameter importances are written as ``build/study/STUDY_history.png`` and ``STUDY_importance.png``. The winner's sizes are written to ``build/study/STUDY.toml``, whose first comment names the study, the storage and the trial, and whose second gives the t_pre that the transient and offset benches must then hold. ``--write`` copies it over ``sizing/comparator.toml``.
+A progress line is printed for each trial. The summary gives the number of trials, the failed ones with their reasons, the trial at which the first feasible candidate was found, and a table of the winner (or, without one, of the candidate with the least violation) against every constraint, with its worst corner, its limit, and the margin corner ss_cold of the stage file beside it, which gates nothing. The optimisation history and the parameter importances are written as ``build/study/STUDY_history.png`` and ``STUDY_importance.png``. The winner's sizes are written to ``build/study/STUDY.toml``, whose first comment names the study, the storage and the trial, and whose second gives the t_pre that ``benches/clocks.sp`` must then hold. ``--write`` copies it over ``sizing/comparator.toml``.
 
 Results
 -------

@@ -40,7 +40,7 @@ Magic, Netgen, ngspice, KLayout and `signoff`, the machine's sign-off command, a
     make signoff
     make test
 
-When .venv/bin/shoalfit is missing, either command first creates the virtual environment .venv and installs the tool and pytest into it (`python3 -m venv .venv`, then `.venv/bin/pip install -e ".[test]"`), which needs access to PyPI. The rules run the tool from .venv unless `SHOALFIT` names another one. After a change to the dependencies in pyproject.toml, .venv must be removed so that it is installed again. To run the tool by hand, the environment is activated with `. .venv/bin/activate`.
+When .venv/bin/shoalfit is missing, either command first creates the virtual environment .venv and installs the tool, pytest and pytest-xdist into it (`python3 -m venv .venv`, then `.venv/bin/pip install -e ".[test]"`), which needs access to PyPI. The rules run the tool from .venv unless `SHOALFIT` names another one. After a change to the dependencies in pyproject.toml, .venv must be removed so that it is installed again. To run the tool from a shell, the environment is activated with `. .venv/bin/activate`.
 
 ## Build and sign off
 
@@ -51,9 +51,10 @@ This builds everything under build/ and then runs `signoff run signoff/comparato
 | target | result |
 | --- | --- |
 | `make` or `make all` | the netlist, the layout and the LEF view |
-| `make venv` | .venv with the tool and pytest, made only when .venv/bin/shoalfit is missing |
+| `make venv` | .venv with the tool, pytest and pytest-xdist, made only when .venv/bin/shoalfit is missing |
 | `make netlist` | build/netlist/comparator.spice and build/sizing/comparator.tcl |
 | `make layout` | build/gds/comparator.gds, build/lef/comparator.lef and build/mag/ |
+| `make extract` | build/extracted/comparator.spice, written by `signoff extract`, which the tests of the extracted layout read |
 | `make guard-ring` | the markers of the guard-ring rule deck on build/gds/comparator.gds, failing on any |
 | `make study` | the aperture study of the stage and the rendered netlist, and build/study/aperture.csv |
 | `make size` | the sizing search with its defaults (`shoalfit size stages/stage_1p5b_2msps.toml`) |
@@ -64,13 +65,13 @@ This builds everything under build/ and then runs `signoff run signoff/comparato
 
 ### Benches
 
-signoff simulates the extracted comparator with the benches in benches/, at tt, ss and ff, and the offset bench over 40 mismatch samples at tt. Each bench drives every input and reference pin from an ideal source through 1 kΩ, loads vinp and vinn with 1 pF, clocks the comparator with the timing of the plan (t_pre = 20 ns in the first cut), and prints its figures as `name = value` in the unit of the row. doc/benches.rst gives the measurements and the figures of the last sign-off run.
+signoff simulates the extracted comparator with the benches in benches/, at tt, ss and ff, and the offset bench over 40 mismatch samples at tt. Each bench drives every input and reference pin from an ideal source through 1 kΩ, loads vinp and vinn with 1 pF, clocks the comparator with the timing of benches/clocks.sp (t_pre = 20 ns in the first cut), and prints its figures as `name = value` in the unit of the row. Every bench and design deck includes benches/clocks.sp, and the tool reads the same file, so a change of an edge or of t_pre reaches them all. doc/benches.rst gives the measurements and the figures of the last sign-off run.
 
 | bench | row figures | further figures |
 | --- | --- | --- |
-| benches/transient.sp | supply_ua, decision_ns, and kickback_mv from benches/kickback.py | trip_mv, kickback_pin_mv, kickback_decision_mv |
+| benches/transient.sp | supply_ua, decision_ns, and kickback_mv from benches/kickback.py | trip_mv, kickback_pin_mv, kickback_decision_mv, kickback_track_mv, kickback_track_settle_ns |
 | benches/offset.sp | offset_mv | offset_outp_loaded_mv, offset_outn_loaded_mv |
-| benches/noise.sp | noise_mv | noise_frozen_mv, noise_compare_mv, alpha, preamp_gain |
+| benches/noise.sp | noise_mv | noise_frozen_mv, noise_compare_mv, noise_compare_settled_mv, noise_compare_factor, preamp_tau_ns, alpha, preamp_gain |
 
 The two faults of the specification are patches in tests/faults/, which signoff applies to a copy of the project before it rebuilds the netlist and the layout there with the tool on PATH (`make signoff` puts .venv/bin first).
 
@@ -83,7 +84,7 @@ The renderer can be run on its own:
 
     make test
 
-The tests run with pytest after a full build, because the layout tests read the built GDS. The renderer tests take their inputs from tests/cases/. The guard-ring tests run the rule deck on the built layout and on copies of it with the ring broken in known ways, which tests/cases/guard_ring_cases.py writes into a temporary folder. doc/layout.rst lists them. The stage and aperture tests take the stage file and the review's stage, tests/cases/stage_r1_swg.toml, and run the aperture decks at tt. The bench tests run each bench at tt on the rendered schematic netlist, on variants of it and on a stand-in comparator (tests/cases/offset_stub.spice), and tests/test_kickback.py runs the kickback script on synthetic waveforms. tests/test_faults.py applies the two fault patches to a copy of the tracked files, and tests/test_setup.py makes .venv in a copy that has none. The sizing-search tests check the space file (tests/test_space.py), every constraint of the search just inside and just past its limit and the candidate deck against hand calculations at tt (tests/test_comparator.py), the offset model against a simulated trip shift (tests/test_offset_model.py), and the search itself on a small space with a cheap bench (tests/test_search.py): the same seed gives the same trials, a stopped and resumed study ends as one run straight through, and two processes share one study. The offset model's check at the first cut is a listed miss, marked `xfail` with its reason, which `pytest -rx` prints. In the clean-clone run of .ci/run at commit cc035be on 2026-12-20, limited to two cores with `taskset -c 0,1` and alone on the machine, `make test` ran 507 tests and one listed miss in 21.4 minutes, most of it in the ngspice tests, `make study` took 117 s, the short form of the sizing search 5.0 minutes, `make signoff` 20.3 minutes (40 offset samples on the clean design and on each fault) and the whole run 49.6 minutes. tests/test_guard_ring.py alone took 81 s in a run in the work tree. The file tests/cases/first_cut.spice is the expected netlist for tests/cases/first_cut.toml and is compared byte for byte, so `make golden` must be run after an intended change to the renderer or to that case.
+The tests run with pytest after a full build and an extraction, because the layout tests read the built GDS and some bench tests read signoff's extracted netlist. They run in parallel with pytest-xdist, one worker for each core that the machine gives the process (`nproc`), and each test file on one worker (`--dist loadfile`), so that the simulations which the tests of a file share are run once. Every ngspice run has one thread and its own folder. The renderer tests take their inputs from tests/cases/. The guard-ring tests run the rule deck on the built layout and on copies of it with the ring broken in known ways, which tests/cases/guard_ring_cases.py writes into a temporary folder. doc/layout.rst lists them. The stage and aperture tests take the stage file and the review's stage, tests/cases/stage_r1_swg.toml, and run the aperture decks at tt. The bench tests run each bench at tt on the rendered schematic netlist, on variants of it, on the extracted netlist and on a stand-in comparator (tests/cases/offset_stub.spice), and tests/test_kickback.py runs the kickback script on synthetic waveforms. tests/test_clocks.py checks the clock file and runs the clock sources of every deck at a t_pre of 10 and 40 ns. tests/test_faults.py applies the two fault patches to a copy of the tracked files, and tests/test_setup.py makes .venv in a copy that has none. The sizing-search tests check the space file (tests/test_space.py), every constraint of the search just inside and just past its limit and the candidate deck against hand calculations at tt (tests/test_comparator.py), the offset model against a simulated trip shift (tests/test_offset_model.py), and the search itself on a small space with a cheap bench (tests/test_search.py): the same seed gives the same trials, a stopped and resumed study ends as one run straight through, and two processes share one study. The offset model's check at the first cut is a listed miss, marked `xfail` with its reason, which `pytest -rx` prints. In the clean-clone run of .ci/run at commit cc035be on 2026-12-20, limited to two cores with `taskset -c 0,1` and alone on the machine, `make test` ran 507 tests and one listed miss in 21.4 minutes, most of it in the ngspice tests, `make study` took 117 s, the short form of the sizing search 5.0 minutes, `make signoff` 20.3 minutes (40 offset samples on the clean design and on each fault) and the whole run 49.6 minutes. tests/test_guard_ring.py alone took 81 s in a run in the work tree. The file tests/cases/first_cut.spice is the expected netlist for tests/cases/first_cut.toml and is compared byte for byte, so `make golden` must be run after an intended change to the renderer or to that case.
 
 ## Design runs
 
