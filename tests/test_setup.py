@@ -85,4 +85,6 @@ def test_venv_rule_installs_a_working_tool(tmp_path):
     again = make(copy, "-n", "test")
     assert again.returncode == 0, again.stderr
     assert VENV_COMMAND not in again.stdout.splitlines()
-    assert ".venv/bin/python -m pytest -q -rx tests" in again.stdout.splitlines()
+    # one pytest worker for each core that this process may use
+    workers = len(os.sched_getaffinity(0))
+    assert f".venv/bin/python -m pytest -q -rx -n {workers} --dist loadfile tests" in again.stdout.splitlines()
