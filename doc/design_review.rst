@@ -170,7 +170,7 @@ A reading of the benches of the signed-off first cut found the faults below. Non
      - The clean-clone run at cc035be took 49.6 minutes on two cores, ``make test`` alone 21.4 minutes, because pytest ran one test after another.
      - medium
      - ``make test`` runs pytest-xdist with one worker for each core and each test file on one worker, so that the runs a file shares are made once. The tests that read the extracted layout read the extraction of ``make extract``. ``sim/trip.sp`` takes the offset bench's 2 ns step.
-     - The clean-clone run of .ci/run under ``taskset -c 0,1`` (README, Tests).
+     - The clean-clone run of .ci/run under ``taskset -c 0,1`` at commit 05bc808: 22.9 minutes in all, ``make test`` 8.7 minutes and ``make signoff`` 8.9 minutes (README, Tests).
    * - B7
      - ``signoff/pending`` had no row for the MDAC op-amp, which the stage needs and the same tool is to size.
      - low
