@@ -7,7 +7,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 CLOCKS = ROOT / "benches" / "clocks.sp"
-INCLUDED_AS = "benches/clocks.sp"
 
 # deck parameter of each field, in the order that the file gives them
 NAMES = {

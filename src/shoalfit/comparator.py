@@ -134,10 +134,10 @@ def spec_rows(limits=None):
     return rows
 
 
-def timing_with(t_pre, path=clocks.CLOCKS):
-    """The clock timing of the benches with the candidate's t_pre."""
+def timing_with(t_pre, base=None):
+    """The clock timing of the benches (the stage's, or benches/clocks.sp) with the candidate's t_pre."""
     try:
-        return clocks.read(path).with_t_pre(t_pre)
+        return (base or clocks.read()).with_t_pre(t_pre)
     except clocks.ClockError as error:
         raise EvaluationError(str(error)) from None
 
@@ -304,7 +304,7 @@ def evaluate(groups, t_pre, stage, folder, corners, tau_mdac, jobs=1, limits=Non
     ammeters = folder / "ammeters.spice"
     ammeters.write_text(aperture.ammeter_netlist(netlist.read_text()))
     try:
-        timing = timing_with(t_pre)
+        timing = timing_with(t_pre, stage.clocks)
     except EvaluationError as error:
         return Evaluation(reason=str(error))
 
@@ -396,7 +396,7 @@ def confirm(groups, t_pre, stage, folder, samples=CONFIRM_SAMPLES, jobs=1, limit
     netlist = render_candidate(groups, folder, template)
     ammeters = folder / "ammeters.spice"
     ammeters.write_text(aperture.ammeter_netlist(netlist.read_text()))
-    timing = timing_with(t_pre)
+    timing = timing_with(t_pre, stage.clocks)
     setting = spice.corner(OFFSET_CORNER, limits)
     tasks = []
     for seed in range(1, samples + 1):
