@@ -1,5 +1,7 @@
 import os
 import shutil
+import subprocess
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -8,6 +10,7 @@ from shoalfit.cli import main
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
+POSTGRES = Path(__file__).parent / "postgres.sh"
 
 
 def source_environment():
@@ -57,3 +60,27 @@ def render_comparator(sizing, folder):
     ])
     assert status == 0, f"shoalfit render failed on {sizing}"
     return netlist
+
+
+@pytest.fixture(scope="session")
+def postgres_url():
+    """SHOALFIT_POSTGRES_URL, or the URL of a throw-away PostgreSQL server of this pytest worker."""
+    url = os.environ.get("SHOALFIT_POSTGRES_URL")
+    if url:
+        yield url
+        return
+
+    # Under root the server runs as nobody, which cannot enter pytest's own temporary folders,
+    # so the cluster gets a folder of its own directly in the system's temporary folder.
+    folder = Path(tempfile.mkdtemp(prefix="shoalfit-postgres-"))
+    started = subprocess.run(["bash", str(POSTGRES), "start", str(folder)], capture_output=True, text=True)
+    if started.returncode != 0:
+        pytest.fail(f"the PostgreSQL server could not be started: {started.stderr.strip()}", pytrace=False)
+
+    yield started.stdout.strip()
+
+    # the folder of a server that failed is kept with its log
+    stopped = subprocess.run(["bash", str(POSTGRES), "stop", str(folder)], capture_output=True, text=True)
+    if stopped.returncode != 0:
+        pytest.fail(f"the PostgreSQL server in {folder} did not stop: {stopped.stderr.strip()}", pytrace=False)
+    shutil.rmtree(folder)

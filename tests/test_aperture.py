@@ -361,7 +361,7 @@ def test_study_runs_the_corners_of_the_limits_file_by_default(tmp_path, monkeypa
             function()
         raise Stopped
 
-    monkeypatch.setattr(aperture, "run_parallel", record)
+    monkeypatch.setattr(spice, "run_parallel", record)
     monkeypatch.setattr(spice, "run", lambda deck, corner, *arguments, **options: settings.append(corner))
     netlist = render_comparator(ROOT / "sizing" / "comparator.toml", tmp_path)
     here = os.getcwd()

@@ -1,4 +1,3 @@
-import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -26,10 +25,14 @@ BASE = {
 }
 
 
-def met(key, corner="ss", **changes):
+def constraint(key, corner="ss", tau_mdac=TAU_MDAC, **changes):
     figures = {**BASE, **changes}
-    found = comparator.corner_constraints(corner, figures, STAGE, ROWS, GROUPS, T_PRE, TAU_MDAC)
-    return comparator.worst(found, key).met
+    found = comparator.corner_constraints(corner, figures, STAGE, ROWS, GROUPS, T_PRE, tau_mdac)
+    return comparator.worst(found, key)
+
+
+def met(key, corner="ss", tau_mdac=TAU_MDAC, **changes):
+    return constraint(key, corner, tau_mdac, **changes).met
 
 
 def test_base_corner_meets_every_constraint():
@@ -37,7 +40,7 @@ def test_base_corner_meets_every_constraint():
     assert [constraint.key for constraint in found if not constraint.met] == []
     assert {constraint.key for constraint in found} >= {
         "supply_current", "offset_3sigma", "noise", "decision_time", "kickback", "comparator_share", "gain",
-        "diode_share", "tail_headroom", "autozero", "aperture_share", "settling", "settling_noise", "epsilon"}
+        "diode_share", "tail_headroom", "autozero", "aperture_share", "settling", "epsilon"}
 
 
 # each limit from just inside and just outside; the spec rows carry the 20% search margin
@@ -65,35 +68,50 @@ def test_tail_headroom_floor():
 
 
 def test_autozero_takes_ten_time_constants_within_p1e():
-    resistance = 1 / BASE["az_g"] + 1 / (BASE["pair_gm"] + BASE["load_gm"])
-    capacitance = STAGE.track_time / (10 * resistance)
-    assert capacitance == pytest.approx(236e-9 / 10 / resistance)
+    # 1/50 uS = 20 kohm and 1/(50 uS + 5 uS) = 18.18 kohm, 38.18 kohm in all
+    # 10 x 200 fF x 38.18 kohm = 76.36 ns, against p1e from 1 ns to 237 ns
+    found = constraint("autozero")
+    assert found.value == pytest.approx(76.36, rel=1e-3)
+    assert found.limit == pytest.approx(236.0, rel=1e-6)
+
+    # largest summing node, 236 ns / 10 / 38.18 kohm
+    capacitance = 618.10e-15
     assert met("autozero", c_summing=capacitance * 0.999)
     assert not met("autozero", c_summing=capacitance * 1.001)
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_aperture_share_by_equation_2(sign):
-    epsilon = STAGE.aperture_share / (STAGE.full_scale * 2 * math.pi * STAGE.max_input_frequency * TAU_MDAC)
-    assert met("aperture_share", tau_comparator=TAU_MDAC * (1 + sign * epsilon * 0.999))
-    assert not met("aperture_share", tau_comparator=TAU_MDAC * (1 + sign * epsilon * 1.001))
+# equation (2) at 0.5 V and 1 MHz: 0.5 V x 2 pi x 1 MHz x tau_MDAC for each unit of epsilon, which is
+# 12.566 mV at 4 ns and 157.08 mV at 50 ns, so the 62.5 mV share is taken at epsilon 4.9736 and 0.39789
+@pytest.mark.parametrize("tau_mdac, epsilon", [(4e-9, 4.9736), (50e-9, 0.39789), (50e-9, -0.39789)])
+def test_aperture_share_by_equation_2(tau_mdac, epsilon):
+    assert met("aperture_share", tau_mdac=tau_mdac, tau_comparator=tau_mdac * (1 + epsilon * 0.999))
+    assert not met("aperture_share", tau_mdac=tau_mdac, tau_comparator=tau_mdac * (1 + epsilon * 1.001))
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_epsilon_bound_at_tt_only(sign):
-    bound = STAGE.epsilon_bound
-    assert bound == pytest.approx(0.1989, abs=1e-4)
-    assert met("epsilon", "tt", tau_comparator=TAU_MDAC * (1 + sign * bound * 0.999))
-    assert not met("epsilon", "tt", tau_comparator=TAU_MDAC * (1 + sign * bound * 1.001))
+# 157.08 mV x 0.2 at 60 ns and at 40 ns against 50 ns, 12.566 mV x 0.5 at 2 ns against 4 ns
+@pytest.mark.parametrize("tau_mdac, tau_comparator, error_mv", [
+    (50e-9, 60e-9, 31.416), (50e-9, 40e-9, 31.416), (4e-9, 2e-9, 6.2832),
+])
+def test_aperture_error_of_equation_2(tau_mdac, tau_comparator, error_mv):
+    found = constraint("aperture_share", tau_mdac=tau_mdac, tau_comparator=tau_comparator)
+    assert found.value == pytest.approx(error_mv, rel=1e-3)
+    assert found.limit == pytest.approx(62.5, rel=1e-6)
+
+
+def test_faster_comparator_stays_within_the_aperture_share_at_4_ns():
+    # A comparator faster than a 4 ns MDAC has epsilon above -1, so its error stays below 12.566 mV and never
+    # reaches the share. This sign meets its limit through the epsilon bound only.
+    assert constraint("aperture_share", tau_comparator=1e-12).value == pytest.approx(12.563, rel=1e-3)
+
+
+# equation (3): 62.5 mV / (0.5 V x 2 pi x 0.1) = 0.19894, tau_comparator 4.7958 ns or 3.2042 ns at 4 ns
+@pytest.mark.parametrize("epsilon", [0.19894, -0.19894])
+def test_epsilon_bound_at_tt_only(epsilon):
+    assert STAGE.epsilon_bound == pytest.approx(0.19894, rel=1e-4)
+    assert met("epsilon", "tt", tau_comparator=TAU_MDAC * (1 + epsilon * 0.999))
+    assert not met("epsilon", "tt", tau_comparator=TAU_MDAC * (1 + epsilon * 1.001))
     found = comparator.corner_constraints("ss", dict(BASE), STAGE, ROWS, GROUPS, T_PRE, TAU_MDAC)
     assert "epsilon" not in comparator.keys(found)
-
-
-def test_settling_noise_product_against_t_pre():
-    # sqrt(frozen^2 + t_5% compare^2 / t_pre) at the noise row less the margin, 0.8 mV
-    settling = (0.8**2 - BASE["noise_frozen_mv"] ** 2) * T_PRE / BASE["noise_compare_mv"] ** 2
-    assert met("settling_noise", settling_time=settling * 0.999)
-    assert not met("settling_noise", settling_time=settling * 1.001)
 
 
 def test_offset_row_and_comparator_share_follow_the_model(monkeypatch):
@@ -104,11 +122,10 @@ def test_offset_row_and_comparator_share_follow_the_model(monkeypatch):
     assert met("offset_3sigma")
     monkeypatch.setattr(comparator.offset, "offset_model", model(8.01e-3))
     assert not met("offset_3sigma")
-    # 3 sigma offset + 3 sigma noise + kickback against the 50 mV share
-    rest = 3 * BASE["noise_mv"] + BASE["kickback_mv"]
-    monkeypatch.setattr(comparator.offset, "offset_model", model(49.99e-3 - rest * 1e-3))
+    # 3 x 0.5 mV of noise and 0.5 mV of kickback leave 48 mV of the 50 mV share for the offset
+    monkeypatch.setattr(comparator.offset, "offset_model", model(47.99e-3))
     assert met("comparator_share")
-    monkeypatch.setattr(comparator.offset, "offset_model", model(50.01e-3 - rest * 1e-3))
+    monkeypatch.setattr(comparator.offset, "offset_model", model(48.01e-3))
     assert not met("comparator_share")
 
 
@@ -137,9 +154,11 @@ def test_violation_is_a_fraction_of_the_limit():
 # limits file
 
 def test_spec_rows_carry_the_margin_and_leave_the_stretch_row():
+    # the area row is 1500 um2 less the largest held-out shortfall of sizing/area_drawn.toml, 12.09% at
+    # area_lower_side10, which extraction does not change: 1500 x 0.8791 = 1318.6 um2
     limits = {row.name: row.limit for row in ROWS}
     assert limits == pytest.approx({"supply_current": 16.0, "offset_3sigma": 8.0, "noise": 0.8,
-                                    "decision_time": 40.0, "kickback": 1.6, "area": 1200.0})
+                                    "decision_time": 40.0, "kickback": 1.6, "area": 1318.6}, abs=0.1)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -194,23 +213,64 @@ def test_footprints_without_a_capacitor_fail():
         comparator.footprints("x1 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2\n")
 
 
-def test_area_estimate_is_the_drawn_area_at_the_reference_and_grows_with_the_capacitors(tmp_path):
+def test_finger_run_and_capacitor_sides_against_a_hand_calculation():
+    netlist = (
+        "x1 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2\n"
+        "x2 d g s b sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1\n"
+        "x3 a b sky130_fd_pr__cap_mim_m3_1 w=7 l=6\n"
+        "x4 a b sky130_fd_pr__cap_mim_m3_1 w=5 l=8\n"
+    )
+    # 2 x (0.5 + 0.8) + 0.15 + 0.8
+    assert comparator.finger_run(netlist) == pytest.approx(3.55)
+    assert comparator.capacitor_sides(netlist) == (7.0, 8.0)
+
+
+@pytest.mark.parametrize("run, width", [(60.0, 31.0), (80.0, 40.0)])
+def test_outline_is_the_larger_of_the_rows_and_the_capacitor_block(run, width):
+    # rows 0.5 x run against the block 2 x 7 + 17 = 31 um; height 16 + 6 x 2 + 1.5 x 7 = 38.5 um
+    model = comparator.AreaModel(0.5, 17.0, (16.0, 6.0, 1.5))
+    assert model.box(comparator.Shape(run, 2.0, 7.0, 7.0)) == pytest.approx((width, 38.5))
+
+
+def test_fit_recovers_the_outline_of_its_points():
+    model = comparator.AreaModel(0.5, 17.0, (16.0, 6.0, 1.5))
+    shapes = [comparator.Shape(run, height, side, side) for run, height, side in
+              [(40, 1.5, 10), (70, 2.0, 7), (90, 2.5, 5), (50, 1.2, 9), (100, 3.0, 6)]]
+    fitted = comparator.fit_area([(shape, *model.box(shape)) for shape in shapes])
+    assert fitted.width_per_run == pytest.approx(0.5)
+    assert fitted.block_width == pytest.approx(17.0)
+    assert fitted.height == pytest.approx((16.0, 6.0, 1.5))
+
+
+def test_fit_without_a_layout_that_its_rows_set_fails():
+    shapes = [comparator.Shape(10.0, 1.0, side, side) for side in (5, 6, 7, 8, 9)]
+    with pytest.raises(EvaluationError, match="transistors set"):
+        comparator.fit_area([(shape, 2 * shape.capacitor_width + 17.0, 30.0) for shape in shapes])
+
+
+def test_estimate_of_the_first_cut_against_its_drawn_box(tmp_path):
+    # the first cut draws 31.385 x 38.115 = 1196.2 um2; the estimate fitted to the six drawn layouts is 6.9% above
     reference = render_comparator(comparator.AREA_REFERENCE_SIZING, tmp_path).read_text()
-    assert comparator.area_estimate(reference) == pytest.approx(1196.2)
-    # four capacitors of 10 um in place of 7 um widen the block by 6 um both ways
+    assert comparator.area_estimate(reference) == pytest.approx(1196.2 * 1.0692, rel=1e-3)
     larger = reference.replace("w=7 l=7", "w=10 l=10")
-    assert comparator.area_estimate(larger) == pytest.approx(1196.2 * (31.26 + 6) * (37.99 + 6) / (31.26 * 37.99))
-    assert comparator.area_estimate(larger) == pytest.approx(1651.0, abs=0.1)
+    assert comparator.area_estimate(larger) > comparator.area_estimate(reference)
+
+
+def test_too_few_drawn_layouts_fail(tmp_path):
+    path = tmp_path / "drawn.toml"
+    path.write_text('[[layout]]\nsizing = "sizing/area_reference.toml"\nwidth_um = 31.385\nheight_um = 38.115\n' * 1)
+    with pytest.raises(EvaluationError, match="needs 5"):
+        comparator.area_model(path)
 
 
 # mismatch confirmation
 
 def test_confirmation_spread_is_mean_plus_and_minus_three_sigma():
+    # mean 1 mV, sample sigma sqrt((0 + 4 + 4 + 0) / 3) = 1.633 mV, 3 sigma 4.899 mV
     result = comparator.Confirmation([1.0, 3.0, -1.0, 1.0], [0.2, 0.15, 0.3, 0.12], 8.0)
-    sigma = math.sqrt(8 / 3)
-    assert result.spread_mv == pytest.approx((1 - 3 * sigma, 1 + 3 * sigma))
+    assert result.spread_mv == pytest.approx((-3.899, 5.899), abs=1e-3)
     offset_samples, diode = result.constraints
-    assert offset_samples.value == pytest.approx(1 + 3 * sigma)
+    assert offset_samples.value == pytest.approx(5.899, abs=1e-3)
     assert diode.value == pytest.approx(0.12)
     assert result.met
 
@@ -296,6 +356,9 @@ def test_autozero_time_constant_against_the_aperture_deck(first_cut):
     ours = aperture.autozero_tau(figures["c_summing"], 1 / figures["az_g"], figures["pair_gm"], figures["load_gm"])
     theirs = aperture.autozero_tau(preamp["ac_c"], 1 / preamp["az_g"], preamp["pair_gm"], preamp["load_gm"])
     assert ours == pytest.approx(theirs, rel=0.02)
+    # the first cut at tt prints 219.1 fF, 46.38 uS and 51.32 + 4.33 uS,
+    # 219.1 fF x (21.56 kohm + 17.97 kohm) = 8.662 ns
+    assert ours == pytest.approx(8.662e-9, rel=0.02)
 
 
 def test_settling_time_is_where_the_output_reaches_95_percent(first_cut):

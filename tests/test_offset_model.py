@@ -15,12 +15,6 @@ NOISE_DECK = ROOT / "benches/noise.sp"
 SOURCE = 0.030
 TOLERANCE = 0.2
 
-# kit constants, V um and F/um2
-NFET_AVT = 3.356e-3
-PFET_AVT = 5.856e-3
-NFET_COX = 3.9 * 8.8541878128e-12 / 4.148e-9 * 1e-12
-PFET_COX = 3.9 * 8.8541878128e-12 / 4.23e-9 * 1e-12
-
 
 def mos(name, w, l, nf=1):
     return Group("mos", name, {"w": w, "l": l, "nf": nf})
@@ -68,25 +62,27 @@ def test_oxide_capacitance_of_the_kit():
 # terms of the model
 
 def test_latch_term_against_a_hand_calculation():
+    # 2 by 0.5 um: 3.356 mV x sqrt(2/1) x 1.285 = 6.099 mV, over A 10 and alpha 0.4
     terms = offset_model(GROUPS, **INPUTS)
-    assert terms.latch == pytest.approx(NFET_AVT * nfet_factor(2.0, 0.5) * math.sqrt(2 / 1.0) / (10 * 0.4), rel=1e-9)
-    assert terms.latch == pytest.approx(1.5246e-3, rel=1e-3)
+    assert terms.latch == pytest.approx(1.5247e-3, rel=1e-3)
 
 
 def test_pair_term_against_a_hand_calculation():
-    pair = NFET_AVT * nfet_factor(8.0, 0.5) * math.sqrt(2 / 4.0)
-    load = PFET_AVT * math.sqrt(2 / 0.25) * 10 / 40
-    bleed = PFET_AVT * math.sqrt(2 / 2.0) * 20 / 40
+    # pair, 8 by 0.5 um: 3.356 mV x sqrt(2/4) x 1.12 x 0.9956 x 1.013 = 2.681 mV
+    # load, 0.5 by 0.5 um: 5.856 mV x sqrt(2/0.25) = 16.563 mV, x 10 uS / 40 uS = 4.141 mV
+    # bleed, 2 by 1 um: 5.856 mV x sqrt(2/2) = 5.856 mV, x 20 uS / 40 uS = 2.928 mV
+    # sqrt(2.681^2 + 4.141^2 + 2.928^2) = 5.736 mV, over (1 + 10) x 0.4
     terms = offset_model(GROUPS, **INPUTS)
-    assert terms.pair == pytest.approx(math.sqrt(pair**2 + load**2 + bleed**2) / (11 * 0.4), rel=1e-9)
     assert terms.pair == pytest.approx(1.3037e-3, rel=1e-3)
 
 
 def test_injection_term_against_a_hand_calculation():
-    charge_n = 0.5 * 0.42 * 0.15 * NFET_COX * NFET_AVT * nfet_factor(0.42, 0.15) * math.sqrt(2 / (0.42 * 0.15))
-    charge_p = 0.5 * 0.84 * 0.15 * PFET_COX * PFET_AVT * math.sqrt(2 / (0.84 * 0.15))
+    # az_n, 0.42 by 0.15 um: half of 0.063 um2 x 8.325 fF/um2 = 0.2622 fF,
+    # 3.356 mV x 4.147 x sqrt(2/0.063) = 78.41 mV, 20.56 aC
+    # az_p, 0.84 by 0.15 um: half of 0.126 um2 x 8.163 fF/um2 = 0.5143 fF, 5.856 mV x sqrt(2/0.126) = 23.33 mV, 12.00 aC
+    # sqrt(20.56^2 + 12.00^2) = 23.81 aC over 200 fF = 0.1190 mV, over alpha 0.4 = 0.2976 mV
     terms = offset_model(GROUPS, **INPUTS)
-    assert terms.injection == pytest.approx(math.hypot(charge_n, charge_p) / 200e-15 / 0.4, rel=1e-6)
+    assert terms.injection == pytest.approx(0.2976e-3, rel=1e-3)
 
 
 def test_total_is_the_root_sum_of_squares():

@@ -1,4 +1,7 @@
 import multiprocessing
+import os
+import signal
+import time
 from pathlib import Path
 
 import pytest
@@ -43,6 +46,18 @@ def test_same_seed_gives_the_same_trials(tmp_path, variables, method):
     assert len(first.trials) == 12
 
 
+def evaluated_params(study):
+    """Grid points of the trials that ran, in order, without the trailing digits of float steps."""
+    variables = load_space(CASES / "space_small.toml", CASES / "small.toml", 40e-9).variables
+    return [search.snap(variables, trial.params) for trial in sorted(search.counted(study), key=lambda trial: trial.number)]
+
+
+def best_of(study):
+    variables = load_space(CASES / "space_small.toml", CASES / "small.toml", 40e-9).variables
+    best = search.ranked(study)[0]
+    return search.snap(variables, best.params), best.value
+
+
 @pytest.mark.parametrize("method", search.METHODS)
 def test_stopped_and_resumed_study_ends_as_a_straight_run(tmp_path, variables, method):
     straight = study_in(tmp_path / "straight", "s", method, 5, 14, variables)
@@ -51,6 +66,102 @@ def test_stopped_and_resumed_study_ends_as_a_straight_run(tmp_path, variables, m
     assert params_of(resumed) == params_of(straight)
     assert search.ranked(resumed)[0].number == search.ranked(straight)[0].number
     assert search.ranked(resumed)[0].params == search.ranked(straight)[0].params
+
+
+def interrupting(number, stop):
+    """The cheap bench, stopped inside trial `number` by `stop` the first time it gets there."""
+    state = {"stopped": False}
+
+    def evaluate(values, trial):
+        if trial == number and not state["stopped"]:
+            state["stopped"] = True
+            stop()
+        return cheap(values, trial)
+    return evaluate
+
+
+def keyboard():
+    raise KeyboardInterrupt
+
+
+def terminate():
+    os.kill(os.getpid(), signal.SIGTERM)
+    raise AssertionError("SIGTERM did not stop the trial")
+
+
+@pytest.mark.parametrize("method", search.METHODS)
+@pytest.mark.parametrize("stop, caught", [(keyboard, KeyboardInterrupt), (terminate, search.Interrupted)])
+def test_study_interrupted_inside_a_trial_resumes_as_a_straight_run(tmp_path, variables, method, stop, caught):
+    start = {"pair.wf": 2.5, "pair.nf": 2, "cin.side": 6.5, "t_pre": 15}
+    straight = search.run(search.open_storage(search.storage_url(None, tmp_path / "straight")), "s", method, 5, 14,
+                          variables, cheap, start=start)
+    storage = search.open_storage(search.storage_url(None, tmp_path / "resumed"))
+    with pytest.raises(caught):
+        search.run(storage, "s", method, 5, 14, variables, interrupting(6, stop), start=start)
+    stopped = search.load(storage, "s", method, 5)
+    assert len(search.counted(stopped)) == 6
+    assert [trial.number for trial in stopped.trials if search.interrupted(trial)] == [6]
+    resumed = search.run(storage, "s", method, 5, 14, variables, cheap, start=start)
+    assert len(search.counted(resumed)) == 14
+    assert evaluated_params(resumed) == evaluated_params(straight)
+    assert best_of(resumed) == best_of(straight)
+    assert search.failures(resumed) == []
+
+
+def killed_worker(folder, variables, method, number):
+    def evaluate(values, trial):
+        if trial == number:
+            os.kill(os.getpid(), signal.SIGKILL)
+        return cheap(values, trial)
+    storage = search.open_storage(search.storage_url(None, folder))
+    search.run(storage, "s", method, 5, 14, variables, evaluate, start=START)
+
+
+START = {"pair.wf": 2.5, "pair.nf": 2, "cin.side": 6.5, "t_pre": 15}
+
+
+@pytest.mark.parametrize("method", search.METHODS)
+@pytest.mark.parametrize("number", [0, 6])
+def test_trial_left_running_by_a_killed_worker_runs_again(tmp_path, variables, method, number):
+    straight = search.run(search.open_storage(search.storage_url(None, tmp_path / "straight")), "s", method, 5, 14,
+                          variables, cheap, start=START)
+    process = multiprocessing.get_context("spawn").Process(target=killed_worker,
+                                                           args=(tmp_path / "resumed", variables, method, number))
+    process.start()
+    process.join(120)
+    assert process.exitcode == -signal.SIGKILL
+    storage = search.open_storage(search.storage_url(None, tmp_path / "resumed"))
+    left = search.load(storage, "s", method, 5)
+    assert [trial.number for trial in left.trials if trial.state.name == "RUNNING"] == [number]
+    resumed = search.run(storage, "s", method, 5, 14, variables, cheap, start=START)
+    assert evaluated_params(resumed)[0] == START
+    assert evaluated_params(resumed) == evaluated_params(straight)
+    assert best_of(resumed) == best_of(straight)
+
+
+def test_a_running_trial_of_a_live_worker_is_left_alone(tmp_path, variables):
+    storage = search.open_storage(search.storage_url(None, tmp_path))
+    study = search.load(storage, "s", "random", 1)
+    trial = study.ask(search.distributions(variables))
+    trial.set_user_attr(search.WORKER, search.identity())
+    search.recover(search.load(storage, "s", "random", 1), variables)
+    assert [trial.state.name for trial in search.load(storage, "s", "random", 1).trials] == ["RUNNING"]
+
+
+@pytest.mark.parametrize("worker, judged", [
+    ({"host": "elsewhere", "pid": 1, "start": 1}, False),
+    ({"pid": 1, "start": 1}, False),
+    (None, False),
+])
+def test_a_worker_that_can_not_be_judged_is_not_dead(worker, judged):
+    assert search.dead(worker) is judged
+
+
+def test_a_worker_of_this_machine_is_dead_when_its_process_is_gone_or_reused():
+    me = search.identity()
+    assert not search.dead(me)
+    assert search.dead({**me, "start": me["start"] + 1})
+    assert search.dead({**me, "pid": 2**22 + 1})
 
 
 def test_candidates_are_evaluated_on_the_grid(tmp_path, variables):
@@ -86,7 +197,7 @@ def test_an_evaluation_that_raises_leaves_a_failed_trial(tmp_path, variables):
     storage = search.open_storage(search.storage_url(None, tmp_path))
     with pytest.raises(RuntimeError):
         search.run(storage, "s", "tpe", 1, 2, variables, broken)
-    study = search.load(storage, "s", "tpe", 1, 0)
+    study = search.load(storage, "s", "tpe", 1)
     assert [trial.state.name for trial in study.trials] == ["FAIL"]
 
 
@@ -134,22 +245,52 @@ def test_unreadable_storage_fails(tmp_path):
         search.open_storage(f"sqlite:///{tmp_path}/file/inside/comparator.db")
 
 
-def worker(folder, variables, trials):
-    study_in(folder, "shared", "random", 2, trials, variables)
+def pacing(folder):
+    """The cheap bench, slowed so that two workers overlap, writing each trial's run folder once."""
+    def evaluate(values, number):
+        run = Path(folder) / f"trial_{number}"
+        run.mkdir(parents=True)
+        (run / "values").write_text(repr(sorted(values.items())))
+        time.sleep(0.05)
+        return cheap(values, number)
+    return evaluate
 
 
-def test_two_worker_processes_share_one_study(tmp_path, variables):
+def worker(url, name, folder, variables, method, trials):
+    search.run(search.open_storage(url), name, method, 2, trials, variables, pacing(folder), start=START)
+
+
+def shared_study(url, name, folder, variables, method, trials=16):
     context = multiprocessing.get_context("spawn")
-    workers = [context.Process(target=worker, args=(tmp_path, variables, 10)) for _ in range(2)]
+    workers = [context.Process(target=worker, args=(url, name, folder, variables, method, trials)) for _ in range(2)]
     for process in workers:
         process.start()
     for process in workers:
-        process.join(120)
+        process.join(300)
     assert [process.exitcode for process in workers] == [0, 0]
-    study = search.load(search.open_storage(search.storage_url(None, tmp_path)), "shared", "random", 2, 0)
-    finished = [trial for trial in study.trials if trial.state.name == "COMPLETE"]
-    assert 10 <= len(finished) <= 11
-    assert len({trial.number for trial in finished}) == len(finished)
+    return search.load(search.open_storage(url), name, method, 2)
+
+
+def audit(study):
+    """Repeated parameter sets among the trials that ran, and trials lost or failed."""
+    points = [tuple(sorted(trial.params.items())) for trial in search.counted(study)]
+    repeats = len(points) - len(set(points))
+    lost = [trial.number for trial in study.trials if trial.state.name not in ("COMPLETE", "FAIL")
+            or search.interrupted(trial) or (trial.state.name == "FAIL" and not search.repeated(trial))]
+    return repeats, lost
+
+
+@pytest.mark.parametrize("method", search.METHODS)
+@pytest.mark.parametrize("storage", ["sqlite", "postgresql"])
+def test_two_workers_never_run_a_candidate_twice(tmp_path, request, variables, method, storage):
+    url = request.getfixturevalue("postgres_url") if storage == "postgresql" else search.storage_url(None, tmp_path)
+    name = f"shared-{method}-{tmp_path.name}"
+    study = shared_study(url, name, tmp_path / "runs", variables, method)
+    repeats, lost = audit(study)
+    assert (repeats, lost) == (0, [])
+    assert 16 <= len(search.counted(study)) <= 17
+    assert sum(trial.params == START for trial in search.counted(study)) == 1
+    assert len(list((tmp_path / "runs").iterdir())) == len(search.counted(study))
 
 
 def test_plots_are_written(tmp_path, variables):
@@ -162,7 +303,7 @@ def test_plots_are_written(tmp_path, variables):
 
 @pytest.mark.parametrize("method", search.METHODS)
 def test_start_point_is_the_first_trial_and_a_resumed_study_keeps_it(tmp_path, variables, method):
-    start = {"pair.wf": 2.5, "pair.nf": 2, "cin.side": 6.5, "t_pre": 15}
+    start = START
     storage = search.open_storage(search.storage_url(None, tmp_path / "straight"))
     straight = search.run(storage, "s", method, 1, 12, variables, cheap, start=start)
     assert params_of(straight)[0] == start

@@ -1,6 +1,13 @@
-import pytest
-from conftest import ROOT
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
 
+import pytest
+from conftest import ROOT, source_environment
+
+from shoalfit import search
 from shoalfit.cli import main
 
 STAGE = ROOT / "stages" / "stage_1p5b_2msps.toml"
@@ -66,3 +73,40 @@ def test_bad_limits_file_exits_2(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr("shoalfit.spice.LIMITS", limits)
     assert size(tmp_path, str(STAGE)) == 2
     assert "jitter" in capsys.readouterr().err
+
+
+def ngspice_under(folder):
+    """ngspice processes whose working folder lies under folder."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        try:
+            if (entry / "comm").read_text().strip() == "ngspice" and str(folder) in str((entry / "cwd").resolve()):
+                found.append(int(entry.name))
+        except OSError:
+            continue
+    return found
+
+
+def test_sigterm_inside_a_trial_leaves_it_to_run_again(tmp_path):
+    folder = tmp_path / "study"
+    process = subprocess.Popen(
+        [sys.executable, "-m", "shoalfit.cli", "size", str(STAGE), "--trials", "1", "--confirm", "0", "--jobs", "2",
+         "--folder", str(folder), "--study", "s"],
+        cwd=ROOT, env=source_environment(), stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    try:
+        for poll in range(1200):
+            if ngspice_under(folder / "s" / "trial_0"):
+                break
+            time.sleep(0.1)
+        else:
+            pytest.fail("trial 0 started no ngspice run")
+        process.send_signal(signal.SIGTERM)
+        out, err = process.communicate()
+    finally:
+        process.kill()
+    assert process.returncode == 130, err
+    assert "interrupted" in err
+    assert ngspice_under(folder) == []
+    study = search.load(search.open_storage(search.storage_url(None, folder)), "s", "tpe", 1)
+    assert [(trial.number, search.interrupted(trial)) for trial in study.trials] == [(0, True)]
+    assert search.counted(study) == []

@@ -4,7 +4,6 @@ import csv
 import math
 import os
 import sys
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
@@ -299,25 +298,6 @@ class Progress:
         self.stream.flush()
 
 
-def run_parallel(tasks, jobs, progress):
-    """Run (label, function) pairs on a pool of workers and return their results by label."""
-    results = {}
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {pool.submit(function): label for label, function in tasks}
-        pending = set(futures)
-        while pending:
-            done, pending = wait(pending, return_when=FIRST_EXCEPTION)
-            for future in done:
-                error = future.exception()
-                if error is not None:
-                    for other in pending:
-                        other.cancel()
-                    raise error
-                results[futures[future]] = future.result()
-                progress.step(futures[future])
-    return results
-
-
 def switch_parameters(stage):
     return {
         "swg_w": stage.swg.w, "swg_l": stage.swg.l, "swg_boost": int(stage.swg.boosted),
@@ -464,7 +444,7 @@ def run_study(stage, netlist, folder, jobs, progress_stream=None, corners=None):
         first.append((f"{corner} preamplifier", lambda c=corner: spice.run(
             PREAMP_DECK, settings[c], folder / f"{c}_preamp", netlist, flat=True,
             parameters={"vcm": stage.common_mode, "threshold": 2 * stage.threshold, "f_ac": AC_FREQUENCY})))
-    figures = run_parallel(first, jobs, progress)
+    figures = spice.run_parallel(first, jobs, progress)
 
     rows, refusals = [], []
     for corner in corners:
@@ -492,7 +472,7 @@ def run_study(stage, netlist, folder, jobs, progress_stream=None, corners=None):
         second.append((f"{row.corner} sine", lambda r=row, a=sample, b=start: spice.run(
             NETWORKS_DECK, settings[r.corner], folder / f"{r.corner}_sine", ammeter_path,
             parameters=network_parameters(stage, "sine", a, b))))
-    run_parallel(second, jobs, progress)
+    spice.run_parallel(second, jobs, progress)
 
     checks = []
     for row in rows:

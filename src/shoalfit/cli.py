@@ -8,7 +8,7 @@ from shoalfit.comparator import EvaluationError
 from shoalfit.guard_ring import RULES, GuardRingError, run_deck
 from shoalfit.offset import OffsetError
 from shoalfit.render import RenderError, read_template, render_netlist, render_tcl, write_outputs
-from shoalfit.search import METHODS, SearchError, SizeError
+from shoalfit.search import METHODS, Interrupted, SearchError, SizeError
 from shoalfit.sizing import SizingError, load_sizing
 from shoalfit.space import SpaceError
 from shoalfit.stage import StageError, load_stage
@@ -16,6 +16,7 @@ from shoalfit.stage import StageError, load_stage
 EXIT_MARKERS = 1
 EXIT_MISSED = 1
 EXIT_ERROR = 2
+EXIT_INTERRUPTED = 130
 
 
 class Parser(argparse.ArgumentParser):
@@ -181,9 +182,10 @@ def main(argv=None):
         elif arguments.command == "study":
             return run_aperture(arguments)
         elif arguments.command == "size":
-            from shoalfit import sizer
+            from shoalfit import search, sizer
 
-            return sizer.main(arguments)
+            with search.terminated_as_interrupt():
+                return sizer.main(arguments)
     except (SizingError, RenderError, StageError, SpaceError) as error:
         for message in error.messages:
             print(f"shoalfit: error: {message}", file=sys.stderr)
@@ -192,6 +194,9 @@ def main(argv=None):
             OffsetError) as error:
         print(f"shoalfit: error: {error}", file=sys.stderr)
         return EXIT_ERROR
+    except (KeyboardInterrupt, Interrupted):
+        print("shoalfit: interrupted; the study resumes from the stopped trial when it is run again", file=sys.stderr)
+        return EXIT_INTERRUPTED
     return 0
 
 

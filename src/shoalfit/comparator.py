@@ -1,17 +1,19 @@
 """Constraints of the comparator and the evaluation of one candidate sizing on its schematic netlist."""
 
+import functools
 import math
 import re
 import shutil
 import statistics
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
+
 from shoalfit import aperture, clocks, kickback, offset, spice
 from shoalfit.render import RenderError, read_template, render_netlist
-from shoalfit.sizing import load_sizing
+from shoalfit.sizing import SizingError, load_sizing
 from shoalfit.stage import aperture_error
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -22,9 +24,11 @@ NOISE_BENCH = ROOT / "benches" / "noise.sp"
 OFFSET_BENCH = ROOT / "benches" / "offset.sp"
 
 # the drawn first cut: its sizing, its bounding box and its LEF outline, from make signoff at 8b92389
+AREA_DRAWN = ROOT / "sizing" / "area_drawn.toml"
 AREA_REFERENCE_SIZING = ROOT / "sizing" / "area_reference.toml"
 AREA_REFERENCE_UM2 = 1196.2
-AREA_REFERENCE_OUTLINE = (31.26, 37.99)
+AREA_REFERENCE_BOX = (31.385, 38.115)
+AREA_POINTS = 5
 
 SPEC_MARGIN = 0.2
 GAIN_FLOOR = 8.0
@@ -35,6 +39,8 @@ AUTOZERO_TIME_CONSTANTS = 10
 EPSILON_CORNER = "tt"
 OFFSET_CORNER = "tt"
 CONFIRM_SAMPLES = 10
+TRIP_RANGE_MV = 500.0
+UNRUN_SUPPLY_UA = 1e3
 OVERDRIVE = 0.01
 AC_FREQUENCY = 1e6
 
@@ -128,7 +134,8 @@ def spec_rows(limits=None):
             raise EvaluationError(f"{path}: row {name}: the search takes a positive max, got {high!r}")
         if low is not None and low != -high:
             raise EvaluationError(f"{path}: row {name}: a min must mirror the max, got {low!r}")
-        rows.append(Row(name, entry.get("about", name), ROW_FIGURES[name], high * (1 - SPEC_MARGIN), entry.get("unit", "")))
+        margin = area_shortfall() if ROW_FIGURES[name] in CORNERLESS else SPEC_MARGIN
+        rows.append(Row(name, entry.get("about", name), ROW_FIGURES[name], high * (1 - margin), entry.get("unit", "")))
     if not rows:
         raise EvaluationError(f"{path}: holds no binding row")
     return rows
@@ -163,16 +170,133 @@ def footprints(netlist_text):
     return devices, capacitors, count
 
 
-def area_estimate(netlist_text, template=TEMPLATE, reference=AREA_REFERENCE_SIZING):
-    """The drawn first cut's outline, both sides scaled with the root of the transistor footprint, and both grown by
-    twice the growth of the capacitor side, because the capacitors form a two-by-two block across the cell."""
-    reference_text = render_netlist(read_template(template), load_sizing(reference), str(template), str(reference))
-    devices, capacitors, count = footprints(netlist_text)
-    reference_devices, reference_capacitors, reference_count = footprints(reference_text)
-    scale = math.sqrt(devices / reference_devices)
-    growth = 2 * (math.sqrt(capacitors / count) - math.sqrt(reference_capacitors / reference_count))
-    width, height = AREA_REFERENCE_OUTLINE
-    return AREA_REFERENCE_UM2 * (width * scale + growth) * (height * scale + growth) / (width * height)
+def capacitor_sides(netlist_text):
+    """The largest capacitor width and length in um."""
+    sides = []
+    for line in netlist_text.splitlines():
+        match = DEVICE.search(line)
+        if match and match.group(1) == "cap_mim_m3_1" and line.lstrip().lower().startswith("x"):
+            sizes = {key: float(value) for key, value in SIZE.findall(match.group(2))}
+            sides.append((sizes["w"], sizes["l"]))
+    if not sides:
+        raise EvaluationError("the netlist holds no capacitor to estimate the area from")
+    return max(width for width, length in sides), max(length for width, length in sides)
+
+
+def finger_run(netlist_text):
+    """The summed pitch of every transistor finger, l + 0.8 um each, which sets the length of the device rows."""
+    run = 0.0
+    for line in netlist_text.splitlines():
+        match = DEVICE.search(line)
+        if match and match.group(1) != "cap_mim_m3_1" and line.lstrip().lower().startswith("x"):
+            sizes = {key: float(value) for key, value in SIZE.findall(match.group(2))}
+            run += sizes.get("nf", 1.0) * (sizes["l"] + 0.8)
+    return run
+
+
+@dataclass(frozen=True)
+class Shape:
+    """What the outline of a sizing depends on, in um: the finger run, the mean finger height (wf + 0.5, weighted by
+    pitch) and the capacitor sides."""
+    run: float
+    finger_height: float
+    capacitor_width: float
+    capacitor_length: float
+
+
+def shape_of(netlist_text):
+    devices, _, _ = footprints(netlist_text)
+    run = finger_run(netlist_text)
+    return Shape(run, devices / run, *capacitor_sides(netlist_text))
+
+
+@dataclass(frozen=True)
+class AreaModel:
+    width_per_run: float
+    block_width: float
+    height: tuple
+
+    def box(self, shape):
+        width = max(self.width_per_run * shape.run, 2 * shape.capacitor_width + self.block_width)
+        constant, per_finger_height, per_length = self.height
+        return width, constant + per_finger_height * shape.finger_height + per_length * shape.capacitor_length
+
+    def area(self, shape):
+        width, height = self.box(shape)
+        return width * height
+
+
+def fit_area(points):
+    """The outline model of drawn (shape, width, height) points. The width is the larger of the device rows and the
+    two-by-two capacitor block: the block is the narrowest outline less two capacitor widths, and the rows take the
+    widest ratio to the finger run among the layouts that the block does not set. The height is fitted by least
+    squares to the finger height and the capacitor length."""
+    block = min(width - 2 * shape.capacitor_width for shape, width, height in points)
+    rows = [(shape, width) for shape, width, height in points if width - 2 * shape.capacitor_width > block + 0.01]
+    if not rows:
+        raise EvaluationError("no drawn layout has an outline that its transistors set, so the rows can not be scaled")
+    per_run = max(width / shape.run for shape, width in rows)
+    terms = numpy.array([[1.0, shape.finger_height, shape.capacitor_length] for shape, width, height in points])
+    heights = numpy.array([height for shape, width, height in points])
+    coefficients = numpy.linalg.lstsq(terms, heights, rcond=None)[0]
+    return AreaModel(per_run, block, tuple(float(value) for value in coefficients))
+
+
+def drawn_points(drawn, template):
+    path = Path(drawn)
+    try:
+        layouts = tomllib.loads(path.read_text()).get("layout")
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise EvaluationError(f"{path}: cannot read the drawn layouts ({error})") from None
+    if not isinstance(layouts, list) or not layouts:
+        raise EvaluationError(f"{path}: holds no [[layout]] table")
+    points = []
+    for index, layout in enumerate(layouts):
+        for key in ("width_um", "height_um"):
+            value = layout.get(key)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
+                raise EvaluationError(f"{path}: layout {index}: {key} must be a positive number, got {value!r}")
+        sizing = layout.get("sizing")
+        if not isinstance(sizing, str):
+            raise EvaluationError(f"{path}: layout {index}: sizing must name a sizing file")
+        try:
+            groups = load_sizing(ROOT / sizing)
+        except SizingError as error:
+            raise EvaluationError(f"{path}: layout {index}: {error.messages[0]}") from None
+        netlist = render_netlist(read_template(template), groups, str(template), sizing)
+        points.append((shape_of(netlist), float(layout["width_um"]), float(layout["height_um"])))
+    if len(points) < AREA_POINTS:
+        raise EvaluationError(f"{path}: {len(points)} drawn layouts, and the estimate needs {AREA_POINTS} to be fitted "
+                              "and held against each one left out")
+    return points
+
+
+@functools.cache
+def area_model(drawn=AREA_DRAWN, template=TEMPLATE):
+    return fit_area(drawn_points(drawn, template))
+
+
+@functools.cache
+def held_out_errors(drawn=AREA_DRAWN, template=TEMPLATE):
+    """The error of the estimate at each drawn layout when fitted to the others, as estimate / drawn - 1."""
+    points = drawn_points(drawn, template)
+    errors = []
+    for index, (shape, width, height) in enumerate(points):
+        model = fit_area(points[:index] + points[index + 1:])
+        errors.append(model.area(shape) / (width * height) - 1.0)
+    return errors
+
+
+def area_shortfall(drawn=AREA_DRAWN, template=TEMPLATE):
+    """The largest shortfall of the estimate below a drawn bounding box, each layout left out of the fit in turn, as
+    a fraction of that box. The search holds the estimate to the area row less this fraction, because extraction does
+    not change the area, and an estimate above the drawn box only rejects candidates that would fit."""
+    return max(0.0, *(-error for error in held_out_errors(drawn, template)))
+
+
+def area_estimate(netlist_text, template=TEMPLATE, drawn=AREA_DRAWN):
+    """The bounding box in um2 from the outline model of the drawn layouts."""
+    return area_model(drawn, template).area(shape_of(netlist_text))
 
 
 def candidate_parameters(stage):
@@ -190,9 +314,8 @@ def mdac_time_constants(stage, corners, folder, netlist, jobs=1):
             aperture.positive_resistance(name, setting.name, figures[name])
         return stage.sampling_capacitance * (figures["swg_r_op"] + figures["swi_r_op"])
 
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        taus = list(pool.map(run, corners))
-    return {setting.name: tau for setting, tau in zip(corners, taus)}
+    taus = spice.run_parallel([(setting.name, lambda s=setting: run(s)) for setting in corners], jobs)
+    return {setting.name: taus[setting.name] for setting in corners}
 
 
 def require(figures, names, what):
@@ -202,6 +325,31 @@ def require(figures, names, what):
             raise EvaluationError(f"{what} printed no {name}")
         if not math.isfinite(value):
             raise EvaluationError(f"{what} printed {name} = {value}")
+
+
+def working_order(corner, figures):
+    figures["diode_share"] = figures["load_id"] / figures["pair_id"]
+    figures["tail_headroom_v"] = figures["tail_vds"] - figures["tail_vdsat"]
+    return [
+        Constraint("diode_share", corner, figures["diode_share"], DIODE_SHARE_FLOOR, "min", "",
+                   "diode-load current over the pair current"),
+        Constraint("tail_headroom", corner, figures["tail_headroom_v"], HEADROOM_FLOOR, "min", "V",
+                   "tail Vds above its Vdsat in auto-zero"),
+    ]
+
+
+def margin_constraints(corner, figures, stage, rows):
+    """The working order at a margin corner: diode share, tail headroom, a correct decision at 1 mV and a nominal
+    trip point within the offset row."""
+    limit = next(row.limit for row in rows if row.figure == "offset_model_mv")
+    figures["decided"] = 1.0 if "decision_ns" in figures else 0.0
+    trip = figures.get("trip_mv")
+    figures["trip_error_mv"] = abs(trip - 1e3 * stage.threshold) if trip is not None else TRIP_RANGE_MV
+    return working_order(corner, figures) + [
+        Constraint("decision_1mv", corner, figures["decided"], 1.0, "min", "", "a correct decision at 1 mV"),
+        Constraint("trip_point", corner, figures["trip_error_mv"], limit, "max", "mV",
+                   "nominal trip point from the threshold"),
+    ]
 
 
 def corner_constraints(corner, figures, stage, rows, groups, t_pre, tau_mdac):
@@ -219,39 +367,25 @@ def corner_constraints(corner, figures, stage, rows, groups, t_pre, tau_mdac):
     figures["aperture_error_mv"] = 1e3 * aperture_error(stage.full_scale, stage.max_input_frequency, tau_mdac, epsilon)
     tau_autozero = aperture.autozero_tau(figures["c_summing"], 1.0 / figures["az_g"], figures["pair_gm"], figures["load_gm"])
     figures["autozero_ns"] = 1e9 * AUTOZERO_TIME_CONSTANTS * tau_autozero
-    figures["diode_share"] = figures["load_id"] / figures["pair_id"]
-    figures["tail_headroom_v"] = figures["tail_vds"] - figures["tail_vdsat"]
-    product = figures["settling_time"] * figures["noise_compare_mv"] ** 2
-    figures["settling_noise_mv"] = math.sqrt(figures["noise_frozen_mv"] ** 2 + product / t_pre)
 
     found = []
-    noise_limit = None
     for row in rows:
         if row.figure in CORNERLESS:
             continue
         found.append(Constraint(row.name, corner, figures[row.figure], row.limit, "max", row.unit, row.about))
-        if row.name == "noise":
-            noise_limit = row.limit
-    if noise_limit is None:
-        raise EvaluationError("the limits hold no noise row for the settling-noise bound")
     budget = figures["offset_model_mv"] + 3 * figures["noise_mv"] + figures["kickback_mv"]
     share_mv = 1e3 * stage.comparator_share
     found += [
         Constraint("comparator_share", corner, budget, share_mv, "max", "mV",
                    "3 sigma offset (model), 3 sigma noise and kickback within the comparator's share"),
         Constraint("gain", corner, gain, GAIN_FLOOR, "min", "", "preamplifier gain in compare"),
-        Constraint("diode_share", corner, figures["diode_share"], DIODE_SHARE_FLOOR, "min", "",
-                   "diode-load current over the pair current"),
-        Constraint("tail_headroom", corner, figures["tail_headroom_v"], HEADROOM_FLOOR, "min", "V",
-                   "tail Vds above its Vdsat in auto-zero"),
+        *working_order(corner, figures),
         Constraint("autozero", corner, figures["autozero_ns"], 1e9 * stage.track_time, "max", "ns",
                    "ten auto-zero time constants within p1e"),
         Constraint("aperture_share", corner, abs(figures["aperture_error_mv"]), 1e3 * stage.aperture_share, "max", "mV",
                    "equation (2) error within the aperture share"),
         Constraint("settling", corner, figures["settled_fraction"], SETTLING_FRACTION, "min", "",
                    "preamplifier output at the rise of lat over its final value"),
-        Constraint("settling_noise", corner, figures["settling_noise_mv"], noise_limit, "max", "mV",
-                   "noise if the compare part settled to 5% exactly at t_pre"),
     ]
     if corner == EPSILON_CORNER:
         found.append(Constraint("epsilon", corner, abs(epsilon), stage.epsilon_bound, "max", "",
@@ -275,8 +409,10 @@ class Evaluation:
 
     @property
     def objective(self):
-        """Worst supply current over the corners, in uA."""
-        return max(figures["supply_ua"] for name, figures in self.figures.items() if "supply_ua" in figures)
+        """Worst supply current over the specification corners that ran, in uA; a candidate stopped by its area has
+        none and scores UNRUN_SUPPLY_UA."""
+        return max((figures["supply_ua"] for figures in self.figures.values() if "area_um2" in figures),
+                   default=UNRUN_SUPPLY_UA)
 
 
 def render_candidate(groups, folder, template=TEMPLATE):
@@ -285,67 +421,105 @@ def render_candidate(groups, folder, template=TEMPLATE):
     return netlist
 
 
-def run_tasks(tasks, jobs):
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = [(label, pool.submit(function)) for label, function in tasks]
-        return {label: future.result() for label, future in futures}
+def first_corner(corners):
+    """The typical corner, which a candidate must pass before the others are run."""
+    return next((setting for setting in corners if setting.name == EPSILON_CORNER), corners[0])
 
 
-def evaluate(groups, t_pre, stage, folder, corners, tau_mdac, jobs=1, limits=None, template=TEMPLATE):
-    """Render a candidate and run the candidate deck and the benches at each corner; a failed run makes it infeasible."""
+def unrun(count):
+    return Constraint("unrun", "", float(count), 0.0, "max", "", "corners left unrun after an earlier miss")
+
+
+def margin_transient(folder, setting, netlist, timing):
+    """The transient bench at a margin corner, where a wrong decision is a measured miss: its failed measurement of
+    the winning edge leaves the trip point printed and no decision time."""
+    try:
+        return spice.run(TRANSIENT_BENCH, setting, folder / f"{setting.name}_transient", netlist, timing=timing)
+    except spice.SpiceError as error:
+        if "trip_mv" not in error.figures:
+            raise
+        return {name: value for name, value in error.figures.items() if name != "decision_ns"}
+
+
+def evaluate(groups, t_pre, stage, folder, corners, tau_mdac, jobs=1, limits=None, template=TEMPLATE, margins=()):
+    """Render a candidate, check its area, then run the candidate deck and the benches at the typical corner, and at
+    the other corners and the margin corners only when every constraint of the typical corner is met. A failed run
+    stops the candidate's other runs and makes it infeasible."""
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     rows = spec_rows(limits)
     try:
         netlist = render_candidate(groups, folder, template)
+        timing = timing_with(t_pre, stage.clocks)
+        area = area_estimate(netlist.read_text(), template)
     except RenderError as error:
         return Evaluation(reason="; ".join(error.messages))
-    ammeters = folder / "ammeters.spice"
-    ammeters.write_text(aperture.ammeter_netlist(netlist.read_text()))
-    try:
-        timing = timing_with(t_pre, stage.clocks)
     except EvaluationError as error:
         return Evaluation(reason=str(error))
-
-    tasks = []
-    for setting in corners:
-        tasks += [
-            ((setting.name, "candidate"), lambda s=setting: spice.run(
-                CANDIDATE_DECK, s, folder / f"{s.name}_candidate", ammeters, parameters=candidate_parameters(stage),
-                timing=timing)),
-            ((setting.name, "transient"), lambda s=setting: spice.run(
-                TRANSIENT_BENCH, s, folder / f"{s.name}_transient", netlist, timing=timing)),
-            ((setting.name, "noise"), lambda s=setting: spice.run(
-                NOISE_BENCH, s, folder / f"{s.name}_noise", netlist, timing=timing)),
-        ]
-    try:
-        printed = run_tasks(tasks, jobs)
-    except spice.SpiceError as error:
-        return Evaluation(reason=str(error))
+    ammeters = folder / "ammeters.spice"
+    ammeters.write_text(aperture.ammeter_netlist(netlist.read_text()))
 
     result = Evaluation()
-    try:
-        area = area_estimate(netlist.read_text(), template)
-        for setting in corners:
-            name = setting.name
-            figures = {}
-            for deck, names in (("candidate", CANDIDATE_FIGURES), ("transient", TRANSIENT_FIGURES), ("noise", NOISE_FIGURES)):
-                require(printed[(name, deck)], names, f"{deck} at {name}")
-                figures.update(printed[(name, deck)])
-            try:
-                figures.update(kickback.figures(kickback.read_waves(folder / f"{name}_transient" / "kickback.txt")))
-            except kickback.KickbackError as error:
-                raise EvaluationError(f"kickback at {name}: {error}") from None
-            figures["area_um2"] = area
-            result.figures[name] = figures
-            result.constraints += corner_constraints(name, figures, stage, rows, groups, t_pre, tau_mdac[name])
-    except (EvaluationError, ValueError, ZeroDivisionError) as error:
-        return Evaluation(figures=result.figures, reason=str(error))
-    for row in rows:
-        if row.figure in CORNERLESS:
-            result.constraints.append(Constraint(row.name, "layout", area, row.limit, "max", row.unit, row.about))
+    result.constraints = [Constraint(row.name, "layout", area, row.limit, "max", row.unit, row.about)
+                          for row in rows if row.figure in CORNERLESS]
+    first = first_corner(corners)
+    stages = [[first], [setting for setting in corners if setting is not first] + list(margins)]
+    left = len(corners) + len(margins)
+    for settings in stages:
+        if not all(constraint.met for constraint in result.constraints):
+            result.constraints.append(unrun(left))
+            break
+        left -= len(settings)
+        if not settings:
+            continue
+        tasks = []
+        for setting in settings:
+            tasks.append(((setting.name, "candidate"), lambda s=setting: spice.run(
+                CANDIDATE_DECK, s, folder / f"{s.name}_candidate", ammeters, parameters=candidate_parameters(stage),
+                timing=timing)))
+            if setting in margins:
+                tasks.append(((setting.name, "transient"), lambda s=setting: margin_transient(folder, s, netlist, timing)))
+                continue
+            tasks += [
+                ((setting.name, "transient"), lambda s=setting: spice.run(
+                    TRANSIENT_BENCH, s, folder / f"{s.name}_transient", netlist, timing=timing)),
+                ((setting.name, "noise"), lambda s=setting: spice.run(
+                    NOISE_BENCH, s, folder / f"{s.name}_noise", netlist, timing=timing)),
+            ]
+        try:
+            printed = spice.run_parallel(tasks, jobs)
+        except spice.SpiceError as error:
+            return Evaluation(figures=result.figures, reason=str(error))
+        try:
+            for setting in settings:
+                result.constraints += settled_corner(setting, setting in margins, printed, folder, stage, rows, groups,
+                                                     t_pre, tau_mdac, area, result.figures)
+        except (EvaluationError, ValueError, ZeroDivisionError) as error:
+            return Evaluation(figures=result.figures, reason=str(error))
     return result
+
+
+def settled_corner(setting, margin, printed, folder, stage, rows, groups, t_pre, tau_mdac, area, found):
+    """The constraints of one corner from its printed figures, which are kept in found."""
+    name = setting.name
+    figures = {}
+    if margin:
+        require(printed[(name, "candidate")], ("load_id", "pair_id", "tail_vds", "tail_vdsat"), f"candidate at {name}")
+        figures.update(printed[(name, "candidate")])
+        figures.update(printed[(name, "transient")])
+        found[name] = figures
+        return margin_constraints(name, figures, stage, rows)
+    for deck, names in (("candidate", CANDIDATE_FIGURES), ("transient", TRANSIENT_FIGURES), ("noise", NOISE_FIGURES)):
+        require(printed[(name, deck)], names, f"{deck} at {name}")
+        figures.update(printed[(name, deck)])
+    try:
+        figures.update(kickback.figures(kickback.read_waves(Path(folder) / f"{name}_transient" / "kickback.txt")))
+    except kickback.KickbackError as error:
+        raise EvaluationError(f"kickback at {name}: {error}") from None
+    figures["area_um2"] = area
+    found[name] = figures
+    return corner_constraints(name, figures, stage, rows, groups, t_pre, tau_mdac[name])
 
 
 @dataclass
@@ -408,7 +582,7 @@ def confirm(groups, t_pre, stage, folder, samples=CONFIRM_SAMPLES, jobs=1, limit
                 parameters=candidate_parameters(stage), timing=timing)),
         ]
     try:
-        printed = run_tasks(tasks, jobs)
+        printed = spice.run_parallel(tasks, jobs)
         result = Confirmation(limit_mv=limit)
         for seed in range(1, samples + 1):
             require(printed[("offset", seed)], ("offset_mv",), f"offset bench, sample {seed}")

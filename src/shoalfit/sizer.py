@@ -28,7 +28,8 @@ def evaluator(space, stage, folder, corners, tau_mdac, jobs, limits=None):
         groups = space.groups(values)
         t_pre = space.t_pre(values)
         run_folder = Path(folder) / f"trial_{number}"
-        result = comparator.evaluate(groups, t_pre, stage, run_folder, corners, tau_mdac, jobs, limits)
+        result = comparator.evaluate(groups, t_pre, stage, run_folder, corners, tau_mdac, jobs, limits,
+                                     margins=stage.margin_corners)
         attributes = {
             "constraints": [as_record(constraint) for constraint in result.constraints],
             "figures": {corner: {name: float(value) for name, value in figures.items()}
@@ -48,53 +49,53 @@ def describe(number, outcome):
     if outcome.reason is not None:
         return f"trial {number}: failed, {outcome.reason.splitlines()[0][:120]}"
     constraints = [from_record(record) for record in outcome.attributes.get("constraints", [])]
-    missed = [constraint for constraint in constraints if not constraint.met]
+    missed = [constraint for constraint in constraints if not constraint.met and constraint.key != "unrun"]
     if not missed:
         return f"trial {number}: feasible, supply {outcome.value:.3g} uA"
     worst = max(missed, key=lambda constraint: constraint.violation)
+    left = sum(int(constraint.value) for constraint in constraints if constraint.key == "unrun")
     return (f"trial {number}: {len(missed)} missed, worst {worst.key} {number_text(worst.value, worst.unit)} "
-            f"at {worst.corner} (limit {number_text(worst.limit, worst.unit)})")
+            f"at {worst.corner} (limit {number_text(worst.limit, worst.unit)})"
+            + (f", {left} corners not run" if left else ""))
 
 
 def number_text(value, unit):
     return f"{value:.4g}{(' ' + unit) if unit else ''}"
 
 
-def summary_table(constraints, margin=None, margin_name=None):
-    """One line for each constraint: its worst corner, limit and whether it is met, with the margin corner beside it."""
-    head = "| constraint | worst | corner | limit | met |"
-    rule = "| --- | --- | --- | --- | --- |"
-    if margin is not None:
-        head += f" {margin_name} (gates nothing) |"
-        rule += " --- |"
-    lines = [head, rule]
+def summary_table(constraints):
+    """One line for each constraint: its worst corner, limit and whether it is met."""
+    lines = ["| constraint | worst | corner | limit | met |", "| --- | --- | --- | --- | --- |"]
     for key in comparator.keys(constraints):
         chosen = comparator.worst(constraints, key)
         sense = "at most" if chosen.sense == "max" else "at least"
-        line = (f"| {key} | {number_text(chosen.value, chosen.unit)} | {chosen.corner} | {sense} "
-                f"{number_text(chosen.limit, chosen.unit)} | {'yes' if chosen.met else 'NO'} |")
-        if margin is not None:
-            matching = [constraint for constraint in margin if constraint.key == key]
-            if matching:
-                other = comparator.worst(matching, key)
-                line += f" {number_text(other.value, other.unit)}{'' if other.met else ' (missed)'} |"
-            else:
-                line += " |"
-        lines.append(line)
+        lines.append(f"| {key} | {number_text(chosen.value, chosen.unit)} | {chosen.corner} | {sense} "
+                     f"{number_text(chosen.limit, chosen.unit)} | {'yes' if chosen.met else 'NO'} |")
     return lines
 
 
-def confirmation_of(study, entry, space, stage, folder, samples, jobs):
-    key = f"confirmation_{entry.number}"
-    stored = study.user_attrs.get(key)
-    if stored is not None and stored.get("samples") == samples:
-        result = comparator.Confirmation(stored["offsets_mv"], stored["diode_shares"], stored["limit_mv"], stored["reason"])
-    else:
+def confirmation_of(storage, name, arguments, entry, space, stage, folder):
+    """The mismatch confirmation of a trial, run once for the study whatever the number of workers."""
+    def run():
         result = comparator.confirm(space.groups(entry.params), space.t_pre(entry.params), stage,
-                                    Path(folder) / f"trial_{entry.number}_mismatch", samples, jobs)
-        study.set_user_attr(key, {"samples": samples, "offsets_mv": result.offsets_mv,
-                                  "diode_shares": result.diode_shares, "limit_mv": result.limit_mv, "reason": result.reason})
-    return result
+                                    Path(folder) / f"trial_{entry.number}_mismatch", arguments.samples, arguments.jobs)
+        return {"offsets_mv": result.offsets_mv, "diode_shares": result.diode_shares, "limit_mv": result.limit_mv,
+                "reason": result.reason}
+
+    stored = search.once(storage, name, arguments.method, arguments.seed,
+                         f"confirmation_{entry.number}_s{arguments.samples}", run)
+    return comparator.Confirmation(stored["offsets_mv"], stored["diode_shares"], stored["limit_mv"], stored["reason"])
+
+
+def time_constants(storage, name, arguments, stage, corners, space, folder):
+    """The MDAC's time constant at each corner, run once for the study."""
+    def run():
+        mdac = Path(folder) / "mdac"
+        mdac.mkdir(parents=True, exist_ok=True)
+        reference = comparator.render_candidate(space.base, mdac)
+        return comparator.mdac_time_constants(stage, corners, mdac, reference, arguments.jobs)
+
+    return search.once(storage, name, arguments.method, arguments.seed, "mdac_time_constants", run)
 
 
 def main(arguments, out=None):
@@ -118,8 +119,9 @@ def main(arguments, out=None):
     url = search.storage_url(arguments.storage, folder)
     storage = search.open_storage(url)
 
-    reference = comparator.render_candidate(space.base, study_folder)
-    tau_mdac = comparator.mdac_time_constants(stage, corners, study_folder / "mdac", reference, arguments.jobs)
+    # the study's record is checked before any run, so a study of another method or seed is refused at once
+    search.load(storage, name, arguments.method, arguments.seed)
+    tau_mdac = time_constants(storage, name, arguments, stage, corners, space, study_folder)
     evaluate = evaluator(space, stage, study_folder, corners, tau_mdac, arguments.jobs)
 
     # the sizing file and the t_pre of benches/clocks.sp are the analytic first cut, so a new study starts there
@@ -129,7 +131,7 @@ def main(arguments, out=None):
     except SpaceError as error:
         print(f"the study starts without {arguments.sizing}: {error.messages[0]}", file=out)
 
-    study = search.load(storage, name, arguments.method, arguments.seed, 0)
+    study = search.load(storage, name, arguments.method, arguments.seed)
     remaining = max(0, arguments.trials - len(search.counted(study)))
     print(f"study {name} in {url}: {len(search.counted(study))} trials held, {remaining} to run "
           f"({arguments.method}, seed {arguments.seed})", file=out)
@@ -148,27 +150,14 @@ def main(arguments, out=None):
         print(f"failed trial {number}: {reason.splitlines()[0] if reason else 'no reason kept'}", file=out)
 
     winner, confirmations = None, {}
-    for entry in entries[:arguments.confirm]:
-        confirmations[entry.number] = confirmation_of(study, entry, space, stage, study_folder, arguments.samples,
-                                                      arguments.jobs)
-        if winner is None and entry.feasible and confirmations[entry.number].met:
+    for entry in [entry for entry in entries if entry.feasible][:arguments.confirm]:
+        confirmations[entry.number] = confirmation_of(storage, name, arguments, entry, space, stage, study_folder)
+        if winner is None and confirmations[entry.number].met:
             winner = entry
     shown = winner or (entries[0] if entries else None)
     if shown is None:
         print("no trial completed, so there is no candidate to show", file=out)
         return 0
-
-    margin, margin_name = None, None
-    if stage.margin_corners:
-        margin_taus = comparator.mdac_time_constants(stage, stage.margin_corners, study_folder / "mdac_margin",
-                                                     reference, arguments.jobs)
-        margin_result = comparator.evaluate(space.groups(shown.params), space.t_pre(shown.params), stage,
-                                            study_folder / f"trial_{shown.number}_margin", stage.margin_corners,
-                                            margin_taus, arguments.jobs)
-        margin_name = ", ".join(setting.name for setting in stage.margin_corners)
-        margin = margin_result.constraints
-        if margin_result.reason is not None:
-            print(f"margin corners {margin_name}: {margin_result.reason}", file=out)
 
     constraints = [from_record(record) for record in shown.attributes["constraints"]]
     confirmation = confirmations.get(shown.number)
@@ -183,7 +172,9 @@ def main(arguments, out=None):
         low, high = confirmation.spread_mv
         print(f"mismatch samples: {len(confirmation.offsets_mv)}, offset mean {confirmation.mean_mv:+.3f} mV, "
               f"3 sigma {low:+.3f} to {high:+.3f} mV", file=out)
-    for line in summary_table(constraints, margin, margin_name):
+    else:
+        print("mismatch samples: none, because only feasible candidates are confirmed", file=out)
+    for line in summary_table(constraints):
         print(line, file=out)
 
     written, missing = search.plots(study, folder, name)

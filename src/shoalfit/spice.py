@@ -5,7 +5,9 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 import tomllib
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -43,7 +45,41 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 class SpiceError(RuntimeError):
-    pass
+    """A failed run, with the figures that it printed before it failed."""
+
+    def __init__(self, message, figures=None):
+        super().__init__(message)
+        self.figures = dict(figures or {})
+
+
+class Batch:
+    """The ngspice processes of one batch, killed together when one run fails or the batch is interrupted."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.processes = set()
+        self.stopped = False
+
+    def start(self, arguments, **options):
+        with self.lock:
+            if self.stopped:
+                return None
+            process = subprocess.Popen(arguments, **options)
+            self.processes.add(process)
+            return process
+
+    def finish(self, process):
+        with self.lock:
+            self.processes.discard(process)
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            for process in self.processes:
+                process.kill()
+
+
+_batch = threading.local()
 
 
 def _number(where, entry, key):
@@ -251,13 +287,59 @@ def run(deck, corner, folder, netlist, flat=False, temp=None, parameters=None, s
         (folder / "flat.spice").write_text(flatten(Path(netlist).read_text()))
         netlist = folder / "flat.spice"
     (folder / "deck.sp").write_text(deck_text(Path(deck).read_text(), setting, netlist, temp, parameters, seed, timing))
-    result = subprocess.run(
-        ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL
-    )
-    output = result.stdout + result.stderr
+    batch = getattr(_batch, "current", None) or Batch()
+    process = batch.start(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                          text=True, stdin=subprocess.DEVNULL)
+    if process is None:
+        raise SpiceError(f"{deck} at {setting.name}: not started, because another run of its batch failed")
+    try:
+        stdout, stderr = process.communicate()
+    finally:
+        batch.finish(process)
+    output = stdout + stderr
     (folder / "run.log").write_text(output)
+    if batch.stopped:
+        raise SpiceError(f"{deck} at {setting.name}: stopped, because another run of its batch failed")
     bad = [line for line in output.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or bad:
-        detail = bad[0] if bad else f"exit status {result.returncode}"
-        raise SpiceError(f"{deck} at {setting.name}: {detail} (log in {folder / 'run.log'})")
+    if process.returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit status {process.returncode}"
+        raise SpiceError(f"{deck} at {setting.name}: {detail} (log in {folder / 'run.log'})", figures(output))
     return figures(output)
+
+
+def run_parallel(tasks, jobs, progress=None):
+    """Run (label, function) pairs on a pool of workers and return their results by label. The first failure, or an
+    interrupt, kills the batch's other ngspice runs and is raised."""
+    batch = Batch()
+
+    def call(function):
+        _batch.current = batch
+        try:
+            return function()
+        finally:
+            _batch.current = None
+
+    results = {}
+    pool = ThreadPoolExecutor(max_workers=max(1, jobs))
+    futures = {}
+    try:
+        futures = {pool.submit(call, function): label for label, function in tasks}
+        order = {future: index for index, future in enumerate(futures)}
+        pending = set(futures)
+        while pending:
+            done, pending = wait(pending, return_when=FIRST_EXCEPTION)
+            for future in sorted(done, key=order.get):
+                error = future.exception()
+                if error is not None:
+                    raise error
+                results[futures[future]] = future.result()
+                if progress is not None:
+                    progress.step(futures[future])
+    except BaseException:
+        batch.stop()
+        for future in futures:
+            future.cancel()
+        raise
+    finally:
+        pool.shutdown(wait=True)
+    return results

@@ -1,0 +1,307 @@
+import os
+import signal
+import subprocess
+import threading
+
+import pytest
+from conftest import ROOT
+
+from shoalfit import comparator, kickback, search, sizer, spice
+from shoalfit.comparator import EvaluationError
+from shoalfit.sizing import load_sizing
+from shoalfit.stage import load_stage
+
+STAGE = load_stage(ROOT / "stages" / "stage_1p5b_2msps.toml")
+GROUPS = load_sizing(ROOT / "sizing" / "comparator.toml")
+CORNERS = spice.corners()
+MARGINS = STAGE.margin_corners
+TAUS = {setting.name: 4e-9 for setting in CORNERS}
+T_PRE = 20e-9
+SHORTFALL = 0.1
+AREA_LIMIT = 1500 * (1 - SHORTFALL)
+
+# printed figures of a candidate that meets every constraint with room
+PRINTED = {
+    "candidate": {
+        "pair_id": 2.5e-6, "pair_gm": 50e-6, "load_id": 0.5e-6, "load_gm": 5e-6, "bleed_gm": 20e-6, "tail_vds": 0.3,
+        "tail_vdsat": 0.1, "az_g": 50e-6, "c_summing": 200e-15, "tau_comparator": 4e-9, "settled_fraction": 1.0,
+        "settling_time": 5e-9,
+    },
+    "transient": {"supply_ua": 8.0, "decision_ns": 30.0, "trip_mv": 125.4},
+    "noise": {"alpha": 0.48, "preamp_gain": 10.0, "noise_frozen_mv": 0.4, "noise_compare_mv": 0.3, "noise_mv": 0.5},
+}
+
+
+class Benches:
+    """Stands in for ngspice: records each run and prints PRINTED, changed at a corner by `at`."""
+
+    def __init__(self, at=None):
+        self.at = at or {}
+        self.runs = []
+        self.lock = threading.Lock()
+
+    def __call__(self, deck, setting, folder, netlist, **options):
+        kind = {"candidate.sp": "candidate", "transient.sp": "transient", "noise.sp": "noise"}[deck.name]
+        with self.lock:
+            self.runs.append((setting.name, kind))
+        change = self.at.get((setting.name, kind))
+        if isinstance(change, Exception):
+            raise change
+        return {**PRINTED[kind], **(change or {})}
+
+
+@pytest.fixture
+def benches(monkeypatch):
+    def install(at=None, area=1196.2):
+        found = Benches(at)
+        monkeypatch.setattr(comparator.spice, "run", found)
+        monkeypatch.setattr(comparator, "area_shortfall", lambda *arguments: SHORTFALL)
+        monkeypatch.setattr(comparator, "area_estimate", lambda *arguments: area)
+        monkeypatch.setattr(kickback, "read_waves", lambda path: None)
+        monkeypatch.setattr(kickback, "figures", lambda waves: {"kickback_mv": 0.5})
+        return found
+    return install
+
+
+def evaluate(folder):
+    return comparator.evaluate(GROUPS, T_PRE, STAGE, folder, CORNERS, TAUS, jobs=2, margins=MARGINS)
+
+
+def test_corners_and_margin_corners_of_the_files():
+    assert [setting.name for setting in CORNERS] == ["tt", "ss", "ff"]
+    assert [setting.name for setting in MARGINS] == ["ss_cold"]
+
+
+# stages of a candidate
+
+def test_area_past_its_limit_runs_nothing(tmp_path, benches):
+    found = benches(area=AREA_LIMIT * 1.001)
+    result = evaluate(tmp_path)
+    assert found.runs == []
+    assert [(constraint.key, constraint.met) for constraint in result.constraints] == [("area", False), ("unrun", False)]
+    assert comparator.worst(result.constraints, "unrun").value == 4
+    assert result.objective == comparator.UNRUN_SUPPLY_UA
+
+
+def test_area_just_inside_its_limit_runs_the_typical_corner_first(tmp_path, benches):
+    found = benches(area=AREA_LIMIT * 0.999)
+    result = evaluate(tmp_path)
+    assert result.feasible
+    assert sorted(found.runs[:3]) == [("tt", "candidate"), ("tt", "noise"), ("tt", "transient")]
+    assert sorted(found.runs[3:]) == sorted([(corner, kind) for corner in ("ss", "ff") for kind in ("candidate", "transient", "noise")]
+                                            + [("ss_cold", "candidate"), ("ss_cold", "transient")])
+
+
+def test_miss_at_the_typical_corner_leaves_the_others_unrun(tmp_path, benches):
+    found = benches({("tt", "transient"): {"supply_ua": 16.01}})
+    result = evaluate(tmp_path)
+    assert sorted(found.runs) == [("tt", "candidate"), ("tt", "noise"), ("tt", "transient")]
+    assert not comparator.worst(result.constraints, "supply_current").met
+    assert comparator.worst(result.constraints, "unrun").value == 3
+    assert result.objective == pytest.approx(16.01)
+
+
+def test_miss_at_ss_is_found_after_the_typical_corner(tmp_path, benches):
+    benches({("ss", "noise"): {"noise_mv": 0.801}})
+    result = evaluate(tmp_path)
+    noise = comparator.worst(result.constraints, "noise")
+    assert (noise.corner, noise.met) == ("ss", False)
+    assert "unrun" not in comparator.keys(result.constraints)
+
+
+def test_failed_run_is_the_reason_of_an_infeasible_candidate(tmp_path, benches):
+    benches({("tt", "noise"): spice.SpiceError("benches/noise.sp at tt: timestep too small")})
+    result = evaluate(tmp_path)
+    assert result.reason == "benches/noise.sp at tt: timestep too small"
+    assert not result.feasible
+
+
+def test_settling_noise_is_no_longer_a_constraint(tmp_path, benches):
+    benches()
+    assert "settling_noise" not in comparator.keys(evaluate(tmp_path).constraints)
+
+
+# working order at the margin corner
+
+def margin(tmp_path, benches, transient=None, candidate=None):
+    benches({("ss_cold", "transient"): transient, ("ss_cold", "candidate"): candidate})
+    result = evaluate(tmp_path)
+    return result, [constraint for constraint in result.constraints if constraint.corner == "ss_cold"]
+
+
+def test_margin_corner_holds_the_working_order_only(tmp_path, benches):
+    result, found = margin(tmp_path, benches)
+    assert [constraint.key for constraint in found] == ["diode_share", "tail_headroom", "decision_1mv", "trip_point"]
+    assert all(constraint.met for constraint in found)
+    # the margin corner's supply is not the objective
+    assert result.objective == pytest.approx(8.0)
+
+
+def test_wrong_decision_at_the_margin_corner_is_a_measured_miss(tmp_path, benches):
+    # the first cut on the schematic at ss_cold: trip 136.0 mV, the winning edge of instance B never comes
+    error = spice.SpiceError("benches/transient.sp at ss_cold: meas tran b_win ... failed!",
+                             {"p2_rise": 7.455e-7, "a_win": 7.72e-7, "trip_mv": 136.0, "supply_ua": 6.14})
+    result, found = margin(tmp_path, benches, transient=error)
+    assert result.reason is None
+    values = {constraint.key: (constraint.value, constraint.met) for constraint in found}
+    assert values["decision_1mv"] == (0.0, False)
+    assert values["trip_point"] == (pytest.approx(11.0), False)
+
+
+def test_margin_run_that_printed_no_trip_point_fails_the_candidate(tmp_path, benches):
+    result, found = margin(tmp_path, benches, transient=spice.SpiceError("benches/transient.sp at ss_cold: timestep too small"))
+    assert "timestep too small" in result.reason
+
+
+def test_trip_search_without_a_bracket_counts_as_the_search_range():
+    figures = {"load_id": 0.5e-6, "pair_id": 2.5e-6, "tail_vds": 0.3, "tail_vdsat": 0.1, "supply_ua": 6.0}
+    found = comparator.margin_constraints("ss_cold", figures, STAGE, comparator.spec_rows())
+    trip = comparator.worst(found, "trip_point")
+    assert (trip.value, trip.met) == (comparator.TRIP_RANGE_MV, False)
+
+
+@pytest.mark.parametrize("trip_mv, met", [(125 + 7.99, True), (125 + 8.01, False), (125 - 7.99, True), (125 - 8.01, False)])
+def test_trip_point_just_inside_and_past_the_offset_row(trip_mv, met):
+    figures = {"load_id": 0.5e-6, "pair_id": 2.5e-6, "tail_vds": 0.3, "tail_vdsat": 0.1, "trip_mv": trip_mv,
+               "decision_ns": 30.0}
+    found = comparator.margin_constraints("ss_cold", figures, STAGE, comparator.spec_rows())
+    assert comparator.worst(found, "trip_point").met is met
+
+
+@pytest.mark.parametrize("load_id, tail_vds, met", [(0.2501e-6, 0.1501, True), (0.2499e-6, 0.3, False), (0.5e-6, 0.1499, False)])
+def test_diode_share_and_tail_headroom_at_the_margin_corner(tmp_path, benches, load_id, tail_vds, met):
+    result, found = margin(tmp_path, benches, candidate={"load_id": load_id, "tail_vds": tail_vds})
+    assert all(constraint.met for constraint in found) is met
+
+
+# the batch of runs
+
+def test_first_failed_run_kills_the_others():
+    started = threading.Event()
+    codes = []
+
+    def sleeper():
+        process = spice._batch.current.start(["sleep", "60"], stdout=subprocess.DEVNULL)
+        started.set()
+        process.wait()
+        codes.append(process.returncode)
+        raise spice.SpiceError("stopped")
+
+    def failing():
+        started.wait()
+        raise spice.SpiceError("sim/x.sp at tt: timestep too small")
+
+    with pytest.raises(spice.SpiceError, match="timestep too small"):
+        spice.run_parallel([("sleep", sleeper), ("fail", failing)], 2)
+    assert codes == [-signal.SIGKILL]
+
+
+def test_sigterm_kills_the_runs_and_interrupts_the_search():
+    codes = []
+
+    def sleeper():
+        process = spice._batch.current.start(["sleep", "60"], stdout=subprocess.DEVNULL)
+        os.kill(os.getpid(), signal.SIGTERM)
+        process.wait()
+        codes.append(process.returncode)
+
+    with search.terminated_as_interrupt(), pytest.raises(search.Interrupted):
+        spice.run_parallel([("sleep", sleeper)], 1)
+    assert codes == [-signal.SIGKILL]
+
+
+def test_run_of_a_stopped_batch_is_not_started(tmp_path):
+    batch = spice.Batch()
+    batch.stop()
+    assert batch.start(["sleep", "60"]) is None
+
+
+# area against the drawn layouts
+
+def reordered(tmp_path, reverse):
+    import tomllib
+    text = comparator.AREA_DRAWN.read_text()
+    blocks = ["[[layout]]" + block for block in text.split("[[layout]]")[1:]]
+    path = tmp_path / "drawn.toml"
+    path.write_text("\n".join(reversed(blocks) if reverse else blocks))
+    assert len(tomllib.loads(path.read_text())["layout"]) == len(blocks)
+    return path
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_area_shortfall_is_the_largest_held_out_shortfall_in_either_order(tmp_path, reverse):
+    # area_lower_side10 drawn at 1556.5 um2, estimated at 1368.3 um2 from the other five layouts
+    assert comparator.area_shortfall(reordered(tmp_path, reverse)) == pytest.approx(0.1209, abs=1e-4)
+
+
+@pytest.mark.parametrize("errors, shortfall", [
+    ([0.10, 0.05], 0.0),
+    ([-0.05, -0.12, 0.3], 0.12),
+    ([0.3, -0.12, -0.05], 0.12),
+])
+def test_shortfall_counts_only_estimates_below_the_drawn_box(monkeypatch, errors, shortfall):
+    monkeypatch.setattr(comparator, "held_out_errors", lambda *arguments: errors)
+    assert comparator.area_shortfall() == pytest.approx(shortfall)
+
+
+BOX = 'sizing = "sizing/area_reference.toml"\nwidth_um = 31.385\nheight_um = 38.115\n'
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read"),
+    ("[[layout]\n", "cannot read"),
+    ("", "no \\[\\[layout\\]\\]"),
+    ('[[layout]]\nsizing = "sizing/area_reference.toml"\nwidth_um = 0\nheight_um = 38.1\n', "width_um must be a positive"),
+    ('[[layout]]\nsizing = "sizing/area_reference.toml"\nwidth_um = 31.4\nheight_um = "tall"\n', "height_um must be a positive"),
+    ('[[layout]]\nwidth_um = 31.4\nheight_um = 38.1\n', "sizing must name"),
+    ('[[layout]]\nsizing = "sizing/none.toml"\nwidth_um = 31.4\nheight_um = 38.1\n', "layout 0"),
+    ("[[layout]]\n" + BOX * 1 + ("\n[[layout]]\n" + BOX) * 3, "needs 5"),
+])
+def test_missing_or_garbled_drawn_layouts_fail(tmp_path, text, message):
+    path = tmp_path / "drawn.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(EvaluationError, match=message):
+        comparator.area_shortfall(path)
+
+
+def test_committed_drawn_layouts_hold_the_current_estimate_and_errors():
+    import tomllib
+    layouts = tomllib.loads(comparator.AREA_DRAWN.read_text())["layout"]
+    assert len(layouts) >= comparator.AREA_POINTS
+    for layout, held_out in zip(layouts, comparator.held_out_errors()):
+        text = comparator.render_netlist(comparator.read_template(comparator.TEMPLATE), load_sizing(ROOT / layout["sizing"]),
+                                         str(comparator.TEMPLATE), layout["sizing"])
+        assert comparator.area_estimate(text) == pytest.approx(layout["estimate_um2"], abs=0.05), layout["name"]
+        assert held_out == pytest.approx(layout["held_out_error"], abs=5e-5), layout["name"]
+        assert layout["width_um"] * layout["height_um"] == pytest.approx(layout["area_um2"], abs=0.05)
+
+
+def test_area_row_of_the_search_is_the_limit_less_the_shortfall(monkeypatch):
+    monkeypatch.setattr(comparator, "area_shortfall", lambda *arguments: 0.25)
+    area = next(row for row in comparator.spec_rows() if row.name == "area")
+    assert area.limit == pytest.approx(1125.0)
+    noise = next(row for row in comparator.spec_rows() if row.name == "noise")
+    assert noise.limit == pytest.approx(0.8)
+
+
+# progress line
+
+def test_progress_line_names_the_worst_miss_and_the_corners_not_run():
+    constraints = [comparator.Constraint("noise", "tt", 1.2, 0.8, "max", "mV"), comparator.unrun(3)]
+    outcome = search.Outcome(8.0, [constraint.violation for constraint in constraints], None,
+                             {"constraints": [sizer.as_record(constraint) for constraint in constraints]})
+    assert sizer.describe(4, outcome) == "trial 4: 1 missed, worst noise 1.2 mV at tt (limit 0.8 mV), 3 corners not run"
+
+
+# the margin corner on the real schematic
+
+def test_first_cut_decides_wrongly_at_ss_cold_on_its_schematic(tmp_path):
+    # shoalfit sim benches/transient.sp --corner ss_cold on the first cut at 39ba612: trip 136.0 mV, no winning edge of B
+    figures = comparator.margin_transient(tmp_path, MARGINS[0], ROOT / "build" / "netlist" / "comparator.spice", STAGE.clocks)
+    assert figures["trip_mv"] == pytest.approx(136.0, abs=0.5)
+    assert "decision_ns" not in figures
+    found = comparator.margin_constraints("ss_cold", {**figures, "load_id": 0.5e-6, "pair_id": 2.5e-6, "tail_vds": 0.3,
+                                                      "tail_vdsat": 0.1}, STAGE, comparator.spec_rows())
+    assert not comparator.worst(found, "decision_1mv").met
+    assert not comparator.worst(found, "trip_point").met
