@@ -113,7 +113,7 @@ The first cut was measured on its extracted netlist, and the plan was changed fo
    * - C4
      - Cband alone can not close the noise row at ss, because the settling-noise product is fixed by gm and α.
      - Cband, the tail current and t_pre are sized together by the search, which checks the settling-noise product.
-     - The sizing search checks at every corner that the preamplifier output is within 5% of its final value at the rise of lat (``settling``) and that the noise, with the compare part taken at a 5% settling time of exactly t_pre, stays within the noise row less its margin (``settling_noise``). ``tests/test_comparator.py``: ``test_settling_noise_product_against_t_pre`` and ``test_settling_time_is_where_the_output_reaches_95_percent``. Cband is not in the netlist template yet, so the search sizes the tail current and t_pre against the preamplifier's own output capacitance. The first cut meets the noise row on its extracted netlist without Cband (0.763 mV at ss), because the layout adds about 20 fF to each preamplifier output.
+     - The noise bench takes the compare part at the rise of lat with the preamplifier's own τ (row B2), so the ``noise`` constraint of the search measures the trade between settling and noise at every corner, and a shorter t_pre or a larger Cband shows in it directly. The separate ``settling_noise`` bound counted the shortfall of settling twice and was removed (row T4). The search also checks at every corner that the preamplifier output is within 5% of its final value at the rise of lat (``settling``). ``tests/test_noise_bench.py`` holds the factor against a second method and against a halved and a long t_pre, and ``tests/test_comparator.py``: ``test_settling_time_is_where_the_output_reaches_95_percent``. Cband is not in the netlist template yet, so the search sizes the tail current and t_pre against the preamplifier's own output capacitance.
    * - C5
      - The first cut was expected to miss the noise row at about 1.3 mV.
      - The row stays pending until it is met.
@@ -125,7 +125,7 @@ The first cut was measured on its extracted netlist, and the plan was changed fo
    * - C7
      - Corners taken only from the limits file drop ss at 1.60 V and -40 °C.
      - The stage file names margin corners that gate nothing.
-     - ``ss_cold`` in ``stages/stage_1p5b_2msps.toml``, validated by ``tests/test_stage.py`` and run through ``shoalfit sim --stage`` in ``tests/test_spice.py``. ``shoalfit size`` evaluates the winner, or the least-violating candidate, at ss_cold and prints it beside the worst corner of each constraint in its summary table, without gating on it (doc/sizing.rst).
+     - ``ss_cold`` in ``stages/stage_1p5b_2msps.toml``, validated by ``tests/test_stage.py`` and run through ``shoalfit sim --stage`` in ``tests/test_spice.py``. Since the search repairs, ``shoalfit size`` holds every candidate that passes tt to the working-order constraints at ss_cold (row T5), and the rows of the specification stay judged at tt, ss and ff only.
 
 Bench repairs at the signed-off first cut
 -----------------------------------------
@@ -177,3 +177,53 @@ A reading of the benches of the signed-off first cut found the faults below. Non
      - ``release:mdac-opamp`` is listed with its reason.
      - ``signoff/pending``.
 
+
+Search repairs
+--------------
+
+A reading of ``shoalfit size`` found that a resumed study was not the straight run that the documentation promised, that two workers repeated and broke each other's work, that two constraints could not decide what they were meant to, and that most of a candidate's cost bought nothing. Rows D4, D5, D1 and D10 of the plan's review name the same faults. The tests of T1 to T3 were run on the search of commit 39ba612 with the compatibility names they need added to it, and failed there as the rows say.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1 (D4)
+     - A trial stopped inside its run by Ctrl-C was told FAIL and counted against the budget, and differential evolution scored its point 1e6 for good. A trial left running by a killed worker was never run again, and a study killed in trial 0 never ran the first cut.
+     - high
+     - An interrupted trial (KeyboardInterrupt, or SIGTERM, which the search turns into an interrupt) is kept as interrupted, counted nowhere and queued again on resume. A trial left running by a worker of this machine whose process has ended is marked interrupted on the next start. Each trial's sampler is seeded from its position, the trial number less the interrupted trials before it, so the resumed study draws what a straight run would. A failed batch of runs or an interrupt kills the candidate's other ngspice processes.
+     - ``tests/test_search.py``: ``test_study_interrupted_inside_a_trial_resumes_as_a_straight_run`` (Ctrl-C and SIGTERM inside trial 6, each method) and ``test_trial_left_running_by_a_killed_worker_runs_again`` (SIGKILL inside trial 0 and trial 6, each method). On 39ba612 ten of these twelve cases failed (the two SIGKILL cases of differential evolution passed), and one SIGTERM case killed its pytest worker. ``tests/test_evaluation.py``: ``test_first_failed_run_kills_the_others``, ``test_sigterm_kills_the_runs_and_interrupts_the_search``.
+   * - T2 (D4, D10)
+     - Two workers on one study repeated 10 of 21 candidates with differential evolution, both queued the start point, and both confirmed the same candidates in one ``trial_N_mismatch`` folder, which each deleted while the other ran in it. The test of two workers asserted unique trial numbers, which Optuna always gives.
+     - high
+     - Trial numbers are unique, so the samplers of two workers are always seeded apart. A grid point that a lower-numbered trial holds (complete, failed with a reason, running or queued) is not run again, and the trial is kept as a repeat that is not counted. Differential evolution workers claim a worker number and walk from a seed of their own. The MDAC time constants and each confirmation run once per study under a claim in the storage, and every run folder belongs to one trial.
+     - ``test_two_workers_never_run_a_candidate_twice`` counts repeated parameter sets, lost or failed trials and run folders over two worker processes, for each method, on SQLite and on PostgreSQL. On 39ba612 it found 4 to 8 repeats for each method on SQLite, and on PostgreSQL for TPE and differential evolution (random search repeated none in that run).
+   * - T3
+     - The README said that a PostgreSQL URL lets several machines share a study, and nothing tested it.
+     - medium
+     - ``tests/postgres.sh`` starts a throw-away cluster on a socket in a temporary folder, as ``nobody`` under root. ``.ci/run`` installs PostgreSQL from Debian's packages when it is missing, starts one server for the tests and stops it at the end. psycopg is the driver, and a server that does not start fails the tests.
+     - ``tests/test_postgres.py`` and the PostgreSQL cases of ``test_two_workers_never_run_a_candidate_twice``.
+   * - T4 (D5)
+     - ``settling_noise`` could fail only when ``noise`` or ``settling`` failed, and its violation shrank as 1/t_pre, which pulled the search to long t_pre. The area constraint was the limit less the 20% extraction margin, which extraction does not need, and the first cut sat at it.
+     - medium
+     - ``settling_noise`` is removed. The area is estimated from an outline model fitted to six layouts that the layout script drew, and is held to the area row less the estimate's largest shortfall below a drawn box with that layout left out of the fit (12.1%, so 1318.6 µm²).
+     - ``tests/test_evaluation.py``: the area tests, with the committed ``sizing/area_drawn.toml`` held against the current estimate. ``tests/test_comparator.py``: ``test_fit_recovers_the_outline_of_its_points``, ``test_outline_is_the_larger_of_the_rows_and_the_capacitor_block``.
+   * - T5 (D1)
+     - At ss, 1.60 V and -40 °C the first cut's tail leaves saturation and the comparator decides wrongly at 1 mV, and the search did not look there.
+     - high
+     - Every candidate that passes tt is run at the margin corners of the stage file with the candidate deck and the transient bench, and held to a diode share of 0.1, 50 mV of tail headroom, a correct decision at 1 mV and a trip point within 8 mV of the threshold. A wrong decision is a measured miss, not a failed run.
+     - ``tests/test_evaluation.py``: ``test_wrong_decision_at_the_margin_corner_is_a_measured_miss`` and the limits of each working-order constraint.
+   * - T6
+     - A candidate was nine ngspice runs, about 90 CPU-seconds, whatever its first figures showed, and went on after a run failed. The best candidates were confirmed over mismatch samples even when infeasible.
+     - medium
+     - The area is checked before any run, tt runs first, and ss, ff and the margin corners run only when every constraint at tt is met. A failed run kills the candidate's other runs. Only feasible candidates are confirmed, and the MDAC time constants run once per study. One pool of runs, ``spice.run_parallel``, serves the aperture study and the search, and t_pre reaches every deck through ``Clocks.with_t_pre`` alone since the bench repairs.
+     - ``tests/test_evaluation.py``: the stage tests. The same 30 random candidates ran at 151.8 candidates per hour at 39ba612 and 1543.7 after the repairs, 10.2 times as many, side by side (doc/sizing.rst, Cost per candidate).
+   * - T7
+     - Tests of the offset model and the constraints computed their expected values with the product's own expressions, and the ε sign test needed a negative time constant.
+     - low
+     - Each expected value is a typed figure with its hand calculation, or a figure typed from a simulation, tight enough to catch a factor of 2.
+     - ``tests/test_offset_model.py`` and ``tests/test_comparator.py``.

@@ -1,7 +1,7 @@
 Sizing search
 =============
 
-``shoalfit size`` sizes the comparator for a stage. It draws the sizes of the variables in ``sizing/comparator.space.toml``, keeps every other size of ``sizing/comparator.toml``, renders the candidate's netlist from ``cells/comparator.spice.in`` and simulates it on the schematic at the three corners of ``signoff/comparator.limits.toml``. A candidate is feasible when it meets every binding row of the specification less a 20% margin, so that extraction has room, and every constraint that the stage and the paper's equations put on the comparator. The best candidates are then run over 10 fixed-seed mismatch samples of the offset bench. The tool never judges sign-off, which ``signoff run`` does on the extracted layout.
+``shoalfit size`` sizes the comparator for a stage. It draws the sizes of the variables in ``sizing/comparator.space.toml``, keeps every other size of ``sizing/comparator.toml``, renders the candidate's netlist from ``cells/comparator.spice.in`` and simulates it on the schematic at the three corners of ``signoff/comparator.limits.toml``. A candidate is feasible when it meets every binding row of the specification less a 20% margin, so that extraction has room, and every constraint that the stage and the paper's equations put on the comparator. The best feasible candidates are then run over 10 fixed-seed mismatch samples of the offset bench. The tool never judges sign-off, which ``signoff run`` does on the extracted layout.
 
 ::
 
@@ -71,7 +71,7 @@ Cband is not in the netlist template yet, so it is not a variable. It comes with
 Evaluation of a candidate
 -------------------------
 
-Each candidate is rendered into ``build/study/STUDY/trial_N/`` and three decks run at each corner, each in its own folder with one ngspice thread and the kit's ngspice settings:
+Each candidate is rendered into ``build/study/STUDY/trial_N/``, and three decks run at each corner, each in its own folder with one ngspice thread and the kit's ngspice settings:
 
 .. list-table::
    :header-rows: 1
@@ -81,18 +81,38 @@ Each candidate is rendered into ``build/study/STUDY/trial_N/`` and three decks r
    * - ``sim/candidate.sp``
      - Operating point in track of the flattened netlist with a 0 V source between each summing node and its auto-zero switches: currents and gm of pair, diode load and bleed, Vds and Vdsat of the tail, conductance of the auto-zero and input gates. A ``.ac`` at 1 MHz of the differential input, whose first moment Re(Y)/(ω Im(Y)) of the charge through the auto-zero switches is the comparator's sampling time constant, the τ of the step in the aperture study. A ``.ac`` of the summing nodes, whose Im(Y)/ω is C_X. A transient of one period with lat held low and the input 10 mV past the threshold, which gives the preamplifier output at the rise of lat over its value at the end of p2, and the time from the rise of p2 at which it last crosses 95% of that value.
    * - ``benches/transient.sp``
-     - supply_ua, decision_ns, and kickback_mv from the waveforms
+     - supply_ua, decision_ns, trip_mv, and kickback_mv from the waveforms
    * - ``benches/noise.sp``
      - noise_mv with its frozen and compare parts, the compare part taken at the rise of lat, α and the preamplifier gain
 
 Every deck includes the clock timing of ``benches/clocks.sp``, and each run of a candidate takes that timing with the candidate's t_pre in its place.
 
-The MDAC's time constant Cs (R_SWG + R_SWI) is taken once per corner from ``sim/aperture_switch.sp``. The runs of a candidate go to ``--jobs`` workers at once. A run that fails, a deck that prints too little, or a figure that is not finite makes the candidate infeasible, and the trial is kept in the study as failed with the reason, such as the measure that failed. Trials are run one after another, so that a seed gives the same trials whatever the number of workers.
+A candidate is evaluated in three steps, and each step runs only when every constraint of the steps before it is met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Runs
+     - Constraints
+   * - area
+     - none
+     - ``area``, from the estimate below
+   * - typical corner
+     - the three decks at tt
+     - every constraint at tt
+   * - other corners
+     - the three decks at ss and ff, and the candidate deck and the transient bench at each margin corner of the stage file (ss_cold)
+     - every constraint at ss and ff, and the working order at the margin corners
+
+A candidate stopped after a step keeps the constraints of the steps that ran, and the corners left unrun count as the constraint ``unrun``, whose violation is their number (4 after the area, 3 after tt). A candidate that goes further therefore ranks ahead of one stopped earlier unless its own violations are larger. The objective of a candidate stopped by its area, which has no supply figure, is 1000 µA.
+
+The runs of a step go to ``--jobs`` workers at once. A run that fails, a deck that prints too little, or a figure that is not finite makes the candidate infeasible, kills the step's other ngspice runs, and keeps the trial in the study as failed with the reason, such as the measure that failed. At a margin corner a wrong decision is measured rather than failed: the transient bench then prints its trip point and no decision time, and ``decision_1mv`` is missed. The MDAC's time constant Cs (R_SWG + R_SWI) is taken once per study from ``sim/aperture_switch.sp`` at each corner and kept in the study.
 
 Constraints
 -----------
 
-Every constraint except ε and the area is evaluated at every corner, and the summary shows the worst corner of each. Unlike the aperture study, the search runs the comparator's MIM capacitors at the capacitor corner of ss and ff, so its ε at those corners differs from the study's.
+Every constraint except ε and the area is evaluated at every corner of the limits file, and the summary shows the worst corner of each. Unlike the aperture study, the search runs the comparator's MIM capacitors at the capacitor corner of ss and ff, so its ε at those corners differs from the study's.
 
 .. list-table::
    :header-rows: 1
@@ -107,8 +127,8 @@ Every constraint except ε and the area is evaluated at every corner, and the su
      - 8 mV
      - three times the offset model's sigma at the pins
    * - ``area``
-     - 1200 µm²
-     - the area estimate below
+     - 1318.6 µm²
+     - the area estimate below, against 1500 µm² less the estimate's largest held-out shortfall
    * - ``comparator_share``
      - 50 mV
      - 3 sigma offset (model), three times the rms noise, and the kickback, against the stage's share for the comparator
@@ -133,13 +153,26 @@ Every constraint except ε and the area is evaluated at every corner, and the su
    * - ``settling``
      - at least 0.95
      - the preamplifier output at the rise of lat over its final value
-   * - ``settling_noise``
-     - 0.8 mV
-     - sqrt(frozen² + t_5% compare²/t_pre): the noise if the compare part were filtered to settle in exactly t_pre, because the product of settling time and compare-noise power is fixed by gm and α
 
-Since the noise bench takes the compare part at the rise of lat, ``settling_noise`` counts the shortfall of settling twice and is stricter than the plan intends. It is removed with the repairs of the search, which follow the bench repairs.
+At each margin corner of the stage file a candidate must keep working, and the rows of the specification are not judged there:
 
-α is not a constraint of its own. The noise bench measures it, and the offset model, the noise and the settling-noise product are referred to the pins with it. The kickback figure of the schematic is small (0.02 mV for the first cut), because the kick at the sampling edge comes from the layout's p1e_d route.
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Limit
+     - From
+   * - ``diode_share``, ``tail_headroom``
+     - at least 0.1, at least 50 mV
+     - the candidate deck, as at the specification's corners
+   * - ``decision_1mv``
+     - 1
+     - 1 when both instances of the transient bench decide their 1 mV input correctly, 0 otherwise
+   * - ``trip_point``
+     - 8 mV
+     - the distance of the transient bench's trip point from the 125 mV threshold, against the offset row less its margin; 500 mV, the edge of the trip search, when the search finds no trip point
+
+α is not a constraint of its own. The noise bench measures it, and the offset model and the noise are referred to the pins with it. The compare part of the noise is taken at the rise of lat with the preamplifier's measured τ (doc/benches.rst), so the ``noise`` constraint itself weighs a shorter t_pre or a wider band against the noise. The kickback figure of the schematic is small (0.02 mV for the first cut), because the kick at the sampling edge comes from the layout's p1e_d route.
 
 Offset model
 ------------
@@ -157,24 +190,98 @@ The model is checked against a simulated trip shift in ``tests/test_offset_model
 Mismatch confirmation
 ---------------------
 
-The best candidates (three by default, ``--confirm``) are run over 10 fixed-seed samples (``--samples``) at tt, with the offset bench at the candidate's t_pre and ``sim/candidate.sp``. Each sample writes out the kit's process section with ``MC_MM_SWITCH=1`` and ``.option seed=N``, so every device gets the kit's own mismatch. The mean ± 3 sigma of the samples must lie within ±8 mV, and the diode share of every sample must stay at 0.1 or above. The winner is the best feasible candidate whose samples pass.
+The best feasible candidates (three by default, ``--confirm``) are run over 10 fixed-seed samples (``--samples``) at tt, with the offset bench at the candidate's t_pre and ``sim/candidate.sp``. Each sample writes out the kit's process section with ``MC_MM_SWITCH=1`` and ``.option seed=N``, so every device gets the kit's own mismatch. The mean ± 3 sigma of the samples must lie within ±8 mV, and the diode share of every sample must stay at 0.1 or above. The winner is the best feasible candidate whose samples pass. A confirmation runs once for the study and is kept in it, whichever worker reaches it first.
 
 Area estimate
 -------------
 
-The area is estimated from the first cut's drawn outline, 31.26 µm by 37.99 µm with a bounding box of 1196.2 µm² (``make signoff`` at commit 8b92389), whose sizing is kept in ``sizing/area_reference.toml``. Both sides are scaled with the square root of the transistor footprint, each finger counted as (wf + 0.5 µm) by (l + 0.8 µm), and both grow by twice the growth of the capacitor side, because the four capacitors form a two-by-two block across the cell. Four capacitors of 10 µm in place of 7 µm give 1651 µm². The estimate gates the search only. The drawn layout of the resize is what signoff judges.
+The area is the bounding box of the drawn cell, which extraction does not change, so the search holds it before any run. The outline is estimated from four quantities of the netlist: the finger run (every transistor finger counted as l + 0.8 µm), the mean finger height (wf + 0.5 µm, weighted by the finger run), and the width and length of the largest capacitor. The width is the larger of the device rows, a fixed ratio times the finger run, and the two-by-two capacitor block, two capacitor widths plus a fixed margin. The height is a least-squares fit to the finger height and the capacitor length. The three parts are fitted to the layouts in ``sizing/area_drawn.toml``, which ``sizing/area_drawn.py`` draws with ``make layout`` in a clone of the project, one sizing each, and measures as KLayout reads the GDS, the figure that signoff reports. The block margin is the narrowest drawn outline less two capacitor widths (17.385 µm), and the row ratio is the largest ratio of width to finger run among the layouts that the block does not set (0.367).
+
+The estimate's error is measured on every drawn layout with that layout left out of the fit, and the search holds the estimate to the area row less the largest shortfall below a drawn box, 12.1%, which gives 1318.6 µm². An estimate above the drawn box only rejects candidates that would fit, so it does not tighten the limit. The layouts of ``.venv/bin/python sizing/area_drawn.py`` at commit 7ea4765:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Drawn
+     - Estimate
+     - Error
+     - Error, left out of the fit
+   * - first cut (``sizing/area_reference.toml``)
+     - 31.385 × 38.115 µm, 1196.2 µm²
+     - 1279.0 µm²
+     - +6.9%
+     - +7.8%
+   * - mis-sized pair fault
+     - 31.385 × 38.115 µm, 1196.2 µm²
+     - 1200.2 µm²
+     - +0.3%
+     - +0.4%
+   * - every range at its upper end, side 10 µm
+     - 46.805 × 56.105 µm, 2626.0 µm²
+     - 2690.9 µm²
+     - +2.5%
+     - +9.8%
+   * - every range at its upper end, side 5 µm
+     - 46.805 × 51.440 µm, 2407.6 µm²
+     - 2326.1 µm²
+     - -3.4%
+     - -12.0%
+   * - every range at its lower end, side 10 µm
+     - 37.385 × 41.635 µm, 1556.5 µm²
+     - 1483.3 µm²
+     - -4.7%
+     - -12.1%
+   * - lower ends with the finger counts at their upper end, side 5 µm
+     - 37.605 × 31.155 µm, 1171.6 µm²
+     - 1242.7 µm²
+     - +6.1%
+     - +9.2%
+
+The earlier estimate, the first cut's outline scaled with the root of the transistor footprint and grown with the capacitor side, was exact at the first cut by construction and 40% short at the lower ends with 10 µm capacitors, whose outline the capacitor block sets, and 69% over at the upper ends. Two sizings of the list could not be drawn, so they are not points of the fit. At the lower ends with 5 µm capacitors the layout script stops with ``no room for a column between channels 0 and 2``, and ``tests/cases/sizing_large_output.toml`` stops because Magic writes a small latch-tail cell in 10 nm units without a ``magscale`` line, which ``read_cell`` in ``layout/cells.tcl`` reads as 5 nm units. The layout script therefore can not draw every point of the space, which the drawing of a winner will meet. The estimate gates the search only, and the drawn layout of the resize is what signoff judges.
 
 Search
 ------
 
-``--method tpe`` uses Optuna's TPE sampler, whose first 10 trials are drawn at random, and which then favours feasible candidates and, among infeasible ones, those with the smallest summed violation (each violation being the excess over the limit as a fraction of the limit). ``--method random`` is Optuna's random sampler, the baseline, and ``--method de`` is SciPy's differential evolution over the grid indices of the variables, with a population of one member per variable and the objective penalised by the violations. The three run the same budget (``--trials``) from the same ``--seed``. A new study starts at the sizing file's own point with the t_pre of ``benches/clocks.sp``, the analytic first cut. TPE's random startup trials are the random search's trials of the same numbers, because each trial's sampler is seeded from the seed and the trial number. The objective is the worst supply current over the corners.
+``--method tpe`` uses Optuna's TPE sampler, whose first 10 trials are drawn at random, and which then favours feasible candidates and, among infeasible ones, those with the smallest summed violation (each violation being the excess over the limit as a fraction of the limit). ``--method random`` is Optuna's random sampler, the baseline, and ``--method de`` is SciPy's differential evolution over the grid indices of the variables, with a population of one member per variable and the objective penalised by the violations. The three run the same budget (``--trials``) from the same ``--seed``. A new study starts at the sizing file's own point with the t_pre of ``benches/clocks.sp``, the analytic first cut. TPE's random startup trials are the random search's trials of the same numbers, because each trial's sampler is seeded from the seed and the trial's position. The objective is the worst supply current over the corners of the limits file.
 
-The study is kept in an Optuna storage (SQLite in ``build/study/comparator.db`` by default) after every trial. A search that is started again with the same ``--study`` resumes where it stopped, and ``tests/test_search.py`` shows that a study stopped after 6 trials and resumed to 14 holds the same trials, and the same best one, as one run straight through, for each method, on a small space with a cheap bench. A study that was run with another method or seed is refused. Two worker processes can share one study, and a PostgreSQL URL lets several machines share it (README).
+The study is kept in an Optuna storage (SQLite in ``build/study/comparator.db`` by default) after every trial. A search that is started again with the same ``--study`` resumes where it stopped. A study that was run with another method or seed is refused. Each trial's sampler is seeded from the seed and the trial's position, its number less the interrupted trials before it, so a resumed study draws the same candidates as a straight run.
+
+A trial stopped inside its run, by Ctrl-C or by SIGTERM, is kept as interrupted. Its ngspice runs are killed, it is not counted against ``--trials``, and its candidate is queued to run first when the study is started again. A trial left running by a worker of the same machine whose process has ended, after SIGKILL or a crash, is marked interrupted in the same way when the next worker starts. A trial left running by a worker on another machine can not be judged from here, so it stays running, holds its grid point and takes one trial of the budget. ``tests/test_search.py`` stops a study inside trial 6 with each signal, and kills a worker inside trial 0 and trial 6, for each method, and the resumed study runs the same candidates in the same order, and finds the same best one, as a straight run.
+
+Several workers share one study when they are given the same ``--study`` and storage, on one machine through the SQLite file or on several through a PostgreSQL database (README). Every trial has its own number and run folder, so two workers that ask at the same time draw with different seeds. A candidate whose grid point a lower-numbered trial already holds, complete, failed with its reason, running or queued, is not run again, and the trial is kept as a repeat, which is not counted. Differential evolution workers each claim a worker number in the storage, and every worker after the first walks from a seed of its own. The MDAC's time constants and each confirmation run once per study under a claim in the storage, while the other workers wait for the result. Each worker runs trials until the trials run or running reach ``--trials``, so the last ones may run one trial more each. Which worker draws which trial depends on timing, so a study run by several workers is not reproducible trial by trial. ``tests/test_search.py`` runs two worker processes on one study, on SQLite and on a throw-away PostgreSQL server, for each method, and finds no repeated candidate, no lost or failed trial, and one run folder for each trial.
+
+Cost per candidate
+------------------
+
+The same random search was run before and after the search repairs, side by side on one 8-core machine (2026-12-20, 18:43 UTC), each pinned to three cores with ``taskset`` and started together::
+
+    shoalfit size stages/stage_1p5b_2msps.toml --method random --seed 1 --trials 30 --confirm 0 --jobs 3
+
+Both studies drew the same 30 candidates. The time is taken from the start of the first trial to the end of the last in each study.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Runs of a candidate
+     - Time for 30 candidates
+     - Candidates per hour
+   * - 39ba612, before
+     - 9 at tt, ss and ff, each to its end
+     - 711.5 s
+     - 151.8
+   * - 7ea4765, after
+     - none for 27 candidates past the area limit, 3 at tt for the other 3, which missed there
+     - 70.0 s
+     - 1543.7
+
+The search repairs run 10.2 times as many candidates per hour on this draw. Most of the gain is the area check, which costs no run: 27 of the 30 random candidates exceed 1318.6 µm², while every one of them was simulated at three corners before. The three candidates that ran, the first cut among them, missed a constraint at tt and were not run at ss and ff. A draw with fewer large candidates, such as TPE's after its first trials, gains less.
 
 Output
 ------
 
-A progress line is printed for each trial. The summary gives the number of trials, the failed ones with their reasons, the trial at which the first feasible candidate was found, and a table of the winner (or, without one, of the candidate with the least violation) against every constraint, with its worst corner, its limit, and the margin corner ss_cold of the stage file beside it, which gates nothing. The optimisation history and the parameter importances are written as ``build/study/STUDY_history.png`` and ``STUDY_importance.png``. The winner's sizes are written to ``build/study/STUDY.toml``, whose first comment names the study, the storage and the trial, and whose second gives the t_pre that ``benches/clocks.sp`` must then hold. ``--write`` copies it over ``sizing/comparator.toml``.
+A progress line is printed for each trial, with its worst miss and the corners it left unrun. The summary gives the number of trials, the failed ones with their reasons, the trial at which the first feasible candidate was found, and a table of the winner (or, without one, of the candidate with the least violation) against every constraint, with its worst corner (ss_cold for the working order where that is worst) and its limit, and the corners left unrun when it stopped early. The optimisation history and the parameter importances are written as ``build/study/STUDY_history.png`` and ``STUDY_importance.png``. The winner's sizes are written to ``build/study/STUDY.toml``, whose first comment names the study, the storage and the trial, and whose second gives the t_pre that ``benches/clocks.sp`` must then hold. ``--write`` copies it over ``sizing/comparator.toml``.
 
 Results
 -------
@@ -275,7 +382,7 @@ TPE and random search drew the same trials 0 to 10 (the first cut and the startu
      - ss
      - at least 0.95
      - yes
-   * - settling_noise
+   * - settling_noise (removed since)
      - 0.756 mV
      - ss
      - at most 0.8 mV
