@@ -2,6 +2,7 @@ import os
 import signal
 import subprocess
 import threading
+import time
 
 import pytest
 from conftest import ROOT
@@ -197,17 +198,22 @@ def test_first_failed_run_kills_the_others():
 
 
 def test_sigterm_kills_the_runs_and_interrupts_the_search():
-    codes = []
+    started = []
 
     def sleeper():
-        process = spice._batch.current.start(["sleep", "60"], stdout=subprocess.DEVNULL)
+        started.append(spice._batch.current.start(["sleep", "60"], stdout=subprocess.DEVNULL))
         os.kill(os.getpid(), signal.SIGTERM)
-        process.wait()
-        codes.append(process.returncode)
+        started[0].wait()
 
     with search.terminated_as_interrupt(), pytest.raises(search.Interrupted):
         spice.run_parallel([("sleep", sleeper)], 1)
-    assert codes == [-signal.SIGKILL]
+    # the interrupt can reach the main thread while it still starts the pool's thread, which the pool then does not
+    # join, so the killed process is polled for here
+    for poll in range(100):
+        if started[0].poll() is not None:
+            break
+        time.sleep(0.05)
+    assert started[0].returncode == -signal.SIGKILL
 
 
 def test_run_of_a_stopped_batch_is_not_started(tmp_path):
