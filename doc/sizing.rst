@@ -128,7 +128,7 @@ Every constraint except ε and the area is evaluated at every corner of the limi
      - three times the offset model's sigma at the pins
    * - ``area``
      - 1318.6 µm²
-     - the area estimate below, against 1500 µm² less the estimate's largest held-out shortfall
+     - the area estimate below, against 1500 µm² less the estimate's largest shortfall below a drawn box with that layout left out of the fit
    * - ``comparator_share``
      - 50 mV
      - 3 sigma offset (model), three times the rms noise, and the kickback, against the stage's share for the comparator

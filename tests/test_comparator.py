@@ -154,8 +154,8 @@ def test_violation_is_a_fraction_of_the_limit():
 # limits file
 
 def test_spec_rows_carry_the_margin_and_leave_the_stretch_row():
-    # the area row is 1500 um2 less the largest held-out shortfall of sizing/area_drawn.toml, 12.09% at
-    # area_lower_side10, which extraction does not change: 1500 x 0.8791 = 1318.6 um2
+    # the area row is 1500 um2 less the estimate's largest shortfall with each drawn layout left out of the fit,
+    # 12.09% at area_lower_side10, because extraction does not change the area: 1500 x 0.8791 = 1318.6 um2
     limits = {row.name: row.limit for row in ROWS}
     assert limits == pytest.approx({"supply_current": 16.0, "offset_3sigma": 8.0, "noise": 0.8,
                                     "decision_time": 40.0, "kickback": 1.6, "area": 1318.6}, abs=0.1)
