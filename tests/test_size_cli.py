@@ -110,3 +110,34 @@ def test_sigterm_inside_a_trial_leaves_it_to_run_again(tmp_path):
     study = search.load(search.open_storage(search.storage_url(None, folder)), "s", "tpe", 1)
     assert [(trial.number, search.interrupted(trial)) for trial in study.trials] == [(0, True)]
     assert search.counted(study) == []
+
+
+def test_only_feasible_candidates_are_confirmed_and_the_winner_is_written(tmp_path, monkeypatch, capsys):
+    from shoalfit import comparator
+
+    def evaluate(groups, t_pre, stage, folder, corners, tau_mdac, jobs, limits, margins=()):
+        # a candidate is feasible when its t_pre is an even number of nanoseconds
+        met = round(t_pre * 1e9) % 2 == 0
+        constraint = comparator.Constraint("noise", "tt", 0.7 if met else 0.9, 0.8, "max", "mV")
+        result = comparator.Evaluation(figures={"tt": {"supply_ua": 8.0 + t_pre * 1e8, "area_um2": 1200.0}},
+                                       constraints=[constraint])
+        return result
+
+    confirmed = []
+
+    def confirm(groups, t_pre, stage, folder, samples, jobs):
+        confirmed.append(round(t_pre * 1e9))
+        return comparator.Confirmation([1.0, -1.0, 0.5], [0.2, 0.2, 0.2], 8.0)
+
+    monkeypatch.setattr(comparator, "evaluate", evaluate)
+    monkeypatch.setattr(comparator, "confirm", confirm)
+    monkeypatch.setattr(comparator, "mdac_time_constants", lambda *arguments: {"tt": 4e-9, "ss": 4e-9, "ff": 4e-9})
+    assert size(tmp_path, str(STAGE), "--method", "random", "--trials", "8", "--confirm", "3", "--samples", "3",
+                "--study", "s") == 0
+    captured = capsys.readouterr()
+    out = captured.out + captured.err
+    assert ": feasible" in out and "1 missed" in out
+    assert confirmed and all(t_pre % 2 == 0 for t_pre in confirmed)
+    assert len(confirmed) <= 3
+    assert "winner: trial" in out
+    assert (tmp_path / "study" / "s.toml").is_file()

@@ -172,6 +172,8 @@ def main(arguments, out=None):
         low, high = confirmation.spread_mv
         print(f"mismatch samples: {len(confirmation.offsets_mv)}, offset mean {confirmation.mean_mv:+.3f} mV, "
               f"3 sigma {low:+.3f} to {high:+.3f} mV", file=out)
+    elif shown.feasible:
+        print(f"mismatch samples: none, because --confirm {arguments.confirm} reaches no further", file=out)
     else:
         print("mismatch samples: none, because only feasible candidates are confirmed", file=out)
     for line in summary_table(constraints):
