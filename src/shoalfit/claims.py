@@ -46,7 +46,7 @@ def claim(storage, study, key, owner, dead=lambda owner: False):
             held = holder(storage, study, key)
             if held is None:
                 continue
-            if held == json.loads(text):
+            if held == owner:
                 return True
             if not dead(held):
                 return False

@@ -26,7 +26,6 @@ OFFSET_BENCH = ROOT / "benches" / "offset.sp"
 # the drawn first cut: its sizing, its bounding box and its LEF outline, from make signoff at 8b92389
 AREA_DRAWN = ROOT / "sizing" / "area_drawn.toml"
 AREA_REFERENCE_SIZING = ROOT / "sizing" / "area_reference.toml"
-AREA_REFERENCE_UM2 = 1196.2
 AREA_REFERENCE_BOX = (31.385, 38.115)
 AREA_POINTS = 5
 
@@ -149,17 +148,21 @@ def timing_with(t_pre, base=None):
         raise EvaluationError(str(error)) from None
 
 
+def instances(netlist_text):
+    """The kind (nfet_01v8, pfet_01v8 or cap_mim_m3_1) and the sizes of every device instance of a netlist."""
+    for line in netlist_text.splitlines():
+        match = DEVICE.search(line)
+        if match and line.lstrip().lower().startswith("x"):
+            yield match.group(1), {key: float(value) for key, value in SIZE.findall(match.group(2))}
+
+
 def footprints(netlist_text):
     """Transistor and capacitor footprints in um2, and the number of capacitors: each finger (wf + 0.5) by (l + 0.8),
     each capacitor (w + 1) by (l + 1)."""
     devices = capacitors = 0.0
     count = 0
-    for line in netlist_text.splitlines():
-        match = DEVICE.search(line)
-        if not match or not line.lstrip().lower().startswith("x"):
-            continue
-        sizes = {key: float(value) for key, value in SIZE.findall(match.group(2))}
-        if match.group(1) == "cap_mim_m3_1":
+    for kind, sizes in instances(netlist_text):
+        if kind == "cap_mim_m3_1":
             capacitors += (sizes["w"] + 1.0) * (sizes["l"] + 1.0)
             count += 1
         else:
@@ -172,12 +175,7 @@ def footprints(netlist_text):
 
 def capacitor_sides(netlist_text):
     """The largest capacitor width and length in um."""
-    sides = []
-    for line in netlist_text.splitlines():
-        match = DEVICE.search(line)
-        if match and match.group(1) == "cap_mim_m3_1" and line.lstrip().lower().startswith("x"):
-            sizes = {key: float(value) for key, value in SIZE.findall(match.group(2))}
-            sides.append((sizes["w"], sizes["l"]))
+    sides = [(sizes["w"], sizes["l"]) for kind, sizes in instances(netlist_text) if kind == "cap_mim_m3_1"]
     if not sides:
         raise EvaluationError("the netlist holds no capacitor to estimate the area from")
     return max(width for width, length in sides), max(length for width, length in sides)
@@ -185,13 +183,8 @@ def capacitor_sides(netlist_text):
 
 def finger_run(netlist_text):
     """The summed pitch of every transistor finger, l + 0.8 um each, which sets the length of the device rows."""
-    run = 0.0
-    for line in netlist_text.splitlines():
-        match = DEVICE.search(line)
-        if match and match.group(1) != "cap_mim_m3_1" and line.lstrip().lower().startswith("x"):
-            sizes = {key: float(value) for key, value in SIZE.findall(match.group(2))}
-            run += sizes.get("nf", 1.0) * (sizes["l"] + 0.8)
-    return run
+    return sum(sizes.get("nf", 1.0) * (sizes["l"] + 0.8) for kind, sizes in instances(netlist_text)
+               if kind != "cap_mim_m3_1")
 
 
 @dataclass(frozen=True)

@@ -227,6 +227,10 @@ def grid_point(variables, params):
     return snap(variables, params)
 
 
+def is_held(study, variables, point):
+    return any(holds(trial) and grid_point(variables, params_of(trial)) == point for trial in study.get_trials(deepcopy=False))
+
+
 def counted(study):
     """Trials that ran to an outcome; interrupted trials and repeats of a held grid point are not counted."""
     return [trial for trial in study.get_trials(deepcopy=False) if evaluated(trial)]
@@ -283,13 +287,10 @@ def recover(study, variables, queue=True):
                 pass
     if not queue:
         return
-    trials = study.get_trials(deepcopy=False)
-    held = [grid_point(variables, params_of(trial)) for trial in trials if holds(trial)]
-    for trial in sorted(trials, key=lambda trial: trial.number):
+    for trial in sorted(study.get_trials(deepcopy=False), key=lambda trial: trial.number):
         point = grid_point(variables, trial.params) if interrupted(trial) else None
-        if point is not None and point not in held:
+        if point is not None and not is_held(study, variables, point):
             study.enqueue_trial(point, skip_if_exists=False)
-            held.append(point)
 
 
 def ask_at(study, variables, params):
@@ -350,7 +351,7 @@ def awaited_outcome(storage, name, method, seed, variables, values):
         outcome = cached_outcome(study, variables, values)
         if outcome is not None:
             return outcome
-        if not any(holds(trial) and grid_point(variables, params_of(trial)) == values for trial in study.get_trials(deepcopy=False)):
+        if not is_held(study, variables, values):
             return None
         time.sleep(POLL_SECONDS)
     raise SearchError(f"no outcome for {values} after {HOLDER_POLLS} polls of the worker that runs it")
@@ -359,12 +360,13 @@ def awaited_outcome(storage, name, method, seed, variables, values):
 def once(storage, name, method, seed, key, compute):
     """The study's stored result under key, computed by one worker only while the others wait for it."""
     for poll in range(HOLDER_POLLS):
-        if key in load(storage, name, method, seed).user_attrs:
-            return load(storage, name, method, seed).user_attrs[key]
+        study = load(storage, name, method, seed)
+        if key in study.user_attrs:
+            return study.user_attrs[key]
         if claims.claim(storage, name, key, identity(), dead):
             try:
-                study = load(storage, name, method, seed)
-                if key not in study.user_attrs:
+                # another worker may have stored it between the look and the claim
+                if key not in load(storage, name, method, seed).user_attrs:
                     study.set_user_attr(key, compute())
                 return load(storage, name, method, seed).user_attrs[key]
             finally:
@@ -406,7 +408,7 @@ def run_sampled(storage, name, method, seed, trials, variables, evaluate, report
     study = load(storage, name, method, seed)
     if start is not None:
         point = snap(variables, start)
-        if not any(holds(trial) and grid_point(variables, params_of(trial)) == point for trial in study.get_trials(deepcopy=False)):
+        if not is_held(study, variables, point):
             study.enqueue_trial(point, skip_if_exists=False)
     repeats = 0
     while not spent(load(storage, name, method, seed), trials):
@@ -428,14 +430,10 @@ def run_evolution(storage, name, method, seed, trials, variables, evaluate, repo
     def objective(indices):
         values = {variable.name: variable.value(int(round(index))) for variable, index in zip(variables, indices)}
         while True:
-            study = load(storage, name, method, seed)
-            outcome = cached_outcome(study, variables, values)
-            if outcome is not None:
-                return outcome.penalised
             outcome = awaited_outcome(storage, name, method, seed, variables, values)
             if outcome is not None:
                 return outcome.penalised
-            if spent(study, trials):
+            if spent(load(storage, name, method, seed), trials):
                 raise BudgetSpent()
             number, outcome = run_trial(storage, name, method, seed, variables, evaluate, params=values)
             if outcome is not None:

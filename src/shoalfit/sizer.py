@@ -119,8 +119,7 @@ def main(arguments, out=None):
     url = search.storage_url(arguments.storage, folder)
     storage = search.open_storage(url)
 
-    # the study's record is checked before any run, so a study of another method or seed is refused at once
-    search.load(storage, name, arguments.method, arguments.seed)
+    # the study's method and seed are checked as it is loaded for the MDAC time constants, before any run
     tau_mdac = time_constants(storage, name, arguments, stage, corners, space, study_folder)
     evaluate = evaluator(space, stage, study_folder, corners, tau_mdac, arguments.jobs)
 
