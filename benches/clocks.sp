@@ -3,4 +3,4 @@
 .param period=500n edge=1n
 .param p1e_fall=237n p1_fall=240n
 .param p2_rise=245n p2_fall=490n
-.param tpre=20n
+.param tpre=25n

@@ -59,7 +59,7 @@ set devices {
     xbleedp p bleed      dp     pbias  vdd
     xbleedn p bleed      dn     pbias  vdd
     xbias   n mirror     ibias  ibias  vss
-    xbiasn  n mirror     pbias  ibias  vss
+    xbiasn  n bias_n     pbias  ibias  vss
     xbiasp  p bias_p     pbias  pbias  vdd
     xltail  n latch_tail lt     lat_d  vss
     xlinp   n latch_in   qp     dp     lt
@@ -93,6 +93,10 @@ set capacitors {
     xcinn cin  xn an
     xcrfn cref xn bn
 }
+
+# The band-limiting capacitor stands in the gap between the two upper
+# capacitors, above the ends of the dp and dn columns.
+set band {xcband cband dp dn}
 
 set ports {vinp vinn refp refn p1 p1e p2 lat outp outn ibias vdd vss}
 set inputs {vinp vinn refp refn p1 p1e p2 lat ibias}
@@ -136,8 +140,10 @@ array set diodes {xloadp sd xloadn sd xbias g xbiasp g}
 
 # Rows from the bottom.  A leading minus mirrors a transistor, exchanging
 # its drain and source sides.  The two switch rows are mirror images about
-# x = 0 with the partner of every device opposite it.  The guard-ringed pair
-# row is centred on the ring, the load row on the marker "axis".
+# x = 0 with the partner of every device opposite it, and the switch rows
+# are centred on the marker "axis".  The guard-ringed pair row is centred on
+# the ring, and the load row on the bias transistor marked with a caret,
+# which stands between the two loads.
 set rows {
     n {xip1ea xip1ec xip1a xip1c -xsrfpn -xsinpn -xonpb xonpa -xoivn xshinn
        xlxnp xlinp xltail -xlinn -xlxnn xshrfn xoivp -xonna xonnb xsinnn
@@ -146,7 +152,7 @@ set rows {
        xlprsp xshinp -xlprqp axis xlprqn xshrfp -xlprsn xlxpn xoivpp -xonnc
        -xonnd xsinnp xsrfnp xip2d xip2b xilatd xilatb}
     n {xazpn xtail ring xbias xbiasn -xaznn}
-    p {xazpp xbleedp xloadd1 -xloadp axis xloadn xloadd2 -xbleedn -xbiasp -xaznp}
+    p {xazpp xbleedp xloadd1 -xloadp ^xbiasp xloadn xloadd2 -xbleedn -xaznp}
 }
 set mirrored_rows {0 1}
 
@@ -158,15 +164,19 @@ set strapped {xazpn xazpp xaznn xaznp}
 
 # Spacing of the capacitors.  The gap between the two columns carries dp
 # and dn, 1.34 um (capm.11) clear of the capacitors on either side, and
-# the gap between the rows is centred on the track of xp and xn.
+# the gap between the rows is centred on the track of xp and xn.  The band
+# capacitor can widen the gap.
 set capacitor_gap_x 760
 set capacitor_gap_y 520
 
 # Columns outside the block, by distance from the bottom plates: the
 # summing node lies between its two bottom plates, so that it sees both
-# alike.  The p row bias has one column on the right.
-set side_columns {bp 114 xp 254 ap 394 p1e_d 534 p1e_b 674}
-set pbias_offset 814
+# alike.  The p row bias has one column on the right.  A grounded shield
+# parts the input plate from the auto-zero clocks, whose edge would
+# otherwise kick the input pins through the plate's column at the sampling
+# instant.
+set side_columns {bp 114 xp 254 ap 394 p1e_d 674 p1e_b 814}
+set pbias_offset 954
 
 # Mirror pairs that cross over in a twist on the axis, and the channel of
 # the twist.  The auto-zero clocks join their two columns in r1.g.
@@ -190,7 +200,7 @@ foreach key {w l nf wf} {
         }
     }
 }
-foreach {name group top_plate bottom_plate} $capacitors {
+foreach {name group top_plate bottom_plate} [concat $capacitors $band] {
     foreach key {w l} {
         if {![info exists size($group.$key)]} {
             error "build/sizing/comparator.tcl has no size($group.$key)"
@@ -271,6 +281,35 @@ foreach {name group top_plate bottom_plate} $capacitors {
     }
     set capacitor($name,top) [bounds $plate]
 }
+# The band capacitor is turned a quarter counterclockwise, so that its
+# bottom-plate contact faces up and its plates fit the gap.
+proc quarter_turn {r} {
+    lassign $r x1 y1 x2 y2
+    return [list [expr {-$y2}] $x1 [expr {-$y1}] $x2]
+}
+
+lassign $band band_name band_group band_top band_bottom
+set cell [generate $band_name sky130_fd_pr__cap_mim_m3_1 \
+    [list w $size($band_group.w) l $size($band_group.l)]]
+set shapes $cell_shapes($cell)
+set band_capm [bounds [lmap r [dict get $shapes mimcap] {quarter_turn $r}]]
+set band_plate [bounds [lmap r [dict get $shapes metal3] {quarter_turn $r}]]
+set band_all [bounds [lmap r [concat {*}[dict values $shapes]] {quarter_turn $r}]]
+set plate [dict get $shapes mimcapcontact]
+foreach r [dict get $shapes metal4] {
+    if {[overlaps $r [bounds [dict get $shapes mimcap]]]} {
+        lappend plate $r
+    }
+}
+set band_top_plate [bounds [lmap r $plate {quarter_turn $r}]]
+
+# A bottom plate stands 1.2 um from other metal 3 (capm.2b) and a capm
+# 1.34 um from unrelated metal 3 (capm.11), so the gap widens to take the
+# band capacitor.
+lassign $band_plate px1 - px2
+lassign $band_capm cx1 - cx2
+set capacitor_gap_x [expr {max($capacitor_gap_x, $px2 - $px1 + 2 * 280, $cx2 - $cx1 + 2 * 308)}]
+
 # The left column of capacitors is mirrored so that the bottom-plate
 # contacts face outwards on both sides.
 proc capacitor_x {name x} {
@@ -344,6 +383,8 @@ foreach {kind items} $rows {
             set anchor [expr {($ring_left + $ring_right) / 2}]
             continue
         }
+        set centred [string match ^* $item]
+        set item [string trimleft $item ^]
         set flip [string match -* $item]
         set name [string trimleft $item -]
         if {![info exists device($name)]} {
@@ -356,11 +397,15 @@ foreach {kind items} $rows {
         if {[lindex $device($name) 0] ne $kind} {
             error "device $name does not belong in a $kind row"
         }
+        set start $cursor
         foreach part [draw_device $name $name $flip] {
             set core [dict get $part terminals core]
             dict set part x [expr {$cursor + ([llength $members] == 0 ? 0 : $gap) - [lindex $core 0]}]
             set cursor [expr {[dict get $part x] + [lindex $core 2]}]
             lappend members $part
+        }
+        if {$centred} {
+            set anchor [expr {($start + $gap + $cursor) / 2}]
         }
     }
     if {$anchor eq ""} {
@@ -512,7 +557,15 @@ foreach row $row_names {
         set diode ""
         if {[info exists diodes($name)]} {
             set diode $diodes($name)
-            lappend straps [list $row $x $base [lindex $contacts 0] [lindex [dict get $terminals gates] 0]]
+            set gates [dict get $terminals gates]
+            set drains {}
+            for {set k 0} {$k < [llength $contacts]} {incr k [expr {$diode eq "sd" ? [llength $contacts] : 2}]} {
+                lappend drains [lindex $contacts $k]
+            }
+            foreach contact $drains {
+                set nearest [lindex [lsort -real -index 0 [lmap g $gates {list [expr {abs([lindex $g 0] - [lindex $contact 0])}] $g}]] 0 1]
+                lappend straps [list $row $x $base $contact $nearest]
+            }
         }
         set k 0
         foreach contact $contacts {
@@ -561,6 +614,10 @@ add_column pbias [expr {$block_right + $pbias_offset}] [lindex $channels 0] [lin
 # dp and dn down the middle of the block
 add_column dp -65 $channel_index(r0.g) $channel_index(r3.sd)
 add_column dn 65 $channel_index(r0.g) $channel_index(r3.sd)
+proc column_x {net} {
+    global columns
+    return [lindex $columns($net) 0 0]
+}
 
 set core_left 1e9
 set core_right -1e9
@@ -571,8 +628,12 @@ foreach row $row_names {
 set core_right [expr {int(max(-$core_left, $core_right, $block_right + $pbias_offset))}]
 set core_left [expr {-$core_right}]
 
-# keep-outs: the capacitor block, and the twists on the axis
+# keep-outs: the capacitor block, the shield slots between the input
+# plates and the auto-zero clocks, and the twists on the axis
 lappend keepouts [list [expr {$block_left - 60}] [expr {$block_right + 60}] $channel_index(r2.sd) 99]
+set slot [expr {([dict get $side_columns ap] + [dict get $side_columns p1e_d]) / 2}]
+lappend keepouts [list [expr {$block_left - $slot - 60}] [expr {$block_left - $slot + 60}] 0 99]
+lappend keepouts [list [expr {$block_right + $slot - 60}] [expr {$block_right + $slot + 60}] 0 99]
 foreach channel [lsort -unique [dict values $crossings]] {
     lappend keepouts [list -$twist_keepout $twist_keepout $channel_index($channel) $channel_index($channel)]
 }
@@ -683,6 +744,33 @@ foreach {name group top_plate bottom_plate} $capacitors {
     }
 }
 
+# The band capacitor sits centred in the gap of the upper capacitors, its
+# plate 1.2 um above the end of the column that is not its own.
+set column_top -1e9
+foreach net [list $band_top $band_bottom] {
+    foreach piece [net_pieces r3.sd $net] {
+        set column_top [expr {max($column_top, [lindex $piece 2])}]
+    }
+}
+lassign $band_capm cx1 - cx2
+set band_x [expr {-($cx1 + $cx2) / 2}]
+set band_y [expr {$column_top + 34 + 240 - [lindex $band_plate 1]}]
+proc band_rect {which} {
+    global band_x band_y
+    lassign $which x1 y1 x2 y2
+    return [list [expr {$x1 + $band_x}] [expr {$y1 + $band_y}] [expr {$x2 + $band_x}] [expr {$y2 + $band_y}]]
+}
+foreach name {xcinp xcinn} {
+    lassign [capacitor_rect $name capm] mx1 - mx2
+    lassign [capacitor_rect $name plate] px1 - px2
+    lassign [band_rect $band_capm] bx1 - bx2
+    lassign [band_rect $band_plate] qx1 - qx2
+    if {min(abs($mx1 - $qx2), abs($qx1 - $mx2), abs($px1 - $bx2), abs($bx1 - $px2)) < 268
+            || min(abs($px1 - $qx2), abs($qx1 - $px2)) < 240} {
+        error "the band capacitor does not fit the gap beside $name"
+    }
+}
+
 # instances
 
 foreach row $row_names {
@@ -704,11 +792,18 @@ foreach {name group top_plate bottom_plate} $capacitors {
     move to $x1 $y1
 }
 
+select cell $band_name
+clockwise 270
+select cell $band_name
+lassign [band_rect $band_all] x1 y1
+move to $x1 $y1
+
 # taps, ring, wells, spines
 
 set spine_left [expr {$core_left - 100}]
 set spine_right [expr {$core_right + 100}]
-set layout_top [expr {max($rows_top, [lindex [capacitor_rect xcinp plate] 3], [lindex [capacitor_rect xcrfp plate] 3])}]
+set layout_top [expr {max($rows_top, [lindex [capacitor_rect xcinp plate] 3], [lindex [capacitor_rect xcrfp plate] 3],
+    [lindex [band_rect $band_plate] 3])}]
 
 foreach row $row_names {
     set yc $rail_y($row.sd)
@@ -812,6 +907,15 @@ foreach {upper lower net side} {xcinp xcrfp xp left xcinn xcrfn xn right} {
     lappend column_ends($net,$x) $yc
 }
 
+# band capacitor: the bottom plate on its column, the top plate strapped
+# in metal 4 down to a via3 on the other column
+lassign [band_rect $band_plate] - plate_bottom
+lappend column_ends($band_bottom,[column_x $band_bottom]) [expr {$plate_bottom + 34}]
+set x [column_x $band_top]
+set y [expr {$column_top - 130}]
+via3_at $x $y
+rect m4 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {[lindex [band_rect $band_top_plate] 1] + 80}]
+
 # The bottom-plate columns beside xp and xn cover the whole length of the
 # summing-node column, so that both plates see the same length of it.
 foreach {summing reference input} {xp bp ap xn bn an} {
@@ -832,6 +936,30 @@ foreach {summing reference input} {xp bp ap xn bn an} {
 }
 
 draw_columns
+
+# Grounded metal 3 in the slot beside each input-plate column, over the
+# whole run of the auto-zero clock beyond it, tied to the vss rail of the
+# pair row.
+foreach side {-1 1} {
+    set x [expr {$side * (-$block_left + $slot)}]
+    set clock_x $side_column(p1e_d)
+    if {$side * $clock_x < 0} {
+        set clock_x [expr {-$clock_x}]
+    }
+    set ys [list $rail_y(r2.sd)]
+    foreach channel [array names channel_index] {
+        foreach piece [net_pieces $channel p1e_d] {
+            lassign $piece low high y
+            if {$clock_x >= $low && $clock_x <= $high} {
+                lappend ys $y
+            }
+        }
+    }
+    set ys [lsort -integer $ys]
+    rect m3 [expr {$x - 34}] [expr {[lindex $ys 0] - 100}] [expr {$x + 34}] [expr {[lindex $ys end] + 100}]
+    via2_at $x $rail_y(r2.sd)
+    via1_at $x $rail_y(r2.sd)
+}
 
 # labels and ports
 

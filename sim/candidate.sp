@@ -30,6 +30,8 @@ let pair_id = @m.xpairp.msky130_fd_pr__nfet_01v8[id]
 let pair_gm = @m.xpairp.msky130_fd_pr__nfet_01v8[gm]
 let pair_gds = @m.xpairp.msky130_fd_pr__nfet_01v8[gds]
 let load_id = @m.xloadp.msky130_fd_pr__pfet_01v8[id]
+let pair_n_id = @m.xpairn.msky130_fd_pr__nfet_01v8[id]
+let load_n_id = @m.xloadn.msky130_fd_pr__pfet_01v8[id]
 let load_gm = @m.xloadp.msky130_fd_pr__pfet_01v8[gm]
 let load_gds = @m.xloadp.msky130_fd_pr__pfet_01v8[gds]
 let bleed_id = @m.xbleedp.msky130_fd_pr__pfet_01v8[id]
@@ -42,7 +44,7 @@ let az_g = @m.xazpn.msky130_fd_pr__nfet_01v8[gds] + @m.xazpp.msky130_fd_pr__pfet
 let input_g = @m.xsinpn.msky130_fd_pr__nfet_01v8[gds] + @m.xsinpp.msky130_fd_pr__pfet_01v8[gds]
 let summing_v = v(xp)
 let output_v = v(dp)
-print pair_id pair_gm pair_gds load_id load_gm load_gds bleed_id bleed_gm bleed_gds
+print pair_id pair_gm pair_gds load_id load_gm load_gds bleed_id bleed_gm bleed_gds pair_n_id load_n_id
 print tail_id tail_vds tail_vdsat az_g input_g summing_v output_v
 
 * sampling delay: the charge through the auto-zero switches over the differential input, whose first moment is Re(Y)/(w Im(Y))

@@ -23,10 +23,10 @@ TRANSIENT_BENCH = ROOT / "benches" / "transient.sp"
 NOISE_BENCH = ROOT / "benches" / "noise.sp"
 OFFSET_BENCH = ROOT / "benches" / "offset.sp"
 
-# the drawn first cut: its sizing, its bounding box and its LEF outline, from make signoff at 8b92389
+# the signed-off layout with the band capacitor: its sizing and its bounding box from make signoff
 AREA_DRAWN = ROOT / "sizing" / "area_drawn.toml"
 AREA_REFERENCE_SIZING = ROOT / "sizing" / "area_reference.toml"
-AREA_REFERENCE_BOX = (31.385, 38.115)
+AREA_REFERENCE_BOX = (37.925, 37.675)
 AREA_POINTS = 5
 
 SPEC_MARGIN = 0.2
@@ -53,10 +53,11 @@ ROW_FIGURES = {
     "area": "area_um2",
 }
 CORNERLESS = ("area_um2",)
+BAND_CAPACITOR = "xcband"
 
 CANDIDATE_FIGURES = (
-    "pair_id", "pair_gm", "load_id", "load_gm", "bleed_gm", "tail_vds", "tail_vdsat", "az_g", "c_summing",
-    "tau_comparator", "settled_fraction", "settling_time",
+    "pair_id", "pair_gm", "load_id", "load_gm", "bleed_gm", "pair_n_id", "load_n_id", "tail_vds", "tail_vdsat", "az_g",
+    "c_summing", "tau_comparator", "settled_fraction", "settling_time",
 )
 TRANSIENT_FIGURES = ("supply_ua", "decision_ns")
 NOISE_FIGURES = ("alpha", "preamp_gain", "noise_frozen_mv", "noise_compare_mv", "noise_mv")
@@ -148,12 +149,17 @@ def timing_with(t_pre, base=None):
         raise EvaluationError(str(error)) from None
 
 
-def instances(netlist_text):
-    """The kind (nfet_01v8, pfet_01v8 or cap_mim_m3_1) and the sizes of every device instance of a netlist."""
+def instances(netlist_text, skip=(), only=None):
+    """The kind (nfet_01v8, pfet_01v8 or cap_mim_m3_1) and the sizes of every device instance of a netlist, or of the
+    instances named in only, less those named in skip."""
     for line in netlist_text.splitlines():
         match = DEVICE.search(line)
-        if match and line.lstrip().lower().startswith("x"):
-            yield match.group(1), {key: float(value) for key, value in SIZE.findall(match.group(2))}
+        if not match or not line.lstrip().lower().startswith("x"):
+            continue
+        name = line.split()[0].lower()
+        if name in skip or (only is not None and name not in only):
+            continue
+        yield match.group(1), {key: float(value) for key, value in SIZE.findall(match.group(2))}
 
 
 def footprints(netlist_text):
@@ -174,11 +180,20 @@ def footprints(netlist_text):
 
 
 def capacitor_sides(netlist_text):
-    """The largest capacitor width and length in um."""
-    sides = [(sizes["w"], sizes["l"]) for kind, sizes in instances(netlist_text) if kind == "cap_mim_m3_1"]
+    """The largest width and length in um of the capacitors of the two-by-two block, the band capacitor left out."""
+    sides = [(sizes["w"], sizes["l"]) for kind, sizes in instances(netlist_text, skip=(BAND_CAPACITOR,))
+             if kind == "cap_mim_m3_1"]
     if not sides:
         raise EvaluationError("the netlist holds no capacitor to estimate the area from")
     return max(width for width, length in sides), max(length for width, length in sides)
+
+
+def band_length(netlist_text):
+    """The length of the band capacitor in um, which the layout lays across the gap of the block, or 0 without one."""
+    lengths = [sizes["l"] for kind, sizes in instances(netlist_text, only=(BAND_CAPACITOR,))]
+    if len(lengths) > 1:
+        raise EvaluationError(f"the netlist holds {len(lengths)} instances named {BAND_CAPACITOR}")
+    return lengths[0] if lengths else 0.0
 
 
 def finger_run(netlist_text):
@@ -190,17 +205,18 @@ def finger_run(netlist_text):
 @dataclass(frozen=True)
 class Shape:
     """What the outline of a sizing depends on, in um: the finger run, the mean finger height (wf + 0.5, weighted by
-    pitch) and the capacitor sides."""
+    pitch), the capacitor sides and the length of the band capacitor, which widens the gap of the block."""
     run: float
     finger_height: float
     capacitor_width: float
     capacitor_length: float
+    band_length: float = 0.0
 
 
 def shape_of(netlist_text):
     devices, _, _ = footprints(netlist_text)
     run = finger_run(netlist_text)
-    return Shape(run, devices / run, *capacitor_sides(netlist_text))
+    return Shape(run, devices / run, *capacitor_sides(netlist_text), band_length(netlist_text))
 
 
 @dataclass(frozen=True)
@@ -210,7 +226,7 @@ class AreaModel:
     height: tuple
 
     def box(self, shape):
-        width = max(self.width_per_run * shape.run, 2 * shape.capacitor_width + self.block_width)
+        width = max(self.width_per_run * shape.run, 2 * shape.capacitor_width + shape.band_length + self.block_width)
         constant, per_finger_height, per_length = self.height
         return width, constant + per_finger_height * shape.finger_height + per_length * shape.capacitor_length
 
@@ -221,11 +237,12 @@ class AreaModel:
 
 def fit_area(points):
     """The outline model of drawn (shape, width, height) points. The width is the larger of the device rows and the
-    two-by-two capacitor block: the block is the narrowest outline less two capacitor widths, and the rows take the
-    widest ratio to the finger run among the layouts that the block does not set. The height is fitted by least
-    squares to the finger height and the capacitor length."""
-    block = min(width - 2 * shape.capacitor_width for shape, width, height in points)
-    rows = [(shape, width) for shape, width, height in points if width - 2 * shape.capacitor_width > block + 0.01]
+    two-by-two capacitor block with the band capacitor across its gap: the block is the narrowest outline less two
+    capacitor widths and the band length, and the rows take the widest ratio to the finger run among the layouts that
+    the block does not set. The height is fitted by least squares to the finger height and the capacitor length."""
+    block = min(width - 2 * shape.capacitor_width - shape.band_length for shape, width, height in points)
+    rows = [(shape, width) for shape, width, height in points
+            if width - 2 * shape.capacitor_width - shape.band_length > block + 0.01]
     if not rows:
         raise EvaluationError("no drawn layout has an outline that its transistors set, so the rows can not be scaled")
     per_run = max(width / shape.run for shape, width in rows)
@@ -320,12 +337,17 @@ def require(figures, names, what):
             raise EvaluationError(f"{what} printed {name} = {value}")
 
 
+def diode_share(figures):
+    """The smaller of the two halves' diode-load current over its pair current."""
+    return min(figures["load_id"] / figures["pair_id"], figures["load_n_id"] / figures["pair_n_id"])
+
+
 def working_order(corner, figures):
-    figures["diode_share"] = figures["load_id"] / figures["pair_id"]
+    figures["diode_share"] = diode_share(figures)
     figures["tail_headroom_v"] = figures["tail_vds"] - figures["tail_vdsat"]
     return [
         Constraint("diode_share", corner, figures["diode_share"], DIODE_SHARE_FLOOR, "min", "",
-                   "diode-load current over the pair current"),
+                   "diode-load current over the pair current, the smaller half"),
         Constraint("tail_headroom", corner, figures["tail_headroom_v"], HEADROOM_FLOOR, "min", "V",
                    "tail Vds above its Vdsat in auto-zero"),
     ]
@@ -498,7 +520,8 @@ def settled_corner(setting, margin, printed, folder, stage, rows, groups, t_pre,
     name = setting.name
     figures = {}
     if margin:
-        require(printed[(name, "candidate")], ("load_id", "pair_id", "tail_vds", "tail_vdsat"), f"candidate at {name}")
+        require(printed[(name, "candidate")], ("load_id", "pair_id", "load_n_id", "pair_n_id", "tail_vds", "tail_vdsat"),
+                f"candidate at {name}")
         figures.update(printed[(name, "candidate")])
         figures.update(printed[(name, "transient")])
         found[name] = figures
@@ -579,9 +602,10 @@ def confirm(groups, t_pre, stage, folder, samples=CONFIRM_SAMPLES, jobs=1, limit
         result = Confirmation(limit_mv=limit)
         for seed in range(1, samples + 1):
             require(printed[("offset", seed)], ("offset_mv",), f"offset bench, sample {seed}")
-            require(printed[("candidate", seed)], ("load_id", "pair_id"), f"candidate deck, sample {seed}")
+            require(printed[("candidate", seed)], ("load_id", "pair_id", "load_n_id", "pair_n_id"),
+                    f"candidate deck, sample {seed}")
             result.offsets_mv.append(printed[("offset", seed)]["offset_mv"])
-            result.diode_shares.append(printed[("candidate", seed)]["load_id"] / printed[("candidate", seed)]["pair_id"])
+            result.diode_shares.append(diode_share(printed[("candidate", seed)]))
     except (spice.SpiceError, EvaluationError) as error:
         return Confirmation(limit_mv=limit, reason=str(error))
     return result

@@ -52,6 +52,11 @@ w = 2
 l = 1
 nf = 1
 
+[mos.bias_n]
+w = 2
+l = 1
+nf = 1
+
 [mos.load]
 w = 3.435
 l = 1.535
@@ -124,3 +129,7 @@ l = 8.275
 [cap.cref]
 w = 8.275
 l = 8.275
+
+[cap.cband]
+w = 2.0
+l = 2.0
