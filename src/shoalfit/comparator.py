@@ -54,6 +54,10 @@ ROW_FIGURES = {
 }
 CORNERLESS = ("area_um2",)
 BAND_CAPACITOR = "xcband"
+PREAMP_ROWS = {
+    "pair": ("xazpn", "xaznn", "xtail", "xpairp", "xpairn", "xpaird1", "xpaird2", "xbias", "xbiasn"),
+    "load": ("xazpp", "xaznp", "xbleedp", "xbleedn", "xloadp", "xloadn", "xloadd1", "xloadd2", "xbiasp"),
+}
 
 CANDIDATE_FIGURES = (
     "pair_id", "pair_gm", "load_id", "load_gm", "bleed_gm", "pair_n_id", "load_n_id", "tail_vds", "tail_vdsat", "az_g",
@@ -149,17 +153,20 @@ def timing_with(t_pre, base=None):
         raise EvaluationError(str(error)) from None
 
 
-def instances(netlist_text, skip=(), only=None):
-    """The kind (nfet_01v8, pfet_01v8 or cap_mim_m3_1) and the sizes of every device instance of a netlist, or of the
-    instances named in only, less those named in skip."""
+def named_instances(netlist_text):
+    """The name, the kind (nfet_01v8, pfet_01v8 or cap_mim_m3_1) and the sizes of every device instance of a netlist."""
     for line in netlist_text.splitlines():
         match = DEVICE.search(line)
-        if not match or not line.lstrip().lower().startswith("x"):
-            continue
-        name = line.split()[0].lower()
-        if name in skip or (only is not None and name not in only):
-            continue
-        yield match.group(1), {key: float(value) for key, value in SIZE.findall(match.group(2))}
+        if match and line.lstrip().lower().startswith("x"):
+            yield line.split()[0].lower(), match.group(1), {key: float(value) for key, value in SIZE.findall(match.group(2))}
+
+
+def instances(netlist_text, skip=(), only=None):
+    """The kind and the sizes of every device instance of a netlist, or of the instances named in only, less those
+    named in skip."""
+    for name, kind, sizes in named_instances(netlist_text):
+        if name not in skip and (only is None or name in only):
+            yield kind, sizes
 
 
 def footprints(netlist_text):
@@ -196,16 +203,29 @@ def band_length(netlist_text):
     return lengths[0] if lengths else 0.0
 
 
+def row_runs(netlist_text):
+    """The summed pitch of the transistor fingers of each device row, l + 0.8 um each. The pair row and the load row
+    hold the devices of PREAMP_ROWS, as the layout script places them, and the two switch rows hold every other nfet
+    and pfet."""
+    runs = {}
+    for name, kind, sizes in named_instances(netlist_text):
+        if kind == "cap_mim_m3_1":
+            continue
+        row = next((row for row, names in PREAMP_ROWS.items() if name in names), kind)
+        runs[row] = runs.get(row, 0.0) + sizes.get("nf", 1.0) * (sizes["l"] + 0.8)
+    return runs
+
+
 def finger_run(netlist_text):
-    """The summed pitch of every transistor finger, l + 0.8 um each, which sets the length of the device rows."""
-    return sum(sizes.get("nf", 1.0) * (sizes["l"] + 0.8) for kind, sizes in instances(netlist_text)
-               if kind != "cap_mim_m3_1")
+    """The summed pitch of every transistor finger of the netlist."""
+    return sum(row_runs(netlist_text).values())
 
 
 @dataclass(frozen=True)
 class Shape:
-    """What the outline of a sizing depends on, in um: the finger run, the mean finger height (wf + 0.5, weighted by
-    pitch), the capacitor sides and the length of the band capacitor, which widens the gap of the block."""
+    """What the outline of a sizing depends on, in um: the finger run of the longest row, the mean finger height
+    (wf + 0.5, weighted by pitch), the capacitor sides and the length of the band capacitor, which widens the gap of
+    the block."""
     run: float
     finger_height: float
     capacitor_width: float
@@ -215,8 +235,8 @@ class Shape:
 
 def shape_of(netlist_text):
     devices, _, _ = footprints(netlist_text)
-    run = finger_run(netlist_text)
-    return Shape(run, devices / run, *capacitor_sides(netlist_text), band_length(netlist_text))
+    return Shape(max(row_runs(netlist_text).values()), devices / finger_run(netlist_text), *capacitor_sides(netlist_text),
+                 band_length(netlist_text))
 
 
 @dataclass(frozen=True)
