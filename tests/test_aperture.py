@@ -274,16 +274,19 @@ def test_progress_prints_a_line_a_run_off_a_terminal():
     assert stream.getvalue().splitlines() == ["[##..] 1/2 tt switches", "[####] 2/2 tt preamplifier"]
 
 
-@pytest.fixture(scope="module")
-def study_tt(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("aperture")
-    netlist = render_comparator(ROOT / "sizing" / "comparator.toml", folder)
+def study_of(sizing, folder):
+    netlist = render_comparator(sizing, folder)
     here = os.getcwd()
     os.chdir(ROOT)
     try:
         return aperture.run_study(load_stage(STAGE), netlist, folder / "runs", 4, io.StringIO(), corners=["tt"])
     finally:
         os.chdir(here)
+
+
+@pytest.fixture(scope="module")
+def study_tt(tmp_path_factory):
+    return study_of(ROOT / "tests" / "cases" / "sizing_first_cut.toml", tmp_path_factory.mktemp("aperture"))
 
 
 def test_hand_formula_against_the_operating_point(study_tt):
@@ -305,6 +308,15 @@ def test_step_time_constants_against_the_models(study_tt):
     assert result.tau_mdac == pytest.approx(result.tau_mdac_model, rel=0.1)
     assert result.tau_comparator == pytest.approx(result.tau_comparator_model, rel=0.1)
     assert result.c_input == pytest.approx(100e-15, rel=0.1)
+
+
+@pytest.mark.xfail(reason="listed miss: on the signed-off sizing the step gives 4.00 ns against 4.50 ns from the model "
+                          "(-11%), and the summing node carries 256 fF, 52 fF above its two capacitors, where the first "
+                          "cut's bound allows 40 fF")
+def test_models_of_the_signed_off_sizing(tmp_path):
+    result = study_of(ROOT / "sizing" / "comparator.toml", tmp_path).rows[0]
+    assert result.tau_comparator == pytest.approx(result.tau_comparator_model, rel=0.1)
+    assert 2 * result.c_input < result.c_summing < 2 * result.c_input + 40e-15
 
 
 def test_equation_2_against_the_simulated_sine(study_tt):

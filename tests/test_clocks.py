@@ -26,7 +26,7 @@ def test_first_cut_timing():
     assert (TIMING.period, TIMING.edge) == (pytest.approx(500e-9), pytest.approx(1e-9))
     assert (TIMING.p1e_fall, TIMING.p1_fall) == (pytest.approx(237e-9), pytest.approx(240e-9))
     assert (TIMING.p2_rise, TIMING.p2_fall) == (pytest.approx(245e-9), pytest.approx(490e-9))
-    assert TIMING.lat_rise == pytest.approx(265e-9)
+    assert TIMING.lat_rise == pytest.approx(270e-9)
 
 
 def test_written_timing_reads_back(tmp_path):
@@ -41,9 +41,9 @@ def test_written_timing_reads_back(tmp_path):
 @pytest.mark.parametrize("old, new, fragment", [
     ("p1_fall=240n", "p1_fall=237.9n", "p1_fall must come at least one edge after p1e_fall"),
     ("p2_rise=245n", "p2_rise=240.9n", "p2_rise must come at least one edge after p1_fall"),
-    ("tpre=20n", "tpre=244.1n", "lat must rise before p2 falls"),
+    ("tpre=25n", "tpre=244.1n", "lat must rise before p2 falls"),
     ("p2_fall=490n", "p2_fall=498.1n", "p2 must have fallen before p1 rises"),
-    ("tpre=20n", "tpre=0", "tpre must be a positive time"),
+    ("tpre=25n", "tpre=0", "tpre must be a positive time"),
 ])
 def test_timing_just_past_each_limit_fails(tmp_path, old, new, fragment):
     with pytest.raises(ClockError, match=fragment):
@@ -53,7 +53,7 @@ def test_timing_just_past_each_limit_fails(tmp_path, old, new, fragment):
 @pytest.mark.parametrize("old, new", [
     ("p1_fall=240n", "p1_fall=238n"),
     ("p2_rise=245n", "p2_rise=241n"),
-    ("tpre=20n", "tpre=244n"),
+    ("tpre=25n", "tpre=244n"),
     ("p2_fall=490n", "p2_fall=498n"),
 ])
 def test_timing_at_each_limit_is_taken(tmp_path, old, new):
@@ -61,13 +61,13 @@ def test_timing_at_each_limit_is_taken(tmp_path, old, new):
 
 
 @pytest.mark.parametrize("old, new, fragment", [
-    ("tpre=20n", "tpre=20x", "tpre must be a time"),
-    ("tpre=20n", "tpre={p2_rise}", "tpre must be a time"),
-    ("tpre=20n", "tpre=20n lat=3n", "unknown clock parameter lat"),
-    ("tpre=20n", "tpre=20n tpre=21n", "tpre given twice"),
-    (".param tpre=20n", "", "no tpre"),
-    (".param tpre=20n", "vlat lat 0 0", "only .param lines"),
-    (".param tpre=20n", ".param tpre 20n", "cannot read"),
+    ("tpre=25n", "tpre=25x", "tpre must be a time"),
+    ("tpre=25n", "tpre={p2_rise}", "tpre must be a time"),
+    ("tpre=25n", "tpre=25n lat=3n", "unknown clock parameter lat"),
+    ("tpre=25n", "tpre=25n tpre=26n", "tpre given twice"),
+    (".param tpre=25n", "", "no tpre"),
+    (".param tpre=25n", "vlat lat 0 0", "only .param lines"),
+    (".param tpre=25n", ".param tpre 25n", "cannot read"),
 ])
 def test_garbled_clock_file_fails(tmp_path, old, new, fragment):
     with pytest.raises(ClockError, match=fragment):

@@ -12,6 +12,7 @@ from shoalfit.stage import load_stage
 STAGE = load_stage(ROOT / "stages" / "stage_1p5b_2msps.toml")
 SIZING = ROOT / "sizing" / "comparator.toml"
 GROUPS = load_sizing(SIZING)
+FIRST_CUT = ROOT / "tests" / "cases" / "sizing_first_cut.toml"
 ROWS = comparator.spec_rows()
 TAU_MDAC = 4e-9
 T_PRE = 20e-9
@@ -19,7 +20,8 @@ T_PRE = 20e-9
 # a corner at which every constraint is met with room
 BASE = {
     "alpha": 0.48, "preamp_gain": 10.0, "pair_gm": 50e-6, "load_gm": 5e-6, "bleed_gm": 20e-6, "c_summing": 200e-15,
-    "tau_comparator": TAU_MDAC, "az_g": 50e-6, "pair_id": 2.5e-6, "load_id": 0.5e-6, "tail_vds": 0.3,
+    "tau_comparator": TAU_MDAC, "az_g": 50e-6, "pair_id": 2.5e-6, "load_id": 0.5e-6, "pair_n_id": 2.4e-6,
+    "load_n_id": 0.45e-6, "tail_vds": 0.3,
     "tail_vdsat": 0.1, "settled_fraction": 1.0, "settling_time": 5e-9, "noise_frozen_mv": 0.4,
     "noise_compare_mv": 0.3, "noise_mv": 0.5, "supply_ua": 8.0, "decision_ns": 30.0, "kickback_mv": 0.5,
 }
@@ -57,9 +59,13 @@ def test_limit_of_a_figure(key, figure, inside, outside):
     assert not met(key, **{figure: outside})
 
 
-def test_diode_share_floor():
-    assert met("diode_share", load_id=0.1001 * BASE["pair_id"])
-    assert not met("diode_share", load_id=0.0999 * BASE["pair_id"])
+# the smaller half decides, with either half the smaller
+@pytest.mark.parametrize("half", ["p", "n"])
+def test_diode_share_floor(half):
+    pair, load = ("pair_id", "load_id") if half == "p" else ("pair_n_id", "load_n_id")
+    assert met("diode_share", **{load: 0.1001 * BASE[pair]})
+    assert not met("diode_share", **{load: 0.0999 * BASE[pair]})
+    assert constraint("diode_share", **{load: 0.12 * BASE[pair]}).value == pytest.approx(0.12)
 
 
 def test_tail_headroom_floor():
@@ -155,10 +161,10 @@ def test_violation_is_a_fraction_of_the_limit():
 
 def test_spec_rows_carry_the_margin_and_leave_the_stretch_row():
     # the area row is 1500 um2 less the estimate's largest shortfall with each drawn layout left out of the fit,
-    # 12.09% at area_lower_side10, because extraction does not change the area: 1500 x 0.8791 = 1318.6 um2
+    # 18.87% at area_lower_fingers, because extraction does not change the area: 1500 x 0.8113 = 1216.9 um2
     limits = {row.name: row.limit for row in ROWS}
     assert limits == pytest.approx({"supply_current": 16.0, "offset_3sigma": 8.0, "noise": 0.8,
-                                    "decision_time": 40.0, "kickback": 1.6, "area": 1318.6}, abs=0.1)
+                                    "decision_time": 40.0, "kickback": 1.6, "area": 1216.9}, abs=0.1)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -225,6 +231,30 @@ def test_finger_run_and_capacitor_sides_against_a_hand_calculation():
     assert comparator.capacitor_sides(netlist) == (7.0, 8.0)
 
 
+def test_longest_row_and_band_capacitor_against_a_hand_calculation():
+    netlist = (
+        "xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5\n"
+        "xbiasp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=2\n"
+        "xlinp qp dp lt vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2\n"
+        "xcinp xp ap sky130_fd_pr__cap_mim_m3_1 w=7 l=7\n"
+        "xcband dp dn sky130_fd_pr__cap_mim_m3_1 w=2 l=9\n"
+    )
+    # pair row 5 x (2 + 0.8) = 14, load row 2 x (4 + 0.8) = 9.6, nfet switch row 2 x (0.5 + 0.8) = 2.6
+    assert comparator.row_runs(netlist) == pytest.approx({"pair": 14.0, "load": 9.6, "nfet_01v8": 2.6})
+    assert comparator.finger_run(netlist) == pytest.approx(26.2)
+    shape = comparator.shape_of(netlist)
+    assert (shape.run, shape.band_length) == (pytest.approx(14.0), 9.0)
+    assert comparator.capacitor_sides(netlist) == (7.0, 7.0)
+    with pytest.raises(EvaluationError, match="2 instances named xcband"):
+        comparator.band_length(netlist + "xcband dn dp sky130_fd_pr__cap_mim_m3_1 w=2 l=2\n")
+
+
+@pytest.mark.parametrize("band, width", [(0.0, 31.0), (4.0, 35.0)])
+def test_band_capacitor_widens_the_block(band, width):
+    model = comparator.AreaModel(0.5, 17.0, (16.0, 6.0, 1.5))
+    assert model.box(comparator.Shape(20.0, 2.0, 7.0, 7.0, band))[0] == pytest.approx(width)
+
+
 @pytest.mark.parametrize("run, width", [(60.0, 31.0), (80.0, 40.0)])
 def test_outline_is_the_larger_of_the_rows_and_the_capacitor_block(run, width):
     # rows 0.5 x run against the block 2 x 7 + 17 = 31 um; height 16 + 6 x 2 + 1.5 x 7 = 38.5 um
@@ -248,10 +278,11 @@ def test_fit_without_a_layout_that_its_rows_set_fails():
         comparator.fit_area([(shape, 2 * shape.capacitor_width + 17.0, 30.0) for shape in shapes])
 
 
-def test_estimate_of_the_first_cut_against_its_drawn_box(tmp_path):
-    # the first cut draws 31.385 x 38.115 = 1196.2 um2; the estimate fitted to the six drawn layouts is 6.9% above
+def test_estimate_of_the_signed_off_layout_against_its_drawn_box(tmp_path):
+    # the signed-off layout draws 37.925 x 37.675 = 1428.8 um2; the estimate fitted to the seven drawn layouts is 14.7%
+    # above it, all of it in the height
     reference = render_comparator(comparator.AREA_REFERENCE_SIZING, tmp_path).read_text()
-    assert comparator.area_estimate(reference) == pytest.approx(1196.2 * 1.0692, rel=1e-3)
+    assert comparator.area_estimate(reference) == pytest.approx(1428.8 * 1.1467, rel=1e-3)
     larger = reference.replace("w=7 l=7", "w=10 l=10")
     assert comparator.area_estimate(larger) > comparator.area_estimate(reference)
 
@@ -298,7 +329,9 @@ def test_confirmation_needs_two_samples(tmp_path):
 
 # a candidate whose ngspice run fails is infeasible with its reason
 
-def test_failed_run_makes_the_candidate_infeasible_with_its_reason(tmp_path):
+def test_failed_run_makes_the_candidate_infeasible_with_its_reason(tmp_path, monkeypatch):
+    # the area check comes first, so the estimate is held small for the run to start
+    monkeypatch.setattr(comparator, "area_estimate", lambda *arguments, **options: 1000.0)
     template = tmp_path / "broken.spice.in"
     template.write_text(comparator.TEMPLATE.read_text().replace(
         "xtail tail ibias vss vss sky130_fd_pr__nfet_01v8", "xtail tail ibias vss vss nokit_nfet"))
@@ -314,7 +347,7 @@ def test_failed_run_makes_the_candidate_infeasible_with_its_reason(tmp_path):
 @pytest.fixture(scope="module")
 def first_cut(tmp_path_factory):
     folder = tmp_path_factory.mktemp("candidate")
-    netlist = render_comparator(SIZING, folder)
+    netlist = render_comparator(FIRST_CUT, folder)
     ammeters = folder / "ammeters.spice"
     ammeters.write_text(aperture.ammeter_netlist(netlist.read_text()))
     parameters = comparator.candidate_parameters(STAGE)

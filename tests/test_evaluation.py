@@ -5,7 +5,7 @@ import threading
 import time
 
 import pytest
-from conftest import ROOT
+from conftest import ROOT, render_comparator
 
 from shoalfit import comparator, kickback, search, sizer, spice
 from shoalfit.comparator import EvaluationError
@@ -24,7 +24,8 @@ AREA_LIMIT = 1500 * (1 - SHORTFALL)
 # printed figures of a candidate that meets every constraint with room
 PRINTED = {
     "candidate": {
-        "pair_id": 2.5e-6, "pair_gm": 50e-6, "load_id": 0.5e-6, "load_gm": 5e-6, "bleed_gm": 20e-6, "tail_vds": 0.3,
+        "pair_id": 2.5e-6, "pair_gm": 50e-6, "load_id": 0.5e-6, "load_gm": 5e-6, "bleed_gm": 20e-6, "pair_n_id": 2.5e-6,
+        "load_n_id": 0.5e-6, "tail_vds": 0.3,
         "tail_vdsat": 0.1, "az_g": 50e-6, "c_summing": 200e-15, "tau_comparator": 4e-9, "settled_fraction": 1.0,
         "settling_time": 5e-9,
     },
@@ -155,7 +156,8 @@ def test_margin_run_that_printed_no_trip_point_fails_the_candidate(tmp_path, ben
 
 
 def test_trip_search_without_a_bracket_counts_as_the_search_range():
-    figures = {"load_id": 0.5e-6, "pair_id": 2.5e-6, "tail_vds": 0.3, "tail_vdsat": 0.1, "supply_ua": 6.0}
+    figures = {"load_id": 0.5e-6, "pair_id": 2.5e-6, "load_n_id": 0.5e-6, "pair_n_id": 2.5e-6, "tail_vds": 0.3,
+               "tail_vdsat": 0.1, "supply_ua": 6.0}
     found = comparator.margin_constraints("ss_cold", figures, STAGE, comparator.spec_rows())
     trip = comparator.worst(found, "trip_point")
     assert (trip.value, trip.met) == (comparator.TRIP_RANGE_MV, False)
@@ -163,15 +165,18 @@ def test_trip_search_without_a_bracket_counts_as_the_search_range():
 
 @pytest.mark.parametrize("trip_mv, met", [(125 + 7.99, True), (125 + 8.01, False), (125 - 7.99, True), (125 - 8.01, False)])
 def test_trip_point_just_inside_and_past_the_offset_row(trip_mv, met):
-    figures = {"load_id": 0.5e-6, "pair_id": 2.5e-6, "tail_vds": 0.3, "tail_vdsat": 0.1, "trip_mv": trip_mv,
-               "decision_ns": 30.0}
+    figures = {"load_id": 0.5e-6, "pair_id": 2.5e-6, "load_n_id": 0.5e-6, "pair_n_id": 2.5e-6, "tail_vds": 0.3,
+               "tail_vdsat": 0.1, "trip_mv": trip_mv, "decision_ns": 30.0}
     found = comparator.margin_constraints("ss_cold", figures, STAGE, comparator.spec_rows())
     assert comparator.worst(found, "trip_point").met is met
 
 
-@pytest.mark.parametrize("load_id, tail_vds, met", [(0.2501e-6, 0.1501, True), (0.2499e-6, 0.3, False), (0.5e-6, 0.1499, False)])
-def test_diode_share_and_tail_headroom_at_the_margin_corner(tmp_path, benches, load_id, tail_vds, met):
-    result, found = margin(tmp_path, benches, candidate={"load_id": load_id, "tail_vds": tail_vds})
+@pytest.mark.parametrize("load_id, load_n_id, tail_vds, met", [
+    (0.2501e-6, 0.5e-6, 0.1501, True), (0.2499e-6, 0.5e-6, 0.3, False), (0.5e-6, 0.2499e-6, 0.3, False),
+    (0.5e-6, 0.5e-6, 0.1499, False)])
+def test_diode_share_and_tail_headroom_at_the_margin_corner(tmp_path, benches, load_id, load_n_id, tail_vds, met):
+    candidate = {"load_id": load_id, "load_n_id": load_n_id, "tail_vds": tail_vds}
+    result, found = margin(tmp_path, benches, candidate=candidate)
     assert all(constraint.met for constraint in found) is met
 
 
@@ -236,8 +241,8 @@ def reordered(tmp_path, reverse):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_area_shortfall_is_the_largest_held_out_shortfall_in_either_order(tmp_path, reverse):
-    # area_lower_side10 drawn at 1556.5 um2, estimated at 1368.3 um2 from the other five layouts
-    assert comparator.area_shortfall(reordered(tmp_path, reverse)) == pytest.approx(0.1209, abs=1e-4)
+    # area_lower_fingers drawn at 2063.9 um2, estimated 18.9% below it from the other six layouts
+    assert comparator.area_shortfall(reordered(tmp_path, reverse)) == pytest.approx(0.1887, abs=1e-4)
 
 
 @pytest.mark.parametrize("errors, shortfall", [
@@ -302,12 +307,26 @@ def test_progress_line_names_the_worst_miss_and_the_corners_not_run():
 
 # the margin corner on the real schematic
 
+WORKING = {"load_id": 0.5e-6, "pair_id": 2.5e-6, "load_n_id": 0.5e-6, "pair_n_id": 2.5e-6, "tail_vds": 0.3,
+           "tail_vdsat": 0.1}
+
 def test_first_cut_decides_wrongly_at_ss_cold_on_its_schematic(tmp_path):
-    # shoalfit sim benches/transient.sp --corner ss_cold on the first cut at 39ba612: trip 136.0 mV, no winning edge of B
-    figures = comparator.margin_transient(tmp_path, MARGINS[0], ROOT / "build" / "netlist" / "comparator.spice", STAGE.clocks)
-    assert figures["trip_mv"] == pytest.approx(136.0, abs=0.5)
+    # shoalfit sim benches/transient.sp --corner ss_cold on tests/cases/sizing_first_cut.toml: trip 136.4 mV, no
+    # winning edge of B
+    netlist = render_comparator(ROOT / "tests" / "cases" / "sizing_first_cut.toml", tmp_path)
+    figures = comparator.margin_transient(tmp_path, MARGINS[0], netlist, STAGE.clocks)
+    assert figures["trip_mv"] == pytest.approx(136.4, abs=0.5)
     assert "decision_ns" not in figures
-    found = comparator.margin_constraints("ss_cold", {**figures, "load_id": 0.5e-6, "pair_id": 2.5e-6, "tail_vds": 0.3,
-                                                      "tail_vdsat": 0.1}, STAGE, comparator.spec_rows())
+    found = comparator.margin_constraints("ss_cold", {**figures, **WORKING}, STAGE, comparator.spec_rows())
     assert not comparator.worst(found, "decision_1mv").met
     assert not comparator.worst(found, "trip_point").met
+
+
+def test_signed_off_sizing_decides_at_ss_cold_on_its_schematic(tmp_path):
+    # shoalfit sim benches/transient.sp --corner ss_cold on the rendered sizing: trip 125.7 mV, decision 34.8 ns
+    figures = comparator.margin_transient(tmp_path, MARGINS[0], ROOT / "build" / "netlist" / "comparator.spice", STAGE.clocks)
+    assert figures["trip_mv"] == pytest.approx(125.7, abs=0.5)
+    assert figures["decision_ns"] == pytest.approx(34.8, abs=0.5)
+    found = comparator.margin_constraints("ss_cold", {**figures, **WORKING}, STAGE, comparator.spec_rows())
+    assert comparator.worst(found, "decision_1mv").met
+    assert comparator.worst(found, "trip_point").met

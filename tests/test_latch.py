@@ -37,7 +37,7 @@ def clean_events():
 def test_clean_decisions():
     rows = latch.decisions(*waveforms(clean_events()), VDD)
     assert all(row["clean"] and row["edges"] == 1 for row in rows)
-    assert rows[1]["decision_ns"] == pytest.approx(22.0, abs=0.1)
+    assert rows[1]["decision_ns"] == pytest.approx(TIMING.t_pre * 1e9 + 2.0, abs=0.1)
 
 
 def test_winner_rising_twice_is_not_clean_and_is_timed_at_its_last_edge():
@@ -45,7 +45,7 @@ def test_winner_rising_twice_is_not_clean_and_is_timed_at_its_last_edge():
     events[("outp", 1)] = [(2.0, VDD), (2.5, 0.0), (3.0, VDD)]
     rows = latch.decisions(*waveforms(events), VDD)
     assert rows[1]["edges"] == 2 and not rows[1]["clean"]
-    assert rows[1]["decision_ns"] == pytest.approx(23.0, abs=0.1)
+    assert rows[1]["decision_ns"] == pytest.approx(TIMING.t_pre * 1e9 + 3.0, abs=0.1)
 
 
 @pytest.mark.parametrize("peak, clean", [(0.099 * VDD, True), (0.101 * VDD, False)])
@@ -99,7 +99,9 @@ def test_first_cut_decides_once_at_ss(tmp_path):
 def test_unskewed_output_stage_rises_twice_at_ss(tmp_path):
     result = decide(render_comparator(CASES / "even_output_stage.toml", tmp_path), tmp_path, "ss")
     assert result.returncode == 1, result.stdout + result.stderr
-    assert "| 2 |" in result.stdout
+    # the rising edges of the winner, the third column of each period's row
+    edges = [row.split("|")[3].strip() for row in result.stdout.splitlines() if row.startswith("| ") and "period" not in row]
+    assert "2" in edges, result.stdout
 
 
 def inverter_outputs(netlist):

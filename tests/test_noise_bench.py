@@ -13,6 +13,7 @@ DECK = ROOT / "benches/noise.sp"
 SIZING = ROOT / "sizing/comparator.toml"
 EXTRACTED = ROOT / "build/extracted/comparator.spice"
 TIMING = clocks.read()
+SHORT = TIMING.t_pre / 2
 BOLTZMANN = 1.380649e-23
 OUTPUTS = ("time", "v(xdut.dp)", "v(xdut.dn)", "v(xreversed.dp)", "v(xreversed.dn)")
 IMPULSE = 0.5e-6
@@ -103,11 +104,18 @@ def factor(t_pre, tau):
     return math.sqrt(1 - math.exp(-2 * t_pre / tau)) / (1 - math.exp(-t_pre / tau))
 
 
-def test_factor_is_one_at_a_t_pre_far_longer_than_tau(figures):
-    # the schematic's preamplifier outputs carry only their devices, so tau is a few ns against 20 ns
-    assert figures["preamp_tau_ns"] < TIMING.t_pre * 1e9 / 5
+def test_factor_is_one_at_a_t_pre_far_longer_than_tau(netlist, tmp_path):
+    # run at a t_pre of 100 ns, because the band capacitor on the preamplifier outputs gives a tau of
+    # about 8 ns, which the clock file's own t_pre does not leave far behind
+    timing = TIMING.with_t_pre(100e-9)
+
+    # lat rises before the deck reads the settled outputs, 10 ns ahead of the fall of p2
+    assert timing.lat_rise + timing.edge < timing.p2_fall - 10e-9
+
+    figures = spice.run(DECK, "tt", tmp_path / "run", netlist, timing=timing)
+    assert figures["preamp_tau_ns"] < timing.t_pre * 1e9 / 5
     assert figures["noise_compare_factor"] == pytest.approx(1.0, abs=0.02)
-    assert figures["noise_compare_factor"] == pytest.approx(factor(TIMING.t_pre * 1e9, figures["preamp_tau_ns"]), rel=1e-4)
+    assert figures["noise_compare_factor"] == pytest.approx(factor(timing.t_pre * 1e9, figures["preamp_tau_ns"]), rel=1e-4)
     assert figures["noise_compare_mv"] == pytest.approx(figures["noise_compare_settled_mv"] * figures["noise_compare_factor"],
                                                         rel=1e-4)
 
@@ -128,11 +136,12 @@ def impulse_deck(folder):
 
 @pytest.fixture(scope="module")
 def extracted_runs(tmp_path_factory):
-    """The bench on the extracted first cut at tt: t_pre of 10 ns, with and without the current pulse, and 20 ns."""
+    """The bench on the extracted layout at tt: half the clock file's t_pre, with and without the current pulse, and the
+    clock file's t_pre."""
     assert EXTRACTED.is_file(), f"no {EXTRACTED}; make test extracts the layout first"
     folder = tmp_path_factory.mktemp("noise_extracted")
     deck = impulse_deck(folder)
-    runs = {"short": (0.0, 10e-9), "pulse": (IMPULSE, 10e-9), "first_cut": (0.0, TIMING.t_pre)}
+    runs = {"short": (0.0, SHORT), "pulse": (IMPULSE, SHORT), "clocks": (0.0, TIMING.t_pre)}
     with ThreadPoolExecutor(max_workers=3) as pool:
         futures = {name: pool.submit(spice.run, deck, "tt", folder / name, EXTRACTED, parameters={"impulse": amplitude},
                                      timing=TIMING.with_t_pre(t_pre))
@@ -142,10 +151,10 @@ def extracted_runs(tmp_path_factory):
 
 def test_compare_part_grows_by_the_predicted_factor_when_t_pre_is_halved(extracted_runs):
     printed, _ = extracted_runs
-    short, long = printed["short"], printed["first_cut"]
+    short, long = printed["short"], printed["clocks"]
     assert short["preamp_tau_ns"] == pytest.approx(long["preamp_tau_ns"], rel=1e-6)
     assert short["noise_compare_settled_mv"] == pytest.approx(long["noise_compare_settled_mv"], rel=1e-6)
-    predicted = factor(10.0, long["preamp_tau_ns"]) / factor(TIMING.t_pre * 1e9, long["preamp_tau_ns"])
+    predicted = factor(SHORT * 1e9, long["preamp_tau_ns"]) / factor(TIMING.t_pre * 1e9, long["preamp_tau_ns"])
     assert predicted > 1.2
     assert short["noise_compare_mv"] / long["noise_compare_mv"] == pytest.approx(predicted, rel=1e-3)
 
@@ -161,7 +170,7 @@ def test_factor_against_the_impulse_response_at_t_pre_below_tau(extracted_runs):
     rise of lat, as the integral of the squared response to a short current pulse (Campbell's theorem), over the
     signal reached by then, read from the step of the same run."""
     printed, folder = extracted_runs
-    timing = TIMING.with_t_pre(10e-9)
+    timing = TIMING.with_t_pre(SHORT)
     tau = printed["short"]["preamp_tau_ns"] * 1e-9
     assert timing.t_pre <= tau
     plain = waveform.read_table(folder / "short" / "outputs.txt", OUTPUTS)

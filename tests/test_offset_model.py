@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 from conftest import ROOT, render_comparator
 
-from shoalfit import offset, spice
+from shoalfit import clocks, offset, spice
 from shoalfit.comparator import timing_with
 from shoalfit.offset import OffsetError, OffsetTerms, delta_vt_sigma, latch_referred, offset_model
 from shoalfit.sizing import Group
@@ -173,7 +173,7 @@ def shifted_copy(netlist, source_volts):
 
 
 CASES_R2 = {
-    "first_cut": (ROOT / "sizing/comparator.toml", 20e-9),
+    "signed_off": (ROOT / "sizing/comparator.toml", clocks.read().t_pre),
     "large_output": (ROOT / "tests/cases/sizing_large_output.toml", 38e-9),
 }
 
@@ -201,10 +201,11 @@ def prediction(gain, alpha):
 
 def test_known_latch_offset_comes_back_at_the_pins(latch_offset, request):
     case, simulated, gain, alpha = latch_offset
-    if case == "first_cut":
+    if case == "signed_off":
         request.applymarker(pytest.mark.xfail(strict=True, reason=(
-            "listed miss: at the first cut the simulated shift is -10.3 mV against -6.6 mV through gain and alpha, "
-            "because the latch's edge kicks dp and dn and the preamplifier must supply about 1.6 times the source")))
+            "listed miss: at the signed-off sizing the simulated shift is -11.9 mV against -8.9 mV through gain and "
+            "alpha, because the latch's edge kicks dp and dn; the first cut missed in the same way, -10.3 against "
+            "-6.6 mV")))
     predicted = prediction(gain, alpha)
     assert simulated < 0
     assert abs(predicted - simulated) <= TOLERANCE * abs(simulated), (

@@ -91,7 +91,8 @@ def test_sigterm_inside_a_trial_leaves_it_to_run_again(tmp_path):
     folder = tmp_path / "study"
     process = subprocess.Popen(
         [sys.executable, "-m", "shoalfit.cli", "size", str(STAGE), "--trials", "1", "--confirm", "0", "--jobs", "2",
-         "--folder", str(folder), "--study", "s"],
+         "--folder", str(folder), "--study", "s", "--sizing", str(ROOT / "tests" / "cases" / "sizing_small_block.toml"),
+         "--space", str(ROOT / "tests" / "cases" / "space_small_block.toml")],
         cwd=ROOT, env=source_environment(), stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     try:
         for poll in range(1200):

@@ -102,7 +102,7 @@ def test_garbled_stage_file_fails(tmp_path):
     ('w = "0.42 um"', 'w = "0.415 um"', ["mdac.swg.w", "below the nfet_01v8 limit"]),
     ('w = "4 um"', 'w = "4.002 um"', ["mdac.swi.w", "grid"]),
     ('sample_rate = "2 MHz"', 'sample_rate = "2.001 MHz"', ["stage.sample_rate", "499.75 ns", "500 ns"]),
-    ('max_t_pre = "40 ns"', 'max_t_pre = "19.9 ns"', ["timing.max_t_pre", "tpre of 20 ns"]),
+    ('max_t_pre = "40 ns"', 'max_t_pre = "24.9 ns"', ["timing.max_t_pre", "tpre of 25 ns"]),
     ('max_t_pre = "40 ns"', 'max_t_pre = "244.1 ns"', ["timing.max_t_pre", "within p2"]),
     ('max_input_frequency = "1 MHz"', 'max_input_frequency = "1.01 MHz"', ["stage.max_input_frequency"]),
     ('summing_common_mode = "0.5 V"', 'summing_common_mode = "1.8 V"', ["mdac.summing_common_mode"]),
@@ -111,7 +111,7 @@ def test_bad_stage_values_name_their_key(tmp_path, old, new, fragments):
     rejected(edited(tmp_path, old, new), *fragments)
 
 
-@pytest.mark.parametrize("max_t_pre", ["20 ns", "244 ns"])
+@pytest.mark.parametrize("max_t_pre", ["25 ns", "244 ns"])
 def test_max_t_pre_at_the_clocks_own_limits_is_taken(tmp_path, max_t_pre):
     assert load_stage(edited(tmp_path, 'max_t_pre = "40 ns"', f'max_t_pre = "{max_t_pre}"')).max_t_pre > 0
 

@@ -110,23 +110,42 @@ def coupling(netlist_text, node, clock):
     return total
 
 
-def test_sampling_kick_on_the_extracted_layout_against_the_clock_coupling(tmp_path):
+def sampling_kicks(folder, netlist):
+    """The largest deviation in mV of each input pin of instance A from its source after the first fall of p1e that
+    the bench runs, until p1 starts to fall, with its sign, and the bench's single-pin figure."""
+    spice.run(BENCH, "tt", folder, netlist)
+    waves = kickback.read_waves(folder / "kickback.txt")
+    start = TIMING.period + TIMING.p1e_fall
+    kicks = {}
+    for pin, source in (("v(vinpa)", "v(sipa)"), ("v(vinna)", "v(sina)")):
+        deviations = [value - reference for moment, value, reference in zip(waves["time"], waves[pin], waves[source])
+                      if start <= moment <= start + TIMING.p1_fall - TIMING.p1e_fall]
+        kicks[pin] = 1e3 * max(deviations, key=abs)
+    return kicks, kickback.figures(waves)["kickback_pin_mv"]
+
+
+def test_sampling_kick_on_the_extracted_layout_against_a_planted_clock_coupling(tmp_path):
     # make test extracts the built layout with signoff extract first
     netlist = ROOT / "build" / "extracted" / "comparator.spice"
     assert netlist.is_file(), f"no {netlist}"
-    spice.run(BENCH, "tt", tmp_path / "run", netlist)
-    waves = kickback.read_waves(tmp_path / "run" / "kickback.txt")
     text = netlist.read_text()
-    vdd = spice.corner("tt").vdd
-    for pin, source, plate in (("v(vinpa)", "v(sipa)", "ap"), ("v(vinna)", "v(sina)", "an")):
-        # the fall of p1e drives p1e_d down and p1e_b up, and both reach the Cinf bottom plate through wiring
-        charge = (coupling(text, plate, "p1e_b") - coupling(text, plate, "p1e_d")) * vdd
-        bound = 1e3 * charge / 1e-12
-        start = TIMING.period + TIMING.p1e_fall
-        kick = 1e3 * min(value - reference for moment, value, reference in zip(waves["time"], waves[pin], waves[source])
-                         if start <= moment <= start + TIMING.p1_fall - TIMING.p1e_fall)
-        assert charge < 0
-        assert 0.3 * bound > kick > 0.8 * bound, (pin, kick, bound)
+    # the shield leaves well under a femtofarad between p1e_d and each Cinf bottom plate
+    assert coupling(text, "ap", "p1e_d") < 1e-15 and coupling(text, "an", "p1e_d") < 1e-15
+    planted = tmp_path / "planted.spice"
+    assert text.count(".ends") == 1
+    planted.write_text(text.replace(".ends", "cplanted ap p1e_d 3f\n.ends"))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        built = pool.submit(sampling_kicks, tmp_path / "built", netlist)
+        added = pool.submit(sampling_kicks, tmp_path / "planted", planted)
+        (kicks, pin_mv), (planted_kicks, _) = built.result(), added.result()
+    assert pin_mv < 2.0
+
+    # 3 fF from the falling p1e_d moves a 1 pF pin by at most -5.4 mV, less what drains through 1 kohm during the
+    # edge; the old route's 2.8 fF gave 0.41 and 0.59 of that bound (doc/benches.rst)
+    bound = -1e3 * 3e-15 * spice.corner("tt").vdd / 1e-12
+    change = planted_kicks["v(vinpa)"] - kicks["v(vinpa)"]
+    assert 0.3 * bound > change > 0.8 * bound, (change, bound)
+    assert abs(planted_kicks["v(vinna)"] - kicks["v(vinna)"]) < 0.1 * abs(change)
 
 
 @pytest.mark.parametrize("t_pre", [10e-9, 40e-9])

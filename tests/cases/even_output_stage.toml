@@ -50,6 +50,11 @@ w = 2.0
 l = 1.0
 nf = 1
 
+[mos.bias_n]
+w = 2.0
+l = 1.0
+nf = 1
+
 [mos.load]
 w = 0.5
 l = 0.5
@@ -122,3 +127,7 @@ l = 7.0
 [cap.cref]
 w = 7.0
 l = 7.0
+
+[cap.cband]
+w = 2.0
+l = 2.0

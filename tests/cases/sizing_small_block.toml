@@ -1,0 +1,134 @@
+# the first cut with 5 by 5 um input and reference capacitors, whose area estimate lies below the search's area row,
+# so that a study started from it runs ngspice in its first trial
+
+[mos.clk_n]
+w = 0.42
+l = 0.15
+nf = 1
+
+[mos.clk_p]
+w = 0.84
+l = 0.15
+nf = 1
+
+[mos.sw_n]
+w = 1.0
+l = 0.15
+nf = 1
+
+[mos.sw_p]
+w = 2.0
+l = 0.15
+nf = 1
+
+[mos.az_n]
+w = 0.42
+l = 0.15
+nf = 1
+
+[mos.az_p]
+w = 0.84
+l = 0.15
+nf = 1
+
+[mos.pair]
+w = 8.0
+l = 0.5
+nf = 2
+
+[mos.pair_dummy]
+w = 4.0
+l = 0.5
+nf = 1
+
+[mos.tail]
+w = 10.0
+l = 1.0
+nf = 5
+
+[mos.mirror]
+w = 2.0
+l = 1.0
+nf = 1
+
+[mos.bias_n]
+w = 2.0
+l = 1.0
+nf = 1
+
+[mos.load]
+w = 0.5
+l = 0.5
+nf = 1
+
+[mos.load_dummy]
+w = 0.5
+l = 0.5
+nf = 1
+
+[mos.bleed]
+w = 2.0
+l = 1.0
+nf = 2
+
+[mos.bias_p]
+w = 1.0
+l = 1.0
+nf = 1
+
+[mos.latch_tail]
+w = 2.0
+l = 0.15
+nf = 1
+
+[mos.latch_in]
+w = 2.0
+l = 0.5
+nf = 1
+
+[mos.latch_xn]
+w = 1.0
+l = 0.3
+nf = 1
+
+[mos.latch_xp]
+w = 1.0
+l = 0.3
+nf = 1
+
+[mos.latch_pre]
+w = 0.42
+l = 0.15
+nf = 1
+
+[mos.out_inv_n]
+w = 0.42
+l = 0.3
+nf = 1
+
+[mos.out_inv_p]
+w = 1.0
+l = 0.15
+nf = 1
+
+[mos.out_nor_n]
+w = 1.0
+l = 0.15
+nf = 1
+
+[mos.out_nor_p]
+w = 0.42
+l = 0.15
+nf = 1
+
+[cap.cin]
+w = 5.0
+l = 5.0
+
+[cap.cref]
+w = 5.0
+l = 5.0
+
+[cap.cband]
+w = 2.0
+l = 2.0
