@@ -7,7 +7,7 @@ import time
 import pytest
 from conftest import ROOT, render_comparator
 
-from shoalfit import comparator, kickback, search, sizer, spice
+from shoalfit import aperture, comparator, kickback, search, sizer, spice
 from shoalfit.comparator import EvaluationError
 from shoalfit.sizing import load_sizing
 from shoalfit.stage import load_stage
@@ -320,6 +320,30 @@ def test_first_cut_decides_wrongly_at_ss_cold_on_its_schematic(tmp_path):
     found = comparator.margin_constraints("ss_cold", {**figures, **WORKING}, STAGE, comparator.spec_rows())
     assert not comparator.worst(found, "decision_1mv").met
     assert not comparator.worst(found, "trip_point").met
+
+
+def candidate_runs(folder, settings):
+    """The candidate deck on the rendered sizing at each (corner, seed), run two at a time."""
+    netlist = ROOT / "build" / "netlist" / "comparator.spice"
+    ammeters = folder / "ammeters.spice"
+    ammeters.write_text(aperture.ammeter_netlist(netlist.read_text()))
+    tasks = [((corner.name, seed), lambda c=corner, k=seed: spice.run(
+        comparator.CANDIDATE_DECK, c, folder / f"{c.name}_{k}", ammeters, seed=k,
+        parameters=comparator.candidate_parameters(STAGE))) for corner, seed in settings]
+    return spice.run_parallel(tasks, 2)
+
+
+def test_signed_off_bias_holds_the_diode_share_in_every_mismatch_sample(tmp_path):
+    # the ten seeds of a confirmation; the least share was 0.105 (seed 7) when the bias was chosen
+    runs = candidate_runs(tmp_path, [(spice.corner("tt"), seed) for seed in range(1, comparator.CONFIRM_SAMPLES + 1)])
+    shares = [comparator.diode_share(figures) for figures in runs.values()]
+    assert min(shares) >= comparator.DIODE_SHARE_FLOOR, shares
+
+
+def test_signed_off_bias_keeps_its_working_order_at_ss_cold(tmp_path):
+    figures = candidate_runs(tmp_path, [(MARGINS[0], None)])[("ss_cold", None)]
+    found = comparator.working_order("ss_cold", figures)
+    assert all(constraint.met for constraint in found), found
 
 
 def test_signed_off_sizing_decides_at_ss_cold_on_its_schematic(tmp_path):
