@@ -116,7 +116,7 @@ A missed check fails the study with exit status 1, unless ``--pending`` names a 
 Results
 -------
 
-The table below is the output of ``make study`` at commit 18a39e7 on the first-cut netlist, with the kit's ngspice setting ``ngbehavior=hsa``. Resistances are in kΩ except R_SWI in Ω, times in ns, errors in mV.
+The table below is the output of ``make study`` at commit b73e5d7 on the present netlist, with the kit's ngspice setting ``ngbehavior=hsa``. Resistances are in kΩ except R_SWI in Ω, times in ns, errors in mV.
 
 .. list-table::
    :header-rows: 1
@@ -139,43 +139,43 @@ The table below is the output of ``make study`` at commit 18a39e7 on the first-c
      - 3.81
      - 210
      - 210
-     - 19.66
-     - 19.70
+     - 16.46
+     - 16.49
      - 4.263
-     - 5.515
-     - +0.294
-     - +3.932
-     - +3.918
-     - 86.6
+     - 3.998
+     - -0.062
+     - -0.833
+     - -0.837
+     - 51.8
    * - ss
      - 11.22
      - 9.88
      - 326
      - 325
-     - 26.89
-     - 26.91
+     - 19.08
+     - 19.12
      - 11.543
-     - 7.763
-     - -0.327
-     - -11.876
-     - -11.741
-     - 187.6
+     - 5.713
+     - -0.505
+     - -18.316
+     - -18.187
+     - 60.3
    * - ff
      - 2.24
      - 2.15
      - 140
      - 140
-     - 16.83
-     - 16.87
+     - 14.59
+     - 14.62
      - 2.380
-     - 4.051
-     - +0.702
-     - +5.251
-     - +5.253
-     - 54.4
+     - 3.362
+     - +0.413
+     - +3.085
+     - +3.084
+     - 45.9
 
-The aperture error is at most 11.9 mV (ss) against the 62.5 mV share, because fin τ is 0.012 at most, far below the 0.1 of the paper's bound. The simulated sine agrees with equation (2) within 1.2% at every corner. The auto-zero loop settles in ten time constants at every corner, with the least room at ss (188 ns of 236 ns). With the high capacitor corner applied at ss, which the study leaves out, a trial run gave 210 ns.
+The aperture error is at most 18.3 mV (ss) against the 62.5 mV share, because fin τ is 0.012 at most, far below the 0.1 of the paper's bound. The simulated sine agrees with equation (2) within 1% at every corner. The auto-zero loop settles in ten time constants at every corner, with the least room at ss (60 ns of 236 ns).
 
-The first cut misses the sizing bound on ε at tt (+0.294 against 0.199), and ``signoff/pending`` lists ``release:aperture:epsilon:tt`` for it. The comparator's input transmission gate measures 10.1 kΩ at tt, so Cinf alone adds 1.0 ns, and C_X (219 fF) times Z adds 4.3 ns. The MDAC's τ is set by SWG, whose overdrive falls with the supply and rises with the cold, while the preamplifier impedance moves less, so ε swings from -0.33 at ss to +0.70 at ff. The sizing search holds ε at tt. The spread over the corners follows from the two different devices and stays inside the share.
+ε at tt is -0.062, inside the sizing bound of 0.199. The wider input and auto-zero switches of the present cut, chosen so that the comparator works at ss_cold (``doc/first_cut.rst``), make its sampling network faster than the first cut's, whose ε at tt was +0.294 (``make study`` at commit 18a39e7, with τ comparator 5.515 ns), so ``release:aperture:epsilon:tt`` has left ``signoff/pending``. The MDAC's τ is set by SWG, whose overdrive falls with the supply and rises with the cold, while the preamplifier impedance moves less, so ε swings from -0.51 at ss to +0.41 at ff. The sizing search holds ε at tt. The spread over the corners follows from the two different devices and stays inside the share.
 
 An earlier run at commit 597545b, without ``ngbehavior=hsa``, read the preamplifier impedance 1% to 10% lower and gave ε of +0.256, -0.332 and +0.542.

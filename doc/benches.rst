@@ -33,7 +33,7 @@ Every bench and every design deck in ``sim/`` takes its clock edges from ``bench
      - 490 ns
      - p2 and lat fall
    * - ``tpre``
-     - 20 ns
+     - 25 ns
      - lat rises at p2_rise + tpre
 
 A clock file with a missing, unknown, repeated or unreadable parameter, with p1 falling less than an edge after p1e, p2 rising less than an edge after p1, lat rising later than an edge before p2 falls, or p2 falling later than an edge before p1 rises, stops every run that reads it. The stage file keeps only ``max_t_pre``, and its sample rate must give the clock period. Every window and read time of the decks is written from these parameters.
@@ -117,17 +117,17 @@ Faults
      - Caught by
    * - Input pair at minimum size
      - ``tests/faults/mis_sized_pair.patch`` sets the pair to 0.42/0.15 µm with one finger in the sizing file
-     - ``spec:offset_3sigma``, 3 sigma from -69.6 to +70.3 mV
+     - ``spec:offset_3sigma``, 3 sigma from -95.9 to +87.2 mV
    * - One auto-zero switch open
      - ``tests/faults/az_switch_open.patch`` ties the gates of xazpn to vss and xazpp to vdd, in the netlist template and in the layout, so that LVS still passes
-     - ``spec:offset_3sigma``, 3 sigma from -41.4 to +98.9 mV
+     - ``spec:offset_3sigma``, 3 sigma from -218.1 to -153.4 mV
 
-signoff applies each patch to a copy of the project, rebuilds the netlist and the layout there with ``make all SHOALFIT=shoalfit``, and runs the offset row alone. With one auto-zero switch open, the summing node keeps the level of the operating point, and the other half follows it through the shared tail, so the trip point moves by about 30 mV at tt and 67 mV at ss in a nominal run (``benches/offset.sp`` through ``shoalfit sim`` on the faulted copy), less than the hundreds of millivolts that the plan expected.
+signoff applies each patch to a copy of the project, rebuilds the netlist and the layout there with ``make all SHOALFIT=shoalfit``, and runs the offset row alone. With one auto-zero switch open, the summing node keeps the level of the operating point, and the other half follows it through the shared tail. On the first cut the trip point moved by about 30 mV at tt and 67 mV at ss in a nominal run (``benches/offset.sp`` through ``shoalfit sim`` on the faulted copy), less than the hundreds of millivolts that the plan expected. The figures of the table are those of the sign-off run under Results.
 
 Results
 -------
 
-``make signoff`` at commit e100568 on 2026-12-20, in a clean clone limited to two cores (``make all``, then ``taskset -c 4,5 signoff run signoff/comparator.toml``), gave SIGNOFF PASS, with every row met and both faults caught. It took 9 min 12 s, of which the specification rows took 196 s and the two faults 356 s.
+``make signoff`` in the clean-clone run of ``.ci/run`` at commit b73e5d7 on 2026-12-20, limited to two cores with ``taskset -c 0,1``, gave SIGNOFF PASS, with every row met and both faults caught. The last column gives the worst corner of the first cut, signed off at commit e100568 with a t_pre of 20 ns.
 
 .. list-table::
    :header-rows: 1
@@ -137,84 +137,112 @@ Results
      - ss
      - ff
      - Limit
+     - First cut
    * - supply_ua (µA)
-     - 7.74
-     - 7.57
-     - 7.83
+     - 9.15
+     - 9.01
+     - 9.26
      - 20
+     - 7.83
    * - decision_ns (ns)
-     - 24.98
-     - 29.52
-     - 23.16
+     - 28.88
+     - 30.99
+     - 27.71
      - 50
+     - 29.52
    * - kickback_mv (mV)
-     - 1.19
-     - 0.81
-     - 0.96
+     - 0.70
+     - 0.45
+     - 0.74
      - 2
+     - 1.19
    * - noise_mv (mV)
-     - 0.820
-     - 0.872
-     - 0.764
+     - 0.706
+     - 0.749
+     - 0.647
      - 1
+     - 0.872
    * - kickback_pin_mv (mV)
-     - 2.61
-     - 1.83
+     - 1.18
+     - 0.59
+     - 1.07
+     -
      - 3.39
-     -
    * - kickback_decision_mv (mV)
-     - 0.49
-     - 0.34
+     - 1.20
+     - 0.89
+     - 1.47
+     -
      - 0.61
-     -
    * - kickback_track_mv (mV)
-     - 6.82
-     - 5.02
+     - 9.21
+     - 4.98
+     - 11.99
+     -
      - 10.91
-     -
    * - kickback_track_settle_ns (ns)
-     - 9.95
+     - 11.75
+     - 17.87
+     - 9.43
+     -
      - 15.92
-     - 9.29
-     -
    * - noise_frozen_mv (mV)
-     - 0.593
-     - 0.579
-     - 0.593
+     - 0.558
+     - 0.563
+     - 0.523
      -
+     - 0.593
    * - noise_compare_mv (mV)
-     - 0.566
+     - 0.432
+     - 0.493
+     - 0.381
+     -
      - 0.652
-     - 0.482
-     -
    * - noise_compare_settled_mv (mV)
-     - 0.475
+     - 0.355
+     - 0.380
+     - 0.342
+     -
      - 0.502
-     - 0.423
-     -
    * - preamp_tau_ns (ns)
-     - 11.43
+     - 15.26
+     - 18.34
+     - 11.24
+     -
      - 14.62
-     - 9.75
-     -
    * - noise_compare_factor
-     - 1.192
+     - 1.217
+     - 1.299
+     - 1.115
+     -
      - 1.297
-     - 1.138
-     -
    * - alpha, preamp_gain
-     - 0.383, 11.5
-     - 0.394, 11.8
-     - 0.370, 11.7
+     - 0.384, 8.17
+     - 0.398, 7.86
+     - 0.375, 7.44
+     -
+     - 0.370, 11.5
+   * - trip point of the transient bench (mV)
+     - 126.27
+     - 129.17
+     - 125.14
+     -
      -
 
-The 3-sigma offset over 40 samples at tt spans -5.98 to +6.53 mV (sigma 2.09 mV), inside the ±10 mV row and outside the ±5 mV stretch row. The two load orders gave trip points within 0.05 mV of each other in 39 samples and within the second order's 0.5 mV window in all 40. In every period of both instances, at every corner, the output that decided is the one that the input level calls for (read from the bench's output waveforms with ``shoalfit.latch.winners``), so each 1 mV decision follows an opposite one.
+The 3-sigma offset over 40 samples at tt spans -6.05 to +7.68 mV (mean +0.82 mV, sigma 2.29 mV), inside the ±10 mV row and outside the ±5 mV stretch row. The first cut spanned -5.98 to +6.53 mV. The two load orders gave trip points within 0.016 mV of each other in every sample. In every period of both instances, at every corner, the output that decided is the one that the input level calls for (read from the bench's output waveforms with ``shoalfit.latch.winners``), so each 1 mV decision follows an opposite one. The area is 1428.8 µm² against the 1500 µm² row, where the first cut had 1196.2 µm².
 
-The noise row is met at every corner with the compare part taken at the rise of lat, so t_pre stays at 20 ns. The compare part is 19% above its settled figure at tt and 30% above at ss, where τ is 14.6 ns against a t_pre of 20 ns. The schematic reads 1.20 mV at tt under ``shoalfit sim benches/noise.sp``, because its preamplifier outputs carry only their devices (τ of 2.6 ns, factor 1.0005). The wiring of the layout adds about 20 fF to each preamplifier output, 6.6 fF of it between dp and dn, which halves the compare part and slows the preamplifier to the τ above.
+Four rows moved toward their limits, each for a change of this cut. The supply current rose by about 1.4 µA, because the pfet bias branch now carries 2 µA, and the wider switches load the clock buffers more. The offset grew because the bleed keeps a larger share of the half current, so that the diode keeps a tenth of it in every mismatch sample and at ss_cold, which lowers the preamplifier gain from 11.5 to about 8 (``doc/first_cut.rst``). The decision time grew with t_pre, which went from 20 to 25 ns. The area grew with the band capacitor, which widens the gap of the capacitor block, with the shield slots beside the input plates, and with the long bias devices (``doc/layout.rst``). The noise and the kickback rows moved away from their limits.
 
-The rise of p1 kicks the pins by 6.8 mV differentially at tt and 10.9 mV at ff, and they are back within 0.1 mV 10 ns (tt and ff) and 16 ns (ss) after p1 starts to rise, more than 220 ns before the next sampling instant.
+The noise row is met at every corner with Cband drawn. The compare part is 22% above its settled figure at tt and 30% above at ss, where τ is 18.3 ns against a t_pre of 25 ns. The schematic reads 0.725 mV at tt under ``shoalfit sim benches/noise.sp`` with a τ of 8.3 ns. The wiring of the layout adds about 28 fF to each preamplifier output, 8.6 fF of it between dp and dn. The schematic alone now meets the row, so the extracted figure no longer rests on wiring that was not drawn for it.
 
-The search of the trip point cost the transients below, counted from the run logs of this run and of the same command at commit c9b7f83 (14 min 3 s on two cores, spec rows 308 s, faults 534 s). Every sample of the clean design and of both faults ended with a measured trip point. The trip points of the two searches differ by at most 0.08 mV on the clean design and 0.14 mV on the faults, the order of the 0.06 mV by which the 2 ns time step alone moves a trip point, because a decision within a fraction of a millivolt of the trip point depends on the time steps that the solver takes.
+The sampling kick on a single pin, the load on the MDAC's common-mode budget, is at most 1.18 mV, against 3.39 mV for the first cut, because the p1e_d column no longer runs beside the column of the Cinf bottom plate (``doc/layout.rst``). The kick that depends on the decision grew from 0.61 to 1.47 mV at ff. It is not part of a row, and its cause was not traced.
+
+The rise of p1 kicks the pins by 9.2 mV differentially at tt and 12.0 mV at ff, and they are back within 0.1 mV 12 ns (tt), 18 ns (ss) and 9 ns (ff) after p1 starts to rise, more than 210 ns before the next sampling instant.
+
+Cost of the trip search
+-----------------------
+
+The window of the trip search (above) was measured on the first cut. ``make signoff`` at commit e100568, in a clean clone limited to two cores (``make all``, then ``taskset -c 4,5 signoff run signoff/comparator.toml``), took 9 min 12 s, of which the specification rows took 196 s and the two faults 356 s. The search of the trip point cost the transients below, counted from the run logs of that run and of the same command at commit c9b7f83 (14 min 3 s on two cores, spec rows 308 s, faults 534 s). Every sample of the clean design and of both faults ended with a measured trip point. The trip points of the two searches differ by at most 0.08 mV on the clean design and 0.14 mV on the faults, the order of the 0.06 mV by which the 2 ns time step alone moves a trip point, because a decision within a fraction of a millivolt of the trip point depends on the time steps that the solver takes.
 
 .. list-table::
    :header-rows: 1
@@ -255,14 +283,14 @@ Second opinions
    * - decision_ns
      - 30 fF against no load, and a deck in which the output that must fall rises
      - ``test_decision_time_with_30_ff_is_longer_than_unloaded``, ``test_wrong_output_rising_prints_no_decision_time``
-   * - kickback_mv
-     - the same deviation inside fixed windows at the bench's clock times, and the charge that the fall of p1e couples into the Cinf bottom plates
-     - ``test_kickback_windows_against_fixed_bench_times``, ``test_sampling_kick_on_the_extracted_layout_against_the_clock_coupling``
+   * - kickback_mv, kickback_pin_mv
+     - the same deviation inside fixed windows at the bench's clock times, and the sampling kick on vinp of the extracted layout with a planted 3 fF from p1e_d to the Cinf bottom plate ap, against the charge it couples
+     - ``test_kickback_windows_against_fixed_bench_times``, ``test_sampling_kick_on_the_extracted_layout_against_a_planted_clock_coupling``
    * - noise_mv
      - α against Cinf/(Cinf + Crf + Cp), the frozen part against the square root of 2kT/Ctot over α, and the compare part against ``sim/noise_compare.sp``
      - ``tests/test_noise_bench.py``
    * - noise_compare_factor, preamp_tau_ns
-     - the impulse response of the extracted first cut at tt with t_pre = 10 ns, below τ: the noise power that a white current into the preamplifier outputs builds up by the rise of lat, as the integral of the squared response to a 0.3 ns pulse of 0.5 µA (Campbell's theorem), over the signal reached by then, read from the step of the same run. The signal share is 0.582 against 0.583 from 1 - exp(-t_pre/τ), and the factor is 1.675 against the bench's 1.558, within the test's 20%. The output noise settles faster than the signal (its power share is 0.948 against 0.826 from the first-order form), so the form reads 7% low at t_pre = τ and less at longer t_pre. Counted from the fall of p1e, the impulse response gives 1.715.
+     - the impulse response of the extracted layout at tt with t_pre = 12.5 ns, half the clock file's and below τ (15.26 ns): the noise power that a white current into the preamplifier outputs builds up by the rise of lat, as the integral of the squared response to a 0.3 ns pulse of 0.5 µA (Campbell's theorem), over the signal reached by then, read from the step of the same run. The signal share is 0.558 against 0.559 from 1 - exp(-t_pre/τ), and the factor is 1.696 against the bench's 1.605, within the test's 20%. The output noise settles faster than the signal (its power share is 0.895 against 0.806 from the first-order form), so the form reads 5% low there and less at longer t_pre. Halving t_pre raises the compare part by 1.318, the ratio of the two factors. On the first cut at t_pre = 10 ns the impulse response gave 1.675 against 1.558.
      - ``test_factor_against_the_impulse_response_at_t_pre_below_tau``, ``test_compare_part_grows_by_the_predicted_factor_when_t_pre_is_halved``, ``test_factor_is_one_at_a_t_pre_far_longer_than_tau``
    * - kickback_track_mv, kickback_track_settle_ns
      - a synthetic Gaussian kick of 4 mV and 0.5 ns after the rise of p1, which settles to 0.1 mV at 0.5 ns times the root of ln 40 after its peak, the larger kick and the later settling in either order, and pins still off when p1e falls, which must fail
@@ -280,4 +308,4 @@ Second opinions
      - the clock sources of every deck run alone at a t_pre of 10 and 40 ns against the edges of ``benches/clocks.sp``, the transient bench at both, whose decision time moves with t_pre and whose decisions the reader finds, and the latch reader on synthetic outputs
      - ``tests/test_clocks.py``, ``test_bench_follows_t_pre``, ``test_reader_follows_t_pre``
 
-The kick at the sampling instant is set by the layout, not by the charge of the auto-zero switches. On the schematic the two devices of each transmission gate nearly cancel, and the largest single-pin deviation is 0.04 mV at tt. On the extracted netlist it is 1.64 mV on vinp and 2.52 mV on vinn, about forty times larger, because p1e_d runs under the Cinf bottom plates. Each plate couples 2.8 fF to p1e_d and 0.5 fF to p1e_b, so the fall of p1e pushes about -4.0 fC into each plate, which would move a 1 pF pin by -4.0 mV if none of it drained through the 1 kΩ source resistor during the edge. The bench reads 0.41 (vinp) and 0.59 (vinn) of that bound, with the same sign. The coupling is common to both plates, so the differential figure stays at 1.19 mV, but the single-pin figure of up to 3.4 mV at ff is a load on the MDAC's common-mode budget.
+The kick at the sampling instant was set by the layout in the first cut. On its schematic the two devices of each transmission gate nearly cancelled, and the largest single-pin deviation was 0.04 mV at tt. On its extracted netlist it was 1.64 mV on vinp and 2.52 mV on vinn, because the column of p1e_d ran beside the column of each Cinf bottom plate and coupled 2.8 fF into it, so the fall of p1e pushed about -4.0 fC into each plate, which would move a 1 pF pin by -4.0 mV if none of it drained through the 1 kΩ source resistor during the edge. The bench read 0.41 (vinp) and 0.59 (vinn) of that bound. A grounded shield now stands between the two columns, and the extraction gives 0.40 fF from p1e_d and 0.71 fF from p1e_b to each plate. On the extracted layout at tt the largest deviation after the fall of p1e is +0.59 mV on vinp and +1.17 mV on vinn. With 3 fF planted from p1e_d to ap alone, the vinp deviation moves by -3.12 mV, 0.58 of the -5.4 mV bound of that charge, and the vinn deviation by 0.03 mV. The couplings that remain bound the clock route's share at about +0.56 mV (0.31 fF net, with p1e_b rising), so most of the 1.17 mV on vinn has another source, which was not traced.

@@ -44,7 +44,7 @@ Findings of the first review
      - An aperture bound of 0.398 gave the aperture error the whole correction range, which the comparator offset also used.
      - medium
      - The correction range is split into Vref/8 for aperture error, 50 mV for comparator offset, noise and kickback, and 12.5 mV for MDAC offset. The aperture share gives epsilon < 0.199 at fin τ = 0.1.
-     - ``tests/test_stage.py``: ``test_paper_bound_is_reproduced_to_three_digits``, ``test_stage_bound_follows_from_the_aperture_share``, ``test_shares_just_past_the_correction_range_fail`` and ``test_shares_just_short_of_the_correction_range_fail``. The study checks the equation (2) error against the 62.5 mV share at every corner (``aperture:share``), and \|ε\| against 0.199 at tt (``aperture:epsilon:tt``), which the first cut misses at +0.294 (``release:aperture:epsilon:tt``, ``make study`` at commit 18a39e7).
+     - ``tests/test_stage.py``: ``test_paper_bound_is_reproduced_to_three_digits``, ``test_stage_bound_follows_from_the_aperture_share``, ``test_shares_just_past_the_correction_range_fail`` and ``test_shares_just_short_of_the_correction_range_fail``. The study checks the equation (2) error against the 62.5 mV share at every corner (``aperture:share``), and \|ε\| against 0.199 at tt (``aperture:epsilon:tt``), which the first cut missed at +0.294 (``make study`` at commit 18a39e7) and the present cut meets at -0.062 (``make study`` at commit b73e5d7).
    * - R7
      - A kickback figure taken only as the difference of two instances is a few µV on every design, so the row can not fail.
      - medium
@@ -113,7 +113,7 @@ The first cut was measured on its extracted netlist, and the plan was changed fo
    * - C4
      - Cband alone can not close the noise row at ss, because the settling-noise product is fixed by gm and α.
      - Cband, the tail current and t_pre are sized together by the search, which checks the settling-noise product.
-     - The noise bench takes the compare part at the rise of lat with the preamplifier's own τ (row B2), so the ``noise`` constraint of the search measures the trade between settling and noise at every corner, and a shorter t_pre or a larger Cband shows in it directly. The separate ``settling_noise`` bound counted the shortfall of settling twice and was removed (row T4). The search also checks at every corner that the preamplifier output is within 5% of its final value at the rise of lat (``settling``). ``tests/test_noise_bench.py`` holds the factor against a second method and against a halved and a long t_pre, and ``tests/test_comparator.py``: ``test_settling_time_is_where_the_output_reaches_95_percent``. Cband is not in the netlist template yet, so the search sizes the tail current and t_pre against the preamplifier's own output capacitance.
+     - The noise bench takes the compare part at the rise of lat with the preamplifier's own τ (row B2), so the ``noise`` constraint of the search measures the trade between settling and noise at every corner, and a shorter t_pre or a larger Cband shows in it directly. The separate ``settling_noise`` bound counted the shortfall of settling twice and was removed (row T4). The search also checks at every corner that the preamplifier output is within 5% of its final value at the rise of lat (``settling``). ``tests/test_noise_bench.py`` holds the factor against a second method and against a halved and a long t_pre, and ``tests/test_comparator.py``: ``test_settling_time_is_where_the_output_reaches_95_percent``. Cband is in the netlist template and in the search space since row E1.
    * - C5
      - The first cut was expected to miss the noise row at about 1.3 mV.
      - The row stays pending until it is met.
@@ -210,7 +210,7 @@ A reading of ``shoalfit size`` found that a resumed study was not the straight r
    * - T4 (D5)
      - ``settling_noise`` could fail only when ``noise`` or ``settling`` failed, and its violation shrank as 1/t_pre, which pulled the search to long t_pre. The area constraint was the limit less the 20% extraction margin, which extraction does not need, and the first cut sat at it.
      - medium
-     - ``settling_noise`` is removed. The area is estimated from an outline model fitted to six layouts that the layout script drew, and is held to the area row less the estimate's largest shortfall below a drawn box with that layout left out of the fit (12.1%, so 1318.6 µm²).
+     - ``settling_noise`` is removed. The area is estimated from an outline model fitted to six layouts that the layout script drew, and is held to the area row less the estimate's largest shortfall below a drawn box with that layout left out of the fit (12.1%, so 1318.6 µm²). With the band-capacitor cut the model takes the longest device row and the band length, and its seven layouts give 18.9%, so 1216.9 µm², below the signed-off cut (doc/sizing.rst, Area estimate).
      - ``tests/test_evaluation.py``: the area tests, with the committed ``sizing/area_drawn.toml`` held against the current estimate. ``tests/test_comparator.py``: ``test_fit_recovers_the_outline_of_its_points``, ``test_outline_is_the_larger_of_the_rows_and_the_capacitor_block``.
    * - T5 (D1)
      - At ss, 1.60 V and -40 °C the first cut's tail leaves saturation and the comparator decides wrongly at 1 mV, and the search did not look there.
@@ -227,3 +227,33 @@ A reading of ``shoalfit size`` found that a resumed study was not the straight r
      - low
      - Each expected value is a typed figure with its hand calculation, or a figure typed from a simulation, tight enough to catch a factor of 2.
      - ``tests/test_offset_model.py`` and ``tests/test_comparator.py``.
+
+Band capacitor, the p1e route and the cold bias
+-----------------------------------------------
+
+Measurements of the signed-off first cut found that it met the noise row only through wiring that was not drawn for it, that a clock route kicked the input pins at the sampling instant, and that it stopped working at ss when cold. Rows D1 and the Cband paragraph of the plan's circuit name the same faults. Every figure of the fixes comes from the sign-off run at commit b73e5d7 in ``doc/benches.rst`` or from the runs named in ``doc/first_cut.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The first cut's schematic gave 1.20 mV of noise at tt, above the 1 mV row, because its preamplifier outputs carried only their devices. The extracted layout met the row (0.820 to 0.872 mV) only because its wiring added about 20 fF to each output, which no schematic run and no search candidate saw.
+     - medium
+     - A 2 by 4 µm MIM capacitor across dp and dn (Cband, ``cband`` in the sizing and the space), drawn in the gap of the capacitor block, and t_pre raised from 20 to 25 ns. The schematic gives 0.725, 0.769 and 0.682 mV at tt, ss and ff, the extracted layout 0.706, 0.749 and 0.647 mV.
+     - the noise row of ``signoff run``, ``tests/test_noise_bench.py`` on the rendered and extracted netlists, ``tests/test_layout_labels.py`` and LVS with the capacitor (74 devices).
+   * - E2
+     - The column of p1e_d ran beside the column of each Cinf bottom plate and coupled 2.8 fF into it. The fall of p1e kicked vinp by 1.64 mV and vinn by 2.52 mV at tt and one pin by 3.39 mV at ff (``kickback_pin_mv``), a load on the MDAC's common-mode budget, while the differential row read 1.19 mV.
+     - medium
+     - The auto-zero clock columns stand one slot further out, and a grounded metal 3 shield tied to the vss rail of the pair row fills the slot over the whole run of p1e_d. The coupling is 0.40 fF, and ``kickback_pin_mv`` is 1.18, 0.59 and 1.07 mV at tt, ss and ff.
+     - ``test_sampling_kick_on_the_extracted_layout_against_a_planted_clock_coupling`` in ``tests/test_transient_bench.py`` (the coupling under 1 fF, the pin kick under 2 mV, and a planted 3 fF moving vinp by 0.58 of its charge bound), and the figures of the sign-off run.
+   * - E3 (D1)
+     - At ss, 1.60 V and -40 °C the first cut's tail left saturation, the bleed took all of the pair current (diode 0.006 µA) and the extracted comparator tripped 21.6 mV off and decided wrongly at 1 mV. At tt the least diode share over the ten mismatch samples of the short-form search was 0.011, against the search's floor of 0.1. The input and auto-zero transmission gates, at 0.8 to 0.9 V on a 1.6 V supply, also conducted too little for the plates and summing nodes to settle within a period (0.24 µS through the auto-zero gate and 1.3 µS through the input gate in a design run of ``sim/candidate.sp`` at ss_cold with the new bias and the first cut's switches, which tripped 30 mV off).
+     - high
+     - Short diode loads keep the summing node at 0.81 V at ss_cold, with the tail 66 mV above its saturation voltage. The bleed comes from long pfet mirrors fed by a 2 µA two-unit copy of the ibias diode (``bias_n``), and takes 84% of the half current. The switch nfets and the auto-zero gates are wider. The diode share is 0.137 at ss_cold and at least 0.105 in every one of the ten samples, and the schematic and extracted layout both decide correctly at 1 mV at ss_cold. The preamplifier gain fell from about 11 to 8, and the offset row moved from +6.53 to +7.68 mV of its ±10 mV limit. On the extracted layout the trip point at ss_cold is 25.8 mV off, from the wiring of the bottom plates, which the search's working-order constraint does not allow, and this stays open for the resize.
+     - ``tests/test_evaluation.py``: ``test_signed_off_bias_holds_the_diode_share_in_every_mismatch_sample``, ``test_signed_off_bias_keeps_its_working_order_at_ss_cold``, ``test_signed_off_sizing_decides_at_ss_cold_on_its_schematic`` and ``test_first_cut_decides_wrongly_at_ss_cold_on_its_schematic``. ``tests/test_comparator.py``: ``test_diode_share_floor`` on either half. The extracted run at ss_cold is a design run (``doc/first_cut.rst``).

@@ -43,25 +43,39 @@ Row     Kind   Contents
                and qn
 3       nfet   auto-zero switch, tail transistor, input pair in its guard
                ring, bias mirror, auto-zero switch
-4       pfet   auto-zero switch, bleed transistors, loads with their
-               dummies, bias transistor, auto-zero switch
+4       pfet   auto-zero switch, bleed transistor, load with its dummy,
+               bias transistor on the axis, load with its dummy, bleed
+               transistor, auto-zero switch
 ======  =====  ==============================================================
 
 Rows 1 and 2 are exact mirror images, device outline for device outline,
 with the partner of each device opposite it, and the script stops if they
-are not. Row 3 is centred on the guard ring and row 4 on the two loads. The
+are not. Row 3 is centred on the guard ring and row 4 on the bias transistor
+between the two loads, which keeps its long fingers from lengthening one
+half of the row. The
 auto-zero switches stand at the ends of rows 3 and 4, outside the capacitor
 block and next to the columns of the summing nodes, so that xp and xn never
 enter the switch rows.
 
 The left column of capacitors holds ``xcinp`` above ``xcrfp`` and the right
 column ``xcinn`` above ``xcrfn``, mirrored so that the bottom-plate contacts
-face outwards. The two columns stand 3.8 um apart, which leaves room for dp
-and dn to run down the middle 1.34 um clear of the capacitors (capm.11). The
+face outwards. The two columns stand at least 3.8 um apart, which leaves room
+for dp and dn to run down the middle 1.34 um clear of the capacitors
+(capm.11), and further apart when the band capacitor needs the room. The
 two rows stand 2.6 um apart, and the gap is centred on the track on which xp
 and xn leave the pair row, so that each summing node sees its Cinf and its
 Crf alike. The pair row is raised until the lower capacitors stand 1.5 um
 above the switch rows.
+
+The band capacitor ``xcband`` stands in the gap between the two upper
+capacitors, turned a quarter so that its bottom-plate contact faces up and
+its length runs across the gap. Its bottom plate must stand 1.2 um from
+other metal 3 (capm.2b) and its capm 1.34 um from unrelated metal 3
+(capm.11), so the gap widens to its plate plus 2.8 um. It lies above the
+ends of the dp and dn columns, over the load row and away from the pair row.
+The column of its bottom-plate net (dn) runs on into the plate, and the
+other net (dp) reaches the top plate through a via3 on its column and a
+metal 4 strap. Its plate stands 1.2 um above the end of the dp column.
 
 Each row has a tap strip below it, a source-drain routing channel between
 the tap strip and the transistors, and a gate routing channel above the
@@ -222,8 +236,13 @@ met4     capacitor top plates and their straps to the xp and xn columns
 No metal 3 column runs under a capacitor. Only dp and dn cross the block,
 down the gap between the two columns of capacitors from the load row to the
 latch gates. All other columns of the pair and load rows stand outside the
-block, in the order bp, xp, ap, p1e_d and p1e_b from the bottom plates
-outwards, with pbias beyond them on the right. The bottom plate of each
+block, in the order bp, xp, ap, a grounded shield, p1e_d and p1e_b from
+the bottom plates outwards, with pbias beyond them on the right. The shield
+is a metal 3 column over the whole run of the p1e_d column, tied to the vss
+rail of the pair row. Without it p1e_d coupled 2.8 fF into each Cinf bottom
+plate along their columns, and its fall kicked the input pins by up to
+3.4 mV. With the column one slot further out and no shield the coupling was
+1.7 fF, and with the shield it is 0.40 fF. The bottom plate of each
 capacitor is strapped in metal 3 from its outer contact to its column. The
 two top plates of a side are joined by a 0.8 um metal 4 bar at their outer
 edge, and a metal 4 strap in the middle of the gap leads to a via3 on the xp
@@ -307,8 +326,8 @@ Results
 -------
 
 The results below were obtained with the sizes of ``sizing/comparator.toml``
-after ``make netlist`` and ``make layout`` in a copy of the project. The
-layout checks come from::
+at commit b73e5d7 after ``make netlist`` and ``make layout``. The layout
+checks come from::
 
     signoff run signoff/comparator.toml --only drc,lvs,pex,lef -v
 
@@ -335,54 +354,56 @@ for comparison.
      -
      - ``signoff run``
    * - LVS
-     - 73 devices and 13 ports match, ports in the configured order
+     - 74 devices and 13 ports match, ports in the configured order
      -
      - ``signoff run``
    * - PEX
-     - 348.5 fF of wiring capacitance
+     - 396.8 fF of wiring capacitance
      -
      - ``signoff run``
    * - LEF
-     - 13 pins, 31.26 um by 37.99 um
+     - 13 pins, 37.80 um by 37.55 um
      -
      - ``signoff run``
    * - Area
-     - 1196.2 um\ :sup:`2`
+     - 1428.8 um\ :sup:`2`
      -
      - ``signoff run``
    * - Offset at tt
-     - -0.26 mV
-     - -0.14 mV
+     - +1.05 mV
+     - -0.11 mV
      - ``sim/trip.sp``
    * - Offset at ss
-     - +0.78 mV
+     - +4.20 mV
      - +0.02 mV
      - ``sim/trip.sp``
    * - Offset at ff
-     - -0.66 mV
-     - +0.02 mV
+     - -0.29 mV
+     - -0.05 mV
      - ``sim/trip.sp``
    * - Alpha at tt
-     - 0.406
-     - 0.414
+     - 0.376
+     - 0.427
      - ``sim/gain.sp``
    * - Decisions at ss, 1 mV from the threshold
-     - every period decides once and correctly
+     - period 1 decides the wrong way, the other three once and correctly
      -
      - ``shoalfit.latch``
 
 The area is the bounding box of the GDS, implant layers included, as
 reported in ``comparator.area_um2``. The locked limit is 1500 um\ :sup:`2`.
-Alpha at ss and ff is 0.409 and 0.402.
+The first cut had 73 devices, 348.5 fF of wiring, 31.26 by 37.99 um in the
+LEF and 1196.2 um\ :sup:`2`.
 
-The offsets stay within 1 mV at every corner but are not zero. In a trial
-run of ``sim/trip.sp`` on a copy of the extracted netlist in which every
-coupling capacitance was made equal between the two halves (the copy is not
-kept), the trip point still moved by +0.38 mV at ss and by -0.23 mV at ff,
-so about half of the figure comes from the added parasitics as such. Most of
-the rest at ss comes from the clock buffers of lat at the right end of the
-switch rows, which couple to an and bn more than to ap and bp and kick the
-shorted bottom plates at the decision.
+The systematic offset at ss is +4.20 mV on the extracted netlist, where the
+first cut had +0.78 mV, so a decision 1 mV from the threshold at ss goes the
+wrong way in ``shoalfit.latch``, whose inputs are fixed about the threshold.
+The decision-time bench, which steps about the measured trip point, decides
+correctly at every corner, and the offset row is judged at tt. The first
+cut's offsets were traced in part to the clock buffers of lat at the right
+end of the switch rows, which couple to an and bn more than to ap and bp
+and kick the shorted bottom plates at the decision. The larger offset at ss
+of the present layout was not traced.
 
 ``tests/test_layout_labels.py`` reads the GDS back into Magic and checks
 that every port, and every internal net named above, is a label on metal 1

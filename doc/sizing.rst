@@ -29,11 +29,11 @@ The space file names groups of the sizing file. A transistor group takes ``wf`` 
      - 1
    * - bleed
      - 0.42 to 2
-     - 1
+     - 4
      - 1 to 4
    * - tail
      - 1 to 4
-     - 1
+     - 2
      - 1 to 8
    * - latch_in
      - 0.42 to 4
@@ -59,14 +59,18 @@ The space file names groups of the sizing file. A transistor group takes ``wf`` 
      - side 5 to 10
      -
      -
+   * - cband
+     - 2
+     - 2 to 8
+     -
    * - t_pre
      - 10 to 40 ns
      -
      -
 
-The bleed and the tail keep the 1 µm length of the devices they mirror (bias_p and mirror, which are not searched), so their widths alone set the bleed and tail currents. The diode loads are at most 1 µm long, because a longer diode at ss and 1.6 V leaves the tail out of saturation. The clock buffers and the output stage keep their sizes. An unknown group or key, a group of the wrong kind, a follow that names a missing group or loops, a range that is garbled, reversed or off the grid, a range past the device limits of the sizing rules (finger width 0.42 µm, length 0.15 µm, capacitor side 2 to 30 µm, at least one finger), and a t_pre above the stage's 40 ns stop the tool with a message that names the file and the key.
+The bleed and the tail keep the 4 µm and 2 µm lengths of the devices they mirror (bias_p, and mirror and bias_n, which are not searched), so their widths alone set the bleed and tail currents. The diode loads are at most 1 µm long, because a longer diode at ss and 1.6 V leaves the tail out of saturation. The clock buffers and the output stage keep their sizes. An unknown group or key, a group of the wrong kind, a follow that names a missing group or loops, a range that is garbled, reversed or off the grid, a range past the device limits of the sizing rules (finger width 0.42 µm, length 0.15 µm, capacitor side 2 to 30 µm, at least one finger), and a t_pre above the stage's 40 ns stop the tool with a message that names the file and the key.
 
-Cband is not in the netlist template yet, so it is not a variable. It comes with the resize of the comparator, which draws it.
+Cband, the band capacitor across dp and dn, is searched by its length (``[cap.cband] l``) from 2 to 8 µm at the 2 µm width of the sizing file. The layout turns it across the gap of the capacitor block, which widens with its length (doc/layout.rst).
 
 Evaluation of a candidate
 -------------------------
@@ -127,7 +131,7 @@ Every constraint except ε and the area is evaluated at every corner of the limi
      - 8 mV
      - three times the offset model's sigma at the pins
    * - ``area``
-     - 1318.6 µm²
+     - 1216.9 µm²
      - the area estimate below, against 1500 µm² less the estimate's largest shortfall below a drawn box with that layout left out of the fit
    * - ``comparator_share``
      - 50 mV
@@ -195,9 +199,9 @@ The best feasible candidates (three by default, ``--confirm``) are run over 10 f
 Area estimate
 -------------
 
-The area is the bounding box of the drawn cell, which extraction does not change, so the search holds it before any run. The outline is estimated from four quantities of the netlist: the finger run (every transistor finger counted as l + 0.8 µm), the mean finger height (wf + 0.5 µm, weighted by the finger run), and the width and length of the largest capacitor. The width is the larger of the device rows, a fixed ratio times the finger run, and the two-by-two capacitor block, two capacitor widths plus a fixed margin. The height is a least-squares fit to the finger height and the capacitor length. The three parts are fitted to the layouts in ``sizing/area_drawn.toml``, which ``sizing/area_drawn.py`` draws with ``make layout`` in a clone of the project, one sizing each, and measures as KLayout reads the GDS, the figure that signoff reports. The block margin is the narrowest drawn outline less two capacitor widths (17.385 µm), and the row ratio is the largest ratio of width to finger run among the layouts that the block does not set (0.367).
+The area is the bounding box of the drawn cell, which extraction does not change, so the search holds it before any run. The outline is estimated from five quantities of the netlist: the finger run of the longest device row, the mean finger height (wf + 0.5 µm, weighted by the finger run of every row), the width and length of the largest capacitor of the two-by-two block, and the length of the band capacitor. Each transistor finger counts as l + 0.8 µm in the run of its row. The pair row and the load row hold the devices that the layout script places there (``PREAMP_ROWS`` in ``src/shoalfit/comparator.py``), and the two switch rows hold every other nfet and pfet. The width is the larger of the device rows, a fixed ratio times the longest run, and the capacitor block, two capacitor widths plus the band length plus a fixed margin. The height is a least-squares fit to the finger height and the capacitor length. The parts are fitted to the layouts in ``sizing/area_drawn.toml``, which ``sizing/area_drawn.py`` draws with ``make layout`` in a clone of the project, one sizing each, and measures as KLayout reads the GDS, the figure that signoff reports. The block margin is the narrowest drawn outline less two capacitor widths and the band length (18.185 µm), and the row ratio is the largest ratio of width to the longest run among the layouts that the block does not set (1.042).
 
-The estimate's error is measured on every drawn layout with that layout left out of the fit, and the search holds the estimate to the area row less the largest shortfall below a drawn box, 12.1%, which gives 1318.6 µm². An estimate above the drawn box only rejects candidates that would fit, so it does not tighten the limit. The layouts of ``.venv/bin/python sizing/area_drawn.py`` at commit 7ea4765:
+The estimate's error is measured on every drawn layout with that layout left out of the fit, and the search holds the estimate to the area row less the largest shortfall below a drawn box, 18.9%, which gives 1216.9 µm². An estimate above the drawn box only rejects candidates that would fit, so it does not tighten the limit. The layouts of ``.venv/bin/python sizing/area_drawn.py`` at commit 3400f78, where the signed-off sizing is ``sizing/area_reference.toml`` and the ranges are those of ``sizing/comparator.space.toml`` about it:
 
 .. list-table::
    :header-rows: 1
@@ -207,38 +211,47 @@ The estimate's error is measured on every drawn layout with that layout left out
      - Estimate
      - Error
      - Error, left out of the fit
-   * - first cut (``sizing/area_reference.toml``)
-     - 31.385 × 38.115 µm, 1196.2 µm²
-     - 1279.0 µm²
-     - +6.9%
-     - +7.8%
-   * - mis-sized pair fault
-     - 31.385 × 38.115 µm, 1196.2 µm²
-     - 1200.2 µm²
-     - +0.3%
-     - +0.4%
+   * - signed-off cut with the band capacitor (``sizing/area_reference.toml``)
+     - 37.925 × 37.675 µm, 1428.8 µm²
+     - 1638.4 µm²
+     - +14.7%
+     - +15.5%
+   * - first cut with a 2 by 2 µm band capacitor (``tests/cases/sizing_first_cut.toml``)
+     - 34.185 × 38.115 µm, 1303.0 µm²
+     - 1338.8 µm²
+     - +2.8%
+     - +3.4%
+   * - mis-sized pair fault of the signed-off cut
+     - 37.375 × 37.675 µm, 1408.1 µm²
+     - 1611.2 µm²
+     - +14.4%
+     - +16.6%
    * - every range at its upper end, side 10 µm
-     - 46.805 × 56.105 µm, 2626.0 µm²
-     - 2690.9 µm²
-     - +2.5%
-     - +9.8%
+     - 62.805 × 56.585 µm, 3553.8 µm²
+     - 3475.3 µm²
+     - -2.2%
+     - -11.6%
    * - every range at its upper end, side 5 µm
-     - 46.805 × 51.440 µm, 2407.6 µm²
-     - 2326.1 µm²
+     - 62.805 × 51.440 µm, 3230.7 µm²
+     - 3121.3 µm²
      - -3.4%
-     - -12.0%
+     - -13.5%
    * - every range at its lower end, side 10 µm
-     - 37.385 × 41.635 µm, 1556.5 µm²
-     - 1483.3 µm²
-     - -4.7%
-     - -12.1%
+     - 46.185 × 42.115 µm, 1945.1 µm²
+     - 1839.2 µm²
+     - -5.5%
+     - -14.2%
    * - lower ends with the finger counts at their upper end, side 5 µm
-     - 37.605 × 31.155 µm, 1171.6 µm²
-     - 1242.7 µm²
-     - +6.1%
-     - +9.2%
+     - 54.535 × 37.845 µm, 2063.9 µm²
+     - 1950.1 µm²
+     - -5.5%
+     - -18.9%
 
-The earlier estimate, the first cut's outline scaled with the root of the transistor footprint and grown with the capacitor side, was exact at the first cut by construction and 40% short at the lower ends with 10 µm capacitors, whose outline the capacitor block sets, and 69% over at the upper ends. Two sizings of the list could not be drawn, so they are not points of the fit. At the lower ends with 5 µm capacitors the layout script stops with ``no room for a column between channels 0 and 2``, and ``tests/cases/sizing_large_output.toml`` stops because Magic writes a small latch-tail cell in 10 nm units without a ``magscale`` line, which ``read_cell`` in ``layout/cells.tcl`` reads as 5 nm units. The layout script therefore can not draw every point of the space, which the drawing of a winner will meet. The estimate gates the search only, and the drawn layout of the resize is what signoff judges.
+The width now follows the drawn outline closely (37.93 µm estimated against 37.925 µm drawn for the signed-off cut), and the error lies in the height. The finger height averages the rows under the capacitor block with the switch rows below it, but the pair and load rows add height only where they stand taller than the block, so the signed-off cut, with its 4 µm tail fingers under the block, is estimated 5.5 µm too tall. With the first cut alone the estimate was 6.9% above the first cut and the shortfall 12.1% (commit 7ea4765). The estimate with one finger run for every row, before this commit, was 32.1% above the signed-off cut and 23.8% short at the worst layout.
+
+The search's area row now lies below both hand cuts. The signed-off cut (1428.8 µm² drawn, 1638.4 µm² estimated) and every sizing of the space about it, whose bleed devices are 4 µm long, exceed 1216.9 µm², so a study started from the sizing file stops every trial at the area check. The short form of the search in ``.ci/run`` therefore starts from ``tests/cases/sizing_small_block.toml``, the first cut with 5 µm capacitors (1115.4 µm² estimated), in the space ``tests/cases/space_small_block.toml``, which keeps the first cut's 1 µm bleed and tail lengths. A height model that follows the rows under the block, and the lengths of the bias devices, are left to the search issue that resizes the comparator.
+
+Two sizings could not be drawn, so they are not points of the fit. At commit 7ea4765 the lower ends with 5 µm capacitors stopped the layout script with ``no room for a column between channels 0 and 2``, so that sizing is not in the list, and ``tests/cases/sizing_large_output.toml`` still stops because Magic writes a small latch-tail cell in 10 nm units without a ``magscale`` line, which ``read_cell`` in ``layout/cells.tcl`` reads as 5 nm units. The layout script therefore can not draw every point of the space, which the drawing of a winner will meet. The estimate gates the search only, and the drawn layout of the resize is what signoff judges.
 
 Search
 ------

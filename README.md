@@ -67,7 +67,7 @@ This builds everything under build/ and then runs `signoff run signoff/comparato
 
 ### Benches
 
-signoff simulates the extracted comparator with the benches in benches/, at tt, ss and ff, and the offset bench over 40 mismatch samples at tt. Each bench drives every input and reference pin from an ideal source through 1 kΩ, loads vinp and vinn with 1 pF, clocks the comparator with the timing of benches/clocks.sp (t_pre = 20 ns in the first cut), and prints its figures as `name = value` in the unit of the row. Every bench and design deck includes benches/clocks.sp, and the tool reads the same file, so a change of an edge or of t_pre reaches them all. doc/benches.rst gives the measurements and the figures of the last sign-off run.
+signoff simulates the extracted comparator with the benches in benches/, at tt, ss and ff, and the offset bench over 40 mismatch samples at tt. Each bench drives every input and reference pin from an ideal source through 1 kΩ, loads vinp and vinn with 1 pF, clocks the comparator with the timing of benches/clocks.sp (t_pre = 25 ns in the present sizing), and prints its figures as `name = value` in the unit of the row. Every bench and design deck includes benches/clocks.sp, and the tool reads the same file, so a change of an edge or of t_pre reaches them all. doc/benches.rst gives the measurements and the figures of the last sign-off run.
 
 | bench | row figures | further figures |
 | --- | --- | --- |
@@ -86,7 +86,7 @@ The renderer can be run on its own:
 
     make test
 
-The tests run with pytest after a full build and an extraction, because the layout tests read the built GDS and some bench tests read signoff's extracted netlist. They run in parallel with pytest-xdist, one worker for each core that the machine gives the process (`nproc`), and each test file on one worker (`--dist loadfile`), so that the simulations which the tests of a file share are run once. Every ngspice run has one thread and its own folder. The renderer tests take their inputs from tests/cases/. The guard-ring tests run the rule deck on the built layout and on copies of it with the ring broken in known ways, which tests/cases/guard_ring_cases.py writes into a temporary folder. doc/layout.rst lists them. The stage and aperture tests take the stage file and the review's stage, tests/cases/stage_r1_swg.toml, and run the aperture decks at tt. The bench tests run each bench at tt on the rendered schematic netlist, on variants of it, on the extracted netlist and on a stand-in comparator (tests/cases/offset_stub.spice), and tests/test_kickback.py runs the kickback script on synthetic waveforms. tests/test_clocks.py checks the clock file and runs the clock sources of every deck at a t_pre of 10 and 40 ns. tests/test_faults.py applies the two fault patches to a copy of the tracked files, and tests/test_setup.py makes .venv in a copy that has none. The sizing-search tests check the space file (tests/test_space.py), every constraint of the search just inside and just past its limit and the candidate deck against hand calculations at tt (tests/test_comparator.py), the offset model against a simulated trip shift (tests/test_offset_model.py), the order of a candidate's runs, the working order at the margin corner and the area estimate against the drawn layouts (tests/test_evaluation.py), and the search itself on a small space with a cheap bench (tests/test_search.py): the same seed gives the same trials, a study stopped inside a trial by Ctrl-C, SIGTERM or SIGKILL resumes as one run straight through, and two worker processes on one study, on SQLite and on a throw-away PostgreSQL server, never run a candidate twice. The offset model's check at the first cut is a listed miss, marked `xfail` with its reason, which `pytest -rx` prints. In the clean-clone run of .ci/run at commit 7330743 on 2026-12-20, limited to two cores with `taskset -c 0,1` and alone on the machine, `make test` ran 644 tests and one listed miss on two workers in 8.7 minutes, with the extraction, `make study` took 73 s, the short form of the sizing search 29 s, `make signoff` 7.8 minutes (40 offset samples on the clean design and on each fault) and the whole run 18.9 minutes. The file tests/cases/first_cut.spice is the expected netlist for tests/cases/first_cut.toml and is compared byte for byte, so `make golden` must be run after an intended change to the renderer or to that case.
+The tests run with pytest after a full build and an extraction, because the layout tests read the built GDS and some bench tests read signoff's extracted netlist. They run in parallel with pytest-xdist, one worker for each core that the machine gives the process (`nproc`), and each test file on one worker (`--dist loadfile`), so that the simulations which the tests of a file share are run once. Every ngspice run has one thread and its own folder. The renderer tests take their inputs from tests/cases/. The guard-ring tests run the rule deck on the built layout and on copies of it with the ring broken in known ways, which tests/cases/guard_ring_cases.py writes into a temporary folder. doc/layout.rst lists them. The stage and aperture tests take the stage file and the review's stage, tests/cases/stage_r1_swg.toml, and run the aperture decks at tt. The bench tests run each bench at tt on the rendered schematic netlist, on variants of it, on the extracted netlist and on a stand-in comparator (tests/cases/offset_stub.spice), and tests/test_kickback.py runs the kickback script on synthetic waveforms. tests/test_clocks.py checks the clock file and runs the clock sources of every deck at a t_pre of 10 and 40 ns. tests/test_faults.py applies the two fault patches to a copy of the tracked files, and tests/test_setup.py makes .venv in a copy that has none. The sizing-search tests check the space file (tests/test_space.py), every constraint of the search just inside and just past its limit and the candidate deck against hand calculations at tt (tests/test_comparator.py), the offset model against a simulated trip shift (tests/test_offset_model.py), the order of a candidate's runs, the working order at the margin corner and the area estimate against the drawn layouts (tests/test_evaluation.py), and the search itself on a small space with a cheap bench (tests/test_search.py): the same seed gives the same trials, a study stopped inside a trial by Ctrl-C, SIGTERM or SIGKILL resumes as one run straight through, and two worker processes on one study, on SQLite and on a throw-away PostgreSQL server, never run a candidate twice. Two checks are listed misses, marked `xfail` with their reasons, which `pytest -rx` prints: the offset model at the signed-off sizing, and the aperture models of the step time constant and the summing-node capacitance at the same sizing. In the clean-clone run of .ci/run at commit 7330743 on 2026-12-20, limited to two cores with `taskset -c 0,1` and alone on the machine, `make test` ran 644 tests and one listed miss on two workers in 8.7 minutes, with the extraction, `make study` took 73 s, the short form of the sizing search 29 s, `make signoff` 7.8 minutes (40 offset samples on the clean design and on each fault) and the whole run 18.9 minutes. The file tests/cases/first_cut.spice is the expected netlist for tests/cases/first_cut.toml and is compared byte for byte, so `make golden` must be run after an intended change to the renderer or to that case.
 
 ## Design runs
 
@@ -110,7 +110,7 @@ The aperture study runs three more decks at every specification corner, sim/aper
 
 It prints a table for each corner, writes build/study/aperture.csv, and fails on a missed check that signoff/pending does not list as `release:aperture:CHECK:CORNER`. A stage file with a bad key, or a stage whose switches do not conduct or whose MDAC network does not settle, stops it with exit status 2. doc/aperture.rst gives the models and the results.
 
-These are design runs, not sign-off. The specification's rows are judged by `signoff` on the extracted layout, and doc/first_cut.rst gives the figures of the first cut.
+These are design runs, not sign-off. The specification's rows are judged by `signoff` on the extracted layout, and doc/first_cut.rst gives the figures of the present sizing and of the first cut before it.
 
 ### Corners
 
@@ -168,4 +168,4 @@ Several `shoalfit size` processes share a study when they are given the same `--
 | sim/ | design runs |
 | benches/ | the sign-off benches and the kickback script |
 | tests/ | the tests, with their inputs in tests/cases/ and the fault patches in tests/faults/ |
-| doc/ | the first cut, the layout with its guard-ring deck, the aperture study, the benches, the sizing search, and the design review |
+| doc/ | the sizing from hand calculations, the layout with its guard-ring deck, the aperture study, the benches, the sizing search, and the design review |
