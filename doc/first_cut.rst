@@ -82,7 +82,7 @@ Dummies (pair_dummy, load_dummy), clock inverters and the output stage complete 
 Band capacitor
 --------------
 
-Cband is one cap_mim_m3_1 from dp to dn rather than one from each output to vss. For the differential noise and settling, a capacitor C between the outputs loads each half with 2C, so it takes half the area of a pair of grounded capacitors, and it leaves the common mode of the outputs as fast as before. Its bottom plate adds its own parasitic to one side only. In the layout that plate lies over the load row, and the extraction gives dn 1.0 fF more to pbias and 0.5 fF more to vss than dp. The auto-zero stores the static part of such an imbalance. The capacitor stands in the gap between the two upper sampling capacitors (``doc/layout.rst``), so the pair row keeps its symmetric wiring.
+Cband is one cap_mim_m3_1 from dp to dn rather than one from each output to vss. For the differential noise and settling, a capacitor C between the outputs loads each half with 2C, twice what the same capacitor does from one output to vss, so one such capacitor does the work of two grounded ones of twice its size, and it leaves the common mode of the outputs as fast as before. Its bottom plate adds its own parasitic to one side only. In the layout that plate lies over the load row, and the extraction gives dn 1.0 fF more to pbias and 0.5 fF more to vss than dp. The auto-zero stores the static part of such an imbalance. The capacitor stands in the gap between the two upper sampling capacitors (``doc/layout.rst``), so the pair row keeps its symmetric wiring.
 
 The compare part of the noise falls as the output capacitance grows while the preamplifier slows, so Cband and t_pre were chosen together on the schematic. The new bias lowers the preamplifier gain from about 11 to 8, which raises the compare part, so t_pre was raised from 20 to 25 ns, which the decision-time row can take (31.0 ns at ss after extraction). At 25 ns a Cband of 2 by 3 µm gave 0.796 mV at ss in a design run of the search's evaluation (``comparator.evaluate`` with ``cband.l`` of 3 µm), and 2 by 4 µm gives 0.769 mV. The figures below are of the noise bench, ``shoalfit sim benches/noise.sp --corner CORNER`` on the rendered netlist and the same bench in the sign-off run of ``doc/benches.rst`` on the extracted one.
 
@@ -131,7 +131,7 @@ The wiring of the layout adds 27.6 fF to dp and 28.9 fF to dn, 8.6 fF of it betw
 Bias at ss_cold
 ---------------
 
-At ss, 1.60 V and -40 °C (``ss_cold``, a margin corner of the stage file) the first cut failed in two ways. Its long diode loads left the tail out of saturation, so the bleed took the whole half current, and its input and auto-zero switches, transmission gates at 0.8 to 0.9 V with a 1.6 V supply, conducted so little that the bottom plates and the summing nodes did not settle within a period. Each trial of the trip search then carried part of the previous input.
+At ss, 1.60 V and -40 °C (``ss_cold``, a margin corner of the stage file) the first cut failed in two ways. Its long diode loads left the tail out of saturation, so the bleed took the whole half current, and its input and auto-zero switches, transmission gates at 0.8 to 0.9 V with a 1.6 V supply, conducted so little that the bottom plates and the summing nodes did not settle within a period. With a bias close to the present one and the first cut's switches, a design run of the transient bench at ss_cold on the schematic tripped 30 mV from the threshold and decided wrongly at 1 mV, and with the present switches it trips 0.7 mV from it.
 
 The present bias keeps the summing node higher with short diode loads (0.15 µm), leaves the bleed at about 84% of the half current, and takes the bleed from long pfet mirrors in strong inversion (L = 4 µm) fed by 2 µA from a two-unit copy of the ibias diode, so that the ratio of bleed to tail holds over temperature and over mismatch. The switch nfets and the auto-zero gates are wider than in the first cut (table above), so that they settle their nodes at ss_cold.
 
