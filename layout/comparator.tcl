@@ -557,10 +557,15 @@ foreach row $row_names {
         set diode ""
         if {[info exists diodes($name)]} {
             set diode $diodes($name)
+            # A diode with its drains on tracks needs one strap, and one whose
+            # drains have no pins needs one on every drain.
             set gates [dict get $terminals gates]
             set drains {}
-            for {set k 0} {$k < [llength $contacts]} {incr k [expr {$diode eq "sd" ? [llength $contacts] : 2}]} {
-                lappend drains [lindex $contacts $k]
+            foreach {drain_contact source_contact} $contacts {
+                lappend drains $drain_contact
+            }
+            if {$diode eq "sd"} {
+                set drains [lrange $drains 0 0]
             }
             foreach contact $drains {
                 set nearest [lindex [lsort -real -index 0 [lmap g $gates {list [expr {abs([lindex $g 0] - [lindex $contact 0])}] $g}]] 0 1]
@@ -946,16 +951,7 @@ foreach side {-1 1} {
     if {$side * $clock_x < 0} {
         set clock_x [expr {-$clock_x}]
     }
-    set ys [list $rail_y(r2.sd)]
-    foreach channel [array names channel_index] {
-        foreach piece [net_pieces $channel p1e_d] {
-            lassign $piece low high y
-            if {$clock_x >= $low && $clock_x <= $high} {
-                lappend ys $y
-            }
-        }
-    }
-    set ys [lsort -integer $ys]
+    set ys [lsort -integer [list $rail_y(r2.sd) {*}[column_tracks p1e_d $clock_x 0 99]]]
     rect m3 [expr {$x - 34}] [expr {[lindex $ys 0] - 100}] [expr {$x + 34}] [expr {[lindex $ys end] + 100}]
     via2_at $x $rail_y(r2.sd)
     via1_at $x $rail_y(r2.sd)

@@ -668,24 +668,34 @@ proc gate_strap {name net} {
 
 # Each column has a via2 on every piece of its net that it crosses in the
 # channels of its span, and reaches the extra points in column_ends.
+# The track positions of a net that a column at x meets in the channels
+# from low to high.
+proc column_tracks {net x low high} {
+    global channel_index
+    set ys {}
+    foreach channel [array names channel_index] {
+        set index $channel_index($channel)
+        if {$index < $low || $index > $high} {
+            continue
+        }
+        foreach piece [net_pieces $channel $net] {
+            lassign $piece plow phigh y
+            if {$x >= $plow && $x <= $phigh} {
+                lappend ys $y
+            }
+        }
+    }
+    return $ys
+}
+
 proc draw_columns {} {
-    global columns column_ends channel_index
+    global columns column_ends
     foreach net [array names columns] {
         foreach column $columns($net) {
             lassign $column x low high
-            set ys {}
-            foreach channel [array names channel_index] {
-                set index $channel_index($channel)
-                if {$index < $low || $index > $high} {
-                    continue
-                }
-                foreach piece [net_pieces $channel $net] {
-                    lassign $piece plow phigh y
-                    if {$x >= $plow && $x <= $phigh} {
-                        via2_at $x $y
-                        lappend ys $y
-                    }
-                }
+            set ys [column_tracks $net $x $low $high]
+            foreach y $ys {
+                via2_at $x $y
             }
             if {[info exists column_ends($net,$x)]} {
                 lappend ys {*}$column_ends($net,$x)

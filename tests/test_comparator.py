@@ -348,19 +348,15 @@ def test_failed_run_makes_the_candidate_infeasible_with_its_reason(tmp_path, mon
 def first_cut(tmp_path_factory):
     folder = tmp_path_factory.mktemp("candidate")
     netlist = render_comparator(FIRST_CUT, folder)
-    ammeters = folder / "ammeters.spice"
-    ammeters.write_text(aperture.ammeter_netlist(netlist.read_text()))
-    parameters = comparator.candidate_parameters(STAGE)
+    ammeters = comparator.write_ammeters(netlist, folder)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        candidate = pool.submit(spice.run, comparator.CANDIDATE_DECK, "tt", folder / "candidate", ammeters,
-                                parameters=parameters)
+        candidate = pool.submit(comparator.run_candidate, "tt", folder / "candidate", ammeters, STAGE)
         preamp = pool.submit(spice.run, ROOT / aperture.PREAMP_DECK, "tt", folder / "preamp", netlist, flat=True,
                              parameters={"vcm": STAGE.common_mode, "threshold": 2 * STAGE.threshold,
                                          "f_ac": aperture.AC_FREQUENCY})
         figures, preamp_figures = candidate.result(), preamp.result()
     settling = figures["settling_time"]
-    again = spice.run(comparator.CANDIDATE_DECK, "tt", folder / "again", ammeters, parameters=parameters,
-                      timing=comparator.timing_with(settling))
+    again = comparator.run_candidate("tt", folder / "again", ammeters, STAGE, comparator.timing_with(settling))
     return figures, preamp_figures, again
 
 

@@ -7,7 +7,7 @@ import time
 import pytest
 from conftest import ROOT, render_comparator
 
-from shoalfit import aperture, comparator, kickback, search, sizer, spice
+from shoalfit import comparator, kickback, search, sizer, spice
 from shoalfit.comparator import EvaluationError
 from shoalfit.sizing import load_sizing
 from shoalfit.stage import load_stage
@@ -310,6 +310,7 @@ def test_progress_line_names_the_worst_miss_and_the_corners_not_run():
 WORKING = {"load_id": 0.5e-6, "pair_id": 2.5e-6, "load_n_id": 0.5e-6, "pair_n_id": 2.5e-6, "tail_vds": 0.3,
            "tail_vdsat": 0.1}
 
+
 def test_first_cut_decides_wrongly_at_ss_cold_on_its_schematic(tmp_path):
     # shoalfit sim benches/transient.sp --corner ss_cold on tests/cases/sizing_first_cut.toml: trip 136.4 mV, no
     # winning edge of B
@@ -324,12 +325,9 @@ def test_first_cut_decides_wrongly_at_ss_cold_on_its_schematic(tmp_path):
 
 def candidate_runs(folder, settings):
     """The candidate deck on the rendered sizing at each (corner, seed), run two at a time."""
-    netlist = ROOT / "build" / "netlist" / "comparator.spice"
-    ammeters = folder / "ammeters.spice"
-    ammeters.write_text(aperture.ammeter_netlist(netlist.read_text()))
-    tasks = [((corner.name, seed), lambda c=corner, k=seed: spice.run(
-        comparator.CANDIDATE_DECK, c, folder / f"{c.name}_{k}", ammeters, seed=k,
-        parameters=comparator.candidate_parameters(STAGE))) for corner, seed in settings]
+    ammeters = comparator.write_ammeters(ROOT / "build" / "netlist" / "comparator.spice", folder)
+    tasks = [((corner.name, seed), lambda c=corner, k=seed: comparator.run_candidate(
+        c, folder / f"{c.name}_{k}", ammeters, STAGE, seed=k)) for corner, seed in settings]
     return spice.run_parallel(tasks, 2)
 
 

@@ -456,6 +456,19 @@ def render_candidate(groups, folder, template=TEMPLATE):
     return netlist
 
 
+def write_ammeters(netlist, folder):
+    """The netlist with the summing-node ammeters that the candidate deck reads, written into folder."""
+    ammeters = Path(folder) / "ammeters.spice"
+    ammeters.write_text(aperture.ammeter_netlist(Path(netlist).read_text()))
+    return ammeters
+
+
+def run_candidate(setting, folder, ammeters, stage, timing=None, seed=None):
+    """The candidate deck at one corner, on a netlist from write_ammeters."""
+    return spice.run(CANDIDATE_DECK, setting, folder, ammeters, parameters=candidate_parameters(stage), timing=timing,
+                     seed=seed)
+
+
 def first_corner(corners):
     """The typical corner, which a candidate must pass before the others are run."""
     return next((setting for setting in corners if setting.name == EPSILON_CORNER), corners[0])
@@ -492,8 +505,7 @@ def evaluate(groups, t_pre, stage, folder, corners, tau_mdac, jobs=1, limits=Non
         return Evaluation(reason="; ".join(error.messages))
     except EvaluationError as error:
         return Evaluation(reason=str(error))
-    ammeters = folder / "ammeters.spice"
-    ammeters.write_text(aperture.ammeter_netlist(netlist.read_text()))
+    ammeters = write_ammeters(netlist, folder)
 
     result = Evaluation()
     result.constraints = [Constraint(row.name, "layout", area, row.limit, "max", row.unit, row.about)
@@ -510,9 +522,8 @@ def evaluate(groups, t_pre, stage, folder, corners, tau_mdac, jobs=1, limits=Non
             continue
         tasks = []
         for setting in settings:
-            tasks.append(((setting.name, "candidate"), lambda s=setting: spice.run(
-                CANDIDATE_DECK, s, folder / f"{s.name}_candidate", ammeters, parameters=candidate_parameters(stage),
-                timing=timing)))
+            tasks.append(((setting.name, "candidate"), lambda s=setting: run_candidate(
+                s, folder / f"{s.name}_candidate", ammeters, stage, timing)))
             if setting in margins:
                 tasks.append(((setting.name, "transient"), lambda s=setting: margin_transient(folder, s, netlist, timing)))
                 continue
@@ -604,8 +615,7 @@ def confirm(groups, t_pre, stage, folder, samples=CONFIRM_SAMPLES, jobs=1, limit
     folder.mkdir(parents=True)
     limit = next(row.limit for row in spec_rows(limits) if row.figure == "offset_model_mv")
     netlist = render_candidate(groups, folder, template)
-    ammeters = folder / "ammeters.spice"
-    ammeters.write_text(aperture.ammeter_netlist(netlist.read_text()))
+    ammeters = write_ammeters(netlist, folder)
     timing = timing_with(t_pre, stage.clocks)
     setting = spice.corner(OFFSET_CORNER, limits)
     tasks = []
@@ -613,9 +623,8 @@ def confirm(groups, t_pre, stage, folder, samples=CONFIRM_SAMPLES, jobs=1, limit
         tasks += [
             (("offset", seed), lambda k=seed: spice.run(
                 OFFSET_BENCH, setting, folder / f"offset_{k}", netlist, seed=k, timing=timing)),
-            (("candidate", seed), lambda k=seed: spice.run(
-                CANDIDATE_DECK, setting, folder / f"candidate_{k}", ammeters, seed=k,
-                parameters=candidate_parameters(stage), timing=timing)),
+            (("candidate", seed), lambda k=seed: run_candidate(
+                setting, folder / f"candidate_{k}", ammeters, stage, timing, seed=k)),
         ]
     try:
         printed = spice.run_parallel(tasks, jobs)
