@@ -290,7 +290,7 @@ Second opinions
      - α against Cinf/(Cinf + Crf + Cp), the frozen part against the square root of 2kT/Ctot over α, and the compare part against ``sim/noise_compare.sp``
      - ``tests/test_noise_bench.py``
    * - noise_compare_factor, preamp_tau_ns
-     - the impulse response of the extracted layout at tt with t_pre = 12.5 ns, half the clock file's and below τ (15.26 ns): the noise power that a white current into the preamplifier outputs builds up by the rise of lat, as the integral of the squared response to a 0.3 ns pulse of 0.5 µA (Campbell's theorem), over the signal reached by then, read from the step of the same run. The signal share is 0.558 against 0.559 from 1 - exp(-t_pre/τ), and the factor is 1.696 against the bench's 1.605, within the test's 20%. The output noise settles faster than the signal (its power share is 0.895 against 0.806 from the first-order form), so the form reads 5% low there and less at longer t_pre. Halving t_pre raises the compare part by 1.318, the ratio of the two factors. On the first cut at t_pre = 10 ns the impulse response gave 1.675 against 1.558.
+     - the impulse response of the extracted layout at tt with t_pre = 12.5 ns, half the clock file's and below τ (15.26 ns), in the test's own runs on the layout of commit b73e5d7: the noise power that a white current into the preamplifier outputs builds up by the rise of lat, as the integral of the squared response to a 0.3 ns pulse of 0.5 µA (Campbell's theorem), over the signal reached by then, read from the step of the same run. The signal share is 0.558 against 0.559 from 1 - exp(-t_pre/τ), and the factor is 1.696 against the bench's 1.605, within the test's 20%. The output noise settles faster than the signal (its power share is 0.895 against 0.806 from the first-order form), so the form reads 5% low there and less at longer t_pre. Halving t_pre raises the compare part by 1.318, the ratio of the two factors. On the first cut at t_pre = 10 ns the impulse response gave 1.675 against 1.558.
      - ``test_factor_against_the_impulse_response_at_t_pre_below_tau``, ``test_compare_part_grows_by_the_predicted_factor_when_t_pre_is_halved``, ``test_factor_is_one_at_a_t_pre_far_longer_than_tau``
    * - kickback_track_mv, kickback_track_settle_ns
      - a synthetic Gaussian kick of 4 mV and 0.5 ns after the rise of p1, which settles to 0.1 mV at 0.5 ns times the root of ln 40 after its peak, the larger kick and the later settling in either order, and pins still off when p1e falls, which must fail
@@ -308,4 +308,4 @@ Second opinions
      - the clock sources of every deck run alone at a t_pre of 10 and 40 ns against the edges of ``benches/clocks.sp``, the transient bench at both, whose decision time moves with t_pre and whose decisions the reader finds, and the latch reader on synthetic outputs
      - ``tests/test_clocks.py``, ``test_bench_follows_t_pre``, ``test_reader_follows_t_pre``
 
-The kick at the sampling instant was set by the layout in the first cut. On its schematic the two devices of each transmission gate nearly cancelled, and the largest single-pin deviation was 0.04 mV at tt. On its extracted netlist it was 1.64 mV on vinp and 2.52 mV on vinn, because the column of p1e_d ran beside the column of each Cinf bottom plate and coupled 2.8 fF into it, so the fall of p1e pushed about -4.0 fC into each plate, which would move a 1 pF pin by -4.0 mV if none of it drained through the 1 kΩ source resistor during the edge. The bench read 0.41 (vinp) and 0.59 (vinn) of that bound. A grounded shield now stands between the two columns, and the extraction gives 0.40 fF from p1e_d and 0.71 fF from p1e_b to each plate. On the extracted layout at tt the largest deviation after the fall of p1e is +0.59 mV on vinp and +1.17 mV on vinn. With 3 fF planted from p1e_d to ap alone, the vinp deviation moves by -3.12 mV, 0.58 of the -5.4 mV bound of that charge, and the vinn deviation by 0.03 mV. The couplings that remain bound the clock route's share at about +0.56 mV (0.31 fF net, with p1e_b rising), so most of the 1.17 mV on vinn has another source, which was not traced.
+The kick at the sampling instant was set by the layout in the first cut. On its schematic the two devices of each transmission gate nearly cancelled, and the largest single-pin deviation was 0.04 mV at tt. On its extracted netlist it was 1.64 mV on vinp and 2.52 mV on vinn, because the column of p1e_d ran beside the column of each Cinf bottom plate and coupled 2.8 fF into it, so the fall of p1e pushed about -4.0 fC into each plate, which would move a 1 pF pin by -4.0 mV if none of it drained through the 1 kΩ source resistor during the edge. The bench read 0.41 (vinp) and 0.59 (vinn) of that bound. A grounded shield now stands between the two columns, and the extraction gives 0.40 fF from p1e_d and 0.71 fF from p1e_b to each plate. On the extracted layout at tt the largest deviation after the fall of p1e is +0.59 mV on vinp and +1.17 mV on vinn, in the runs of ``test_sampling_kick_on_the_extracted_layout_against_a_planted_clock_coupling`` on the layout of commit b73e5d7. With 3 fF planted from p1e_d to ap alone, the vinp deviation moves by -3.12 mV, 0.58 of the -5.4 mV bound of that charge, and the vinn deviation by 0.03 mV. The couplings that remain bound the clock route's share at about +0.56 mV (0.31 fF net, with p1e_b rising), so most of the 1.17 mV on vinn has another source, which was not traced.

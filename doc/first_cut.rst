@@ -200,7 +200,7 @@ The transient bench at ss_cold decides correctly at 1 mV on both the schematic a
      - none, instance B decides wrongly
      - the same on ``tests/cases/sizing_first_cut.toml``
 
-On the extracted layout the trip point lies 25.8 mV from the threshold, outside the offset row that the search holds at the margin corners. A run with the wiring capacitors of the four bottom plates removed from the extracted netlist trips at 124.7 mV, and runs without the wiring of dp and dn, of xp and xn or of the clock nets still trip 15 to 33 mV off. The bottom plates couple 1 to 2 fF to lat_d, lat_b, pbias and tail, unequally between the sides, and in all an carries 2.4 fF more wiring than ap and bp 1.8 fF more than bn. Removing only their couplings to lat, lat_b and lat_d moves the trip point to 141.2 mV, and removing those to the supplies, to xp and xn, to the pins or to the bias nets moves it by 1.5 mV at most, so the error comes from the sum rather than from one net. No row is judged at ss_cold, and the offset at tt is met, so this is left to the resize of the sizing search.
+On the extracted layout the trip point lies 25.8 mV from the threshold, outside the offset row that the search holds at the margin corners. A design run with the wiring capacitors of the four bottom plates removed from the extracted netlist trips at 124.7 mV, and runs without the wiring of dp and dn, of xp and xn or of the clock nets still trip 15 to 33 mV off. The bottom plates couple 1 to 2 fF to lat_d, lat_b, pbias and tail, unequally between the sides, and in all an carries 2.4 fF more wiring than ap and bp 1.8 fF more than bn. In design runs of the same bench on copies of the extracted netlist, removing only their couplings to lat, lat_b and lat_d moves the trip point to 141.2 mV, and removing those to the supplies, to xp and xn, to the pins or to the bias nets moves it by 1.5 mV at most, so the error comes from the sum rather than from one net. No row is judged at ss_cold, and the offset at tt is met, so this is left to the resize of the sizing search.
 
 The wider switches also speed up the comparator's sampling network, and the aperture study now gives ε of -0.062 at tt, inside the bound of 0.199 (``make study`` on this sizing), where the first cut gave +0.294.
 

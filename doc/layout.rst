@@ -242,7 +242,8 @@ is a metal 3 column over the whole run of the p1e_d column, tied to the vss
 rail of the pair row. Without it p1e_d coupled 2.8 fF into each Cinf bottom
 plate along their columns, and its fall kicked the input pins by up to
 3.4 mV. With the column one slot further out and no shield the coupling was
-1.7 fF, and with the shield it is 0.40 fF. The bottom plate of each
+1.7 fF in an extraction of that layout, and with the shield it is 0.40 fF
+(``signoff extract`` at commit b73e5d7). The bottom plate of each
 capacitor is strapped in metal 3 from its outer contact to its column. The
 two top plates of a side are joined by a 0.8 um metal 4 bar at their outer
 edge, and a metal 4 strap in the middle of the gap leads to a via3 on the xp

@@ -247,7 +247,7 @@ The estimate's error is measured on every drawn layout with that layout left out
      - -5.5%
      - -18.9%
 
-The width now follows the drawn outline closely (37.93 µm estimated against 37.925 µm drawn for the signed-off cut), and the error lies in the height. The finger height averages the rows under the capacitor block with the switch rows below it, but the pair and load rows add height only where they stand taller than the block, so the signed-off cut, with its 4 µm tail fingers under the block, is estimated 5.5 µm too tall. With the first cut alone the estimate was 6.9% above the first cut and the shortfall 12.1% (commit 7ea4765). The estimate with one finger run for every row, before this commit, was 32.1% above the signed-off cut and 23.8% short at the worst layout.
+The width now follows the drawn outline closely (37.93 µm estimated against 37.925 µm drawn for the signed-off cut), and the error lies in the height. The finger height averages the rows under the capacitor block with the switch rows below it, but the pair and load rows add height only where they stand taller than the block, so the signed-off cut, with its 4 µm tail fingers under the block, is estimated 5.5 µm too tall. With the first cut alone the estimate was 6.9% above the first cut and the shortfall 12.1% (commit 7ea4765). The estimate with one finger run for every row (``sizing/area_drawn.py`` at commit 6c709f2) was 32.1% above the signed-off cut and 23.8% short at the worst layout.
 
 The search's area row now lies below both hand cuts. The signed-off cut (1428.8 µm² drawn, 1638.4 µm² estimated) and every sizing of the space about it, whose bleed devices are 4 µm long, exceed 1216.9 µm², so a study started from the sizing file stops every trial at the area check. The short form of the search in ``.ci/run`` therefore starts from ``tests/cases/sizing_small_block.toml``, the first cut with 5 µm capacitors (1115.4 µm² estimated), in the space ``tests/cases/space_small_block.toml``, which keeps the first cut's 1 µm bleed and tail lengths. A height model that follows the rows under the block, and the lengths of the bias devices, are left to the search issue that resizes the comparator.
 
