@@ -262,7 +262,7 @@ The study is kept in an Optuna storage (SQLite in ``build/study/comparator.db`` 
 
 A trial stopped inside its run, by Ctrl-C or by SIGTERM, is kept as interrupted. Its ngspice runs are killed, it is not counted against ``--trials``, and its candidate is queued to run first when the study is started again. A trial left running by a worker of the same machine whose process has ended, after SIGKILL or a crash, is marked interrupted in the same way when the next worker starts. A trial left running by a worker on another machine can not be judged from here, so it stays running, holds its grid point and takes one trial of the budget. ``tests/test_search.py`` stops a study inside trial 6 with each signal, and kills a worker inside trial 0 and trial 6, for each method, and the resumed study runs the same candidates in the same order, and finds the same best one, as a straight run.
 
-Several workers share one study when they are given the same ``--study`` and storage, on one machine through the SQLite file or on several through a PostgreSQL database (README). Every trial has its own number and run folder, so two workers that ask at the same time draw with different seeds. A candidate whose grid point a lower-numbered trial already holds, complete, failed with its reason, running or queued, is not run again, and the trial is kept as a repeat, which is not counted. Differential evolution workers each claim a worker number in the storage, and every worker after the first walks from a seed of its own. The MDAC's time constants and each confirmation run once per study under a claim in the storage, while the other workers wait for the result. Each worker runs trials until the trials run or running reach ``--trials``, so the last ones may run one trial more each. Which worker draws which trial depends on timing, so a study run by several workers is not reproducible trial by trial. ``tests/test_search.py`` runs two worker processes on one study, on SQLite and on a throw-away PostgreSQL server, for each method, and finds no repeated candidate, no lost or failed trial, and one run folder for each trial.
+Several workers share one study when they are given the same ``--study`` and storage, on one machine through the SQLite file or on several through a PostgreSQL database (README). Every trial has its own number and run folder, so two workers that ask at the same time draw with different seeds. A candidate whose grid point a lower-numbered trial already holds, complete, failed with its reason, running or queued, is not run again, and the trial is kept as a repeat, which is not counted. SQLite locks no row, so two workers can pop the same queued trial (a known limit of Optuna's storage on SQLite), and each trial is therefore claimed in the storage by the worker that runs it, while the other leaves it alone. A clean-clone run of ``.ci/run`` at commit 280a15d failed in ``test_two_workers_never_run_a_candidate_twice`` (SQLite, random search) when both workers ran trial 0, before the claim was added. Differential evolution workers each claim a worker number in the storage, and every worker after the first walks from a seed of its own. The MDAC's time constants and each confirmation run once per study under a claim in the storage, while the other workers wait for the result. Each worker runs trials until the trials run or running reach ``--trials``, so the last ones may run one trial more each. Which worker draws which trial depends on timing, so a study run by several workers is not reproducible trial by trial. ``tests/test_search.py`` runs two worker processes on one study, on SQLite and on a throw-away PostgreSQL server, for each method, and finds no repeated candidate, no lost or failed trial, and one run folder for each trial.
 
 Cost per candidate
 ------------------

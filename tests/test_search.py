@@ -148,6 +148,21 @@ def test_a_running_trial_of_a_live_worker_is_left_alone(tmp_path, variables):
     assert [trial.state.name for trial in search.load(storage, "s", "random", 1).trials] == ["RUNNING"]
 
 
+def test_a_queued_trial_that_another_worker_claimed_is_left_to_it(tmp_path, variables):
+    # two workers that pop one queued trial from SQLite: the parent process, alive, has claimed it first
+    storage = search.open_storage(search.storage_url(None, tmp_path))
+    study = search.load(storage, "s", "random", 1)
+    study.enqueue_trial(search.snap(variables, START))
+    other = {"host": search.identity()["host"], "pid": os.getppid(), "start": search.started(os.getppid())}
+    assert search.claims.claim(storage, "s", "trial 0", other, search.dead)
+    ran = []
+    number, outcome = search.run_trial(storage, "s", "random", 1, variables,
+                                       lambda values, number: ran.append(number) or cheap(values, number))
+    assert (number, outcome, ran) == (0, None, [])
+    trial = search.load(storage, "s", "random", 1).trials[0]
+    assert trial.state.name == "RUNNING" and search.WORKER not in trial.user_attrs
+
+
 @pytest.mark.parametrize("worker, judged", [
     ({"host": "elsewhere", "pid": 1, "start": 1}, False),
     ({"pid": 1, "start": 1}, False),

@@ -302,9 +302,13 @@ def ask_at(study, variables, params):
 
 def run_trial(storage, name, method, seed, variables, evaluate, params=None):
     """Ask for a trial and run its candidate. A grid point that a lower-numbered trial holds is not run again: the
-    trial is kept as a repeat of that one, and no outcome is returned."""
+    trial is kept as a repeat of that one, and no outcome is returned. No outcome is returned either for a trial that
+    another worker has claimed, which that worker runs and records."""
     study = load(storage, name, method, seed)
     trial = study.ask(distributions(variables)) if params is None else ask_at(study, variables, params)
+    # SQLite locks no row, so two workers can pop the same queued trial; the one that claims it first runs it
+    if not claims.claim(storage, name, f"trial {trial.number}", identity(), dead):
+        return trial.number, None
     trial.set_user_attr(WORKER, identity())
     values = snap(variables, trial.params)
     earlier = holder(study, trial.number, variables, values)
