@@ -91,13 +91,21 @@ repeat 40
     reset
     tran 1n $&trial_end 0 2n
     let transients = transients + 1
+    * a trial decides only when the winning output is above vdd/2 and the losing one below vdd/10
     let up = v(outpa)[length(v(outpa))-1]
     let down = v(outna)[length(v(outna))-1]
-    let decision = -1
-    if up gt down
+    let decision = 0
+    if up > halfvdd and down < lowvdd
       let decision = 1
     end
+    if down > halfvdd and up < lowvdd
+      let decision = -1
+    end
     destroy all
+    if decision = 0
+      echo "trip search: trial at $&level decides neither way"
+      let phase = 6
+    end
     * phases: 0 and 1 the window's edges, 2 and 3 outward below and above, 4 halving, 5 found, 6 none
     if phase = 4
       if decision = 1
@@ -147,6 +155,7 @@ repeat 40
         let phase = 4
       end
       if first = 1 and decision = -1
+        echo "trip search: the window's edges decide the wrong way round"
         let phase = 6
       end
       if first = 1 and decision = 1

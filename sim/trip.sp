@@ -23,34 +23,43 @@ xdut vinp vinn refp refn p1 p1e p2 lat outp outn ib vdd 0 comparator
 * a 2 ns step limit with trtol=1, as in the offset bench
 .option trtol=1
 .csparam run_end={period+p2_fall-edge}
+.csparam logic_high={vdd/2}
+.csparam logic_low={vdd/10}
 .control
 let low = -0.5
 let high = 0.5
 let decided_high = 0
 let decided_low = 0
+let undecided = 0
 repeat 15
-  let middle = (low + high)/2
-  alterparam dtrial = $&middle
-  reset
-  tran 1n $&run_end 0 2n
-  let up = v(outp)[length(v(outp))-1]
-  let down = v(outn)[length(v(outn))-1]
-  if up > down
-    let high = middle
-    let decided_high = decided_high + 1
-  else
-    let low = middle
-    let decided_low = decided_low + 1
+  if undecided = 0
+    let middle = (low + high)/2
+    alterparam dtrial = $&middle
+    reset
+    tran 1n $&run_end 0 2n
+    * a trial decides only when the winning output is above vdd/2 and the losing one below vdd/10
+    let up = v(outp)[length(v(outp))-1]
+    let down = v(outn)[length(v(outn))-1]
+    if up > logic_high and down < logic_low
+      let high = middle
+      let decided_high = decided_high + 1
+    else
+      if down > logic_high and up < logic_low
+        let low = middle
+        let decided_low = decided_low + 1
+      else
+        echo "trial at $&middle decides neither way"
+        let undecided = 1
+      end
+    end
+    destroy tran1
   end
-  destroy tran1
 end
-* a search in which every trial decides the same way has found no trip point and prints none
-if decided_high > 0
-  if decided_low > 0
-    let trip_mv = (low + high)/2*1000
-    let offset_mv = trip_mv - 125
-    print trip_mv offset_mv
-  end
+* a search in which every trial decides the same way, or a trial decides neither way, prints no trip point
+if decided_high > 0 and decided_low > 0 and undecided = 0
+  let trip_mv = (low + high)/2*1000
+  let offset_mv = trip_mv - 125
+  print trip_mv offset_mv
 end
 print decided_high decided_low
 quit

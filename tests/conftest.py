@@ -62,6 +62,16 @@ def render_comparator(sizing, folder):
     return netlist
 
 
+def latch_that_never_fires(netlist):
+    """A copy of a rendered netlist whose latch-tail clock driver has its pfet gate tied to its source, so the latch
+    tail never turns on and both outputs stay low."""
+    text = Path(netlist).read_text()
+    assert text.count("\nxilatd lat_d lat_b vdd vdd ") == 1
+    copy = Path(netlist).with_name("latch_never_fires.spice")
+    copy.write_text(text.replace("\nxilatd lat_d lat_b vdd vdd ", "\nxilatd lat_d vdd vdd vdd "))
+    return copy
+
+
 @pytest.fixture(scope="session")
 def postgres_url():
     """SHOALFIT_POSTGRES_URL, or the URL of a throw-away PostgreSQL server of this pytest worker."""

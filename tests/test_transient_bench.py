@@ -1,7 +1,7 @@
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
-from conftest import ROOT, render_comparator
+from conftest import ROOT, latch_that_never_fires, render_comparator
 
 from shoalfit import clocks, kickback, latch, spice, waveform
 from shoalfit.spice import SpiceError
@@ -146,6 +146,14 @@ def test_sampling_kick_on_the_extracted_layout_against_a_planted_clock_coupling(
     change = planted_kicks["v(vinpa)"] - kicks["v(vinpa)"]
     assert 0.3 * bound > change > 0.8 * bound, (change, bound)
     assert abs(planted_kicks["v(vinna)"] - kicks["v(vinna)"]) < 0.1 * abs(change)
+
+
+def test_latch_that_never_fires_prints_no_trip_point(runs, tmp_path):
+    # both outputs stay at 0 V, which the search once took for a decision of outn in every trial
+    figures = run(BENCH, latch_that_never_fires(runs["netlist"]), tmp_path / "run")
+    assert figures == {}
+    log = (tmp_path / "run" / "run.log").read_text()
+    assert "decides neither way" in log and "trip search: 1 transients, phase 6" in log
 
 
 @pytest.mark.parametrize("t_pre", [10e-9, 40e-9])

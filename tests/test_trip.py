@@ -1,7 +1,7 @@
 from pathlib import Path
 
 import pytest
-from conftest import render_comparator
+from conftest import latch_that_never_fires, render_comparator
 
 from shoalfit import spice
 
@@ -43,3 +43,10 @@ def test_threshold_just_outside_the_search_range_prints_no_trip(tmp_path, netlis
     result = trip(deck, netlist, tmp_path / "run")
     assert "trip_mv" not in result and "offset_mv" not in result
     assert result["decided_high"] == 0 and result["decided_low"] == 15
+
+
+def test_latch_that_never_fires_prints_no_trip(tmp_path, netlist):
+    result = trip(DECK, latch_that_never_fires(netlist), tmp_path / "run")
+    assert "trip_mv" not in result and "offset_mv" not in result
+    assert result["decided_high"] == 0 and result["decided_low"] == 0
+    assert "trial at 0 decides neither way" in (tmp_path / "run" / "run.log").read_text()
