@@ -310,13 +310,25 @@ def test_step_time_constants_against_the_models(study_tt):
     assert result.c_input == pytest.approx(100e-15, rel=0.1)
 
 
-@pytest.mark.xfail(reason="listed miss: on the signed-off sizing the step gives 4.00 ns against 4.50 ns from the model "
-                          "(-11%), and the summing node carries 256 fF, 52 fF above its two capacitors, where the first "
-                          "cut's bound allows 40 fF")
-def test_models_of_the_signed_off_sizing(tmp_path):
-    result = study_of(ROOT / "sizing" / "comparator.toml", tmp_path).rows[0]
-    assert result.tau_comparator == pytest.approx(result.tau_comparator_model, rel=0.1)
-    assert 2 * result.c_input < result.c_summing < 2 * result.c_input + 40e-15
+@pytest.fixture(scope="module")
+def signed_off_tt(tmp_path_factory):
+    return study_of(ROOT / "sizing" / "comparator.toml", tmp_path_factory.mktemp("aperture_signed_off")).rows[0]
+
+
+def test_listed_figures_of_the_signed_off_sizing(signed_off_tt):
+    # the figures that the listed miss below names, so that a change of them is seen
+    assert signed_off_tt.tau_comparator == pytest.approx(4.00e-9, rel=0.03)
+    assert signed_off_tt.tau_comparator_model == pytest.approx(4.50e-9, rel=0.03)
+    assert signed_off_tt.c_summing == pytest.approx(256e-15, rel=0.03)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss (release:aperture-models:signed-off): on the signed-off sizing the step gives 4.00 ns against 4.50 ns "
+    "from the model (-11%), and the summing node carries 256 fF, 52 fF above its two capacitors, where the first "
+    "cut's bound allows 40 fF"))
+def test_models_of_the_signed_off_sizing(signed_off_tt):
+    assert signed_off_tt.tau_comparator == pytest.approx(signed_off_tt.tau_comparator_model, rel=0.1)
+    assert 2 * signed_off_tt.c_input < signed_off_tt.c_summing < 2 * signed_off_tt.c_input + 40e-15
 
 
 def test_equation_2_against_the_simulated_sine(study_tt):

@@ -12,6 +12,8 @@ CLOCK_SOURCES = re.compile(r"(?im)^v(p1|p1e|p2|lat)\s.*$")
 PULSED = re.compile(r"(?im)^v(p1|p1e|p2|lat)\s.*\b(pulse|pwl)\s*\(")
 DECKS = sorted(path for folder in ("benches", "sim") for path in (ROOT / folder).glob("*.sp")
                if PULSED.search(path.read_text()))
+# decks whose latch decides; the others hold lat low, so that the preamplifier settles undisturbed
+STROBED = {"transient.sp", "offset.sp", "latch_decision.sp", "trip.sp"}
 
 
 def written(tmp_path, old, new):
@@ -92,7 +94,7 @@ def test_deck_includes_are_taken_from_the_project():
 # every clock of every deck follows the timing file
 
 def test_decks_with_pulsed_clocks_are_found():
-    assert {deck.name for deck in DECKS} >= {"transient.sp", "offset.sp", "noise.sp", "latch_decision.sp", "trip.sp"}
+    assert {deck.name for deck in DECKS} >= STROBED | {"noise.sp", "candidate.sp", "gain.sp"}
 
 
 def clock_run(deck, folder, timing, vdd):
@@ -124,12 +126,15 @@ def test_clock_sources_follow_the_timing(tmp_path, deck, t_pre):
     half = vdd / 2
     pulsed = [name for name, values in (("p1", p1), ("p1e", p1e), ("p2", p2), ("lat", lat))
               if max(values) - min(values) > half]
+    strobed = deck.name in STROBED
+    assert pulsed == (["p1", "p1e", "p2", "lat"] if strobed else ["p1", "p1e", "p2"]), pulsed
+    if not strobed:
+        assert max(lat) < 0.1 * vdd
     # mid-edge times of the clocks that the deck pulses
     expected = {
         "p1": (timing.p1_fall, False), "p1e": (timing.p1e_fall, False),
         "p2": (timing.p2_rise, True), "lat": (timing.lat_rise, True),
     }
-    assert "p2" in pulsed, pulsed
     for name, values in (("p1", p1), ("p1e", p1e), ("p2", p2), ("lat", lat)):
         if name not in pulsed:
             continue

@@ -125,18 +125,22 @@ def test_settling_noise_is_no_longer_a_constraint(tmp_path, benches):
 
 # working order at the margin corner
 
-def margin(tmp_path, benches, transient=None, candidate=None):
-    benches({("ss_cold", "transient"): transient, ("ss_cold", "candidate"): candidate})
+def margin(tmp_path, benches, transient=None, candidate=None, at=None):
+    benches({("ss_cold", "transient"): transient, ("ss_cold", "candidate"): candidate, **(at or {})})
     result = evaluate(tmp_path)
     return result, [constraint for constraint in result.constraints if constraint.corner == "ss_cold"]
 
 
-def test_margin_corner_holds_the_working_order_only(tmp_path, benches):
-    result, found = margin(tmp_path, benches)
+@pytest.mark.parametrize("worse", ["ss", "ff"])
+def test_margin_corner_holds_the_working_order_only(tmp_path, benches, worse):
+    # 8 uA at tt, 12 uA at the worse of ss and ff, and 30 uA at ss_cold, whose supply is not the objective
+    supplies = {("ss", "transient"): {"supply_ua": 9.0}, ("ff", "transient"): {"supply_ua": 9.0},
+                (worse, "transient"): {"supply_ua": 12.0}}
+    result, found = margin(tmp_path, benches, transient={"supply_ua": 30.0}, at=supplies)
     assert [constraint.key for constraint in found] == ["diode_share", "tail_headroom", "decision_1mv", "trip_point"]
     assert all(constraint.met for constraint in found)
-    # the margin corner's supply is not the objective
-    assert result.objective == pytest.approx(8.0)
+    assert result.figures["ss_cold"]["supply_ua"] == pytest.approx(30.0)
+    assert result.objective == pytest.approx(12.0)
 
 
 def test_wrong_decision_at_the_margin_corner_is_a_measured_miss(tmp_path, benches):
@@ -324,18 +328,23 @@ def test_first_cut_decides_wrongly_at_ss_cold_on_its_schematic(tmp_path):
 
 
 def candidate_runs(folder, settings):
-    """The candidate deck on the rendered sizing at each (corner, seed), run two at a time."""
-    ammeters = comparator.write_ammeters(ROOT / "build" / "netlist" / "comparator.spice", folder)
+    """The candidate deck on the signed-off sizing, rendered into folder, at each (corner, seed), run two at a time."""
+    ammeters = comparator.write_ammeters(render_comparator(ROOT / "sizing" / "comparator.toml", folder), folder)
     tasks = [((corner.name, seed), lambda c=corner, k=seed: comparator.run_candidate(
         c, folder / f"{c.name}_{k}", ammeters, STAGE, seed=k)) for corner, seed in settings]
     return spice.run_parallel(tasks, 2)
 
 
 def test_signed_off_bias_holds_the_diode_share_in_every_mismatch_sample(tmp_path):
-    # the ten seeds of a confirmation; the least share was 0.105 (seed 7) when the bias was chosen
-    runs = candidate_runs(tmp_path, [(spice.corner("tt"), seed) for seed in range(1, comparator.CONFIRM_SAMPLES + 1)])
-    shares = [comparator.diode_share(figures) for figures in runs.values()]
-    assert min(shares) >= comparator.DIODE_SHARE_FLOOR, shares
+    # the ten seeds of a confirmation; the least share was 0.105 (seed 7) when the bias was chosen, and the nominal
+    # netlist gives 0.160, so every sample must differ from the others for the mismatch to have been applied
+    seeds = range(1, comparator.CONFIRM_SAMPLES + 1)
+    runs = candidate_runs(tmp_path, [(spice.corner("tt"), seed) for seed in seeds])
+    shares = {seed: comparator.diode_share(runs[("tt", seed)]) for seed in seeds}
+    assert len({round(share, 6) for share in shares.values()}) == len(shares), shares
+    least = min(shares, key=shares.get)
+    assert (least, shares[least]) == (7, pytest.approx(0.105, abs=0.003)), shares
+    assert shares[least] >= comparator.DIODE_SHARE_FLOOR
 
 
 def test_signed_off_bias_keeps_its_working_order_at_ss_cold(tmp_path):
@@ -346,7 +355,8 @@ def test_signed_off_bias_keeps_its_working_order_at_ss_cold(tmp_path):
 
 def test_signed_off_sizing_decides_at_ss_cold_on_its_schematic(tmp_path):
     # shoalfit sim benches/transient.sp --corner ss_cold on the rendered sizing: trip 125.7 mV, decision 34.8 ns
-    figures = comparator.margin_transient(tmp_path, MARGINS[0], ROOT / "build" / "netlist" / "comparator.spice", STAGE.clocks)
+    netlist = render_comparator(ROOT / "sizing" / "comparator.toml", tmp_path)
+    figures = comparator.margin_transient(tmp_path, MARGINS[0], netlist, STAGE.clocks)
     assert figures["trip_mv"] == pytest.approx(125.7, abs=0.5)
     assert figures["decision_ns"] == pytest.approx(34.8, abs=0.5)
     found = comparator.margin_constraints("ss_cold", {**figures, **WORKING}, STAGE, comparator.spec_rows())

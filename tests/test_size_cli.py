@@ -1,3 +1,4 @@
+import re
 import signal
 import subprocess
 import sys
@@ -140,5 +141,11 @@ def test_only_feasible_candidates_are_confirmed_and_the_winner_is_written(tmp_pa
     assert ": feasible" in out and "1 missed" in out
     assert confirmed and all(t_pre % 2 == 0 for t_pre in confirmed)
     assert len(confirmed) <= 3
-    assert "winner: trial" in out
-    assert (tmp_path / "study" / "s.toml").is_file()
+
+    # the supply rises with t_pre, so the best confirmed candidate has the least t_pre (10 ns of 10, 16 and 18 ns
+    # with this seed), wherever it stands among the confirmations
+    assert sorted(confirmed) == [10, 16, 18]
+    winner = re.search(r"^winner: trial (\d+), worst supply 9 uA, t_pre 10 ns$", out, re.MULTILINE)
+    assert winner, out
+    written = (tmp_path / "study" / "s.toml").read_text()
+    assert f"trial {winner.group(1)};" in written and "t_pre = 10 ns" in written
