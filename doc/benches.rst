@@ -41,7 +41,7 @@ A clock file with a missing, unknown, repeated or unreadable parameter, with p1 
 Trip-point search
 -----------------
 
-The transient bench (instance A) and the offset bench (each load order) find the trip point with the same search. It first tries the two edges of a window around the threshold. When they decide opposite ways, the window is the bracket. When both decide alike, the search steps outward from the edge on the side of the trip, each step twice as long as the one before, until a trial decides the other way or the ±500 mV range is exhausted. The bracket is then halved until it is 0.05 mV wide or less, and the trip point is its middle. The window is 31.25 mV wide, so a trip inside it costs 12 transients and ends in a bracket of 0.031 mV, the resolution of the old search over the whole range in 15. A trip 40 mV off costs 13 transients, and one 200 mV off costs 17. The second load order of the offset bench starts from a window of 0.5 mV around the first order's trip point, which costs 6 transients where the two orders agree, and steps outward in the same way where they do not. When the first order found no trip point, the second takes the first order's window. A search prints no trip point when both edges decide the wrong way round (the lower edge high), when the range ends without a flip, when a trial of the offset bench decides neither way, or when 40 transients pass without a bracket of 0.05 mV. Each search writes its number of transients to the run log (``trip search: N transients`` and ``search SIDE: N transients``).
+The transient bench (instance A) and the offset bench (each load order) find the trip point with the same search. It first tries the two edges of a window around the threshold. When they decide opposite ways, the window is the bracket. When both decide alike, the search steps outward from the edge on the side of the trip, each step twice as long as the one before, until a trial decides the other way or the ±500 mV range is exhausted. The bracket is then halved until it is 0.05 mV wide or less, and the trip point is its middle. The window is 31.25 mV wide, so a trip inside it costs 12 transients and ends in a bracket of 0.031 mV, the resolution of the old search over the whole range in 15. A trip 40 mV off costs 13 transients, and one 200 mV off costs 17. The second load order of the offset bench starts from a window of 0.5 mV around the first order's trip point, which costs 6 transients where the two orders agree, and steps outward in the same way where they do not. When the first order found no trip point, the second takes the first order's window. A trial decides only when the winning output is above vdd/2 and the losing one below vdd/10 at the end of the period. A search prints no trip point when a trial decides neither way, when both edges decide the wrong way round (the lower edge high), when the range ends without a flip, or when 40 transients pass without a bracket of 0.05 mV. A latch that never fires leaves both outputs low, so its search stops at the first trial. Each search writes its number of transients to the run log (``trip search: N transients`` and ``search SIDE: N transients``).
 
 Transient bench
 ---------------
@@ -75,7 +75,7 @@ The deck also writes the four outputs, which ``shoalfit.latch`` reads to name th
 Offset bench
 ------------
 
-``benches/offset.sp`` finds the trip point by the search above, with the operating point solved at -125 mV and one full period at the trial input before the outputs are read, just before p2 falls. A trial decides only when the winning output is above vdd/2 and the losing one below vdd/10. The search runs with 30 fF on outp and nothing on outn, then with the loads exchanged. ``offset_mv`` is the trip point less the 125 mV threshold of the worse search, with its sign, and both are printed as further figures. A search that finds no trip point prints no ``offset_mv``, and the row fails. The transient runs use a 2 ns largest step with ``trtol=1``, which moved the trip point by 0.06 mV at tt against a 0.1 ns step, at a quarter of the run time.
+``benches/offset.sp`` finds the trip point by the search above, with the operating point solved at -125 mV and one full period at the trial input before the outputs are read, just before p2 falls. The search runs with 30 fF on outp and nothing on outn, then with the loads exchanged. ``offset_mv`` is the trip point less the 125 mV threshold of the worse search, with its sign, and both are printed as further figures. A search that finds no trip point prints no ``offset_mv``, and the row fails. The transient runs use a 2 ns largest step with ``trtol=1``, which moved the trip point by 0.06 mV at tt against a 0.1 ns step, at a quarter of the run time.
 
 Noise bench
 -----------
@@ -299,8 +299,8 @@ Second opinions
      - a step of known size in series with one Cinf bottom plate after sampling, which the search must find within 0.2 mV
      - ``test_known_offset_after_sampling_is_found``
    * - the trip-point search
-     - trips of a stand-in comparator inside the window (12 and 6 transients), 40 mV and 200 mV outside it in both directions (13 and 17), two load orders that disagree, decisions the wrong way round, and trips just inside and just outside the ±500 mV range
-     - ``tests/test_offset_bench.py``
+     - trips of a stand-in comparator inside the window (12 and 6 transients), 40 mV and 200 mV outside it in both directions (13 and 17), two load orders that disagree, decisions the wrong way round, and trips just inside and just outside the ±500 mV range, and the transient bench on a comparator whose latch never fires, which must print no trip point
+     - ``tests/test_offset_bench.py``, ``test_latch_that_never_fires_prints_no_trip_point``
    * - the decision history
      - the output that decided in each of the three periods of both instances, read from the output waveforms
      - ``test_each_decision_at_1_mv_follows_an_opposite_one``

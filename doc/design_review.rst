@@ -24,7 +24,7 @@ Findings of the first review
      - The offset budget left out the divider α = Cinf/(Cinf + Crf + Cp) at the summing node, so 2 mV sigma at the node is 4.4 mV at the pins and 3 sigma misses the 10 mV row.
      - high
      - Every offset and noise term is referred to the pins through α. A preamplifier gain of at least 8 at every corner, from the bleed sources, and a latch pair sized for 6 mV sigma give about 5.7 mV at 3 sigma.
-     - ``src/shoalfit/offset.py``, the offset model of the sizing search, and ``tests/test_offset_model.py``: ``test_known_latch_offset_comes_back_at_the_pins`` puts 30 mV in series with the gate of the latch input device on dp and compares the simulated trip shift at tt with the shift referred through the preamplifier gain and α, within 20%. It is run on two sizings. At ``tests/cases/sizing_large_output.toml``, with larger diode loads and latch pair and a t_pre of 38 ns, the model gives -7.7 mV against -9.0 mV simulated and passes. At the first cut it is a listed miss (-10.3 mV simulated against -6.6 mV from a gain of 11.0 and α of 0.411), because the latch's edge kicks dp and dn, and ``signoff/pending`` holds ``release:offset-model:latch-kick``. ``test_factor_of_two_in_the_model_is_caught`` shows that a doubled gain or α misses by more than 20%. The search also runs its best candidates over 10 mismatch samples of the offset bench, which do not rely on the model.
+     - ``src/shoalfit/offset.py``, the offset model of the sizing search, and ``tests/test_offset_model.py``: ``test_known_latch_offset_comes_back_at_the_pins`` puts 30 mV in series with the gate of the latch input device on dp and compares the simulated trip shift at tt with the shift referred through the preamplifier gain and α, within 20%. It is run on two sizings. At ``tests/cases/sizing_large_output.toml``, with larger diode loads and latch pair and a t_pre of 38 ns, the model gives -7.7 mV against -9.0 mV simulated and passes. At the signed-off sizing it is a listed miss (-11.9 mV simulated against -8.9 mV through the gain and α), as it was at the first cut (-10.3 mV against -6.6 mV from a gain of 11.0 and α of 0.411), because the latch's edge kicks dp and dn, and ``signoff/pending`` holds ``release:offset-model:latch-kick``. The test checks the sign and both shifts, within 0.5 mV, before it marks the miss, so a shift of the other sign or another size fails. ``test_factor_of_two_in_the_model_is_caught`` shows that a doubled gain or α misses by more than 20%. It runs at ``tests/cases/sizing_large_output.toml`` alone, because at the signed-off sizing the undoubled model is already 25% off and a doubled one would miss whatever the model's fault. The search also runs its best candidates over 10 mismatch samples of the offset bench, which do not rely on the model.
    * - R3
      - ``.noise`` in the compare state has no path from the input and no DC path at the summing nodes, so every design fails the noise row.
      - high
@@ -49,7 +49,7 @@ Findings of the first review
      - A kickback figure taken only as the difference of two instances is a few µV on every design, so the row can not fail.
      - medium
      - Kickback is taken on each instance with the MDAC's 1 pF load, at the fall of p1e and as its largest value during p2. The two-instance difference is a second figure.
-     - ``benches/transient.sp`` with ``benches/kickback.py`` prints the differential kick on each instance, the single-pin kick and the two-instance difference (``tests/test_kickback.py``). ``test_sampling_kick_on_the_extracted_layout_against_the_clock_coupling`` compares the kick at the sampling instant with the charge that the p1e clock lines couple into the Cinf bottom plates, which sets it in this layout (doc/benches.rst).
+     - ``benches/transient.sp`` with ``benches/kickback.py`` prints the differential kick on each instance, the single-pin kick and the two-instance difference (``tests/test_kickback.py``). ``test_sampling_kick_on_the_extracted_layout_against_a_planted_clock_coupling`` compares the change of the kick at the sampling instant, with 3 fF planted from p1e_d to a Cinf bottom plate, with the charge that the coupling carries (doc/benches.rst).
    * - R8
      - An nfet auto-zero switch at the summing-node voltage measures about 350 kΩ at ss, so the auto-zero loop settles only to about 5% inside p1e.
      - high
@@ -257,3 +257,53 @@ Measurements of the signed-off first cut found that it met the noise row only th
      - high
      - Short diode loads keep the summing node at 0.81 V at ss_cold, with the tail 66 mV above its saturation voltage. The bleed comes from long pfet mirrors fed by a 2 µA two-unit copy of the ibias diode (``bias_n``), and takes 84% of the half current. The switch nfets and the auto-zero gates are wider. The diode share is 0.137 at ss_cold and at least 0.105 in every one of the ten samples, and the schematic and extracted layout both decide correctly at 1 mV at ss_cold. The preamplifier gain fell from about 11 to 8, and the offset row moved from +6.53 to +7.68 mV of its ±10 mV limit. On the extracted layout the trip point at ss_cold is 25.8 mV off, from the wiring of the bottom plates, which the search's working-order constraint does not allow, and this stays open for the resize.
      - ``tests/test_evaluation.py``: ``test_signed_off_bias_holds_the_diode_share_in_every_mismatch_sample``, ``test_signed_off_bias_keeps_its_working_order_at_ss_cold``, ``test_signed_off_sizing_decides_at_ss_cold_on_its_schematic`` and ``test_first_cut_decides_wrongly_at_ss_cold_on_its_schematic``. ``tests/test_comparator.py``: ``test_diode_share_floor`` on either half. The extracted run at ss_cold is a design run (``doc/first_cut.rst``).
+
+Test repairs
+------------
+
+A reading of the tests added since commit c9b7f83 found six that passed with the bug they guard against, and a trip search that took two low outputs for a decision. Each bug below was planted in a copy of the project at commit 1605121, and the repaired test failed on it. The plants were made by a script outside the repository, which replaces one line of the copy and runs the test named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - ``test_margin_corner_holds_the_working_order_only`` asserted an objective of 8.0 µA, which every corner of the mocked benches printed, so it passed when ``Evaluation.objective`` took the least supply or counted the margin corner.
+     - medium
+     - The mocked supply is 8 µA at tt, 12 µA at ss and 9 µA at ff, then 9 µA at ss and 12 µA at ff, and 30 µA at ss_cold. The objective must be 12 µA in both orders.
+     - The test, which failed with ``min`` in place of ``max`` and with the filter of the specification corners removed.
+   * - U2
+     - ``test_only_feasible_candidates_are_confirmed_and_the_winner_is_written`` checked only that a winner was printed and a sizing written, so it passed when the last confirmed candidate won.
+     - medium
+     - The mock's supply rises with t_pre, so the printed and written winner must be the confirmed candidate of 10 ns and 9 µA, of the confirmed 10, 16 and 18 ns.
+     - The test, which failed when the last confirmed candidate won.
+   * - U3
+     - ``test_models_of_the_signed_off_sizing`` was an xfail that was not strict and named no exception, so a crash of the study was reported as the listed miss, a model that came to hold was not reported, and the figures of the miss were never checked. ``signoff/pending`` had no row for it.
+     - medium
+     - The mark is strict and takes only an ``AssertionError``. ``test_listed_figures_of_the_signed_off_sizing`` holds the step time constant (4.00 ns), its model (4.50 ns) and the summing-node capacitance (256 fF) within 3%. ``release:aperture-models:signed-off`` is listed.
+     - The two tests. A missing key in the study's figures made both end in an error, models planted to meet both bounds made the listed miss pass, which the strict mark fails, and a summing-node capacitance 10% high failed the figures.
+   * - U4
+     - ``test_signed_off_bias_holds_the_diode_share_in_every_mismatch_sample`` asserted only the least share, which the nominal netlist already meets (0.160), and read ``build/netlist/comparator.spice``, which is only as new as the last build.
+     - medium
+     - The ten shares must all differ, and the least must be that of seed 7, 0.105 within 0.003. The netlist is rendered into the test's own folder, as for the run at ss_cold.
+     - The test, which failed when the candidate deck ran without its seed.
+   * - U5
+     - In ``test_known_latch_offset_comes_back_at_the_pins`` the xfail mark came before the sign check, so a shift of the wrong sign at the signed-off sizing ended as the listed miss. ``test_factor_of_two_in_the_model_is_caught`` decides only where the undoubled model holds.
+     - low
+     - The sign, the simulated shift (-11.9 mV) and the shift through gain and α (-8.9 mV) are checked within 0.5 mV before the strict mark, which takes only an ``AssertionError``. The factor-of-two test runs at ``tests/cases/sizing_large_output.toml`` alone (row R2).
+     - The test, which failed when the offset bench printed its shift with the wrong sign.
+   * - U6
+     - ``test_clock_sources_follow_the_timing`` required only p2 to pulse and skipped a clock held at DC, so it passed with lat held at vdd in the transient bench, although lat is the only clock that t_pre moves.
+     - medium
+     - p1, p1e and p2 must pulse in every deck with clocks, lat in the four decks that strobe the latch (the transient and offset benches, ``sim/trip.sp`` and ``sim/latch_decision.sp``), and lat must stay low in the others.
+     - The test, which failed with ``vlat lat 0 {vdd}`` in the transient bench.
+   * - U7
+     - The transient bench's trip search decided each trial by comparing outp with outn. With the gate of the latch-tail clock driver xilatd tied to its source, the latch never fires and both outputs stay at 0 V, and the bench of commit 405f87b still printed a trip point of 126.75 mV after 12 transients at tt on the signed-off schematic. ``sim/trip.sp`` compared the outputs in the same way.
+     - medium
+     - A trial decides only when the winning output is above vdd/2 and the losing one below vdd/10, as in the offset bench. A trial that decides neither way ends the search with no trip point, in the transient bench and in ``sim/trip.sp``.
+     - ``test_latch_that_never_fires_prints_no_trip_point`` (the transient bench, which now stops after one transient) and ``test_latch_that_never_fires_prints_no_trip`` (``sim/trip.sp``). The first failed with the search of commit 405f87b.
