@@ -134,8 +134,7 @@ def margin(tmp_path, benches, transient=None, candidate=None, at=None):
 @pytest.mark.parametrize("worse", ["ss", "ff"])
 def test_margin_corner_holds_the_working_order_only(tmp_path, benches, worse):
     # 8 uA at tt, 12 uA at the worse of ss and ff, and 30 uA at ss_cold, whose supply is not the objective
-    supplies = {("ss", "transient"): {"supply_ua": 9.0}, ("ff", "transient"): {"supply_ua": 9.0},
-                (worse, "transient"): {"supply_ua": 12.0}}
+    supplies = {(corner, "transient"): {"supply_ua": 12.0 if corner == worse else 9.0} for corner in ("ss", "ff")}
     result, found = margin(tmp_path, benches, transient={"supply_ua": 30.0}, at=supplies)
     assert [constraint.key for constraint in found] == ["diode_share", "tail_headroom", "decision_1mv", "trip_point"]
     assert all(constraint.met for constraint in found)
