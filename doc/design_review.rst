@@ -307,3 +307,38 @@ A reading of the tests added since commit c9b7f83 found six that passed with the
      - medium
      - A trial decides only when the winning output is above vdd/2 and the losing one below vdd/10, as in the offset bench. A trial that decides neither way ends the search with no trip point, in the transient bench and in ``sim/trip.sp``.
      - ``test_latch_that_never_fires_prints_no_trip_point`` (the transient bench, which now stops after one transient) and ``test_latch_that_never_fires_prints_no_trip`` (``sim/trip.sp``). The first failed with the search of commit 405f87b.
+
+Drawn candidates
+----------------
+
+A review of the plan for the search found that the search could not size the comparator, because it judged candidates by estimates that missed and by a layout script that could not draw most of the space. The plan was changed so that every candidate is drawn, measured and extracted before it is simulated (doc/sizing.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Most of the space could not be drawn and matched. In a copy of the project, 24 random points of the space (seed 1) gave 14 stops of the script on read-back (a latch tail of 0.63 by 0.44 µm, whose cell Magic wrote in 10 nm units without a ``magscale`` line), 9 LVS mismatches (a diode load of 0.26 µm or more with two fingers, drawn as one two-finger cell, read as two extra pfets on vdd, dp and dn) and one length mismatch (``az_n.l`` = 0.255 µm drawn 0.26 µm, because the kit's generator centres the gate on the 5 nm grid). None reached a simulation. The lower ends with 5 µm capacitors and ``tests/cases/sizing_small_block.toml`` stopped on ``no room for a column between channels 0 and 2``. The short form in CI started from that sizing and exited 0 having simulated nothing.
+     - high
+     - The space steps lengths, finger widths and capacitor sides by 0.01 µm. ``read_cell`` reads a cell without ``magscale`` in 10 nm units. Every gate contact of a diode-connected device is strapped to the drain beside it, because the generator does not join the fingers' gates in poly and the script strapped only the first. The core widens by one column pitch on each side, symmetrically, until the columns fit, at most 40 times. The short form starts from ``sizing/comparator.toml``, and the search exits with an error when no candidate completed its tt step.
+     - ``tests/test_layout_space.py`` draws the four corners of the space (every transistor variable at its lower or upper end, with the capacitors at their lower or upper end) and 20 points of a seed-1 sample, each in its own folder, and each must be drawn and match under ``signoff extract``. All 24 pass, so no point is a listed miss. ``test_first_cut_with_5_um_capacitors_is_drawn_and_matches`` draws ``tests/cases/sizing_small_block.toml`` (1290.6 µm²). ``tests/test_space.py``: ``test_rejected[off_step]`` (a bound of 0.155 µm). ``tests/test_size_cli.py``: ``test_search_in_which_no_candidate_reached_the_typical_corner_fails``. The short form in ``.ci/run``.
+   * - L3
+     - A study resumed after the layout script or a bench changed kept the trials of the old sources. Their failed grid points were never drawn again, and a complete trial's figures could win and be signed off as a layout that was never simulated. Two machines at different commits on one PostgreSQL study mixed the same way.
+     - medium
+     - A new study records the SHA-256 digest of every file of ``layout/``, the netlist template, the benches and the kickback script, the candidate deck, the clock file, and the signoff configuration with its limits file. A study whose record differs from the checkout, or that has no record, is refused with the names of the changed files.
+     - ``tests/test_candidate.py``: ``test_study_is_refused_after_one_bench_line_changed`` changes the title line of a copy of the transient bench and is refused with the file named, ``test_changed_sources_in_both_directions`` names a changed, an added and a removed file, and ``test_digest_covers_the_layout_scripts_template_benches_deck_and_clocks``.
+   * - L4
+     - ``--write`` copied the winner's sizes but not its t_pre, which signoff's benches read from ``benches/clocks.sp``. On the signed-off cut the decision time at ss is 16.5, 31.0 and 45.9 ns and the noise at ss 0.93, 0.75 and 0.71 mV at t_pre of 10, 25 and 40 ns, so a winner simulated at 39 ns with little noise margin would read about 1.01 mV when signed off at 25 ns.
+     - medium
+     - ``--write`` sets ``tpre`` in the clock file (``--clocks``, ``benches/clocks.sp`` by default) to the winner's t_pre, leaving every other line, before it replaces the sizing file. A t_pre that the clock timing refuses leaves both files as they were.
+     - ``tests/test_size_cli.py``: ``test_write_puts_the_sizes_and_t_pre_of_the_winner_in_both_files`` (a search with stand-in evaluations that writes trial sizes and 10 ns into copies of both files). ``tests/test_clocks.py``: ``test_t_pre_written_into_a_clock_file_keeps_every_other_line``, ``test_t_pre_past_its_limit_leaves_the_clock_file`` and ``test_t_pre_written_into_a_garbled_clock_file_fails``.
+   * - L5
+     - The script's own box and the LEF give 1419.4 µm² for the signed-off cut, while signoff reports 1428.8 µm² from every GDS layer, because the psdm implant reaches 0.125 µm further. The search's area estimate, fitted to seven drawn layouts, erred by up to 18.9% and held the area to 1216.9 µm², which excluded the signed-off cut.
+     - low
+     - The area step reads every layer of the trial's GDS with KLayout's Python module and holds it to the row itself, 1500 µm², with no margin. The estimate, its drawn layouts and their tests were removed.
+     - ``tests/test_candidate.py``: ``test_area_of_the_signed_off_cut_is_the_figure_of_signoff`` (1428.8 µm² within 0.1 µm², drawn in the test's own folder), ``test_area_of_a_missing_layout_fails`` and ``test_area_of_a_garbled_layout_fails``. ``tests/test_evaluation.py``: ``test_area_just_past_the_row_runs_nothing_more`` (1500.01 µm²) and ``test_area_just_inside_the_row_runs_the_steps_in_order`` (1499.99 µm²).

@@ -89,8 +89,21 @@ transistor with more than one finger and a length under 0.26 um is drawn as
 single-finger transistors, because the generator alternates the gate
 contacts of such fingers between the two sides. Dummy transistors have
 their gate contacts on the tap side and are covered by a metal 1 block that
-ties all their terminals to the rail. The diode-connected loads, ``xbias``
-and ``xbiasp`` have a metal 1 strap from drain to gate.
+ties all their terminals to the rail. The diode-connected devices (the
+loads ``xloadp`` and ``xloadn``, ``xbias`` and ``xbiasp``) have a metal 1
+strap from every gate contact to the drain beside it. The generator gives
+each finger a gate contact of its own and does not join the gates in poly,
+so a multi-finger diode with one strap would leave its other gates
+floating, and LVS would read each finger as a device of its own.
+
+The generator writes a cell that fits the 10 nm grid without a
+``magscale`` line, in 10 nm units, and ``read_cell`` in
+``layout/cells.tcl`` then reads its coordinates at twice their value. The
+columns of the routing channels are planned within the core, whose width is
+set by the widest row and the capacitor block. Small transistors with 5 um
+capacitors can leave too few free column slots, and the core is then
+widened by one column pitch on each side, keeping it symmetric about the
+axis, and the columns are planned again, at most 40 times.
 
 Input pair and guard ring
 -------------------------

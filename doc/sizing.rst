@@ -10,7 +10,7 @@ Sizing search
 Search space
 ------------
 
-The space file names groups of the sizing file. A transistor group takes ``wf`` (finger width), ``l`` and ``nf``, and a capacitor group ``side`` (w = l) or ``w`` and ``l``, each as a range ``[low, high]`` or as a number that fixes it. A key that is left out keeps the sizing file's value. ``follow = "OTHER"`` makes a group follow another: a dummy takes the finger width and length of its device and keeps its own finger count, and ``cref`` takes the size of ``cin``, because the reference capacitor must equal the input capacitor for the threshold to be ``refp - refn``. ``[timing] t_pre`` is given in whole nanoseconds. Sizes lie on the 0.005 µm grid.
+The space file names groups of the sizing file. A transistor group takes ``wf`` (finger width), ``l`` and ``nf``, and a capacitor group ``side`` (w = l) or ``w`` and ``l``, each as a range ``[low, high]`` or as a number that fixes it. A key that is left out keeps the sizing file's value. ``follow = "OTHER"`` makes a group follow another: a dummy takes the finger width and length of its device and keeps its own finger count, and ``cref`` takes the size of ``cin``, because the reference capacitor must equal the input capacitor for the threshold to be ``refp - refn``. ``[timing] t_pre`` is given in whole nanoseconds. Finger widths, lengths and capacitor sides step by 0.01 µm. The kit's device generator centres each gate on the 5 nm grid and draws a length that is an odd multiple of 5 nm one grid step longer (``az_n.l`` = 0.255 µm is drawn 0.26 µm), which the LVS match refuses, so the space holds no such point. A bound off the 0.01 µm step stops the tool with its key.
 
 .. list-table::
    :header-rows: 1
@@ -75,41 +75,56 @@ Cband, the band capacitor across dp and dn, is searched by its length (``[cap.cb
 Evaluation of a candidate
 -------------------------
 
-Each candidate is rendered into ``build/study/STUDY/trial_N/``, and three decks run at each corner, each in its own folder with one ngspice thread and the kit's ngspice settings:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Deck
-     - Figures
-   * - ``sim/candidate.sp``
-     - Operating point in track of the flattened netlist with a 0 V source between each summing node and its auto-zero switches: currents and gm of pair, diode load and bleed, Vds and Vdsat of the tail, conductance of the auto-zero and input gates. A ``.ac`` at 1 MHz of the differential input, whose first moment Re(Y)/(ω Im(Y)) of the charge through the auto-zero switches is the comparator's sampling time constant, the τ of the step in the aperture study. A ``.ac`` of the summing nodes, whose Im(Y)/ω is C_X. A transient of one period with lat held low and the input 10 mV past the threshold, which gives the preamplifier output at the rise of lat over its value at the end of p2, and the time from the rise of p2 at which it last crosses 95% of that value.
-   * - ``benches/transient.sp``
-     - supply_ua, decision_ns, trip_mv, and kickback_mv from the waveforms
-   * - ``benches/noise.sp``
-     - noise_mv with its frozen and compare parts, the compare part taken at the rise of lat, α and the preamplifier gain
-
-Every deck includes the clock timing of ``benches/clocks.sp``, and each run of a candidate takes that timing with the candidate's t_pre in its place.
-
-A candidate is evaluated in three steps, and each step runs only when every constraint of the steps before it is met:
+Each candidate is evaluated in its own trial folder, ``build/study/STUDY/trial_N/``, which stands for the project's root. It holds the candidate's ``build/`` folder, a link ``layout`` to the project's layout scripts and a copy of ``signoff/comparator.toml`` and the limits file that it includes, so the layout script and ``signoff extract`` run there as they run in the project. Two candidates drawn at once in two folders write no common file. The steps run in this order, in ``src/shoalfit/candidate.py``, and each runs only when the steps before it passed:
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - Runs
-     - Constraints
+     - What runs
+     - What it decides
+   * - render
+     - ``build/netlist/comparator.spice`` and ``build/sizing/comparator.tcl`` from the candidate's sizing
+     - the sizing rules of the kit
+   * - draw
+     - ``layout/comparator.tcl`` in Magic, which writes ``build/gds/comparator.gds``
+     - a sizing that the script can not draw is infeasible, with the script's message as its reason
    * - area
-     - none
-     - ``area``, from the estimate below
-   * - typical corner
-     - the three decks at tt
+     - KLayout's reading of the GDS (its Python module), the bounding box of every layer of the top cell
+     - the area row itself, 1500 µm², with no margin
+   * - extract
+     - ``signoff extract signoff/comparator.toml comparator`` in the trial folder, which also runs the LVS match
+     - a layout that does not match its netlist is infeasible, with the match's message as its reason
+   * - simulate, tt
+     - the three decks below at tt
      - every constraint at tt
-   * - other corners
+   * - simulate, other corners
      - the three decks at ss and ff, and the candidate deck and the transient bench at each margin corner of the stage file (ss_cold)
      - every constraint at ss and ff, and the working order at the margin corners
 
-A candidate stopped after a step keeps the constraints of the steps that ran, and the corners left unrun count as the constraint ``unrun``, whose violation is their number (4 after the area, 3 after tt). A candidate that goes further therefore ranks ahead of one stopped earlier unless its own violations are larger. The objective of a candidate stopped by its area, which has no supply figure, is 1000 µA.
+The area is the figure that signoff reports (``comparator.area_um2``), 1428.8 µm² for the signed-off cut, where the script's own printed box and the LEF give 1419.4 µm² because the psdm implant reaches 0.125 µm further. Extraction does not change it, so it is held before the extraction and needs no guard band. The area estimate of the earlier search, fitted to seven drawn layouts, erred by up to 18.9% with a layout left out of the fit and held the area to 1216.9 µm², below the signed-off cut, so it was removed together with its drawn layouts (``sizing/area_drawn.py``, ``sizing/area_drawn.toml`` and ``sizing/area_reference.toml``, last at commit 2f603a8).
+
+Three decks run at each corner, each in its own folder with one ngspice thread and the kit's ngspice settings. The benches run on the candidate's extracted netlist, as signoff runs them, and the candidate deck runs on the schematic netlist, because its ammeters are placed between each summing node and its auto-zero switches by instance name:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Netlist
+     - Figures
+   * - ``sim/candidate.sp``
+     - schematic
+     - Operating point in track of the flattened netlist with a 0 V source between each summing node and its auto-zero switches: currents and gm of pair, diode load and bleed, Vds and Vdsat of the tail, conductance of the auto-zero and input gates. A ``.ac`` at 1 MHz of the differential input, whose first moment Re(Y)/(ω Im(Y)) of the charge through the auto-zero switches is the comparator's sampling time constant, the τ of the step in the aperture study. A ``.ac`` of the summing nodes, whose Im(Y)/ω is C_X. A transient of one period with lat held low and the input 10 mV past the threshold, which gives the preamplifier output at the rise of lat over its value at the end of p2, and the time from the rise of p2 at which it last crosses 95% of that value.
+   * - ``benches/transient.sp``
+     - extracted
+     - supply_ua, decision_ns, trip_mv, and kickback_mv from the waveforms
+   * - ``benches/noise.sp``
+     - extracted
+     - noise_mv with its frozen and compare parts, the compare part taken at the rise of lat, α and the preamplifier gain
+
+Every deck includes the clock timing of ``benches/clocks.sp``, and each run of a candidate takes that timing with the candidate's t_pre in its place.
+
+A candidate stopped after tt keeps the constraints of tt, and the corners left unrun count as the constraint ``unrun``, whose violation is their number (3 after tt). A candidate that goes further therefore ranks ahead of one stopped earlier unless its own violations are larger. A candidate stopped by its area has run nothing and has no supply figure, so it is kept in the study as failed with the reason (such as ``area: 1573 um^2 above the limit of 1500 um^2``), as are the candidates that can not be rendered, drawn or matched, and it is neither ranked nor drawn in the history plot. The trial keeps the wall-clock seconds of each step in its attribute ``seconds``.
 
 The runs of a step go to ``--jobs`` workers at once. A run that fails, a deck that prints too little, or a figure that is not finite makes the candidate infeasible, kills the step's other ngspice runs, and keeps the trial in the study as failed with the reason, such as the measure that failed. At a margin corner a wrong decision is measured rather than failed: the transient bench then prints its trip point and no decision time, and ``decision_1mv`` is missed. The MDAC's time constant Cs (R_SWG + R_SWI) is taken once per study from ``sim/aperture_switch.sp`` at each corner and kept in the study.
 
@@ -131,8 +146,8 @@ Every constraint except ε and the area is evaluated at every corner of the limi
      - 8 mV
      - three times the offset model's sigma at the pins
    * - ``area``
-     - 1216.9 µm²
-     - the area estimate below, against 1500 µm² less the estimate's largest shortfall below a drawn box with that layout left out of the fit
+     - 1500 µm²
+     - the area row itself, held to the area of the drawn layout as KLayout reads it
    * - ``comparator_share``
      - 50 mV
      - 3 sigma offset (model), three times the rms noise, and the kickback, against the stage's share for the comparator
@@ -196,69 +211,19 @@ Mismatch confirmation
 
 The best feasible candidates (three by default, ``--confirm``) are run over 10 fixed-seed samples (``--samples``) at tt, with the offset bench at the candidate's t_pre and ``sim/candidate.sp``. Each sample writes out the kit's process section with ``MC_MM_SWITCH=1`` and ``.option seed=N``, so every device gets the kit's own mismatch. The mean ± 3 sigma of the samples must lie within ±8 mV, and the diode share of every sample must stay at 0.1 or above. The winner is the best feasible candidate whose samples pass. A confirmation runs once for the study and is kept in it, whichever worker reaches it first.
 
-Area estimate
--------------
+Drawing the space
+-----------------
 
-The area is the bounding box of the drawn cell, which extraction does not change, so the search holds it before any run. The outline is estimated from five quantities of the netlist: the finger run of the longest device row, the mean finger height (wf + 0.5 µm, weighted by the finger run of every row), the width and length of the largest capacitor of the two-by-two block, and the length of the band capacitor. Each transistor finger counts as l + 0.8 µm in the run of its row. The pair row and the load row hold the devices that the layout script places there (``PREAMP_ROWS`` in ``src/shoalfit/comparator.py``), and the two switch rows hold every other nfet and pfet. The width is the larger of the device rows, a fixed ratio times the longest run, and the capacitor block, two capacitor widths plus the band length plus a fixed margin. The height is a least-squares fit to the finger height and the capacitor length. The parts are fitted to the layouts in ``sizing/area_drawn.toml``, which ``sizing/area_drawn.py`` draws with ``make layout`` in a clone of the project, one sizing each, and measures as KLayout reads the GDS, the figure that signoff reports. The block margin is the narrowest drawn outline less two capacitor widths and the band length (18.185 µm), and the row ratio is the largest ratio of width to the longest run among the layouts that the block does not set (1.042).
+The layout script must draw every point of the space, and each drawing must match its netlist, because a candidate that can not be drawn is lost to the search. ``tests/test_layout_space.py`` draws and extracts 24 points of ``sizing/comparator.space.toml``, each in its own folder: the four corners (every transistor variable at its lower or upper end, with the capacitor sides at their lower or upper end) and 20 points of a sample with seed 1. All 24 are drawn and match under ``signoff extract``, and so does ``tests/cases/sizing_small_block.toml``. ``signoff run signoff/comparator.toml --only drc`` in the trial folder of each of these 25 sizings passed as well, in a run made while the script was repaired, and DRC is not part of the test.
 
-The estimate's error is measured on every drawn layout with that layout left out of the fit, and the search holds the estimate to the area row less the largest shortfall below a drawn box, 18.9%, which gives 1216.9 µm². An estimate above the drawn box only rejects candidates that would fit, so it does not tighten the limit. The layouts of ``.venv/bin/python sizing/area_drawn.py`` at commit 3400f78, where the signed-off sizing is ``sizing/area_reference.toml`` and the ranges are those of ``sizing/comparator.space.toml`` about it:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Layout
-     - Drawn
-     - Estimate
-     - Error
-     - Error, left out of the fit
-   * - signed-off cut with the band capacitor (``sizing/area_reference.toml``)
-     - 37.925 × 37.675 µm, 1428.8 µm²
-     - 1638.4 µm²
-     - +14.7%
-     - +15.5%
-   * - first cut with a 2 by 2 µm band capacitor (``tests/cases/sizing_first_cut.toml``)
-     - 34.185 × 38.115 µm, 1303.0 µm²
-     - 1338.8 µm²
-     - +2.8%
-     - +3.4%
-   * - mis-sized pair fault of the signed-off cut
-     - 37.375 × 37.675 µm, 1408.1 µm²
-     - 1611.2 µm²
-     - +14.4%
-     - +16.6%
-   * - every range at its upper end, side 10 µm
-     - 62.805 × 56.585 µm, 3553.8 µm²
-     - 3475.3 µm²
-     - -2.2%
-     - -11.6%
-   * - every range at its upper end, side 5 µm
-     - 62.805 × 51.440 µm, 3230.7 µm²
-     - 3121.3 µm²
-     - -3.4%
-     - -13.5%
-   * - every range at its lower end, side 10 µm
-     - 46.185 × 42.115 µm, 1945.1 µm²
-     - 1839.2 µm²
-     - -5.5%
-     - -14.2%
-   * - lower ends with the finger counts at their upper end, side 5 µm
-     - 54.535 × 37.845 µm, 2063.9 µm²
-     - 1950.1 µm²
-     - -5.5%
-     - -18.9%
-
-The width now follows the drawn outline closely (37.93 µm estimated against 37.925 µm drawn for the signed-off cut), and the error lies in the height. The finger height averages the rows under the capacitor block with the switch rows below it, but the pair and load rows add height only where they stand taller than the block, so the signed-off cut, with its 4 µm tail fingers under the block, is estimated 5.5 µm too tall. With the first cut alone the estimate was 6.9% above the first cut and the shortfall 12.1% (commit 7ea4765). The estimate with one finger run for every row (``sizing/area_drawn.py`` at commit 6c709f2) was 32.1% above the signed-off cut and 23.8% short at the worst layout.
-
-The search's area row now lies below both hand cuts. The signed-off cut (1428.8 µm² drawn, 1638.4 µm² estimated) and every sizing of the space about it, whose bleed devices are 4 µm long, exceed 1216.9 µm², so a study started from the sizing file stops every trial at the area check. The short form of the search in ``.ci/run`` therefore starts from ``tests/cases/sizing_small_block.toml``, the first cut with 5 µm capacitors (1115.4 µm² estimated), in the space ``tests/cases/space_small_block.toml``, which keeps the first cut's 1 µm bleed and tail lengths. A height model that follows the rows under the block, and the lengths of the bias devices, are left to the search issue that resizes the comparator.
-
-Two sizings could not be drawn, so they are not points of the fit. At commit 7ea4765 the lower ends with 5 µm capacitors stopped the layout script with ``no room for a column between channels 0 and 2``, so that sizing is not in the list, and ``tests/cases/sizing_large_output.toml`` still stops because Magic writes a small latch-tail cell in 10 nm units without a ``magscale`` line, which ``read_cell`` in ``layout/cells.tcl`` reads as 5 nm units. The layout script therefore can not draw every point of the space, which the drawing of a winner will meet. The estimate gates the search only, and the drawn layout of the resize is what signoff judges.
+Before the repair, 20 of the 24 points failed. A diode load of two fingers at 0.26 µm or more is one generated cell, whose fingers each have a gate contact of their own, and the script strapped only the first gate to the drain, so LVS found two extra pfets on vdd, dp and dn. The corner with the smallest transistors and 5 µm capacitors stopped on ``no room for a column between channels 0 and 2``. A drawing of a candidate takes about 2 s in Magic, and the render, draw, area and extract steps together about 5 s on one core (doc/layout.rst gives the repairs).
 
 Search
 ------
 
 ``--method tpe`` uses Optuna's TPE sampler, whose first 10 trials are drawn at random, and which then favours feasible candidates and, among infeasible ones, those with the smallest summed violation (each violation being the excess over the limit as a fraction of the limit). ``--method random`` is Optuna's random sampler, the baseline, and ``--method de`` is SciPy's differential evolution over the grid indices of the variables, with a population of one member per variable and the objective penalised by the violations. The three run the same budget (``--trials``) from the same ``--seed``. A new study starts at the sizing file's own point with the t_pre of ``benches/clocks.sp``, the analytic first cut. TPE's random startup trials are the random search's trials of the same numbers, because each trial's sampler is seeded from the seed and the trial's position. The objective is the worst supply current over the corners of the limits file.
 
-The study is kept in an Optuna storage (SQLite in ``build/study/comparator.db`` by default) after every trial. A search that is started again with the same ``--study`` resumes where it stopped. A study that was run with another method or seed is refused. Each trial's sampler is seeded from the seed and the trial's position, its number less the interrupted trials before it, so a resumed study draws the same candidates as a straight run.
+The study is kept in an Optuna storage (SQLite in ``build/study/comparator.db`` by default) after every trial. A search that is started again with the same ``--study`` resumes where it stopped. A study that was run with another method or seed is refused. A new study also records the SHA-256 digest of each file that decides a trial's figures: the layout scripts (every file of ``layout/``), the netlist template, the benches and ``benches/kickback.py``, the candidate deck, the clock file, and ``signoff/comparator.toml`` with the limits file. A study whose record differs from the checkout is refused with the names of the changed files, because its trials were drawn and simulated by other sources, and a winner taken from them would be signed off as a layout that was never simulated. Failed grid points of such a study would also never be drawn again. The same holds for workers at two commits on one PostgreSQL study. Each trial's sampler is seeded from the seed and the trial's position, its number less the interrupted trials before it, so a resumed study draws the same candidates as a straight run.
 
 A trial stopped inside its run, by Ctrl-C or by SIGTERM, is kept as interrupted. Its ngspice runs are killed, it is not counted against ``--trials``, and its candidate is queued to run first when the study is started again. A trial left running by a worker of the same machine whose process has ended, after SIGKILL or a crash, is marked interrupted in the same way when the next worker starts. A trial left running by a worker on another machine can not be judged from here, so it stays running, holds its grid point and takes one trial of the budget. ``tests/test_search.py`` stops a study inside trial 6 with each signal, and kills a worker inside trial 0 and trial 6, for each method, and the resumed study runs the same candidates in the same order, and finds the same best one, as a straight run.
 
@@ -267,34 +232,54 @@ Several workers share one study when they are given the same ``--study`` and sto
 Cost per candidate
 ------------------
 
-The same random search was run before and after the search repairs, side by side on one 8-core machine (2026-12-20, 18:43 UTC), each pinned to three cores with ``taskset`` and started together::
+The search was run before and after candidates were drawn and extracted, side by side on one 8-core machine (2026-12-21, 03:43 UTC), the run before from a work tree at commit 2f603a8 pinned to cores 4 and 5, and the run after from a copy of the work tree of this change pinned to cores 6 and 7, each with TPE, seed 1 and 12 trials, first in the space of the search and then in the small-block space::
 
-    shoalfit size stages/stage_1p5b_2msps.toml --method random --seed 1 --trials 30 --confirm 0 --jobs 3
+    shoalfit size stages/stage_1p5b_2msps.toml --trials 12 --seed 1 --jobs 2 --confirm 0
+    shoalfit size stages/stage_1p5b_2msps.toml --trials 12 --seed 1 --jobs 2 --confirm 0 \
+        --sizing tests/cases/sizing_small_block.toml --space tests/cases/space_small_block.toml
 
-Both studies drew the same 30 candidates. The time is taken from the start of the first trial to the end of the last in each study.
+The space before stepped sizes by 5 nm and after by 10 nm, so only the first trial, the start point, is the same candidate in both. The time is taken from the start of the first trial to the end of the last in each study.
 
 .. list-table::
    :header-rows: 1
 
-   * - Commit
-     - Runs of a candidate
-     - Time for 30 candidates
+   * - Space
+     - Run
+     - Candidates that ran tt
+     - Stopped before any run
+     - Time for 12 candidates
      - Candidates per hour
-   * - 39ba612, before
-     - 9 at tt, ss and ff, each to its end
-     - 711.5 s
-     - 151.8
-   * - 7ea4765, after
-     - none for 27 candidates past the area limit, 3 at tt for the other 3, which missed there
-     - 70.0 s
-     - 1543.7
+   * - search
+     - before
+     - 0
+     - 12, by the area estimate
+     - 3.2 s
+     - 13395
+   * - search
+     - after
+     - 1, the signed-off cut
+     - 11, drawn above 1500 µm²
+     - 49.1 s
+     - 879
+   * - small block
+     - before
+     - 1, the start point
+     - 11, by the area estimate
+     - 20.7 s
+     - 2087
+   * - small block
+     - after
+     - 1, the start point
+     - 11, drawn above 1500 µm²
+     - 53.8 s
+     - 802
 
-The search repairs run 10.2 times as many candidates per hour on this draw. Most of the gain is the area check, which costs no run: 27 of the 30 random candidates exceed 1318.6 µm², while every one of them was simulated at three corners before. The three candidates that ran, the first cut among them, missed a constraint at tt and were not run at ss and ff. A draw with fewer large candidates, such as TPE's after its first trials, gains less.
+The change runs 0.066 times as many candidates per hour in the space of the search and 0.38 times as many in the small-block space. Both ratios measure the cost of a candidate stopped by its area, which took about 0.2 s against the estimate and takes about 2.2 s drawn, because 11 of the 12 candidates of each study stopped there. The run before simulated nothing in the space of the search, because the estimate held the area to 1216.9 µm², and the signed-off cut ran tt in the run after. A candidate that runs tt takes 23.7 s in the small-block study after the change, of which drawing (1.8 s) and extraction (1.5 s) are 14%, against 17.9 s for the same start point before, which ran the benches on its schematic. Over a whole study the drawing and extraction take 53% of the time in the space of the search (25.9 of 49.1 s) and 57% in the small-block space, because most random candidates are drawn and then stopped by the area row. Each trial keeps the seconds of its steps in the study (``seconds``), from which these shares are taken.
 
 Output
 ------
 
-A progress line is printed for each trial, with its worst miss and the corners it left unrun. The summary gives the number of trials, the failed ones with their reasons, the trial at which the first feasible candidate was found, and a table of the winner (or, without one, of the candidate with the least violation) against every constraint, with its worst corner (ss_cold for the working order where that is worst) and its limit, and the corners left unrun when it stopped early. The optimisation history and the parameter importances are written as ``build/study/STUDY_history.png`` and ``STUDY_importance.png``. The winner's sizes are written to ``build/study/STUDY.toml``, whose first comment names the study, the storage and the trial, and whose second gives the t_pre that ``benches/clocks.sp`` must then hold. ``--write`` copies it over ``sizing/comparator.toml``.
+A progress line is printed for each trial, with its worst miss and the corners it left unrun. The summary gives the number of trials, the failed ones with their reasons, the trial at which the first feasible candidate was found, and a table of the winner (or, without one, of the candidate with the least violation) against every constraint, with its worst corner (ss_cold for the working order where that is worst) and its limit, and the corners left unrun when it stopped early. The optimisation history and the parameter importances are written as ``build/study/STUDY_history.png`` and ``STUDY_importance.png``. The summary also counts the candidates that completed the tt step, and the search exits with an error when there is none, because a search in which every candidate was stopped before its first run has exercised nothing. The winner's sizes are written to ``build/study/STUDY.toml``, whose first comment names the study, the storage and the trial, and whose second gives its t_pre. ``--write`` copies it over ``sizing/comparator.toml`` and sets ``tpre`` in ``benches/clocks.sp`` (``--clocks``) to the winner's t_pre, because signoff's benches take t_pre from the clock file. On the signed-off cut the decision time at ss is 16.5, 31.0 and 45.9 ns at t_pre of 10, 25 and 40 ns, so a winner signed off at another t_pre than it was simulated at can break a binding row.
 
 Results
 -------

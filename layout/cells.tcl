@@ -74,18 +74,32 @@ proc guard_ring {x1 y1 x2 y2} {
 
 # generated cells
 
+# Magic leaves out the magscale line when a cell fits the 10 nm grid, and the
+# coordinates are then in 10 nm units rather than the internal 5 nm.
 proc read_cell {path} {
     set shapes [dict create]
     set layer ""
+    set lines {}
+    set scale 2
     set handle [open $path]
     foreach line [split [read $handle] \n] {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            if {2 * $numerator % $denominator != 0} {
+                error "$path: magscale $numerator $denominator is not a whole number of 5 nm units"
+            }
+            set scale [expr {2 * $numerator / $denominator}]
+        }
+        lappend lines $line
+    }
+    close $handle
+    foreach line $lines {
         if {[regexp {^<< (\S+) >>$} $line -> name]} {
             set layer $name
         } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            dict lappend shapes $layer [list $x1 $y1 $x2 $y2]
+            dict lappend shapes $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
         }
     }
-    close $handle
     return $shapes
 }
 

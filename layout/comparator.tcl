@@ -557,19 +557,19 @@ foreach row $row_names {
         set diode ""
         if {[info exists diodes($name)]} {
             set diode $diodes($name)
-            # A diode with its drains on tracks needs one strap, and one whose
-            # drains have no pins needs one on every drain.
             set gates [dict get $terminals gates]
             set drains {}
             foreach {drain_contact source_contact} $contacts {
                 lappend drains $drain_contact
             }
-            if {$diode eq "sd"} {
-                set drains [lrange $drains 0 0]
-            }
-            foreach contact $drains {
-                set nearest [lindex [lsort -real -index 0 [lmap g $gates {list [expr {abs([lindex $g 0] - [lindex $contact 0])}] $g}]] 0 1]
-                lappend straps [list $row $x $base $contact $nearest]
+
+            # The generator gives every finger a gate contact of its own, and
+            # the fingers' gates are not joined in poly, so every gate is
+            # strapped to the drain beside it.  That also reaches every drain.
+            foreach gate_contact $gates {
+                set distances [lmap d $drains {list [expr {abs([lindex $d 0] - [lindex $gate_contact 0])}] $d}]
+                set nearest [lindex [lsort -real -index 0 $distances] 0 1]
+                lappend straps [list $row $x $base $nearest $gate_contact]
             }
         }
         set k 0
@@ -643,36 +643,55 @@ foreach channel [lsort -unique [dict values $crossings]] {
     lappend keepouts [list -$twist_keepout $twist_keepout $channel_index($channel) $channel_index($channel)]
 }
 
-# The latch nodes have a column for their own side and one for the gates
-# across the axis, and the two meet only in the twist.
-set low $channel_index(r0.sd)
-set high $channel_index(r1.g)
-foreach side {-1 1} {
-    set x [find_column [median [net_pin_xs sp $side]] $low $high $core_left $core_right 1]
-    add_column sp $x $low $high
-    add_column sn [expr {-$x}] $low $high
-}
-
-# The short across the input plates in the p row has its own column near
-# the axis, so that an and bp cross over only once.
-set low $channel_index(r0.sd)
-set high $channel_index(r1.sd)
-set xs {}
-foreach pin $pins {
-    if {[dict get $pin net] eq "an" && [dict get $pin owner] eq "xshinp"} {
-        lappend xs [dict get $pin x]
-    }
-}
-set x [find_column [median $xs] $low $high $core_left $core_right 1]
-add_column an $x $low $high
-add_column bp [expr {-$x}] $low $high
-
 # The latch clock and its buffer nets switch at the decision, so their
 # columns stay out of the latch.
 foreach net {lat lat_b} {
     lappend net_keepouts($net) [list -$symmetric_zone $symmetric_zone 0 99]
 }
-plan_columns $core_left $core_right
+
+# Small devices and small capacitors can leave the core too narrow for
+# every column.  The core is then widened by one column slot on each side
+# and the columns are planned again.
+set fixed_columns [array get columns]
+for {set attempt 0} {1} {incr attempt} {
+    if {![catch {
+
+        # The latch nodes have a column for their own side and one for the
+        # gates across the axis, and the two meet only in the twist.
+        set low $channel_index(r0.sd)
+        set high $channel_index(r1.g)
+        foreach side {-1 1} {
+            set x [find_column [median [net_pin_xs sp $side]] $low $high $core_left $core_right 1]
+            add_column sp $x $low $high
+            add_column sn [expr {-$x}] $low $high
+        }
+
+        # The short across the input plates in the p row has its own column
+        # near the axis, so that an and bp cross over only once.
+        set low $channel_index(r0.sd)
+        set high $channel_index(r1.sd)
+        set xs {}
+        foreach pin $pins {
+            if {[dict get $pin net] eq "an" && [dict get $pin owner] eq "xshinp"} {
+                lappend xs [dict get $pin x]
+            }
+        }
+        set x [find_column [median $xs] $low $high $core_left $core_right 1]
+        add_column an $x $low $high
+        add_column bp [expr {-$x}] $low $high
+
+        plan_columns $core_left $core_right
+    } message]} {
+        break
+    }
+    if {![string match "no room for a column*" $message] || $attempt == 40} {
+        error $message
+    }
+    array unset columns
+    array set columns $fixed_columns
+    set core_right [expr {$core_right + $column_pitch}]
+    set core_left [expr {-$core_right}]
+}
 plan_tracks
 
 # In the pair gate channel xn leaves the ring on the track of xp, so that

@@ -81,6 +81,32 @@ def test_missing_clock_file_fails(tmp_path):
         clocks.read(tmp_path / "clocks.sp")
 
 
+def test_t_pre_written_into_a_clock_file_keeps_every_other_line(tmp_path):
+    path = written(tmp_path, "tpre=25n", "tpre=25n")
+    before = path.read_text()
+    assert clocks.write_t_pre(39e-9, path).t_pre == pytest.approx(39e-9)
+    assert path.read_text() == before.replace(".param tpre=25n", ".param tpre=39n")
+
+
+@pytest.mark.parametrize("t_pre, fragment", [(244.1e-9, "lat must rise before p2 falls"), (0.0, "must be a positive")])
+def test_t_pre_past_its_limit_leaves_the_clock_file(tmp_path, t_pre, fragment):
+    path = written(tmp_path, "tpre=25n", "tpre=25n")
+    before = path.read_text()
+    with pytest.raises(ClockError, match=fragment):
+        clocks.write_t_pre(t_pre, path)
+    assert path.read_text() == before
+
+
+@pytest.mark.parametrize("old, new, fragment", [("tpre=25n", "tpre=25x", "tpre must be a time"),
+                                                (".param tpre=25n", "", "no tpre")])
+def test_t_pre_written_into_a_garbled_clock_file_fails(tmp_path, old, new, fragment):
+    path = written(tmp_path, old, new)
+    before = path.read_text()
+    with pytest.raises(ClockError, match=fragment):
+        clocks.write_t_pre(30e-9, path)
+    assert path.read_text() == before
+
+
 def test_deck_includes_are_taken_from_the_project():
     text = spice.deck_text("* deck\n.include benches/clocks.sp\n", "tt", CASES / "divider.spice")
     assert f".include {clocks.CLOCKS}" in text

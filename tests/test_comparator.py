@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 from conftest import ROOT, render_comparator
 
-from shoalfit import aperture, comparator, offset, spice
+from shoalfit import aperture, candidate, comparator, offset, spice
 from shoalfit.comparator import Constraint, EvaluationError
 from shoalfit.sizing import load_sizing
 from shoalfit.stage import load_stage
@@ -160,11 +160,10 @@ def test_violation_is_a_fraction_of_the_limit():
 # limits file
 
 def test_spec_rows_carry_the_margin_and_leave_the_stretch_row():
-    # the area row is 1500 um2 less the estimate's largest shortfall with each drawn layout left out of the fit,
-    # 18.87% at area_lower_fingers, because extraction does not change the area: 1500 x 0.8113 = 1216.9 um2
+    # the area row is held to the row itself, because the area is measured on the drawn layout
     limits = {row.name: row.limit for row in ROWS}
     assert limits == pytest.approx({"supply_current": 16.0, "offset_3sigma": 8.0, "noise": 0.8,
-                                    "decision_time": 40.0, "kickback": 1.6, "area": 1216.9}, abs=0.1)
+                                    "decision_time": 40.0, "kickback": 1.6, "area": 1500.0}, abs=1e-9)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -187,111 +186,21 @@ def test_missing_limits_fail(tmp_path):
         comparator.spec_rows(tmp_path / "none.toml")
 
 
-# decks and area
+# decks
 
 def test_t_pre_reaches_the_clocks_of_every_bench(tmp_path):
     timing = comparator.timing_with(27e-9)
     assert timing.t_pre == pytest.approx(27e-9)
-    for deck in (comparator.TRANSIENT_BENCH, comparator.NOISE_BENCH, comparator.OFFSET_BENCH, comparator.CANDIDATE_DECK):
-        text = spice.deck_text(deck.read_text(), "tt", tmp_path / "comparator.spice", timing=timing)
+    for deck in (*candidate.COMPARATOR.benches, *candidate.COMPARATOR.decks):
+        if not deck.endswith(".sp"):
+            continue
+        text = spice.deck_text((ROOT / deck).read_text(), "tt", tmp_path / "comparator.spice", timing=timing)
         assert ".param tpre=27n\n" in text and ".param tpre=20n" not in text, deck
 
 
 def test_t_pre_past_the_fall_of_p2_fails():
     with pytest.raises(EvaluationError, match="lat must rise before p2 falls"):
         comparator.timing_with(244.1e-9)
-
-
-def test_footprints_against_a_hand_calculation():
-    netlist = (
-        "x1 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2\n"
-        "x2 d g s b sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1\n"
-        "x3 a b sky130_fd_pr__cap_mim_m3_1 w=7 l=7\n"
-    )
-    devices, capacitors, count = comparator.footprints(netlist)
-    assert devices == pytest.approx(2 * 1.5 * 1.3 + 0.92 * 0.95)
-    assert capacitors == pytest.approx(64.0)
-    assert count == 1
-
-
-def test_footprints_without_a_capacitor_fail():
-    with pytest.raises(EvaluationError, match="no transistor or no capacitor"):
-        comparator.footprints("x1 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2\n")
-
-
-def test_finger_run_and_capacitor_sides_against_a_hand_calculation():
-    netlist = (
-        "x1 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2\n"
-        "x2 d g s b sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1\n"
-        "x3 a b sky130_fd_pr__cap_mim_m3_1 w=7 l=6\n"
-        "x4 a b sky130_fd_pr__cap_mim_m3_1 w=5 l=8\n"
-    )
-    # 2 x (0.5 + 0.8) + 0.15 + 0.8
-    assert comparator.finger_run(netlist) == pytest.approx(3.55)
-    assert comparator.capacitor_sides(netlist) == (7.0, 8.0)
-
-
-def test_longest_row_and_band_capacitor_against_a_hand_calculation():
-    netlist = (
-        "xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5\n"
-        "xbiasp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=2\n"
-        "xlinp qp dp lt vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2\n"
-        "xcinp xp ap sky130_fd_pr__cap_mim_m3_1 w=7 l=7\n"
-        "xcband dp dn sky130_fd_pr__cap_mim_m3_1 w=2 l=9\n"
-    )
-    # pair row 5 x (2 + 0.8) = 14, load row 2 x (4 + 0.8) = 9.6, nfet switch row 2 x (0.5 + 0.8) = 2.6
-    assert comparator.row_runs(netlist) == pytest.approx({"pair": 14.0, "load": 9.6, "nfet_01v8": 2.6})
-    assert comparator.finger_run(netlist) == pytest.approx(26.2)
-    shape = comparator.shape_of(netlist)
-    assert (shape.run, shape.band_length) == (pytest.approx(14.0), 9.0)
-    assert comparator.capacitor_sides(netlist) == (7.0, 7.0)
-    with pytest.raises(EvaluationError, match="2 instances named xcband"):
-        comparator.band_length(netlist + "xcband dn dp sky130_fd_pr__cap_mim_m3_1 w=2 l=2\n")
-
-
-@pytest.mark.parametrize("band, width", [(0.0, 31.0), (4.0, 35.0)])
-def test_band_capacitor_widens_the_block(band, width):
-    model = comparator.AreaModel(0.5, 17.0, (16.0, 6.0, 1.5))
-    assert model.box(comparator.Shape(20.0, 2.0, 7.0, 7.0, band))[0] == pytest.approx(width)
-
-
-@pytest.mark.parametrize("run, width", [(60.0, 31.0), (80.0, 40.0)])
-def test_outline_is_the_larger_of_the_rows_and_the_capacitor_block(run, width):
-    # rows 0.5 x run against the block 2 x 7 + 17 = 31 um; height 16 + 6 x 2 + 1.5 x 7 = 38.5 um
-    model = comparator.AreaModel(0.5, 17.0, (16.0, 6.0, 1.5))
-    assert model.box(comparator.Shape(run, 2.0, 7.0, 7.0)) == pytest.approx((width, 38.5))
-
-
-def test_fit_recovers_the_outline_of_its_points():
-    model = comparator.AreaModel(0.5, 17.0, (16.0, 6.0, 1.5))
-    shapes = [comparator.Shape(run, height, side, side) for run, height, side in
-              [(40, 1.5, 10), (70, 2.0, 7), (90, 2.5, 5), (50, 1.2, 9), (100, 3.0, 6)]]
-    fitted = comparator.fit_area([(shape, *model.box(shape)) for shape in shapes])
-    assert fitted.width_per_run == pytest.approx(0.5)
-    assert fitted.block_width == pytest.approx(17.0)
-    assert fitted.height == pytest.approx((16.0, 6.0, 1.5))
-
-
-def test_fit_without_a_layout_that_its_rows_set_fails():
-    shapes = [comparator.Shape(10.0, 1.0, side, side) for side in (5, 6, 7, 8, 9)]
-    with pytest.raises(EvaluationError, match="transistors set"):
-        comparator.fit_area([(shape, 2 * shape.capacitor_width + 17.0, 30.0) for shape in shapes])
-
-
-def test_estimate_of_the_signed_off_layout_against_its_drawn_box(tmp_path):
-    # the signed-off layout draws 37.925 x 37.675 = 1428.8 um2; the estimate fitted to the seven drawn layouts is 14.7%
-    # above it, all of it in the height
-    reference = render_comparator(comparator.AREA_REFERENCE_SIZING, tmp_path).read_text()
-    assert comparator.area_estimate(reference) == pytest.approx(1428.8 * 1.1467, rel=1e-3)
-    larger = reference.replace("w=7 l=7", "w=10 l=10")
-    assert comparator.area_estimate(larger) > comparator.area_estimate(reference)
-
-
-def test_too_few_drawn_layouts_fail(tmp_path):
-    path = tmp_path / "drawn.toml"
-    path.write_text('[[layout]]\nsizing = "sizing/area_reference.toml"\nwidth_um = 31.385\nheight_um = 38.115\n' * 1)
-    with pytest.raises(EvaluationError, match="needs 5"):
-        comparator.area_model(path)
 
 
 # mismatch confirmation
@@ -324,22 +233,7 @@ def test_confirmation_with_a_failed_run_is_not_met():
 
 def test_confirmation_needs_two_samples(tmp_path):
     with pytest.raises(EvaluationError, match="at least two"):
-        comparator.confirm(GROUPS, T_PRE, STAGE, tmp_path, samples=1)
-
-
-# a candidate whose ngspice run fails is infeasible with its reason
-
-def test_failed_run_makes_the_candidate_infeasible_with_its_reason(tmp_path, monkeypatch):
-    # the area check comes first, so the estimate is held small for the run to start
-    monkeypatch.setattr(comparator, "area_estimate", lambda *arguments, **options: 1000.0)
-    template = tmp_path / "broken.spice.in"
-    template.write_text(comparator.TEMPLATE.read_text().replace(
-        "xtail tail ibias vss vss sky130_fd_pr__nfet_01v8", "xtail tail ibias vss vss nokit_nfet"))
-    corners = [spice.corner("tt")]
-    result = comparator.evaluate(GROUPS, T_PRE, STAGE, tmp_path / "run", corners, {"tt": TAU_MDAC}, jobs=3,
-                                 template=template)
-    assert result.reason is not None and "at tt" in result.reason
-    assert not result.feasible
+        candidate.confirm(GROUPS, T_PRE, STAGE, tmp_path, samples=1)
 
 
 # candidate deck against hand calculations and a second simulation, first cut at tt
@@ -348,15 +242,15 @@ def test_failed_run_makes_the_candidate_infeasible_with_its_reason(tmp_path, mon
 def first_cut(tmp_path_factory):
     folder = tmp_path_factory.mktemp("candidate")
     netlist = render_comparator(FIRST_CUT, folder)
-    ammeters = comparator.write_ammeters(netlist, folder)
+    ammeters = candidate.write_ammeters(netlist, folder)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        candidate = pool.submit(comparator.run_candidate, "tt", folder / "candidate", ammeters, STAGE)
+        deck = pool.submit(candidate.run_candidate, "tt", folder / "candidate", ammeters, STAGE)
         preamp = pool.submit(spice.run, ROOT / aperture.PREAMP_DECK, "tt", folder / "preamp", netlist, flat=True,
                              parameters={"vcm": STAGE.common_mode, "threshold": 2 * STAGE.threshold,
                                          "f_ac": aperture.AC_FREQUENCY})
-        figures, preamp_figures = candidate.result(), preamp.result()
+        figures, preamp_figures = deck.result(), preamp.result()
     settling = figures["settling_time"]
-    again = comparator.run_candidate("tt", folder / "again", ammeters, STAGE, comparator.timing_with(settling))
+    again = candidate.run_candidate("tt", folder / "again", ammeters, STAGE, comparator.timing_with(settling))
     return figures, preamp_figures, again
 
 

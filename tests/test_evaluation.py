@@ -3,12 +3,12 @@ import signal
 import subprocess
 import threading
 import time
+from pathlib import Path
 
 import pytest
 from conftest import ROOT, render_comparator
 
-from shoalfit import comparator, kickback, search, sizer, spice
-from shoalfit.comparator import EvaluationError
+from shoalfit import candidate, comparator, kickback, search, sizer, spice
 from shoalfit.sizing import load_sizing
 from shoalfit.stage import load_stage
 
@@ -18,8 +18,7 @@ CORNERS = spice.corners()
 MARGINS = STAGE.margin_corners
 TAUS = {setting.name: 4e-9 for setting in CORNERS}
 T_PRE = 20e-9
-SHORTFALL = 0.1
-AREA_LIMIT = 1500 * (1 - SHORTFALL)
+AREA_LIMIT = 1500.0
 
 # printed figures of a candidate that meets every constraint with room
 PRINTED = {
@@ -54,11 +53,23 @@ class Benches:
 
 @pytest.fixture
 def benches(monkeypatch):
-    def install(at=None, area=1196.2):
+    """The steps of a candidate with ngspice, Magic, KLayout and the extraction stood in for; the steps that ran are
+    listed with the runs."""
+    def install(at=None, area=1196.2, draw=None, extract=None):
         found = Benches(at)
-        monkeypatch.setattr(comparator.spice, "run", found)
-        monkeypatch.setattr(comparator, "area_shortfall", lambda *arguments: SHORTFALL)
-        monkeypatch.setattr(comparator, "area_estimate", lambda *arguments: area)
+
+        def step(name, value):
+            def run(*arguments, **options):
+                found.runs.append(name)
+                if isinstance(value, Exception):
+                    raise value
+                return value(*arguments) if callable(value) else value
+            return run
+
+        monkeypatch.setattr(candidate.spice, "run", found)
+        monkeypatch.setattr(candidate, "draw", step("draw", draw or (lambda folder, cell: folder / "comparator.gds")))
+        monkeypatch.setattr(candidate, "area", step("area", area))
+        monkeypatch.setattr(candidate, "extract", step("extract", extract or (lambda folder, cell: cell.netlist(folder))))
         monkeypatch.setattr(kickback, "read_waves", lambda path: None)
         monkeypatch.setattr(kickback, "figures", lambda waves: {"kickback_mv": 0.5})
         return found
@@ -66,7 +77,11 @@ def benches(monkeypatch):
 
 
 def evaluate(folder):
-    return comparator.evaluate(GROUPS, T_PRE, STAGE, folder, CORNERS, TAUS, jobs=2, margins=MARGINS)
+    return candidate.evaluate(GROUPS, T_PRE, STAGE, folder, CORNERS, TAUS, jobs=2, margins=MARGINS)
+
+
+def simulated(runs):
+    return [run for run in runs if isinstance(run, tuple)]
 
 
 def test_corners_and_margin_corners_of_the_files():
@@ -76,28 +91,64 @@ def test_corners_and_margin_corners_of_the_files():
 
 # stages of a candidate
 
-def test_area_past_its_limit_runs_nothing(tmp_path, benches):
-    found = benches(area=AREA_LIMIT * 1.001)
+def test_area_just_past_the_row_runs_nothing_more(tmp_path, benches):
+    found = benches(area=1500.01)
     result = evaluate(tmp_path)
-    assert found.runs == []
+    assert found.runs == ["draw", "area"]
     assert [(constraint.key, constraint.met) for constraint in result.constraints] == [("area", False), ("unrun", False)]
     assert comparator.worst(result.constraints, "unrun").value == 4
-    assert result.objective == comparator.UNRUN_SUPPLY_UA
+    assert result.objective is None
+    assert result.area_um2 == pytest.approx(1500.01)
 
 
-def test_area_just_inside_its_limit_runs_the_typical_corner_first(tmp_path, benches):
-    found = benches(area=AREA_LIMIT * 0.999)
+def test_area_just_inside_the_row_runs_the_steps_in_order(tmp_path, benches):
+    found = benches(area=1499.99)
     result = evaluate(tmp_path)
     assert result.feasible
-    assert sorted(found.runs[:3]) == [("tt", "candidate"), ("tt", "noise"), ("tt", "transient")]
-    assert sorted(found.runs[3:]) == sorted([(corner, kind) for corner in ("ss", "ff") for kind in ("candidate", "transient", "noise")]
-                                            + [("ss_cold", "candidate"), ("ss_cold", "transient")])
+    assert found.runs[:3] == ["draw", "area", "extract"]
+    runs = simulated(found.runs)
+    assert sorted(runs[:3]) == [("tt", "candidate"), ("tt", "noise"), ("tt", "transient")]
+    assert sorted(runs[3:]) == sorted([(corner, kind) for corner in ("ss", "ff") for kind in ("candidate", "transient", "noise")]
+                                      + [("ss_cold", "candidate"), ("ss_cold", "transient")])
+
+
+def test_candidate_that_can_not_be_drawn_is_infeasible_with_the_script_message(tmp_path, benches):
+    message = "no room for a column between channels 0 and 2 near 1804"
+    found = benches(draw=candidate.StepError("draw", message))
+    result = evaluate(tmp_path)
+    assert result.reason == f"draw: {message}"
+    assert not result.feasible and result.constraints == []
+    assert found.runs == ["draw"]
+
+
+def test_layout_that_does_not_match_is_infeasible_with_the_match_message(tmp_path, benches):
+    message = "comparator: the layout does not match the schematic: xpairp is nfet_01v8 W=9 L=0.5 in the schematic"
+    found = benches(extract=candidate.StepError("extract", message))
+    result = evaluate(tmp_path)
+    assert result.reason == f"extract: {message}"
+    assert not result.feasible
+    assert found.runs == ["draw", "area", "extract"]
+
+
+def test_benches_run_on_the_extracted_netlist_and_the_candidate_deck_on_the_schematic(tmp_path, monkeypatch, benches):
+    found = benches(extract=lambda folder, cell: folder / "extracted.spice")
+    netlists = []
+    original = found.__call__
+
+    def recording(deck, setting, folder, netlist, **options):
+        netlists.append((deck.name, Path(netlist).name))
+        return original(deck, setting, folder, netlist, **options)
+
+    monkeypatch.setattr(candidate.spice, "run", recording)
+    evaluate(tmp_path)
+    assert {name for deck, name in netlists if deck in ("transient.sp", "noise.sp")} == {"extracted.spice"}
+    assert {name for deck, name in netlists if deck == "candidate.sp"} == {"ammeters.spice"}
 
 
 def test_miss_at_the_typical_corner_leaves_the_others_unrun(tmp_path, benches):
     found = benches({("tt", "transient"): {"supply_ua": 16.01}})
     result = evaluate(tmp_path)
-    assert sorted(found.runs) == [("tt", "candidate"), ("tt", "noise"), ("tt", "transient")]
+    assert sorted(simulated(found.runs)) == [("tt", "candidate"), ("tt", "noise"), ("tt", "transient")]
     assert not comparator.worst(result.constraints, "supply_current").met
     assert comparator.worst(result.constraints, "unrun").value == 3
     assert result.objective == pytest.approx(16.01)
@@ -114,7 +165,7 @@ def test_miss_at_ss_is_found_after_the_typical_corner(tmp_path, benches):
 def test_failed_run_is_the_reason_of_an_infeasible_candidate(tmp_path, benches):
     benches({("tt", "noise"): spice.SpiceError("benches/noise.sp at tt: timestep too small")})
     result = evaluate(tmp_path)
-    assert result.reason == "benches/noise.sp at tt: timestep too small"
+    assert result.reason == "simulate: benches/noise.sp at tt: timestep too small"
     assert not result.feasible
 
 
@@ -230,79 +281,10 @@ def test_run_of_a_stopped_batch_is_not_started(tmp_path):
     assert batch.start(["sleep", "60"]) is None
 
 
-# area against the drawn layouts
-
-def reordered(tmp_path, reverse):
-    import tomllib
-    text = comparator.AREA_DRAWN.read_text()
-    blocks = ["[[layout]]" + block for block in text.split("[[layout]]")[1:]]
-    path = tmp_path / "drawn.toml"
-    path.write_text("\n".join(reversed(blocks) if reverse else blocks))
-    assert len(tomllib.loads(path.read_text())["layout"]) == len(blocks)
-    return path
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_area_shortfall_is_the_largest_held_out_shortfall_in_either_order(tmp_path, reverse):
-    # area_lower_fingers drawn at 2063.9 um2, estimated 18.9% below it from the other six layouts
-    assert comparator.area_shortfall(reordered(tmp_path, reverse)) == pytest.approx(0.1887, abs=1e-4)
-
-
-@pytest.mark.parametrize("errors, shortfall", [
-    ([0.10, 0.05], 0.0),
-    ([-0.05, -0.12, 0.3], 0.12),
-    ([0.3, -0.12, -0.05], 0.12),
-])
-def test_shortfall_counts_only_estimates_below_the_drawn_box(monkeypatch, errors, shortfall):
-    monkeypatch.setattr(comparator, "held_out_errors", lambda *arguments: errors)
-    assert comparator.area_shortfall() == pytest.approx(shortfall)
-
-
-BOX = 'sizing = "sizing/area_reference.toml"\nwidth_um = 31.385\nheight_um = 38.115\n'
-
-
-@pytest.mark.parametrize("text, message", [
-    (None, "cannot read"),
-    ("[[layout]\n", "cannot read"),
-    ("", "no \\[\\[layout\\]\\]"),
-    ('[[layout]]\nsizing = "sizing/area_reference.toml"\nwidth_um = 0\nheight_um = 38.1\n', "width_um must be a positive"),
-    ('[[layout]]\nsizing = "sizing/area_reference.toml"\nwidth_um = 31.4\nheight_um = "tall"\n', "height_um must be a positive"),
-    ('[[layout]]\nwidth_um = 31.4\nheight_um = 38.1\n', "sizing must name"),
-    ('[[layout]]\nsizing = "sizing/none.toml"\nwidth_um = 31.4\nheight_um = 38.1\n', "layout 0"),
-    ("[[layout]]\n" + BOX * 1 + ("\n[[layout]]\n" + BOX) * 3, "needs 5"),
-])
-def test_missing_or_garbled_drawn_layouts_fail(tmp_path, text, message):
-    path = tmp_path / "drawn.toml"
-    if text is not None:
-        path.write_text(text)
-    with pytest.raises(EvaluationError, match=message):
-        comparator.area_shortfall(path)
-
-
-def test_committed_drawn_layouts_hold_the_current_estimate_and_errors():
-    import tomllib
-    layouts = tomllib.loads(comparator.AREA_DRAWN.read_text())["layout"]
-    assert len(layouts) >= comparator.AREA_POINTS
-    for layout, held_out in zip(layouts, comparator.held_out_errors()):
-        text = comparator.render_netlist(comparator.read_template(comparator.TEMPLATE), load_sizing(ROOT / layout["sizing"]),
-                                         str(comparator.TEMPLATE), layout["sizing"])
-        assert comparator.area_estimate(text) == pytest.approx(layout["estimate_um2"], abs=0.05), layout["name"]
-        assert held_out == pytest.approx(layout["held_out_error"], abs=5e-5), layout["name"]
-        assert layout["width_um"] * layout["height_um"] == pytest.approx(layout["area_um2"], abs=0.05)
-
-
-def test_area_row_of_the_search_is_the_limit_less_the_shortfall(monkeypatch):
-    monkeypatch.setattr(comparator, "area_shortfall", lambda *arguments: 0.25)
-    area = next(row for row in comparator.spec_rows() if row.name == "area")
-    assert area.limit == pytest.approx(1125.0)
-    noise = next(row for row in comparator.spec_rows() if row.name == "noise")
-    assert noise.limit == pytest.approx(0.8)
-
-
 # progress line
 
 def test_progress_line_names_the_worst_miss_and_the_corners_not_run():
-    constraints = [comparator.Constraint("noise", "tt", 1.2, 0.8, "max", "mV"), comparator.unrun(3)]
+    constraints = [comparator.Constraint("noise", "tt", 1.2, 0.8, "max", "mV"), candidate.unrun(3)]
     outcome = search.Outcome(8.0, [constraint.violation for constraint in constraints], None,
                              {"constraints": [sizer.as_record(constraint) for constraint in constraints]})
     assert sizer.describe(4, outcome) == "trial 4: 1 missed, worst noise 1.2 mV at tt (limit 0.8 mV), 3 corners not run"
@@ -318,7 +300,7 @@ def test_first_cut_decides_wrongly_at_ss_cold_on_its_schematic(tmp_path):
     # shoalfit sim benches/transient.sp --corner ss_cold on tests/cases/sizing_first_cut.toml: trip 136.4 mV, no
     # winning edge of B
     netlist = render_comparator(ROOT / "tests" / "cases" / "sizing_first_cut.toml", tmp_path)
-    figures = comparator.margin_transient(tmp_path, MARGINS[0], netlist, STAGE.clocks)
+    figures = candidate.margin_transient(tmp_path, MARGINS[0], netlist, STAGE.clocks)
     assert figures["trip_mv"] == pytest.approx(136.4, abs=0.5)
     assert "decision_ns" not in figures
     found = comparator.margin_constraints("ss_cold", {**figures, **WORKING}, STAGE, comparator.spec_rows())
@@ -328,8 +310,8 @@ def test_first_cut_decides_wrongly_at_ss_cold_on_its_schematic(tmp_path):
 
 def candidate_runs(folder, settings):
     """The candidate deck on the signed-off sizing, rendered into folder, at each (corner, seed), run two at a time."""
-    ammeters = comparator.write_ammeters(render_comparator(ROOT / "sizing" / "comparator.toml", folder), folder)
-    tasks = [((corner.name, seed), lambda c=corner, k=seed: comparator.run_candidate(
+    ammeters = candidate.write_ammeters(render_comparator(ROOT / "sizing" / "comparator.toml", folder), folder)
+    tasks = [((corner.name, seed), lambda c=corner, k=seed: candidate.run_candidate(
         c, folder / f"{c.name}_{k}", ammeters, STAGE, seed=k)) for corner, seed in settings]
     return spice.run_parallel(tasks, 2)
 
@@ -355,7 +337,7 @@ def test_signed_off_bias_keeps_its_working_order_at_ss_cold(tmp_path):
 def test_signed_off_sizing_decides_at_ss_cold_on_its_schematic(tmp_path):
     # shoalfit sim benches/transient.sp --corner ss_cold on the rendered sizing: trip 125.7 mV, decision 34.8 ns
     netlist = render_comparator(ROOT / "sizing" / "comparator.toml", tmp_path)
-    figures = comparator.margin_transient(tmp_path, MARGINS[0], netlist, STAGE.clocks)
+    figures = candidate.margin_transient(tmp_path, MARGINS[0], netlist, STAGE.clocks)
     assert figures["trip_mv"] == pytest.approx(125.7, abs=0.5)
     assert figures["decision_ns"] == pytest.approx(34.8, abs=0.5)
     found = comparator.margin_constraints("ss_cold", {**figures, **WORKING}, STAGE, comparator.spec_rows())

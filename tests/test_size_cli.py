@@ -1,4 +1,5 @@
 import re
+import shutil
 import signal
 import subprocess
 import sys
@@ -8,8 +9,11 @@ from pathlib import Path
 import pytest
 from conftest import ROOT, source_environment
 
-from shoalfit import search
+from shoalfit import clocks, search
 from shoalfit.cli import main
+from shoalfit.sizing import load_sizing
+from shoalfit.space import load_space
+from shoalfit.stage import load_stage
 
 STAGE = ROOT / "stages" / "stage_1p5b_2msps.toml"
 SPACE = ROOT / "sizing" / "comparator.space.toml"
@@ -92,8 +96,7 @@ def test_sigterm_inside_a_trial_leaves_it_to_run_again(tmp_path):
     folder = tmp_path / "study"
     process = subprocess.Popen(
         [sys.executable, "-m", "shoalfit.cli", "size", str(STAGE), "--trials", "1", "--confirm", "0", "--jobs", "2",
-         "--folder", str(folder), "--study", "s", "--sizing", str(ROOT / "tests" / "cases" / "sizing_small_block.toml"),
-         "--space", str(ROOT / "tests" / "cases" / "space_small_block.toml")],
+         "--folder", str(folder), "--study", "s"],
         cwd=ROOT, env=source_environment(), stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     try:
         for poll in range(1200):
@@ -114,8 +117,17 @@ def test_sigterm_inside_a_trial_leaves_it_to_run_again(tmp_path):
     assert search.counted(study) == []
 
 
+def stand_in(monkeypatch, evaluate, confirm=None):
+    from shoalfit import candidate, comparator
+
+    monkeypatch.setattr(candidate, "evaluate", evaluate)
+    monkeypatch.setattr(candidate, "confirm", confirm or (
+        lambda *arguments: comparator.Confirmation([1.0, -1.0, 0.5], [0.2, 0.2, 0.2], 8.0)))
+    monkeypatch.setattr(candidate, "mdac_time_constants", lambda *arguments: {"tt": 4e-9, "ss": 4e-9, "ff": 4e-9})
+
+
 def test_only_feasible_candidates_are_confirmed_and_the_winner_is_written(tmp_path, monkeypatch, capsys):
-    from shoalfit import comparator
+    from shoalfit import candidate, comparator
 
     def evaluate(groups, t_pre, stage, folder, corners, tau_mdac, jobs, limits, margins=()):
         # a candidate is feasible when its t_pre is an even number of nanoseconds
@@ -131,9 +143,9 @@ def test_only_feasible_candidates_are_confirmed_and_the_winner_is_written(tmp_pa
         confirmed.append(round(t_pre * 1e9))
         return comparator.Confirmation([1.0, -1.0, 0.5], [0.2, 0.2, 0.2], 8.0)
 
-    monkeypatch.setattr(comparator, "evaluate", evaluate)
-    monkeypatch.setattr(comparator, "confirm", confirm)
-    monkeypatch.setattr(comparator, "mdac_time_constants", lambda *arguments: {"tt": 4e-9, "ss": 4e-9, "ff": 4e-9})
+    monkeypatch.setattr(candidate, "evaluate", evaluate)
+    monkeypatch.setattr(candidate, "confirm", confirm)
+    monkeypatch.setattr(candidate, "mdac_time_constants", lambda *arguments: {"tt": 4e-9, "ss": 4e-9, "ff": 4e-9})
     assert size(tmp_path, str(STAGE), "--method", "random", "--trials", "8", "--confirm", "3", "--samples", "3",
                 "--study", "s") == 0
     captured = capsys.readouterr()
@@ -149,3 +161,72 @@ def test_only_feasible_candidates_are_confirmed_and_the_winner_is_written(tmp_pa
     assert winner, out
     written = (tmp_path / "study" / "s.toml").read_text()
     assert f"trial {winner.group(1)};" in written and "t_pre = 10 ns" in written
+
+
+def feasible_at_even_t_pre(groups, t_pre, stage, folder, corners, tau_mdac, jobs, limits, margins=()):
+    from shoalfit import comparator
+
+    met = round(t_pre * 1e9) % 2 == 0
+    constraint = comparator.Constraint("noise", "tt", 0.7 if met else 0.9, 0.8, "max", "mV")
+    return comparator.Evaluation(figures={"tt": {"supply_ua": 8.0 + t_pre * 1e8, "area_um2": 1200.0}},
+                                 constraints=[constraint], area_um2=1200.0)
+
+
+def test_write_puts_the_sizes_and_t_pre_of_the_winner_in_both_files(tmp_path, monkeypatch, capsys):
+    sizing, clock_file = tmp_path / "comparator.toml", tmp_path / "clocks.sp"
+    shutil.copyfile(SIZING, sizing)
+    shutil.copyfile(ROOT / "benches" / "clocks.sp", clock_file)
+    before = clock_file.read_text()
+    stand_in(monkeypatch, feasible_at_even_t_pre)
+    assert size(tmp_path, str(STAGE), "--method", "random", "--trials", "8", "--confirm", "3", "--samples", "3",
+                "--study", "s", "--sizing", str(sizing), "--clocks", str(clock_file), "--write") == 0
+    out = capsys.readouterr().out
+    number = int(re.search(r"^winner: trial (\d+),", out, re.MULTILINE).group(1))
+
+    study = search.load(search.open_storage(search.storage_url(None, tmp_path / "study")), "s", "random", 1)
+    params = study.trials[number].params
+    space = load_space(SPACE, SIZING, load_stage(STAGE).max_t_pre)
+    assert load_sizing(sizing) == space.groups(params)
+    assert clocks.read(clock_file).t_pre == pytest.approx(params["t_pre"] * 1e-9)
+    assert params["t_pre"] == 10
+    # every other line of the clock file is kept
+    changed = [(old, new) for old, new in zip(before.splitlines(), clock_file.read_text().splitlines()) if old != new]
+    assert changed == [(".param tpre=25n", ".param tpre=10n")]
+
+
+def test_search_in_which_no_candidate_reached_the_typical_corner_fails(tmp_path, monkeypatch, capsys):
+    from shoalfit import comparator
+
+    def undrawable(groups, t_pre, stage, folder, corners, tau_mdac, jobs, limits, margins=()):
+        return comparator.Evaluation(reason="draw: no room for a column between channels 0 and 2 near 1804")
+
+    stand_in(monkeypatch, undrawable)
+    assert size(tmp_path, str(STAGE), "--method", "random", "--trials", "3", "--study", "s") != 0
+    captured = capsys.readouterr()
+    assert "failed trial 0: draw: no room for a column" in captured.out
+    assert "candidates that completed the tt step: 0" in captured.out
+    assert "no candidate completed the tt step, so the search has simulated nothing" in captured.err
+
+
+def test_candidate_stopped_by_its_area_shows_no_supply(tmp_path, monkeypatch, capsys):
+    from shoalfit import candidate, comparator
+
+    def area_or_tt(groups, t_pre, stage, folder, corners, tau_mdac, jobs, limits, margins=()):
+        # odd t_pre stops at the area, even t_pre runs the typical corner and misses its noise row
+        area = comparator.Constraint("area", "layout", 1501.0 if round(t_pre * 1e9) % 2 else 1400.0, 1500.0, "max", "um^2")
+        if not area.met:
+            return comparator.Evaluation(constraints=[area, candidate.unrun(4)], area_um2=area.value)
+        noise = comparator.Constraint("noise", "tt", 0.9, 0.8, "max", "mV")
+        return comparator.Evaluation(figures={"tt": {"supply_ua": 7.5, "area_um2": 1400.0}},
+                                     constraints=[area, noise, candidate.unrun(3)], area_um2=1400.0)
+
+    stand_in(monkeypatch, area_or_tt)
+    assert size(tmp_path, str(STAGE), "--method", "random", "--trials", "6", "--study", "s") == 0
+    out = capsys.readouterr().out
+    stopped = re.findall(r"^failed trial \d+: (.*)$", out, re.MULTILINE)
+    assert stopped and all(reason == "area: 1501 um^2 above the limit of 1500 um^2" for reason in stopped)
+    assert re.search(r"^no confirmed feasible candidate; least violation: trial \d+, worst supply 7.5 uA", out, re.MULTILINE)
+    assert "1000" not in out and "1e+03" not in out
+    study = search.load(search.open_storage(search.storage_url(None, tmp_path / "study")), "s", "random", 1)
+    values = [trial.value for trial in study.trials if trial.value is not None]
+    assert values and all(value == pytest.approx(7.5) for value in values)

@@ -8,6 +8,7 @@ from shoalfit.comparator import EvaluationError
 from shoalfit.guard_ring import RULES, GuardRingError, run_deck
 from shoalfit.offset import OffsetError
 from shoalfit.render import RenderError, read_template, render_netlist, render_tcl, write_outputs
+from shoalfit.candidate import StepError, ToolError
 from shoalfit.search import METHODS, Interrupted, SearchError, SizeError
 from shoalfit.sizing import SizingError, load_sizing
 from shoalfit.space import SpaceError
@@ -101,7 +102,9 @@ def build_parser():
     size.add_argument("--confirm", type=int, default=3, help="best candidates confirmed over mismatch samples (default 3)")
     size.add_argument("--samples", type=int, default=10, help="mismatch samples of each confirmation (default 10)")
     size.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
-    size.add_argument("--write", action="store_true", help="replace the --sizing file with the winner")
+    size.add_argument("--write", action="store_true",
+                      help="replace the --sizing file with the winner and write its t_pre into --clocks")
+    size.add_argument("--clocks", default="benches/clocks.sp", help="clock file whose tpre --write sets")
     return parser
 
 
@@ -191,7 +194,7 @@ def main(argv=None):
             print(f"shoalfit: error: {message}", file=sys.stderr)
         return EXIT_ERROR
     except (spice.SpiceError, GuardRingError, aperture.ApertureError, SearchError, SizeError, EvaluationError,
-            OffsetError) as error:
+            OffsetError, StepError, ToolError) as error:
         print(f"shoalfit: error: {error}", file=sys.stderr)
         return EXIT_ERROR
     except (KeyboardInterrupt, Interrupted):

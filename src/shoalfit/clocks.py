@@ -23,6 +23,7 @@ PARAM = re.compile(r"(?i)^\s*\.param\s+(.*)$")
 ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\S+)")
 # rounding of times written in ns, far below any edge
 SLACK = 1e-15
+TPRE = re.compile(r"(?i)(^\s*\.param\b.*?\btpre\s*=\s*)(\S+)", re.MULTILINE)
 NUMBER = re.compile(r"(?i)([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)\Z")
 
 
@@ -123,3 +124,14 @@ def read(path=CLOCKS):
     clocks = Clocks(**{field: found[name] for field, name in NAMES.items()})
     clocks.check(str(path))
     return clocks
+
+
+def write_t_pre(t_pre, path=CLOCKS):
+    """Set tpre in a clock file, leaving every other line as it is, and return the timing read back."""
+    path = Path(path)
+    timing = read(path).with_t_pre(t_pre)
+    path.write_text(TPRE.sub(lambda match: f"{match.group(1)}{t_pre * 1e9:.6g}n", path.read_text()))
+    written = read(path)
+    if abs(written.t_pre - timing.t_pre) > SLACK:
+        raise ClockError(f"{path}: reads tpre = {written.t_pre * 1e9:g} ns after {t_pre * 1e9:g} ns was written")
+    return written

@@ -141,19 +141,45 @@ class TrialSeeded(BaseSampler):
         self.inner.after_trial(study, trial, state, values)
 
 
-def load(storage, name, method, seed):
+def changed_sources(recorded, sources):
+    """The files whose digest differs between a study's record and the checkout, as sorted lines."""
+    recorded = recorded if isinstance(recorded, dict) else {}
+    lines = []
+    for path in sorted(set(recorded) | set(sources)):
+        if path not in sources:
+            lines.append(f"{path} (gone from the checkout)")
+        elif path not in recorded:
+            lines.append(f"{path} (not in the study's record)")
+        elif recorded[path] != sources[path]:
+            lines.append(path)
+    return lines
+
+
+def load(storage, name, method, seed, sources=None):
+    """The study, made with its method, seed and the digest of each source file when new. A study made with another
+    method or seed is refused, and so is one whose sources differ from the given ones, because its trials were drawn
+    and simulated by other files."""
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     with warnings.catch_warnings():
         warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
         study = optuna.create_study(storage=storage, study_name=name, direction=DIRECTION, load_if_exists=True,
                                     sampler=TrialSeeded(method, seed))
-    # one attribute for both, so that a second worker never reads one without the other
+    # one attribute for all, so that a second worker never reads one part without the others
     recorded = study.user_attrs.get("search")
     if recorded is None:
-        study.set_user_attr("search", {"method": method, "seed": seed})
-    elif recorded != {"method": method, "seed": seed}:
+        record = {"method": method, "seed": seed}
+        if sources is not None:
+            record["sources"] = dict(sources)
+        study.set_user_attr("search", record)
+        return study
+    if (recorded.get("method"), recorded.get("seed")) != (method, seed):
         raise SearchError(f"study {name} was run with --method {recorded.get('method')} --seed {recorded.get('seed')}; "
                           "give another --study name to change either")
+    if sources is not None:
+        changed = changed_sources(recorded.get("sources"), sources)
+        if changed:
+            raise SearchError(f"study {name} was drawn and simulated by other sources; changed since: "
+                              f"{', '.join(changed)}; give another --study name to start afresh")
     return study
 
 

@@ -4,7 +4,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from shoalfit import comparator, search, spice
+from shoalfit import candidate, clocks, comparator, search, spice
 from shoalfit.aperture import Progress
 from shoalfit.comparator import Constraint
 from shoalfit.search import SizeError
@@ -28,15 +28,24 @@ def evaluator(space, stage, folder, corners, tau_mdac, jobs, limits=None):
         groups = space.groups(values)
         t_pre = space.t_pre(values)
         run_folder = Path(folder) / f"trial_{number}"
-        result = comparator.evaluate(groups, t_pre, stage, run_folder, corners, tau_mdac, jobs, limits,
-                                     margins=stage.margin_corners)
+        result = candidate.evaluate(groups, t_pre, stage, run_folder, corners, tau_mdac, jobs, limits,
+                                    margins=stage.margin_corners)
         attributes = {
             "constraints": [as_record(constraint) for constraint in result.constraints],
             "figures": {corner: {name: float(value) for name, value in figures.items()}
                         for corner, figures in result.figures.items()},
         }
+        attributes["seconds"] = {step: round(seconds, 3) for step, seconds in result.seconds.items()}
+        if result.area_um2 is not None:
+            attributes["area_um2"] = float(result.area_um2)
         if result.reason is not None:
             return search.Outcome(reason=result.reason, attributes=attributes)
+        # a candidate stopped before its first run has no supply current to score
+        if result.objective is None:
+            missed = [constraint for constraint in result.constraints if not constraint.met and constraint.key != "unrun"]
+            reason = "; ".join(f"{constraint.key}: {number_text(constraint.value, constraint.unit)} above the limit of "
+                               f"{number_text(constraint.limit, constraint.unit)}" for constraint in missed)
+            return search.Outcome(reason=reason or "stopped before its first run", attributes=attributes)
         # waveforms are read by now and take most of the disk
         for waves in run_folder.glob("*/kickback.txt"):
             waves.unlink()
@@ -77,8 +86,8 @@ def summary_table(constraints):
 def confirmation_of(storage, name, arguments, entry, space, stage, folder):
     """The mismatch confirmation of a trial, run once for the study whatever the number of workers."""
     def run():
-        result = comparator.confirm(space.groups(entry.params), space.t_pre(entry.params), stage,
-                                    Path(folder) / f"trial_{entry.number}_mismatch", arguments.samples, arguments.jobs)
+        result = candidate.confirm(space.groups(entry.params), space.t_pre(entry.params), stage,
+                                   Path(folder) / f"trial_{entry.number}_mismatch", arguments.samples, arguments.jobs)
         return {"offsets_mv": result.offsets_mv, "diode_shares": result.diode_shares, "limit_mv": result.limit_mv,
                 "reason": result.reason}
 
@@ -92,15 +101,15 @@ def time_constants(storage, name, arguments, stage, corners, space, folder):
     def run():
         mdac = Path(folder) / "mdac"
         mdac.mkdir(parents=True, exist_ok=True)
-        reference = comparator.render_candidate(space.base, mdac)
-        return comparator.mdac_time_constants(stage, corners, mdac, reference, arguments.jobs)
+        reference = candidate.render(space.base, mdac, sizing_name=str(arguments.sizing))
+        return candidate.mdac_time_constants(stage, corners, mdac, reference, arguments.jobs)
 
     return search.once(storage, name, arguments.method, arguments.seed, "mdac_time_constants", run)
 
 
 def main(arguments, out=None):
     out = out or sys.stdout
-    stage = load_stage(arguments.stage)
+    stage = load_stage(arguments.stage, arguments.clocks)
     space = load_space(arguments.space, arguments.sizing, stage.max_t_pre)
     if space.variable("t_pre") is None and "t_pre" not in space.fixed:
         raise SizeError(f"{arguments.space}: gives no t_pre, which the benches need")
@@ -119,7 +128,8 @@ def main(arguments, out=None):
     url = search.storage_url(arguments.storage, folder)
     storage = search.open_storage(url)
 
-    # the study's method and seed are checked as it is loaded for the MDAC time constants, before any run
+    # the study's method, seed and sources are checked before any run
+    search.load(storage, name, arguments.method, arguments.seed, sources=candidate.digest())
     tau_mdac = time_constants(storage, name, arguments, stage, corners, space, study_folder)
     evaluate = evaluator(space, stage, study_folder, corners, tau_mdac, arguments.jobs)
 
@@ -147,6 +157,11 @@ def main(arguments, out=None):
     print(f"first feasible candidate: {'none' if first is None else f'trial {first}, after {first + 1} candidates'}", file=out)
     for number, reason in failed:
         print(f"failed trial {number}: {reason.splitlines()[0] if reason else 'no reason kept'}", file=out)
+    typical = candidate.first_corner(corners).name
+    simulated = [trial for trial in search.counted(study) if typical in trial.user_attrs.get("figures", {})]
+    print(f"candidates that completed the {typical} step: {len(simulated)}", file=out)
+    if not simulated:
+        raise SizeError(f"study {name}: no candidate completed the {typical} step, so the search has simulated nothing")
 
     winner, confirmations = None, {}
     for entry in [entry for entry in entries if entry.feasible][:arguments.confirm]:
@@ -188,15 +203,21 @@ def main(arguments, out=None):
         if arguments.write:
             raise SizeError(f"study {name} has no confirmed feasible candidate, so {arguments.sizing} is left as it is")
         return 0
+    t_pre = space.t_pre(winner.params)
     comments = [
         f"written by shoalfit size from study {name} ({url}), trial {winner.number}; rerun the search to change it",
-        f"t_pre = {space.t_pre(winner.params) * 1e9:.0f} ns, which benches/clocks.sp must hold",
+        f"t_pre = {t_pre * 1e9:.0f} ns, for tpre in {arguments.clocks}",
     ]
     text = sizing_text(space.groups(winner.params), comments)
     target = folder / f"{name}.toml"
     target.write_text(text)
     print(f"sizing: {target}", file=out)
     if arguments.write:
+        try:
+            clocks.write_t_pre(t_pre, arguments.clocks)
+        except clocks.ClockError as error:
+            raise SizeError(f"{error}; {arguments.sizing} is left as it is") from None
         shutil.copyfile(target, arguments.sizing)
         print(f"sizing: {arguments.sizing} replaced", file=out)
+        print(f"clocks: tpre = {t_pre * 1e9:.0f} ns written into {arguments.clocks}", file=out)
     return 0

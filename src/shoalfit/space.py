@@ -5,7 +5,6 @@ from pathlib import Path
 
 from shoalfit import sizing
 from shoalfit.sizing import (
-    GRID,
     GRID_TOLERANCE,
     MAX_CAP_SIDE,
     MIN_CAP_SIDE,
@@ -13,7 +12,6 @@ from shoalfit.sizing import (
     MIN_LENGTH,
     SizingError,
     format_value,
-    on_grid,
 )
 
 KEYS = {
@@ -25,6 +23,9 @@ TIMING = "timing"
 T_PRE = "t_pre"
 INTEGER_KEYS = ("nf", T_PRE)
 NANOSECOND = 1e-9
+# the kit's generator centres a gate on the 5 nm grid and draws an odd multiple of 5 nm one grid step longer, which
+# LVS refuses, so the space steps lengths, finger widths and capacitor sides by 10 nm
+STEP = 0.01
 
 
 class SpaceError(Exception):
@@ -47,6 +48,10 @@ def _unit(name):
     if name == T_PRE:
         return " ns"
     return "" if name.endswith(".nf") else " um"
+
+
+def on_step(value):
+    return abs(value - round(value / STEP) * STEP) <= GRID_TOLERANCE
 
 
 def _is_number(value):
@@ -81,7 +86,7 @@ class Variable:
         if abs(steps - index) * self.step > GRID_TOLERANCE:
             if self.integer:
                 raise SpaceError([f"{self.name}: must be a whole number, got {_show(value)}"])
-            raise SpaceError([f"{self.name}: {_show(value)} um is off the {GRID} um grid"])
+            raise SpaceError([f"{self.name}: {_show(value)} um is off the {format_value(self.step)} um step of the space"])
         if not 0 <= index < self.count:
             raise SpaceError([
                 f"{self.name}: {_show(value)}{unit} is outside the range "
@@ -305,8 +310,8 @@ def _read_setting(where, kind, key, value, max_ns, errors):
             errors.append(f"{where}: must be finite, got {_show(bound)}")
         elif integer and not isinstance(bound, int):
             errors.append(f"{where}: must be an integer, got {_show(bound)}")
-        elif not integer and not on_grid(bound):
-            errors.append(f"{where}: {_show(bound)} um is off the {GRID} um grid")
+        elif not integer and not on_step(bound):
+            errors.append(f"{where}: {_show(bound)} um is off the {STEP} um step of the space")
         else:
             problem = _limit_problem(kind, key, bound, max_ns)
             if problem:
@@ -363,7 +368,7 @@ def _read_group(path, kind, name, table, base, sizing_path, max_ns, space, error
             continue
         setting = _read_setting(f"{where}.{key}", kind, key, value, max_ns, errors)
         if isinstance(setting, list):
-            step = 1 if key == "nf" else GRID
+            step = 1 if key == "nf" else STEP
             space.variables.append(Variable(f"{name}.{key}", setting[0], setting[1], step, key == "nf"))
         elif setting is not None:
             space.fixed[f"{name}.{key}"] = setting

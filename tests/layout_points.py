@@ -1,0 +1,45 @@
+"""Points of the comparator's space for the drawing tests: four corners and a fixed-seed sample."""
+
+import random
+
+from shoalfit.candidate import ROOT
+from shoalfit.space import load_space
+from shoalfit.stage import load_stage
+
+SEED = 1
+SAMPLES = 20
+CAPACITORS = ("cin", "cref", "cband")
+
+# points whose drawing or match is a listed miss, with a fragment of the step's message
+MISSES = {}
+
+
+def space():
+    stage = load_stage(ROOT / "stages" / "stage_1p5b_2msps.toml")
+    return load_space(ROOT / "sizing" / "comparator.space.toml", ROOT / "sizing" / "comparator.toml", stage.max_t_pre)
+
+
+def is_capacitor(variable):
+    return variable.name.split(".")[0] in CAPACITORS
+
+
+def corners():
+    """Every variable at its lower or upper end, the transistors and the capacitors taken apart."""
+    variables = space().variables
+    found = {}
+    for devices in ("low", "high"):
+        for capacitors in ("low", "high"):
+            found[f"devices_{devices}_capacitors_{capacitors}"] = {
+                variable.name: variable.value(
+                    0 if (capacitors if is_capacitor(variable) else devices) == "low" else variable.count - 1)
+                for variable in variables
+            }
+    return found
+
+
+def sample():
+    variables = space().variables
+    draw = random.Random(SEED)
+    return {f"sample_{number:02d}": {variable.name: variable.value(draw.randrange(variable.count))
+                                     for variable in variables}
+            for number in range(SAMPLES)}

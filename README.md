@@ -86,7 +86,7 @@ The renderer can be run on its own:
 
     make test
 
-The tests run with pytest after a full build and an extraction, because the layout tests read the built GDS and some bench tests read signoff's extracted netlist. They run in parallel with pytest-xdist, one worker for each core that the machine gives the process (`nproc`), and each test file on one worker (`--dist loadfile`), so that the simulations which the tests of a file share are run once. Every ngspice run has one thread and its own folder. The renderer tests take their inputs from tests/cases/. The guard-ring tests run the rule deck on the built layout and on copies of it with the ring broken in known ways, which tests/cases/guard_ring_cases.py writes into a temporary folder. doc/layout.rst lists them. The stage and aperture tests take the stage file and the review's stage, tests/cases/stage_r1_swg.toml, and run the aperture decks at tt. The bench tests run each bench at tt on the rendered schematic netlist, on variants of it, on the extracted netlist and on a stand-in comparator (tests/cases/offset_stub.spice), and tests/test_kickback.py runs the kickback script on synthetic waveforms. tests/test_clocks.py checks the clock file and runs the clock sources of every deck at a t_pre of 10 and 40 ns, where p1, p1e and p2 must pulse in every deck and lat in each deck that strobes the latch. tests/test_faults.py applies the two fault patches to a copy of the tracked files, and tests/test_setup.py makes .venv in a copy that has none. The sizing-search tests check the space file (tests/test_space.py), every constraint of the search just inside and just past its limit and the candidate deck against hand calculations at tt (tests/test_comparator.py), the offset model against a simulated trip shift (tests/test_offset_model.py), the order of a candidate's runs, the working order at the margin corner and the area estimate against the drawn layouts (tests/test_evaluation.py), and the search itself on a small space with a cheap bench (tests/test_search.py): the same seed gives the same trials, a study stopped inside a trial by Ctrl-C, SIGTERM or SIGKILL resumes as one run straight through, and two worker processes on one study, on SQLite and on a throw-away PostgreSQL server, never run a candidate twice. Two checks are listed misses, marked `xfail` with their reasons, which `pytest -rx` prints: the offset model at the signed-off sizing, and the aperture models of the step time constant and the summing-node capacitance at the same sizing. Each has its row in signoff/pending. Both marks are strict and take only a failed assertion, and the figures of each miss are checked first, so a run that crashes, a model that comes to hold, or a miss of another size fails the tests. In the clean-clone run of .ci/run at commit d3b22e7 on 2026-12-21, limited to two cores with `taskset -c 0,1` (another process used other cores during its first three minutes), `make test` ran 656 tests and two listed misses on two workers in 10.2 minutes, with the extraction, `make study` took 91 s, the short form of the sizing search 35 s (it starts from tests/cases/sizing_small_block.toml, because the signed-off sizing lies above the search's area row, doc/sizing.rst), `make signoff` 9.9 minutes (40 offset samples on the clean design and on each fault) and the whole run 23.0 minutes. The file tests/cases/first_cut.spice is the expected netlist for tests/cases/first_cut.toml and is compared byte for byte, so `make golden` must be run after an intended change to the renderer or to that case.
+The tests run with pytest after a full build and an extraction, because the layout tests read the built GDS and some bench tests read signoff's extracted netlist. They run in parallel with pytest-xdist, one worker for each core that the machine gives the process (`nproc`), and each test file on one worker (`--dist loadfile`), so that the simulations which the tests of a file share are run once. Every ngspice run has one thread and its own folder. The renderer tests take their inputs from tests/cases/. The guard-ring tests run the rule deck on the built layout and on copies of it with the ring broken in known ways, which tests/cases/guard_ring_cases.py writes into a temporary folder. doc/layout.rst lists them. The stage and aperture tests take the stage file and the review's stage, tests/cases/stage_r1_swg.toml, and run the aperture decks at tt. The bench tests run each bench at tt on the rendered schematic netlist, on variants of it, on the extracted netlist and on a stand-in comparator (tests/cases/offset_stub.spice), and tests/test_kickback.py runs the kickback script on synthetic waveforms. tests/test_clocks.py checks the clock file and runs the clock sources of every deck at a t_pre of 10 and 40 ns, where p1, p1e and p2 must pulse in every deck and lat in each deck that strobes the latch. tests/test_faults.py applies the two fault patches to a copy of the tracked files, and tests/test_setup.py makes .venv in a copy that has none. The sizing-search tests check the space file (tests/test_space.py), every constraint of the search just inside and just past its limit and the candidate deck against hand calculations at tt (tests/test_comparator.py), the offset model against a simulated trip shift (tests/test_offset_model.py), the order of a candidate's steps and runs and the working order at the margin corner (tests/test_evaluation.py), the drawing, area, extraction and sources of a candidate in its trial folder (tests/test_candidate.py), the drawing and match of the four corners of the space and of 20 points of a fixed-seed sample (tests/test_layout_space.py), and the search itself on a small space with a cheap bench (tests/test_search.py): the same seed gives the same trials, a study stopped inside a trial by Ctrl-C, SIGTERM or SIGKILL resumes as one run straight through, and two worker processes on one study, on SQLite and on a throw-away PostgreSQL server, never run a candidate twice. Two checks are listed misses, marked `xfail` with their reasons, which `pytest -rx` prints: the offset model at the signed-off sizing, and the aperture models of the step time constant and the summing-node capacitance at the same sizing. Each has its row in signoff/pending. Both marks are strict and take only a failed assertion, and the figures of each miss are checked first, so a run that crashes, a model that comes to hold, or a miss of another size fails the tests. In the clean-clone run of .ci/run at commit d3b22e7 on 2026-12-21, limited to two cores with `taskset -c 0,1` (another process used other cores during its first three minutes), `make test` ran 656 tests and two listed misses on two workers in 10.2 minutes, with the extraction, `make study` took 91 s, the short form of the sizing search 35 s (it starts from tests/cases/sizing_small_block.toml, because the signed-off sizing lies above the search's area row, doc/sizing.rst), `make signoff` 9.9 minutes (40 offset samples on the clean design and on each fault) and the whole run 23.0 minutes. The file tests/cases/first_cut.spice is the expected netlist for tests/cases/first_cut.toml and is compared byte for byte, so `make golden` must be run after an intended change to the renderer or to that case.
 
 ## Design runs
 
@@ -135,7 +135,7 @@ A margin corner is a `[[margin_corner]]` table with the keys below. It uses typi
 
     shoalfit size stages/stage_1p5b_2msps.toml
 
-The search draws candidate sizes from the variables of sizing/comparator.space.toml, keeps every other size of sizing/comparator.toml, renders each candidate's netlist and runs sim/candidate.sp, benches/transient.sp and benches/noise.sp on it at the corners of signoff/comparator.limits.toml. A candidate is feasible when it meets every row of the specification less a 20% margin and every constraint of the stage (doc/sizing.rst lists them). The best ones are then run over 10 fixed-seed mismatch samples of the offset bench. Each ngspice run has one thread and its own folder under build/study/STUDY/, and up to `--jobs` of them run at once.
+The search draws candidate sizes from the variables of sizing/comparator.space.toml and keeps every other size of sizing/comparator.toml. Each candidate is rendered, drawn by layout/comparator.tcl, measured with KLayout and extracted by `signoff extract` in its own trial folder under build/study/STUDY/, and then simulated at the corners of signoff/comparator.limits.toml: sim/candidate.sp on its schematic netlist, and benches/transient.sp and benches/noise.sp on its extracted netlist. A sizing that can not be drawn or whose layout does not match is infeasible with the script's or the match's message. A candidate is feasible when its area is within the 1500 µm² row and it meets every other row of the specification less a 20% margin and every constraint of the stage (doc/sizing.rst lists them). The best ones are then drawn again and run over 10 fixed-seed mismatch samples of the offset bench on their extracted netlists. Each ngspice run has one thread and its own folder, and up to `--jobs` of them run at once.
 
 | option | default | use |
 | --- | --- | --- |
@@ -146,9 +146,10 @@ The search draws candidate sizes from the variables of sizing/comparator.space.t
 | `--storage` | sqlite:///build/study/comparator.db | Optuna storage URL |
 | `--confirm`, `--samples` | 3, 10 | best candidates run over mismatch samples, and samples each |
 | `--jobs` | the number of cores | ngspice runs at once |
-| `--write` | off | replace sizing/comparator.toml with the winner |
+| `--write` | off | replace sizing/comparator.toml with the winner and set tpre in the clock file to its t_pre |
+| `--clocks` | benches/clocks.sp | clock file of the stage, whose tpre `--write` sets |
 
-A progress line is printed for each trial. The summary gives the best feasible candidate whose mismatch samples also pass, or the candidate with the least violation when there is none, against every row and constraint at its worst corner, the margin corner ss_cold among them for the working order. The search history and the parameter importances are drawn as build/study/STUDY_history.png and STUDY_importance.png, and the winner's sizes are written to build/study/STUDY.toml, whose first lines name the study, the trial and its t_pre. sizing/comparator.toml is replaced only with `--write`. The exit status is 0 when the search has run, whether or not it found a feasible candidate, and 2 for a bad stage, space or sizing file, a storage that can not be opened, or a run that stops the tool.
+A progress line is printed for each trial. The summary gives the best feasible candidate whose mismatch samples also pass, or the candidate with the least violation when there is none, against every row and constraint at its worst corner, the margin corner ss_cold among them for the working order. The search history and the parameter importances are drawn as build/study/STUDY_history.png and STUDY_importance.png, and the winner's sizes are written to build/study/STUDY.toml, whose first lines name the study, the trial and its t_pre. sizing/comparator.toml and the tpre of benches/clocks.sp are replaced only with `--write`. The exit status is 0 when the search has run and at least one candidate completed its tt step, whether or not it found a feasible candidate, and 2 for a search in which no candidate reached a simulation, a bad stage, space or sizing file, a storage that can not be opened, a study made from other sources (layout scripts, template, benches, candidate deck, clock file or signoff configuration), or a run that stops the tool.
 
 The study is kept in the storage after every trial, so a search that is stopped resumes where it stopped when it is started again with the same study, and a larger `--trials` extends it. Each trial's sampler is seeded from `--seed` and the trial's position, so a resumed study draws the same candidates as one run straight through. A trial stopped by Ctrl-C or SIGTERM, or left running by a process of the same machine that was killed, is not counted and runs again first when the study is resumed.
 
@@ -159,7 +160,7 @@ Several `shoalfit size` processes share a study when they are given the same `--
 | folder | contents |
 | --- | --- |
 | stages/ | the pipeline stage that the comparator serves |
-| sizing/ | the device sizes, the search space, and the drawn layouts that the area estimate is fitted to, with their generator |
+| sizing/ | the device sizes and the search space |
 | cells/ | the netlist template |
 | layout/ | the Magic layout script |
 | rules/ | the guard-ring rule deck (KLayout) |
