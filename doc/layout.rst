@@ -67,7 +67,15 @@ and xn leave the pair row, so that each summing node sees its Cinf and its
 Crf alike. The pair row is raised until the lower capacitors stand 1.5 um
 above the switch rows.
 
-The band capacitor ``xcband`` stands in the gap between the two upper
+The band capacitor is drawn as two antiparallel halves, ``xcbandp`` with
+its bottom plate on dp and ``xcbandn`` with its bottom plate on dn, each
+sized by the ``cband`` group, so that dp and dn carry the same plates. The
+halves stand side by side in the gap between the two upper capacitors, as
+mirror images of each other. Each bottom plate rises in metal 3 from its
+own column and each top plate is strapped in metal 4 to the other column.
+The description below of a single band capacitor holds for each half.
+
+The band capacitor ``xcband`` stood in the gap between the two upper
 capacitors, turned a quarter so that its bottom-plate contact faces up and
 its length runs across the gap. Its bottom plate must stand 1.2 um from
 other metal 3 (capm.2b) and its capm 1.34 um from unrelated metal 3
@@ -380,7 +388,8 @@ for comparison.
      -
      - ``signoff run``
    * - Area
-     - 1428.8 um\ :sup:`2`
+     - 1428.8 um\ :sup:`2` (1465.6 um\ :sup:`2` since the symmetric
+       layout below)
      -
      - ``signoff run``
    * - Offset at tt
@@ -422,3 +431,198 @@ of the present layout was not traced.
 ``tests/test_layout_labels.py`` reads the GDS back into Magic and checks
 that every port, and every internal net named above, is a label on metal 1
 to metal 5 in the top cell.
+
+Twin nets
+---------
+
+The preamplifier and the latch are differential, so every net of the
+signal path has a twin: vinp and vinn, refp and refn, ap and an, bp and bn,
+xp and xn, dp and dn, qp and qn, sp and sn, sp_b and sn_b, op_m and on_m,
+outp and outn. The rest of the stage sees one threshold at every corner
+only when each twin sees the same wiring. ``shoalfit symmetry NETLIST``
+reports it from an extracted netlist. For every twin pair it sums each
+net's wiring capacitance, and for every other net it compares the coupling
+of one twin to that net with the coupling of the other twin to the net's
+own twin, or to the net itself when it has none. The clock nets are p1,
+p1e, p2 and lat with their buffered phases (p1_b, p1_d, p1e_b, p1e_d, p2_b,
+p2_d, lat_b, lat_d). A layout meets the report when no twin's coupling to a
+clock net differs from its twin's by more than 0.1 fF and no net's total
+differs from its twin's by more than 2% of the smaller. The command exits
+with status 1 otherwise. It also prints, for each clock net, the summed
+coupling of the input plates ap and an against that of the reference
+plates bp and bn, which the twin limits do not catch.
+
+That last figure sets the trip point at ss, 1.60 V and -40 °C. The input
+plate ap is sampled from vinp and the reference plate bp from refn, and the
+kicks of a sampling edge, which depend on the plate's voltage, cancel at
+the summing nodes at the threshold only when an input plate and a reference
+plate couple alike to that clock. At ss_cold the switches are weak and the
+dependence is strong. On an intermediate layout, p1_d coupled 1.216 fF to
+each reference plate and 0.14 fF to each input plate, and the trip read
+137.1 mV at ss_cold, while tt, ss and ff were within 0.2 mV of 125 mV.
+Removing every plate-to-clock coupling from that extracted netlist gave
+126.9 mV, and making every coupling of the twins equal gave 137.8 mV. The
+symmetric wiring of the bottom plates still moves the trip at ss_cold by
+about 1.4 mV, because the extracted netlist without any wiring gives
+125.8 mV and the schematic 125.7 mV.
+
+The layout was changed so that each twin pair matches:
+
+- Every net is drawn opposite its own twin. The switch rows had drawn ap
+  opposite bn and an opposite bp.
+- ap/an and bp/bn cross the axis in twists of their own, stretched to the
+  same length, so that lat_d, which runs between them, sees the same wiring
+  of both pairs.
+- The plate columns stop above the switch rows, and each plate reaches its
+  switches on a mirrored column of its own. The input plates take a metal 4
+  jog, which passes no clock track.
+- Grounded metal 3 columns stand between the switches and the clock
+  buffers in both switch rows. The columns of twin nets stay on the switch
+  side, and those of the clocks on the buffer side. The grounded column
+  beside the input-plate column runs its whole length.
+- The clocks that reach both halves (p1_b, p1_d, p2_b, p2_d) have a column
+  on each side, joined through their gate channel.
+- The band capacitor is split into two antiparallel halves, 2 by 2 um each
+  in the signed-off sizing, the area of the 2 by 4 um capacitor. Its total
+  is 19.0 fF against 18.3 fF before, from the longer edge.
+
+The report of make extract before the change (the hand layout at commit
+e8877b1) and after it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - largest twin coupling difference to a clock net
+     - 1.804 fF, bn to lat_b (bp 0)
+     - 0.089 fF, bp/bn to p2_d (0.160 and 0.249 fF)
+   * - largest difference of totals
+     - 9.50%, vinp/vinn (4.640 and 4.237 fF)
+     - 1.57%, dp/dn (29.611 and 29.154 fF)
+   * - largest clock coupling difference between input and reference plates
+     - 1.431 fF, lat_b (0.373 and 1.804 fF)
+     - 0.137 fF, lat_d (1.953 and 2.090 fF)
+   * - largest twin coupling difference to any net
+     - 1.804 fF, bp/bn to lat_b
+     - 0.780 fF, xp/xn to vss (3.305 and 2.526 fF)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Totals before (fF)
+     - Totals after (fF)
+   * - vinp/vinn
+     - 4.640 and 4.237
+     - 4.622 and 4.623
+   * - refp/refn
+     - 4.927 and 5.342
+     - 5.293 and 5.292
+   * - ap/an
+     - 27.471 and 29.879
+     - 29.382 and 29.426
+   * - bp/bn
+     - 28.990 and 27.193
+     - 29.023 and 28.590
+   * - xp/xn
+     - 21.832 and 22.044
+     - 21.818 and 22.115
+   * - dp/dn
+     - 27.581 and 28.895
+     - 29.611 and 29.154
+   * - qp/qn
+     - 7.316 and 7.331
+     - 6.926 and 6.957
+   * - sp/sn
+     - 19.402 and 19.478
+     - 20.153 and 20.236
+   * - outp/outn
+     - 4.055 and 4.030
+     - 4.073 and 4.073
+
+The trip point of the transient bench on the extracted layout, before (the hand layout, from doc/first_cut.rst,
+where a run at tt on make extract at commit e8877b1 gave 126.27 mV) and after (``shoalfit sim benches/transient.sp
+--corner CORNER --netlist build/extracted/comparator.spice`` on make extract of the symmetric layout, with
+``--stage stages/stage_1p5b_2msps.toml`` for ss_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - tt
+     - 126.3 mV
+     - 123.70 mV
+   * - ss
+     - 129.2 mV
+     - 123.86 mV
+   * - ff
+     - 125.1 mV
+     - 123.58 mV
+   * - ss, 1.60 V, -40 °C
+     - 150.8 mV
+     - 125.90 mV
+
+Each lies within 2 mV of the 125 mV threshold. At ss_cold the bench's
+instance B, which comes from the opposite decision, decides the wrong way
+at the trip less 1 mV. In copies of the bench it decided correctly at the
+trip less 5 mV and wrongly at less 3 mV, so the extracted comparator keeps
+3 to 5 mV of the previous decision at that corner, where the hand layout
+decided correctly 1 mV on both sides of its 150.8 mV trip. The cause was
+not found. ``tests/test_trip_extracted.py`` holds the trip at the four
+corners, and the decision at ss_cold is a listed miss there.
+
+The sign-off rows of ``make signoff`` on the symmetric layout, against the
+hand layout's run at commit e8877b1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Before
+     - After
+   * - supply current
+     - at most 20 uA
+     - 9.26 uA (ff)
+     - 9.33 uA (ff)
+   * - offset, 3 sigma of 40 samples at tt
+     - within ±10 mV
+     - -6.05 to +7.68 mV
+     - -7.84 to +5.79 mV
+   * - noise
+     - at most 1 mV
+     - 0.749 mV (ss)
+     - 0.748 mV (ss)
+   * - decision time
+     - at most 50 ns
+     - 30.99 ns (ss)
+     - 30.63 ns (ss)
+   * - kickback
+     - at most 2 mV
+     - 0.74 mV (ff)
+     - 0.746 mV (ff)
+   * - area
+     - at most 1500 um\ :sup:`2`
+     - 1428.8 um\ :sup:`2`
+     - 1465.6 um\ :sup:`2`
+
+The offset's sigma is unchanged (2.27 against 2.29 mV) and its mean moved
+from +0.82 to -1.03 mV, which follows the nominal trip at tt (+1.3 mV
+before, -1.3 mV after). The extraction numbers the devices afresh, so the
+kit's mismatch draws fall on other devices in each of the 40 samples, and
+the same seeds gave offsets 4.0 mV rms apart on the two layouts. The supply
+current rises by 0.07 uA with the clock wiring of the mirrored columns and
+shields, and the area by 36.8 um\ :sup:`2` with the wider core, the grounded
+columns and the split band capacitor.
+
+``tests/test_layout_space.py`` also holds the report at the 24 points of the
+space and at ``tests/cases/sizing_small_block.toml``. Nine samples meet it.
+The others are listed misses with their figures in
+``tests/layout_points.py``: the twin coupling to p2_b of bp and bn at up to
+0.163 fF, where the script gives the two plates' drops columns of their own,
+and totals of up to 5.35% (bp/bn) where small capacitors leave the plate
+columns of unequal length.

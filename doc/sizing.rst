@@ -93,8 +93,8 @@ Each candidate is evaluated in its own trial folder, ``build/study/STUDY/trial_N
      - KLayout's reading of the GDS (its Python module), the bounding box of every layer of the top cell
      - the area row itself, 1500 µm², with no margin
    * - extract
-     - ``signoff extract signoff/comparator.toml comparator`` in the trial folder, which also runs the LVS match
-     - a layout that does not match its netlist is infeasible, with the match's message as its reason
+     - ``signoff extract signoff/comparator.toml comparator`` in the trial folder, which also runs the LVS match, and the symmetry report of the extracted netlist (doc/layout.rst)
+     - a layout that does not match its netlist is infeasible, with the match's message as its reason, and a layout whose twins differ by more than 0.1 fF in their coupling to a clock net runs nothing more
    * - simulate, tt
      - the three decks below at tt
      - every constraint at tt
@@ -124,7 +124,7 @@ Three decks run at each corner, each in its own folder with one ngspice thread a
 
 Every deck includes the clock timing of ``benches/clocks.sp``, and each run of a candidate takes that timing with the candidate's t_pre in its place.
 
-A candidate stopped after tt keeps the constraints of tt, and the corners left unrun count as the constraint ``unrun``, whose violation is their number (3 after tt). A candidate that goes further therefore ranks ahead of one stopped earlier unless its own violations are larger. A candidate stopped by its area has run nothing and has no supply figure, so it is kept in the study as failed with the reason (such as ``area: 1573 um^2 above the limit of 1500 um^2``), as are the candidates that can not be rendered, drawn or matched, and it is neither ranked nor drawn in the history plot. The trial keeps the wall-clock seconds of each step in its attribute ``seconds``.
+A candidate stopped after tt keeps the constraints of tt, and the corners left unrun count as the constraint ``unrun``, whose violation is their number (3 after tt). A candidate that goes further therefore ranks ahead of one stopped earlier unless its own violations are larger. A candidate stopped by its area or by the coupling of its twins to a clock net has run nothing and has no supply figure, so it is kept in the study as failed with the reason (such as ``area: 1573 um^2 above the limit of 1500 um^2``), as are the candidates that can not be rendered, drawn or matched, and it is neither ranked nor drawn in the history plot. The trial keeps the wall-clock seconds of each step in its attribute ``seconds``.
 
 The runs of a step go to ``--jobs`` workers at once. A run that fails, a deck that prints too little, or a figure that is not finite makes the candidate infeasible, kills the step's other ngspice runs, and keeps the trial in the study as failed with the reason, such as the measure that failed. At a margin corner a wrong decision is measured rather than failed: the transient bench then prints its trip point and no decision time, and ``decision_1mv`` is missed. The MDAC's time constant Cs (R_SWG + R_SWI) is taken once per study from ``sim/aperture_switch.sp`` at each corner and kept in the study.
 
@@ -148,6 +148,9 @@ Every constraint except ε and the area is evaluated at every corner of the limi
    * - ``area``
      - 1500 µm²
      - the area row itself, held to the area of the drawn layout as KLayout reads it
+   * - ``clock_coupling``
+     - 0.1 fF
+     - the symmetry report's largest difference between the couplings of two twin nets to a clock net, held on the extracted layout before any run, because the layout alone decides it
    * - ``comparator_share``
      - 50 mV
      - 3 sigma offset (model), three times the rms noise, and the kickback, against the stage's share for the comparator

@@ -94,9 +94,11 @@ set capacitors {
     xcrfn cref xn bn
 }
 
-# The band-limiting capacitor stands in the gap between the two upper
-# capacitors, above the ends of the dp and dn columns.
-set band {xcband cband dp dn}
+# The band-limiting capacitor is two antiparallel halves side by side in
+# the gap between the two upper capacitors, above the ends of the dp and
+# dn columns, so that dp and dn each carry one bottom plate.  The half
+# with its bottom plate on dp stands on the left.
+set band {xcbandp cband dn dp xcbandn cband dp dn}
 
 set ports {vinp vinn refp refn p1 p1e p2 lat outp outn ibias vdd vss}
 set inputs {vinp vinn refp refn p1 p1e p2 lat ibias}
@@ -113,18 +115,11 @@ foreach {left right} {
     set track_partner($right) $left
 }
 
-# In the switch rows a bottom plate faces the other bottom plate that has
-# the same voltage once p2 has shorted them, so ap is drawn as the image
-# of bn and an as the image of bp.
-foreach {left right} {ap bn an bp} {
-    set track_partner($left) $right
-    set track_partner($right) $left
-}
-
-# Nets drawn as their own mirror image.  Of these, lat_d also gets a
-# mirrored pair of columns, because it is the clock that times the latch.
-set symmetric_nets {lat_d lt tail ibias p1e_b p1e_d}
-set mirrored_columns {lat_d}
+# Nets drawn as their own mirror image.  The clocks among them that reach
+# both halves also get a mirrored pair of columns, so that the plate nets
+# of both halves pass the same clock wiring.
+set symmetric_nets {lat_d lt tail ibias p1e_b p1e_d p1_b p1_d p2_b p2_d}
+set mirrored_columns {lat_d p1_b p1_d p2_b p2_d}
 
 # Any other net with a track in the latch, in the switch rows, is drawn
 # symmetric too, because it loads the latch nodes.
@@ -145,12 +140,12 @@ array set diodes {xloadp sd xloadn sd xbias g xbiasp g}
 # the ring, and the load row on the bias transistor marked with a caret,
 # which stands between the two loads.
 set rows {
-    n {xip1ea xip1ec xip1a xip1c -xsrfpn -xsinpn -xonpb xonpa -xoivn xshinn
+    n {xip1ea xip1ec xip1a xip1c space -xsrfpn -xsinpn -xonpb xonpa -xoivn xshinn
        xlxnp xlinp xltail -xlinn -xlxnn xshrfn xoivp -xonna xonnb xsinnn
-       xsrfnn xip2c xip2a xilatc xilata}
-    p {xip1eb xip1ed xip1b xip1d -xsrfpp -xsinpp xonpd xonpc -xoivnp -xlxpp
+       xsrfnn space xip2c xip2a xilatc xilata}
+    p {xip1eb xip1ed xip1b xip1d space -xsrfpp -xsinpp xonpd xonpc -xoivnp -xlxpp
        xlprsp xshinp -xlprqp axis xlprqn xshrfp -xlprsn xlxpn xoivpp -xonnc
-       -xonnd xsinnp xsrfnp xip2d xip2b xilatd xilatb}
+       -xonnd xsinnp xsrfnp space xip2d xip2b xilatd xilatb}
     n {xazpn xtail ring xbias xbiasn -xaznn}
     p {xazpp xbleedp xloadd1 -xloadp ^xbiasp xloadn xloadd2 -xbleedn -xaznp}
 }
@@ -179,9 +174,10 @@ set side_columns {bp 114 xp 254 ap 394 p1e_d 674 p1e_b 814}
 set pbias_offset 954
 
 # Mirror pairs that cross over in a twist on the axis, and the channel of
-# the twist.  The auto-zero clocks join their two columns in r1.g.
-set crossings {sp r0.sd sn r0.sd an r0.sd bp r0.sd}
-set clock_bridges {p1e_d r1.g p1e_b r1.g}
+# the twist.  The plate shorts join the two halves, so every plate net has
+# a twist.  Each clock with mirrored columns joins them in one channel.
+set crossings {sp r0.sd sn r0.sd ap r0.sd an r0.sd bp r0.sd bn r0.sd}
+set clock_bridges {p1e_d r1.g p1e_b r1.g p1_b r1.g p1_d r0.g p2_b r1.g p2_d r0.g}
 
 # Fixed track order in the pair row.  The bias line lies under the
 # summing nodes, so that its stubs cross neither of them.  In the
@@ -189,6 +185,13 @@ set clock_bridges {p1e_d r1.g p1e_b r1.g}
 # pair, which then see the same neighbours.  Anything that kicks dp and dn
 # unequally at the sampling edge is stored on the capacitors as offset.
 set track_order(r2.g) {ibias xn xp}
+
+# The plate twists in the switch-row channel are drawn to one length, and
+# the reference pair has its wide half on the near track.  The track between
+# the two twists, which the latch clock takes, then lies beside the wide
+# half of both pairs.
+set near_wide(r0.sd) {bp}
+set equal_twists(r0.sd) {an ap bn bp}
 set track_order(r2.sd) {tail dn dp tail pbias}
 set overlap_hull {r2.sd}
 
@@ -288,9 +291,10 @@ proc quarter_turn {r} {
     return [list [expr {-$y2}] $x1 [expr {-$y1}] $x2]
 }
 
-lassign $band band_name band_group band_top band_bottom
-set cell [generate $band_name sky130_fd_pr__cap_mim_m3_1 \
-    [list w $size($band_group.w) l $size($band_group.l)]]
+foreach {band_name band_group band_top band_bottom} $band {
+    set cell [generate $band_name sky130_fd_pr__cap_mim_m3_1 \
+        [list w $size($band_group.w) l $size($band_group.l)]]
+}
 set shapes $cell_shapes($cell)
 set band_capm [bounds [lmap r [dict get $shapes mimcap] {quarter_turn $r}]]
 set band_plate [bounds [lmap r [dict get $shapes metal3] {quarter_turn $r}]]
@@ -304,11 +308,13 @@ foreach r [dict get $shapes metal4] {
 set band_top_plate [bounds [lmap r $plate {quarter_turn $r}]]
 
 # A bottom plate stands 1.2 um from other metal 3 (capm.2b) and a capm
-# 1.34 um from unrelated metal 3 (capm.11), so the gap widens to take the
-# band capacitor.
+# 1.34 um from unrelated metal 3 (capm.11), so the halves stand 1.2 um
+# apart and the gap widens to take them.
 lassign $band_plate px1 - px2
 lassign $band_capm cx1 - cx2
-set capacitor_gap_x [expr {max($capacitor_gap_x, $px2 - $px1 + 2 * 280, $cx2 - $cx1 + 2 * 308)}]
+set band_inner 120
+set band_reach [expr {max($band_inner + $px2 - $px1 + 280, $band_inner + $cx2 - $px1 + 308)}]
+set capacitor_gap_x [expr {max($capacitor_gap_x, 2 * $band_reach)}]
 
 # The left column of capacitors is mirrored so that the bottom-plate
 # contacts face outwards on both sides.
@@ -352,6 +358,7 @@ set pinned_distance [expr {-$block_left + [dict get $side_columns ap] + 34}]
 # placement along x
 
 set gap 56
+set buffer_space 390
 set ring_gap 80
 set row_index 0
 set placed {}
@@ -361,7 +368,13 @@ foreach {kind items} $rows {
     set cursor 0
     set anchor ""
     set members {}
+    set spaces {}
     foreach item $items {
+        if {$item eq "space"} {
+            lappend spaces [list $cursor [expr {$cursor + $buffer_space + $gap}]]
+            incr cursor $buffer_space
+            continue
+        }
         if {$item eq "axis"} {
             set anchor [expr {$cursor + $gap / 2}]
             continue
@@ -459,6 +472,7 @@ foreach {kind items} $rows {
         }
     }
     set row_members($row) $shifted
+    set row_spaces($row) [lmap span $spaces {lmap x $span {expr {$x - $anchor}}}]
     lappend row_names $row
     incr row_index
 }
@@ -606,6 +620,9 @@ foreach {net channel} [concat $crossings $clock_bridges] {
 # alike.
 foreach {net offset} $side_columns {
     set channels [lsort -integer -unique [concat [net_channels $net] [net_channels [image $net]]]]
+    if {[lsearch {ap bp} $net] >= 0} {
+        set channels [list $channel_index(r2.sd)]
+    }
     set x [expr {$block_left - $offset}]
     set mate [expr {[info exists partner($net)] ? $partner($net) : $net}]
     add_column $net $x [lindex $channels 0] [lindex $channels end]
@@ -637,9 +654,30 @@ set core_left [expr {-$core_right}]
 # plates and the auto-zero clocks, and the twists on the axis
 lappend keepouts [list [expr {$block_left - 60}] [expr {$block_right + 60}] $channel_index(r2.sd) 99]
 set slot [expr {([dict get $side_columns ap] + [dict get $side_columns p1e_d]) / 2}]
-lappend keepouts [list [expr {$block_left - $slot - 60}] [expr {$block_left - $slot + 60}] 0 99]
-lappend keepouts [list [expr {$block_right + $slot - 60}] [expr {$block_right + $slot + 60}] 0 99]
-foreach channel [lsort -unique [dict values $crossings]] {
+lappend keepouts [list [expr {$block_left - $slot - $column_pitch}] [expr {$block_left - $slot + $column_pitch}] 0 99]
+lappend keepouts [list [expr {$block_right + $slot - $column_pitch}] [expr {$block_right + $slot + $column_pitch}] 0 99]
+
+# Each switch row leaves a space between its switches and its clock
+# buffers.  A grounded column stands where the spaces of both rows overlap,
+# and when they do not, the columns of twin nets still keep to the switch
+# side of the buffers.
+set low -1e9
+set high 1e9
+foreach row {r0 r1} {
+    lassign [lindex $row_spaces($row) end] from to
+    set low [expr {max($low, $from)}]
+    set high [expr {min($high, $to)}]
+}
+set buffer_shield [expr {$column_pitch / 2 + int(($low + $high) / 2 / $column_pitch) * $column_pitch}]
+set shielded [expr {$buffer_shield - 34 >= $low && $buffer_shield + 34 <= $high}]
+if {!$shielded} {
+    set buffer_shield [expr {$column_pitch / 2 + int(min($low, $high) / $column_pitch) * $column_pitch}]
+}
+foreach x [list -$buffer_shield $buffer_shield] {
+    lappend keepouts [list [expr {$x - $column_pitch}] [expr {$x + $column_pitch}] \
+        $channel_index(r0.sd) $channel_index(r1.g)]
+}
+foreach channel [lsort -unique [lmap {net channel} $crossings {set channel}]] {
     lappend keepouts [list -$twist_keepout $twist_keepout $channel_index($channel) $channel_index($channel)]
 }
 
@@ -647,6 +685,26 @@ foreach channel [lsort -unique [dict values $crossings]] {
 # columns stay out of the latch.
 foreach net {lat lat_b} {
     lappend net_keepouts($net) [list -$symmetric_zone $symmetric_zone 0 99]
+}
+
+# Clock inputs and the latch clock's first phase stay on one side, so
+# their columns keep to the buffer side of the grounded columns.
+foreach net {p1 p1e p2 lat lat_b} {
+    lappend net_keepouts($net) [list -$buffer_shield $buffer_shield 0 99]
+}
+
+# The switch clocks too: a clock column beside a plate column on the
+# switch side couples into one plate only, which unbalances the input and
+# the reference plates and shifts the trip point.
+foreach net {p1_d p1_b p2_d p2_b} {
+    lappend net_keepouts($net) [list -$buffer_shield $buffer_shield 0 99]
+}
+
+# Twin nets keep their columns in the switch rows inside the grounded
+# columns, away from the one-sided buffers.
+foreach net [array names partner] {
+    lappend net_keepouts($net) [list -1e9 [expr {$column_pitch - $buffer_shield}] 0 $channel_index(r1.g)]
+    lappend net_keepouts($net) [list [expr {$buffer_shield - $column_pitch}] 1e9 0 $channel_index(r1.g)]
 }
 
 # Small devices and small capacitors can leave the core too narrow for
@@ -661,24 +719,56 @@ for {set attempt 0} {1} {incr attempt} {
         set low $channel_index(r0.sd)
         set high $channel_index(r1.g)
         foreach side {-1 1} {
-            set x [find_column [median [net_pin_xs sp $side]] $low $high $core_left $core_right 1]
+            set x [find_column [median [net_pin_xs sp $side]] $low $high $core_left $core_right 1 sp]
             add_column sp $x $low $high
             add_column sn [expr {-$x}] $low $high
         }
 
-        # The short across the input plates in the p row has its own column
-        # near the axis, so that an and bp cross over only once.
+        # The inner pin of each plate short in the p row drops to the twist
+        # in r0.sd on a column of its own, and the twin plate gets the image
+        # of that column.
         set low $channel_index(r0.sd)
         set high $channel_index(r1.sd)
-        set xs {}
-        foreach pin $pins {
-            if {[dict get $pin net] eq "an" && [dict get $pin owner] eq "xshinp"} {
-                lappend xs [dict get $pin x]
+        foreach {net owner} {an xshinp bp xshrfp} {
+            set xs {}
+            foreach pin $pins {
+                if {[dict get $pin net] eq $net && [dict get $pin owner] eq $owner} {
+                    lappend xs [dict get $pin x]
+                }
             }
+            set x [find_column [median $xs] $low $high $core_left $core_right 1 $net]
+            add_column $net $x $low $high
+            add_column $partner($net) [expr {-$x}] $low $high
         }
-        set x [find_column [median $xs] $low $high $core_left $core_right 1]
-        add_column an $x $low $high
-        add_column bp [expr {-$x}] $low $high
+
+        # The plate columns beside the block stop above the switch rows, so
+        # that no plate wiring passes over the one-sided clock buffers.  Each
+        # plate reaches its switches on a column beside them instead: the
+        # reference plates straight down from their own plate when a slot
+        # under it is free, the input plates through a jog above the rows.
+        set high $channel_index(r1.g)
+        set jogged {ap}
+        foreach {net owners} {bp {xsrfpn xsrfpp} ap {xsinpn xsinpp}} {
+            set xs {}
+            foreach pin $pins {
+                if {[dict get $pin net] eq $net && [lsearch $owners [dict get $pin owner]] >= 0} {
+                    lappend xs [dict get $pin x]
+                }
+            }
+            lassign [capacitor_rect xcrfp plate] px1 - px2
+            if {$net ne "bp" || [catch {
+                set x [find_column [median $xs] $low $high [expr {$px1 + 34}] [expr {$px2 - 34}] 1 $net]
+            }]} {
+                set x [find_column [median $xs] $low $high $core_left $core_right 1 $net]
+                if {$net eq "bp"} {
+                    set jogged {bp ap}
+                }
+            }
+            add_column $net $x $low $high
+            add_column $partner($net) [expr {-$x}] $low $high
+            set switch_column($net) $x
+            set switch_column($partner($net)) [expr {-$x}]
+        }
 
         plan_columns $core_left $core_right
     } message]} {
@@ -722,11 +812,11 @@ set tracks(r2.g) $pieces
 # The pair row is raised until its gate channel lies in the middle of the
 # gap between the capacitors and the lower capacitors clear the switch rows.
 proc place_rows {raise} {
-    global row_names rail_y row_base channel_edge row_top channel_top ring ring_top rows_top
+    global row_names rail_y row_base channel_edge row_top channel_top ring ring_top rows_top jog_space
     set y 100
     foreach row $row_names {
         if {$row eq "r2"} {
-            incr y $raise
+            incr y [expr {$raise + $jog_space}]
         }
         set rail_y($row.sd) $y
         set channel_bottom [expr {$y + 62}]
@@ -743,10 +833,20 @@ proc place_rows {raise} {
     set rows_top [expr {$y - 100}]
 }
 
+# The plate jogs run above the switch rows, clear of the rail of the pair
+# row, and their landings on metal 3 stay 1.34 um from the capm of the
+# reference capacitors.  They are drawn in metal 4, because a jog in metal 2
+# couples to the top track of the switch gate channel, a clock, which the
+# other plate pair does not pass.
+set jog_rise 60
+set jog_pitch 160
+set jog_room [expr {$jog_rise + ([llength $jogged] - 1) * $jog_pitch + 40 + 268 - 300}]
+set jog_space [expr {$jog_rise + $track_pitch + ([llength $jogged] - 1) * $jog_pitch}]
+
 proc clearance {} {
-    global channel_top capacitor_gap_y capm_height exit_track
+    global channel_top capacitor_gap_y capm_height exit_track jog_room
     set bottom [expr {[track_position r2.g $exit_track] - $capacitor_gap_y / 2 - $capm_height(cref)}]
-    return [expr {$bottom - $channel_top(r1) - 300}]
+    return [expr {$bottom - $channel_top(r1) - 300 - $jog_room}]
 }
 
 place_rows 0
@@ -768,27 +868,28 @@ foreach {name group top_plate bottom_plate} $capacitors {
     }
 }
 
-# The band capacitor sits centred in the gap of the upper capacitors, its
-# plate 1.2 um above the end of the column that is not its own.
+# The halves sit in the gap of the upper capacitors, mirror images about
+# x = 0, their plates 1.2 um above the ends of the dp and dn columns.
 set column_top -1e9
-foreach net [list $band_top $band_bottom] {
+foreach net {dp dn} {
     foreach piece [net_pieces r3.sd $net] {
         set column_top [expr {max($column_top, [lindex $piece 2])}]
     }
 }
-lassign $band_capm cx1 - cx2
-set band_x [expr {-($cx1 + $cx2) / 2}]
+set band_x [expr {$band_inner - [lindex $band_plate 0]}]
 set band_y [expr {$column_top + 34 + 240 - [lindex $band_plate 1]}]
-proc band_rect {which} {
+proc band_rect {which {side 1}} {
     global band_x band_y
     lassign $which x1 y1 x2 y2
-    return [list [expr {$x1 + $band_x}] [expr {$y1 + $band_y}] [expr {$x2 + $band_x}] [expr {$y2 + $band_y}]]
+    set a [expr {$side * ($x1 + $band_x)}]
+    set b [expr {$side * ($x2 + $band_x)}]
+    return [list [expr {min($a, $b)}] [expr {$y1 + $band_y}] [expr {max($a, $b)}] [expr {$y2 + $band_y}]]
 }
-foreach name {xcinp xcinn} {
+foreach name {xcinp xcinn} side {-1 1} {
     lassign [capacitor_rect $name capm] mx1 - mx2
     lassign [capacitor_rect $name plate] px1 - px2
-    lassign [band_rect $band_capm] bx1 - bx2
-    lassign [band_rect $band_plate] qx1 - qx2
+    lassign [band_rect $band_capm $side] bx1 - bx2
+    lassign [band_rect $band_plate $side] qx1 - qx2
     if {min(abs($mx1 - $qx2), abs($qx1 - $mx2), abs($px1 - $bx2), abs($bx1 - $px2)) < 268
             || min(abs($px1 - $qx2), abs($qx1 - $px2)) < 240} {
         error "the band capacitor does not fit the gap beside $name"
@@ -816,11 +917,16 @@ foreach {name group top_plate bottom_plate} $capacitors {
     move to $x1 $y1
 }
 
-select cell $band_name
-clockwise 270
-select cell $band_name
-lassign [band_rect $band_all] x1 y1
-move to $x1 $y1
+foreach {band_name band_group band_top band_bottom} $band side {-1 1} {
+    select cell $band_name
+    clockwise 270
+    select cell $band_name
+    if {$side < 0} {
+        sideways
+    }
+    lassign [band_rect $band_all $side] x1 y1
+    move to $x1 $y1
+}
 
 # taps, ring, wells, spines
 
@@ -931,14 +1037,50 @@ foreach {upper lower net side} {xcinp xcrfp xp left xcinn xcrfn xn right} {
     lappend column_ends($net,$x) $yc
 }
 
-# band capacitor: the bottom plate on its column, the top plate strapped
-# in metal 4 down to a via3 on the other column
-lassign [band_rect $band_plate] - plate_bottom
-lappend column_ends($band_bottom,[column_x $band_bottom]) [expr {$plate_bottom + 34}]
-set x [column_x $band_top]
-set y [expr {$column_top - 130}]
-via3_at $x $y
-rect m4 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {[lindex [band_rect $band_top_plate] 1] + 80}]
+# Band capacitor halves.  Each bottom plate rises in metal 3 from the top
+# of its own column, and each top plate is strapped in metal 4 across the
+# axis to a via3 on the other column.  The two straps cross the axis at
+# different heights, so they never meet.
+foreach {band_name band_group band_top band_bottom} $band side {-1 1} drop {130 290} {
+    lassign [band_rect $band_plate $side] qx1 plate_bottom qx2
+    set x [expr {($qx1 + $qx2) / 2}]
+    set own [column_x $band_bottom]
+    rect m3 [expr {min($x, $own) - 34}] [expr {$column_top - 34}] [expr {max($x, $own) + 34}] [expr {$column_top + 34}]
+    rect m3 [expr {$x - 34}] [expr {$column_top - 34}] [expr {$x + 34}] [expr {$plate_bottom + 34}]
+
+    set other [column_x $band_top]
+    set y [expr {$column_top - $drop}]
+    via3_at $other $y
+    rect m4 [expr {min($x, $other) - 40}] [expr {$y - 40}] [expr {max($x, $other) + 40}] [expr {$y + 40}]
+    rect m4 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {[lindex [band_rect $band_top_plate $side] 1] + 80}]
+}
+
+# reference plates straight down to their own plate, input plates through
+# a jog above the switch rows
+foreach {net name} {bp xcrfp bn xcrfn} {
+    if {[lsearch $jogged bp] >= 0} {
+        break
+    }
+    set x $switch_column($net)
+    lassign [capacitor_rect $name plate] px1 py1 px2
+    if {$x - 34 < $px1 || $x + 34 > $px2} {
+        error "the switch column of $net at $x misses its plate"
+    }
+    lappend column_ends($net,$x) [expr {$py1 + 34}]
+}
+foreach net {ap an bp bn} {
+    if {[lsearch $jogged $net] < 0 && [lsearch $jogged $partner($net)] < 0} {
+        continue
+    }
+    set y [expr {$channel_top(r1) + $jog_rise + ($net in {bp bn} ? $jog_pitch : 0)}]
+    set outer $side_column($net)
+    set inner $switch_column($net)
+    rect m4 [expr {min($outer, $inner) - 40}] [expr {$y - 40}] [expr {max($outer, $inner) + 40}] [expr {$y + 40}]
+    via3_at $outer $y
+    via3_at $inner $y
+    lappend column_ends($net,$outer) $y
+    lappend column_ends($net,$inner) $y
+}
 
 # The bottom-plate columns beside xp and xn cover the whole length of the
 # summing-node column, so that both plates see the same length of it.
@@ -962,19 +1104,29 @@ foreach {summing reference input} {xp bp ap xn bn an} {
 draw_columns
 
 # Grounded metal 3 in the slot beside each input-plate column, over the
-# whole run of the auto-zero clock beyond it, tied to the vss rail of the
-# pair row.
+# whole run of the auto-zero clock beyond it and of the plate column, tied
+# to the vss rail of the pair row.
 foreach side {-1 1} {
     set x [expr {$side * (-$block_left + $slot)}]
     set clock_x $side_column(p1e_d)
     if {$side * $clock_x < 0} {
         set clock_x [expr {-$clock_x}]
     }
-    set ys [lsort -integer [list $rail_y(r2.sd) {*}[column_tracks p1e_d $clock_x 0 99]]]
+    set ys [lsort -integer [list $rail_y(r2.sd) {*}[column_tracks p1e_d $clock_x 0 99] \
+        {*}$column_ends(ap,$side_column(ap))]]
     rect m3 [expr {$x - 34}] [expr {[lindex $ys 0] - 100}] [expr {$x + 34}] [expr {[lindex $ys end] + 100}]
     via2_at $x $rail_y(r2.sd)
     via1_at $x $rail_y(r2.sd)
 }
+
+# grounded columns beside the clock buffers
+set top [track_position r1.g [expr {max($track_count(r1.g), 1) - 1}]]
+foreach x [expr {$shielded ? [list -$buffer_shield $buffer_shield] : {}}] {
+    rect m3 [expr {$x - 34}] [expr {$rail_y(r0.sd) - 34}] [expr {$x + 34}] [expr {$top + 34}]
+    via2_at $x $rail_y(r0.sd)
+    via1_at $x $rail_y(r0.sd)
+}
+
 
 # labels and ports
 

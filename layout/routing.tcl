@@ -134,17 +134,20 @@ proc plan_columns {xmin xmax} {
         }
         lappend order [list [expr {[lindex $indices end] - [lindex $indices 0]}] $net]
     }
+    set twins {}
     set mirrored {}
     set single {}
     foreach item [lsort -integer -decreasing -index 0 $order] {
         set net [lindex $item 1]
-        if {[info exists partner($net)] || [lsearch $mirrored_columns $net] >= 0} {
+        if {[info exists partner($net)]} {
+            lappend twins $item
+        } elseif {[lsearch $mirrored_columns $net] >= 0} {
             lappend mirrored $item
         } else {
             lappend single $item
         }
     }
-    foreach item [concat $mirrored $single] {
+    foreach item [concat $twins $mirrored $single] {
         set net [lindex $item 1]
         if {[info exists columns($net)]} {
             continue
@@ -157,7 +160,7 @@ proc plan_columns {xmin xmax} {
                 add_column $net 0 $low $high
             } else {
                 set xs [lmap x [net_pin_xs $net] {expr {abs($x)}}]
-                set x [find_column [expr {-[median [lsort -integer $xs]]}] $low $high $xmin $xmax 1]
+                set x [find_column [expr {-[median [lsort -integer $xs]]}] $low $high $xmin $xmax 1 $net]
                 add_column $net $x $low $high
                 add_column $net [expr {-$x}] $low $high
             }
@@ -166,7 +169,7 @@ proc plan_columns {xmin xmax} {
             set mate_channels [net_channels $mate]
             set low [expr {min($low, [lindex $mate_channels 0])}]
             set high [expr {max($high, [lindex $mate_channels end])}]
-            set x [find_column [median [net_pin_xs $net]] $low $high $xmin $xmax 1]
+            set x [find_column [median [net_pin_xs $net]] $low $high $xmin $xmax 1 $net]
             add_column $net $x $low $high
             add_column $mate [expr {-$x}] $low $high
         } else {
@@ -315,7 +318,7 @@ proc fits {track low high} {
 # for x > 0.
 proc plan_channel {channel} {
     global tracks twists track_count bridges symmetric_nets track_order overlap_hull anchors
-    global symmetric_zone symmetric_channels
+    global symmetric_zone symmetric_channels near_wide equal_twists
     set intervals [channel_intervals $channel]
 
     # Symmetric images.  A net with a single column becomes one interval
@@ -384,7 +387,11 @@ proc plan_channel {channel} {
             if {![overlapping $interval $image_interval]} {
                 lappend units [list pair $net $interval $mate $image_interval]
             } elseif {[info exists bridges($net,$channel)] || [info exists bridges($mate,$channel)]} {
-                lappend units [list twist $net $mate $interval]
+                if {[info exists near_wide($channel)] && $mate in $near_wide($channel)} {
+                    lappend units [list twist $mate $net [mirrored $interval]]
+                } else {
+                    lappend units [list twist $net $mate $interval]
+                }
             } elseif {[lsearch $overlap_hull $channel] >= 0} {
                 set reach [expr {max(-[lindex $interval 0], [lindex $interval 1])}]
                 lappend units [list single $net [list -$reach $reach]]
@@ -410,6 +417,35 @@ proc plan_channel {channel} {
                 lappend units [list pair $net $interval $net $image_interval]
             }
         }
+    }
+
+    # The twists of the nets in equal_twists are stretched to one common
+    # length on either track, so that a track beside them sees each pair alike.
+    if {[info exists equal_twists($channel)]} {
+        set wide 0
+        set narrow 0
+        foreach unit $units {
+            lassign $unit kind first second interval
+            if {$kind eq "twist" && $first in $equal_twists($channel)} {
+                lassign $interval low high
+                set wide [expr {max($wide, -$low, $high)}]
+                set narrow [expr {max($narrow, min(-$low, $high))}]
+            }
+        }
+        set stretched {}
+        foreach unit $units {
+            lassign $unit kind first second interval
+            if {$kind eq "twist" && $first in $equal_twists($channel)} {
+                lassign $interval low high
+                if {-$low >= $high} {
+                    set unit [list twist $first $second [list -$wide $narrow]]
+                } else {
+                    set unit [list twist $first $second [list -$narrow $wide]]
+                }
+            }
+            lappend stretched $unit
+        }
+        set units $stretched
     }
 
     # Twists first, then the nets with a fixed track, then the rest by

@@ -29,10 +29,10 @@ def signed_off(tmp_path_factory):
 
 
 def test_area_of_the_signed_off_cut_is_the_figure_of_signoff(signed_off):
-    # make signoff reports comparator.area_um2 = 1428.8 um2, 37.925 by 37.675 um over every layer, where the script's
-    # own box leaves out the psdm implant and gives 1419.4 um2
+    # make signoff reports comparator.area_um2 = 1465.6 um2 over every layer, where the script's own box leaves out
+    # the psdm implant that reaches 0.125 um further
     folder, gds = signed_off
-    assert candidate.area(gds, folder) == pytest.approx(1428.8, abs=0.1)
+    assert candidate.area(gds, folder) == pytest.approx(1465.6, abs=0.1)
 
 
 def test_area_of_a_missing_layout_fails(tmp_path):
@@ -137,7 +137,7 @@ def test_failed_run_makes_the_candidate_infeasible_with_its_reason(tmp_path):
                                 cell=cell)
     assert result.reason is not None and result.reason.startswith("simulate: ") and "at tt" in result.reason
     assert not result.feasible
-    assert result.area_um2 == pytest.approx(1428.8, abs=0.1)
+    assert result.area_um2 == pytest.approx(1465.6, abs=0.1)
 
 
 # sources of a study

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 from conftest import ROOT, render_comparator
 
-from shoalfit import candidate, comparator, kickback, search, sizer, spice
+from shoalfit import candidate, comparator, kickback, search, sizer, spice, symmetry
 from shoalfit.sizing import load_sizing
 from shoalfit.stage import load_stage
 
@@ -55,7 +55,7 @@ class Benches:
 def benches(monkeypatch):
     """The steps of a candidate with ngspice, Magic, KLayout and the extraction stood in for; the steps that ran are
     listed with the runs."""
-    def install(at=None, area=1196.2, draw=None, extract=None):
+    def install(at=None, area=1196.2, draw=None, extract=None, clock_ff=0.05):
         found = Benches(at)
 
         def step(name, value):
@@ -70,6 +70,9 @@ def benches(monkeypatch):
         monkeypatch.setattr(candidate, "draw", step("draw", draw or (lambda folder, cell: folder / "comparator.gds")))
         monkeypatch.setattr(candidate, "area", step("area", area))
         monkeypatch.setattr(candidate, "extract", step("extract", extract or (lambda folder, cell: cell.netlist(folder))))
+        twins = symmetry.Report({"ap": 10.0, "an": 10.0}, [symmetry.Difference(("ap", "an"), "lat", (0.5, 0.5 + clock_ff),
+                                                                               10.0)], symmetry.CLOCKS)
+        monkeypatch.setattr(candidate.symmetry, "report", step("symmetry", lambda *arguments: twins))
         monkeypatch.setattr(kickback, "read_waves", lambda path: None)
         monkeypatch.setattr(kickback, "figures", lambda waves: {"kickback_mv": 0.5})
         return found
@@ -105,11 +108,25 @@ def test_area_just_inside_the_row_runs_the_steps_in_order(tmp_path, benches):
     found = benches(area=1499.99)
     result = evaluate(tmp_path)
     assert result.feasible
-    assert found.runs[:3] == ["draw", "area", "extract"]
+    assert found.runs[:4] == ["draw", "area", "extract", "symmetry"]
     runs = simulated(found.runs)
     assert sorted(runs[:3]) == [("tt", "candidate"), ("tt", "noise"), ("tt", "transient")]
     assert sorted(runs[3:]) == sorted([(corner, kind) for corner in ("ss", "ff") for kind in ("candidate", "transient", "noise")]
                                       + [("ss_cold", "candidate"), ("ss_cold", "transient")])
+
+
+@pytest.mark.parametrize("clock_ff, met", [(0.0999, True), (0.1001, False)])
+def test_clock_coupling_of_the_twins_just_inside_and_past_its_limit(tmp_path, benches, clock_ff, met):
+    found = benches(clock_ff=clock_ff)
+    result = evaluate(tmp_path)
+    coupling = comparator.worst(result.constraints, "clock_coupling")
+    assert (coupling.corner, coupling.value, coupling.limit, coupling.met) == ("layout", pytest.approx(clock_ff), 0.1, met)
+    if met:
+        assert result.feasible
+    else:
+        assert simulated(found.runs) == []
+        assert comparator.worst(result.constraints, "unrun").value == 4
+        assert result.objective is None
 
 
 def test_candidate_that_can_not_be_drawn_is_infeasible_with_the_script_message(tmp_path, benches):
@@ -317,14 +334,15 @@ def candidate_runs(folder, settings):
 
 
 def test_signed_off_bias_holds_the_diode_share_in_every_mismatch_sample(tmp_path):
-    # the ten seeds of a confirmation; the least share was 0.105 (seed 7) when the bias was chosen, and the nominal
-    # netlist gives 0.160, so every sample must differ from the others for the mismatch to have been applied
+    # the ten seeds of a confirmation; the least share was 0.105 (seed 7) when the bias was chosen, and is 0.120 since
+    # the band capacitor was split in two, which moves the kit's mismatch draws; the nominal netlist gives 0.160, so
+    # every sample must differ from the others for the mismatch to have been applied
     seeds = range(1, comparator.CONFIRM_SAMPLES + 1)
     runs = candidate_runs(tmp_path, [(spice.corner("tt"), seed) for seed in seeds])
     shares = {seed: comparator.diode_share(runs[("tt", seed)]) for seed in seeds}
     assert len({round(share, 6) for share in shares.values()}) == len(shares), shares
     least = min(shares, key=shares.get)
-    assert (least, shares[least]) == (7, pytest.approx(0.105, abs=0.003)), shares
+    assert (least, shares[least]) == (7, pytest.approx(0.120, abs=0.003)), shares
     assert shares[least] >= comparator.DIODE_SHARE_FLOOR
 
 

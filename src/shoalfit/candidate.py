@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db
 
-from shoalfit import aperture, comparator, spice
+from shoalfit import aperture, comparator, spice, symmetry
 from shoalfit.comparator import Constraint, Evaluation, EvaluationError
 from shoalfit.render import RenderError, read_template, render_netlist, render_tcl, write_outputs
 
@@ -40,6 +40,8 @@ class Cell:
     benches: tuple
     decks: tuple
     clocks: str
+    twins: tuple = ()
+    clock_nets: tuple = ()
 
     def netlist(self, folder):
         return Path(folder) / "build" / "netlist" / f"{self.name}.spice"
@@ -93,6 +95,8 @@ COMPARATOR = Cell(
     benches=("benches/transient.sp", "benches/noise.sp", "benches/offset.sp", "benches/kickback.py"),
     decks=("sim/candidate.sp",),
     clocks="benches/clocks.sp",
+    twins=symmetry.TWINS,
+    clock_nets=symmetry.CLOCKS,
 )
 
 
@@ -285,9 +289,9 @@ def unrun(count):
 
 def evaluate(groups, t_pre, stage, folder, corners, tau_mdac, jobs=1, limits=None, margins=(), cell=COMPARATOR):
     """A candidate through its steps in order. A sizing that can not be rendered, drawn or matched is infeasible with
-    the step's message; a layout above the area row runs nothing more; the typical corner runs before the others and
-    the margin corners, which run only when every constraint of the typical corner is met. A failed run stops the
-    candidate's other runs and makes it infeasible."""
+    the step's message; a layout above the area row, or whose twins couple unequally to a clock net, runs nothing
+    more; the typical corner runs before the others and the margin corners, which run only when every constraint of
+    the typical corner is met. A failed run stops the candidate's other runs and makes it infeasible."""
     folder = Path(folder)
     rows = comparator.spec_rows(limits)
     result = Evaluation()
@@ -314,8 +318,18 @@ def evaluate(groups, t_pre, stage, folder, corners, tau_mdac, jobs=1, limits=Non
     try:
         with clock("extract"):
             extracted = extract(folder, cell)
-    except StepError as error:
+            twins = symmetry.report(extracted, cell.twins, cell.clock_nets)
+    except (StepError, symmetry.SymmetryError) as error:
         result.reason = str(error)
+        return result
+
+    # the wiring of the twins is decided by the layout alone, so it is held before any run
+    result.figures["layout"] = {"clock_coupling_ff": twins.clock_difference_ff,
+                                "total_difference": twins.worst_total()[1][2]}
+    result.constraints.append(Constraint("clock_coupling", "layout", twins.clock_difference_ff, symmetry.CLOCK_LIMIT_FF,
+                                         "max", "fF", "largest difference between twins' couplings to a clock net"))
+    if not all(constraint.met for constraint in result.constraints):
+        result.constraints.append(unrun(left))
         return result
     ammeters = write_ammeters(netlist, folder)
 

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from shoalfit import aperture, spice
+from shoalfit import aperture, spice, symmetry
 from shoalfit.comparator import EvaluationError
 from shoalfit.guard_ring import RULES, GuardRingError, run_deck
 from shoalfit.offset import OffsetError
@@ -63,6 +63,15 @@ def build_parser():
     guard_ring.add_argument("layout", metavar="GDS", help="layout of the comparator")
     guard_ring.add_argument("--report", required=True, help="KLayout report database to write")
     guard_ring.add_argument("--rules", default=RULES, help=f"rule deck (default {RULES})")
+
+    twins = commands.add_parser(
+        "symmetry",
+        help="report the wiring of twin nets in an extracted netlist",
+        description="Print the largest coupling difference between twin nets, the largest to a clock net, and the "
+                    "largest difference of totals; exit status 1 when a clock coupling differs by more than "
+                    f"{symmetry.CLOCK_LIMIT_FF} fF or a total by more than {100 * symmetry.TOTAL_LIMIT:g}%.",
+    )
+    twins.add_argument("netlist", metavar="NETLIST", help="extracted netlist, such as build/extracted/comparator.spice")
 
     study = commands.add_parser(
         "study",
@@ -172,6 +181,18 @@ def run_aperture(arguments):
     return 0 if passed else EXIT_MISSED
 
 
+def run_symmetry(arguments):
+    found = symmetry.report(arguments.netlist)
+    for line in found.lines():
+        print(line)
+    print()
+    print("| pair | total | twin's total | difference |")
+    print("| --- | --- | --- | --- |")
+    for (first, second), (total, twin, share) in found.total_shares().items():
+        print(f"| {first}/{second} | {total:.3f} fF | {twin:.3f} fF | {100 * share:.2f}% |")
+    return 0 if found.met else EXIT_MISSED
+
+
 def main(argv=None):
     parser = build_parser()
     arguments = parser.parse_args(argv)
@@ -182,6 +203,8 @@ def main(argv=None):
             run_sim(arguments)
         elif arguments.command == "guard-ring":
             return run_guard_ring(arguments)
+        elif arguments.command == "symmetry":
+            return run_symmetry(arguments)
         elif arguments.command == "study":
             return run_aperture(arguments)
         elif arguments.command == "size":
@@ -194,7 +217,7 @@ def main(argv=None):
             print(f"shoalfit: error: {message}", file=sys.stderr)
         return EXIT_ERROR
     except (spice.SpiceError, GuardRingError, aperture.ApertureError, SearchError, SizeError, EvaluationError,
-            OffsetError, StepError, ToolError) as error:
+            OffsetError, StepError, ToolError, symmetry.SymmetryError) as error:
         print(f"shoalfit: error: {error}", file=sys.stderr)
         return EXIT_ERROR
     except (KeyboardInterrupt, Interrupted):
