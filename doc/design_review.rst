@@ -341,7 +341,7 @@ A review of the plan for the search found that the search could not size the com
      - The script's own box and the LEF give 1419.4 µm² for the signed-off cut, while signoff reports 1428.8 µm² from every GDS layer, because the psdm implant reaches 0.125 µm further. The search's area estimate, fitted to seven drawn layouts, erred by up to 18.9% and held the area to 1216.9 µm², which excluded the signed-off cut.
      - low
      - The area step reads every layer of the trial's GDS with KLayout's Python module and holds it to the row itself, 1500 µm², with no margin. The estimate, its drawn layouts and their tests were removed.
-     - ``tests/test_candidate.py``: ``test_area_of_the_signed_off_cut_is_the_figure_of_signoff`` (1428.8 µm² within 0.1 µm², drawn in the test's own folder), ``test_area_of_a_missing_layout_fails`` and ``test_area_of_a_garbled_layout_fails``. ``tests/test_evaluation.py``: ``test_area_just_past_the_row_runs_nothing_more`` (1500.01 µm²) and ``test_area_just_inside_the_row_runs_the_steps_in_order`` (1499.99 µm²).
+     - ``tests/test_candidate.py``: ``test_area_of_the_signed_off_cut_is_the_figure_of_signoff`` (1428.8 µm² within 0.1 µm² on the hand layout, and 1465.6 µm² since the symmetric layout, drawn in the test's own folder), ``test_area_of_a_missing_layout_fails`` and ``test_area_of_a_garbled_layout_fails``. ``tests/test_evaluation.py``: ``test_area_just_past_the_row_runs_nothing_more`` (1500.01 µm²) and ``test_area_just_inside_the_row_runs_the_steps_in_order`` (1499.99 µm²).
    * - L6
      - On the extracted hand layout with Cband the nominal trip point was 126.3, 129.2 and 125.1 mV at tt, ss and ff and 150.8 mV at ss_cold, against 125.7 mV on the schematic at ss_cold. The Cinf and Crf bottom plates differed from their twins by 2.4 and 1.8 fF, on clock nets among others (bn to lat_b 1.80 fF, bp none; bp to p1e and to p1_b 1.06 fF each, bn none). The search holds the trip at ss_cold within 8 mV, so it would have rejected this cut, and no sizing repairs a routing asymmetry.
      - high

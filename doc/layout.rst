@@ -571,8 +571,14 @@ instance B, which comes from the opposite decision, decides the wrong way
 at the trip less 1 mV. In copies of the bench it decided correctly at the
 trip less 5 mV and wrongly at less 3 mV, so the extracted comparator keeps
 3 to 5 mV of the previous decision at that corner, where the hand layout
-decided correctly 1 mV on both sides of its 150.8 mV trip. The cause was
-not found. ``tests/test_trip_extracted.py`` holds the trip at the four
+decided correctly 1 mV on both sides of its 150.8 mV trip. With the wiring
+capacitance of the four bottom plates removed from the extracted netlist,
+instance B decides correctly (trip 124.83 mV, 38.99 ns), while removing
+only the plates' couplings to the clocks, to the bias nets (tail, pbias,
+ibias), to the latch and output nets, to the supplies, to the pins, to dp,
+dn, xp and xn, or to each other leaves the wrong decision, in design runs
+of ``shoalfit sim benches/transient.sp --corner ss_cold`` on copies of the
+netlist. The cause was not found. ``tests/test_trip_extracted.py`` holds the trip at the four
 corners, and the decision at ss_cold is a listed miss there.
 
 The sign-off rows of ``make signoff`` on the symmetric layout, against the

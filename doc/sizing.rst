@@ -102,7 +102,7 @@ Each candidate is evaluated in its own trial folder, ``build/study/STUDY/trial_N
      - the three decks at ss and ff, and the candidate deck and the transient bench at each margin corner of the stage file (ss_cold)
      - every constraint at ss and ff, and the working order at the margin corners
 
-The area is the figure that signoff reports (``comparator.area_um2``), 1428.8 µm² for the signed-off cut, where the script's own printed box and the LEF give 1419.4 µm² because the psdm implant reaches 0.125 µm further. Extraction does not change it, so it is held before the extraction and needs no guard band. The area estimate of the earlier search, fitted to seven drawn layouts, erred by up to 18.9% with a layout left out of the fit and held the area to 1216.9 µm², below the signed-off cut, so it was removed together with its drawn layouts (``sizing/area_drawn.py``, ``sizing/area_drawn.toml`` and ``sizing/area_reference.toml``, last at commit 2f603a8).
+The area is the figure that signoff reports (``comparator.area_um2``), 1465.6 µm² for the signed-off cut on the symmetric layout. On the hand layout before it, signoff reported 1428.8 µm² where the script's own printed box and the LEF gave 1419.4 µm², because the psdm implant reaches 0.125 µm further. Extraction does not change it, so it is held before the extraction and needs no guard band. The area estimate of the earlier search, fitted to seven drawn layouts, erred by up to 18.9% with a layout left out of the fit and held the area to 1216.9 µm², below the signed-off cut, so it was removed together with its drawn layouts (``sizing/area_drawn.py``, ``sizing/area_drawn.toml`` and ``sizing/area_reference.toml``, last at commit 2f603a8).
 
 Three decks run at each corner, each in its own folder with one ngspice thread and the kit's ngspice settings. The benches run on the candidate's extracted netlist, as signoff runs them, and the candidate deck runs on the schematic netlist, because its ammeters are placed between each summing node and its auto-zero switches by instance name:
 
@@ -217,7 +217,7 @@ The best feasible candidates (three by default, ``--confirm``) are run over 10 f
 Drawing the space
 -----------------
 
-The layout script must draw every point of the space, and each drawing must match its netlist, because a candidate that can not be drawn is lost to the search. ``tests/test_layout_space.py`` draws and extracts 24 points of ``sizing/comparator.space.toml``, each in its own folder: the four corners (every transistor variable at its lower or upper end, with the capacitor sides at their lower or upper end) and 20 points of a sample with seed 1. All 24 are drawn and match under ``signoff extract``, and so does ``tests/cases/sizing_small_block.toml``. ``signoff run signoff/comparator.toml --only drc`` in the trial folder of each of these 25 sizings passed as well, in a run made while the script was repaired, and DRC is not part of the test.
+The layout script must draw every point of the space, and each drawing must match its netlist, because a candidate that can not be drawn is lost to the search. ``tests/test_layout_space.py`` draws and extracts 24 points of ``sizing/comparator.space.toml``, each in its own folder: the four corners (every transistor variable at its lower or upper end, with the capacitor sides at their lower or upper end) and 20 points of a sample with seed 1. All 24 are drawn and match under ``signoff extract``, and so does ``tests/cases/sizing_small_block.toml``. The test also holds the symmetry report of each drawing, which 15 of the points and the small block miss as listed misses (doc/layout.rst, Twin nets). ``signoff run signoff/comparator.toml --only drc`` in the trial folder of each of these 25 sizings passed as well, in a run made while the script was repaired, and DRC is not part of the test.
 
 Before the repair, 20 of the 24 points failed. A diode load of two fingers at 0.26 µm or more is one generated cell, whose fingers each have a gate contact of their own, and the script strapped only the first gate to the drain, so LVS found two extra pfets on vdd, dp and dn. The corner with the smallest transistors and 5 µm capacitors stopped on ``no room for a column between channels 0 and 2``. A drawing of a candidate takes about 2 s in Magic, and the render, draw, area and extract steps together about 5 s on one core (doc/layout.rst gives the repairs).
 
