@@ -3,6 +3,7 @@ import signal
 import subprocess
 import threading
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -160,6 +161,25 @@ def test_benches_run_on_the_extracted_netlist_and_the_candidate_deck_on_the_sche
     evaluate(tmp_path)
     assert {name for deck, name in netlists if deck in ("transient.sp", "noise.sp")} == {"extracted.spice"}
     assert {name for deck, name in netlists if deck == "candidate.sp"} == {"ammeters.spice"}
+
+
+def test_every_corner_runs_the_benches_of_the_cell(tmp_path, monkeypatch, benches):
+    found = benches()
+    transient = tmp_path / "transient.sp"
+    transient.write_text((ROOT / "benches" / "transient.sp").read_text())
+    cell = replace(candidate.COMPARATOR, benches=tuple(str(transient) if bench == "benches/transient.sp" else bench
+                                                         for bench in candidate.COMPARATOR.benches))
+    decks = []
+    original = found.__call__
+
+    def recording(deck, setting, folder, netlist, **options):
+        decks.append((setting.name, str(deck)))
+        return original(deck, setting, folder, netlist, **options)
+
+    monkeypatch.setattr(candidate.spice, "run", recording)
+    candidate.evaluate(GROUPS, T_PRE, STAGE, tmp_path / "run", CORNERS, TAUS, jobs=2, margins=MARGINS, cell=cell)
+    runs = {(corner, deck) for corner, deck in decks if deck.endswith("transient.sp")}
+    assert runs == {(corner, str(transient)) for corner in ("tt", "ss", "ff", "ss_cold")}
 
 
 def test_miss_at_the_typical_corner_leaves_the_others_unrun(tmp_path, benches):

@@ -109,7 +109,7 @@ def test_missing_netlist_fails(tmp_path):
 @pytest.mark.parametrize("old, new, message", [
     ("Cw7 an lat 0.5f", "Cw7 an lat half", "cannot read the value"),
     ("Cw7 an lat 0.5f", "Cw7 an lat", "two nets and a value"),
-    ("Cw7 an lat 0.5f", "Cw7 an lat -0.5f", "not a finite positive"),
+    ("Cw7 an lat 0.5f", "Cw7 an lat -0.5f", "negative or not finite"),
     (".subckt cell ap an bp bn xp xn lat vss", "", "holds 0 subcircuits"),
     ("Cw5 an xn 2f", "Cw5 an xn 2f\n.subckt other a b\n.ends other", "holds 2 subcircuits"),
 ])

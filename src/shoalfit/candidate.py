@@ -252,11 +252,11 @@ def run_bench(bench, setting, folder, netlist, timing, cell=COMPARATOR, **option
     return spice.run(cell.bench(bench), setting, folder, netlist, timing=timing, **options)
 
 
-def margin_transient(folder, setting, netlist, timing):
+def margin_transient(folder, setting, netlist, timing, cell=COMPARATOR):
     """The transient bench at a margin corner, where a wrong decision is a measured miss: its failed measurement of
     the winning edge leaves the trip point printed and no decision time."""
     try:
-        return run_bench("transient", setting, folder / f"{setting.name}_transient", netlist, timing)
+        return run_bench("transient", setting, folder / f"{setting.name}_transient", netlist, timing, cell)
     except spice.SpiceError as error:
         if "trip_mv" not in error.figures:
             raise
@@ -348,7 +348,7 @@ def evaluate(groups, t_pre, stage, folder, corners, tau_mdac, jobs=1, limits=Non
                 s, folder / f"{s.name}_candidate", ammeters, stage, timing, cell=cell)))
             if setting in margins:
                 tasks.append(((setting.name, "transient"),
-                              lambda s=setting: margin_transient(folder, s, extracted, timing)))
+                              lambda s=setting: margin_transient(folder, s, extracted, timing, cell)))
                 continue
             tasks += [((setting.name, bench), lambda s=setting, b=bench: run_bench(
                 b, s, folder / f"{s.name}_{b}", extracted, timing, cell)) for bench in ("transient", "noise")]
@@ -373,11 +373,8 @@ def confirm(groups, t_pre, stage, folder, samples=comparator.CONFIRM_SAMPLES, jo
     folder = Path(folder)
     limit = next(row.limit for row in comparator.spec_rows(limits) if row.figure == "offset_model_mv")
     try:
-        prepare(folder, cell)
-        netlist = render(groups, folder, cell)
-        draw(folder, cell)
-        extracted = extract(folder, cell)
         timing = comparator.timing_with(t_pre, stage.clocks)
+        netlist, _, extracted = drawn(groups, folder, cell)
     except (StepError, EvaluationError) as error:
         return comparator.Confirmation(limit_mv=limit, reason=str(error))
     ammeters = write_ammeters(netlist, folder)

@@ -126,7 +126,7 @@ def value(text, where):
         raise SymmetryError(f"{where}: cannot read the value {text!r}")
     number = float(text[:len(text) - len(match.group(1))]) * SCALE[match.group(1).lower()]
     if not math.isfinite(number) or number < 0:
-        raise SymmetryError(f"{where}: capacitance {text} is not a finite positive value")
+        raise SymmetryError(f"{where}: capacitance {text} is negative or not finite")
     return number
 
 
