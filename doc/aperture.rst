@@ -176,6 +176,6 @@ The table below is the output of ``make study`` at commit b73e5d7 on the present
 
 The aperture error is at most 18.3 mV (ss) against the 62.5 mV share, because fin τ is 0.012 at most, far below the 0.1 of the paper's bound. The simulated sine agrees with equation (2) within 1% at every corner. The auto-zero loop settles in ten time constants at every corner, with the least room at ss (60 ns of 236 ns).
 
-ε at tt is -0.062, inside the sizing bound of 0.199. The wider input and auto-zero switches of the present cut, chosen so that the comparator works at ss_cold (``doc/first_cut.rst``), make its sampling network faster than the first cut's, whose ε at tt was +0.294 (``make study`` at commit 18a39e7, with τ comparator 5.515 ns), so ``release:aperture:epsilon:tt`` has left ``signoff/pending``. The MDAC's τ is set by SWG, whose overdrive falls with the supply and rises with the cold, while the preamplifier impedance moves less, so ε swings from -0.51 at ss to +0.41 at ff. The sizing search holds ε at tt. The spread over the corners follows from the two different devices and stays inside the share.
+ε at tt is -0.062, inside the sizing bound of 0.199. The wider input and auto-zero switches of the present cut make its sampling network faster than the first cut's, whose ε at tt was +0.294 (``make study`` at commit 18a39e7, with τ comparator 5.515 ns), so ``release:aperture:epsilon:tt`` has left ``signoff/pending``. The MDAC's τ is set by SWG, whose overdrive falls with the supply and rises with the cold, while the preamplifier impedance moves less, so ε swings from -0.51 at ss to +0.41 at ff. The sizing search holds ε at tt. The spread over the corners follows from the two different devices and stays inside the share. At ss_cold, a margin corner outside this study, the comparator's sampling network does not settle in track, and on a 1 MHz full-scale sine some mismatch samples decide outside the ±125 mV correction range, up to 137.1 mV from the threshold in the run of ``shoalfit decisions`` on the extracted layout (``doc/first_cut.rst``, Bias at ss_cold). This fails, a listed miss.
 
 An earlier run at commit 597545b, without ``ngbehavior=hsa``, read the preamplifier impedance 1% to 10% lower and gave ε of +0.256, -0.332 and +0.542.

@@ -239,7 +239,7 @@ The sampling kick on a single pin, the load on the MDAC's common-mode budget, is
 
 The rise of p1 kicks the pins by 9.2 mV differentially at tt and 12.0 mV at ff, and they are back within 0.1 mV 12 ns (tt), 18 ns (ss) and 9 ns (ff) after p1 starts to rise, more than 210 ns before the next sampling instant.
 
-No row is judged at the margin corner ss_cold (ss at 1.60 V and -40 °C). Design runs of the transient bench there at commit d3b22e7 (``shoalfit sim benches/transient.sp --corner ss_cold --stage stages/stage_1p5b_2msps.toml``, and the same with ``--netlist build/extracted/comparator.spice``) decide correctly at 1 mV in both instances, in 34.8 ns on the schematic and 38.0 ns on the extracted layout. The extracted trip point lies 25.8 mV from the threshold, which ``doc/first_cut.rst`` (Bias at ss_cold) traces to the wiring of the bottom plates.
+No row is judged at the margin corner ss_cold (ss at 1.60 V and -40 °C), where the comparator fails. With ``shoalfit sim benches/transient.sp --corner ss_cold --stage stages/stage_1p5b_2msps.toml`` the schematic decides correctly at 1 mV in 34.8 ns, and the extracted layout (``--netlist build/extracted/comparator.spice``) trips at 125.90 mV but decides wrongly 1 mV from the trip after the opposite decision (``doc/layout.rst``). On a 1 MHz full-scale sine some mismatch samples decide outside the correction range (``doc/first_cut.rst``, Bias at ss_cold). Both are listed misses.
 
 Cost of the trip search
 -----------------------

@@ -60,12 +60,12 @@ Sizes
      - input, reference and bottom-plate switches
      - 3/0.15, 2/0.15
      - 1/0.15, 2/0.15
-     - the nfet conducts enough at ss_cold for the bottom plates to settle
+     - a wider nfet for the bottom plates at ss_cold, where they still settle too slowly (Bias at ss_cold)
    * - az_n, az_p
      - auto-zero transmission gates
      - 2/0.15, 2/0.15
      - 0.42/0.15, 0.84/0.15
-     - the auto-zero loop settles at ss_cold
+     - wider than the first cut's for the auto-zero loop at ss_cold
    * - cin, cref
      - MIM capacitors
      - 7 by 7
@@ -133,7 +133,7 @@ Bias at ss_cold
 
 At ss, 1.60 V and -40 °C (``ss_cold``, a margin corner of the stage file) the first cut failed in two ways. Its long diode loads left the tail out of saturation, so the bleed took the whole half current, and its input and auto-zero switches, transmission gates at 0.8 to 0.9 V with a 1.6 V supply, conducted so little that the bottom plates and the summing nodes did not settle within a period. With a bias close to the present one and the first cut's switches, a design run of the transient bench at ss_cold on the schematic tripped 30 mV from the threshold and decided wrongly at 1 mV, and with the present switches it trips 0.7 mV from it.
 
-The present bias keeps the summing node higher with short diode loads (0.15 µm), leaves the bleed at about 84% of the half current, and takes the bleed from long pfet mirrors in strong inversion (L = 4 µm) fed by 2 µA from a two-unit copy of the ibias diode, so that the ratio of bleed to tail holds over temperature and over mismatch. The switch nfets and the auto-zero gates are wider than in the first cut (table above), so that they settle their nodes at ss_cold.
+The present bias keeps the summing node higher with short diode loads (0.15 µm), leaves the bleed at about 84% of the half current, and takes the bleed from long pfet mirrors in strong inversion (L = 4 µm) fed by 2 µA from a two-unit copy of the ibias diode, so that the ratio of bleed to tail holds over temperature and over mismatch. The switch nfets and the auto-zero gates are wider than in the first cut (table above).
 
 Operating point in track, ``shoalfit sim sim/bias.sp --flat`` at each corner (ss_cold with ``--stage stages/stage_1p5b_2msps.toml``):
 
@@ -178,7 +178,7 @@ Operating point in track, ``shoalfit sim sim/bias.sp --flat`` at each corner (ss
 
 Over the ten fixed-seed mismatch samples that the sizing search confirms with (``sim/candidate.sp`` at tt with seeds 1 to 10), the least diode share of either half is 0.105, in sample 7, against the search's floor of 0.1. The first cut's least share in the short form of the search was 0.011. ``tests/test_evaluation.py`` holds the floor over the same samples and the working order at ss_cold.
 
-The transient bench at ss_cold decides correctly at 1 mV on both the schematic and the extracted layout:
+On static inputs the schematic decides correctly 1 mV from its trip point at ss_cold, and the first cut's schematic does not:
 
 .. list-table::
    :header-rows: 1
@@ -186,21 +186,21 @@ The transient bench at ss_cold decides correctly at 1 mV on both the schematic a
    * - Netlist
      - Trip point (mV)
      - Decision time at 1 mV (ns)
-     - Run
-   * - schematic
+   * - present cut, schematic
      - 125.7
      - 34.8
-     - ``shoalfit sim benches/transient.sp --corner ss_cold --stage stages/stage_1p5b_2msps.toml``
-   * - extracted
-     - 150.8
-     - 38.0
-     - the same with ``--netlist build/extracted/comparator.spice``
-   * - first cut, schematic
+   * - first cut, schematic (``tests/cases/sizing_first_cut.toml``)
      - 136.4
      - none, instance B decides wrongly
-     - the same on ``tests/cases/sizing_first_cut.toml``
 
-On the extracted layout the trip point lies 25.8 mV from the threshold, outside the offset row that the search holds at the margin corners. A design run with the wiring capacitors of the four bottom plates removed from the extracted netlist trips at 124.7 mV, and runs without the wiring of dp and dn, of xp and xn or of the clock nets still trip 15 to 33 mV off. The bottom plates couple 1 to 2 fF to lat_d, lat_b, pbias and tail, unequally between the sides, and in all an carries 2.4 fF more wiring than ap and bp 1.8 fF more than bn. In design runs of the same bench on copies of the extracted netlist, removing only their couplings to lat, lat_b and lat_d moves the trip point to 141.2 mV, and removing those to the supplies, to xp and xn, to the pins or to the bias nets moves it by 1.5 mV at most, so the error comes from the sum rather than from one net. No row is judged at ss_cold, and the offset at tt is met, so this is left to the resize of the sizing search.
+The runs are ``shoalfit sim benches/transient.sp --corner ss_cold --stage stages/stage_1p5b_2msps.toml`` on each rendered netlist. The extracted layout trips at 125.90 mV, but decides wrongly 1 mV from the trip after the opposite decision (``doc/layout.rst``, a listed miss).
+
+At ss_cold the switches do not settle the comparator's sampling network, and the comparator fails the stage. The transmission gates pass signals near 0.9 V on a 1.6 V supply, where neither of their devices is far above its threshold:
+
+- In track the input plates lag the MDAC's network. With the switches held closed, a 1 mV differential step on the pins has moved 90% of its charge onto the capacitors 176 ns after the step, where a first-order network with the MDAC's time constant, Cs (R_SWG + R_SWI) = 11.4 ns at ss_cold, takes 26 ns (design run on the schematic).
+- In compare the bottom-plate shorts pass only part of the charge before the latch strobe, so the mismatch of the switches becomes offset. The offset bench at ss_cold over samples 1 to 16 on the schematic gives a sigma of 12.3 mV (-24.7 to +17.3 mV), and 2.0 mV with a t_pre of 150 ns. A track phase of 740 ns (12.9 mV) or auto-zero gates four times wider (12.9 mV) leave it (design runs on copies of the clock file and the netlist).
+
+``shoalfit decisions build/extracted/comparator.spice`` runs ``sim/sine_decisions.sp``: both comparators of the stage, at +125 and -125 mV, and the MDAC's sampling network of the stage file on one pair of pins, with a 1 MHz full-scale sine whose zero crossings fall 22 to 14 ns before the fall of p1e on alternate slopes, over signoff's mismatch samples 1 to 40 at ss_cold with typical and with high resistors and capacitors. Each decision is judged against the MDAC's own sample. On the extracted layout of commit 7c891d5 sample 38 decides 129.5 mV from its threshold with typical resistors and capacitors, and samples 7, 13, 17, 24 and 38 up to 137.1 mV with high ones, outside the ±125 mV correction range. This fails, and the miss is listed in ``tests/test_decisions.py`` with its row in ``signoff/pending``. A design run with every switch four times wider (12/0.15 and 8/0.15 µm in four fingers) makes no wrong decision at either corner, but its layout takes 2052 µm², against the 1500 µm² row.
 
 The wider switches also speed up the comparator's sampling network, and the aperture study now gives ε of -0.062 at tt, inside the bound of 0.199 (``make study`` on this sizing), where the first cut gave +0.294.
 

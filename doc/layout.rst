@@ -542,8 +542,8 @@ e8877b1) and after it:
      - 4.055 and 4.030
      - 4.073 and 4.073
 
-The trip point of the transient bench on the extracted layout, before (the hand layout, from doc/first_cut.rst,
-where a run at tt on make extract at commit e8877b1 gave 126.27 mV) and after (``shoalfit sim benches/transient.sp
+The trip point of the transient bench on the extracted layout, before (the hand layout, where a run at tt on
+make extract at commit e8877b1 gave 126.27 mV) and after (``shoalfit sim benches/transient.sp
 --corner CORNER --netlist build/extracted/comparator.spice`` on make extract of the symmetric layout, with
 ``--stage stages/stage_1p5b_2msps.toml`` for ss_cold):
 
@@ -578,8 +578,12 @@ only the plates' couplings to the clocks, to the bias nets (tail, pbias,
 ibias), to the latch and output nets, to the supplies, to the pins, to dp,
 dn, xp and xn, or to each other leaves the wrong decision, in design runs
 of ``shoalfit sim benches/transient.sp --corner ss_cold`` on copies of the
-netlist. The cause was not found. ``tests/test_trip_extracted.py`` holds the trip at the four
-corners, and the decision at ss_cold is a listed miss there.
+netlist. On the layout of a sizing with every switch four times wider, the
+same bench decides correctly (trip 123.49 mV, 38.2 ns), so the memory goes
+with the switches, which do not settle the plates at that corner
+(doc/first_cut.rst, Bias at ss_cold). ``tests/test_trip_extracted.py``
+holds the trip at the four corners, and the decision at ss_cold is a listed
+miss there.
 
 The sign-off rows of ``make signoff`` on the symmetric layout, against the
 hand layout's run at commit e8877b1:

@@ -13,7 +13,7 @@ PULSED = re.compile(r"(?im)^v(p1|p1e|p2|lat)\s.*\b(pulse|pwl)\s*\(")
 DECKS = sorted(path for folder in ("benches", "sim") for path in (ROOT / folder).glob("*.sp")
                if PULSED.search(path.read_text()))
 # decks whose latch decides; the others hold lat low, so that the preamplifier settles undisturbed
-STROBED = {"transient.sp", "offset.sp", "latch_decision.sp", "trip.sp"}
+STROBED = {"transient.sp", "offset.sp", "latch_decision.sp", "trip.sp", "sine_decisions.sp"}
 
 
 def written(tmp_path, old, new):

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from shoalfit import aperture, spice, symmetry
+from shoalfit import aperture, decisions, spice, symmetry
 from shoalfit.comparator import EvaluationError
 from shoalfit.guard_ring import RULES, GuardRingError, run_deck
 from shoalfit.offset import OffsetError
@@ -72,6 +72,19 @@ def build_parser():
                     f"{symmetry.CLOCK_LIMIT_FF} fF or a total by more than {100 * symmetry.TOTAL_LIMIT:g}%.",
     )
     twins.add_argument("netlist", metavar="NETLIST", help="extracted netlist, such as build/extracted/comparator.spice")
+
+    sine = commands.add_parser(
+        "decisions",
+        help="judge both comparators of the stage on a full-scale sine at the margin corners",
+        description="Run sim/sine_decisions.sp over mismatch samples at every margin corner of the stage, with typical "
+                    "and with high resistors and capacitors, and judge each decision against the MDAC's own sample; "
+                    "exit status 1 when a decision is out of the correction range.",
+    )
+    sine.add_argument("netlist", metavar="NETLIST", help="comparator netlist, such as build/extracted/comparator.spice")
+    sine.add_argument("--stage", default="stages/stage_1p5b_2msps.toml", help="stage file (TOML)")
+    sine.add_argument("--samples", type=int, default=40, help="mismatch samples 1 to N at each corner (default 40)")
+    sine.add_argument("--folder", default="build/decisions", help="parent of the run folders")
+    sine.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
 
     study = commands.add_parser(
         "study",
@@ -193,6 +206,14 @@ def run_symmetry(arguments):
     return 0 if found.met else EXIT_MISSED
 
 
+def run_decisions(arguments):
+    stage = load_stage(arguments.stage)
+    results = decisions.sweep(stage, arguments.netlist, arguments.folder, arguments.samples, arguments.jobs)
+    for line in decisions.table(results, stage.correction_range * 1e3):
+        print(line)
+    return EXIT_MISSED if any(found.out_of_range for found in results.values()) else 0
+
+
 def main(argv=None):
     parser = build_parser()
     arguments = parser.parse_args(argv)
@@ -205,6 +226,8 @@ def main(argv=None):
             return run_guard_ring(arguments)
         elif arguments.command == "symmetry":
             return run_symmetry(arguments)
+        elif arguments.command == "decisions":
+            return run_decisions(arguments)
         elif arguments.command == "study":
             return run_aperture(arguments)
         elif arguments.command == "size":
@@ -217,7 +240,7 @@ def main(argv=None):
             print(f"shoalfit: error: {message}", file=sys.stderr)
         return EXIT_ERROR
     except (spice.SpiceError, GuardRingError, aperture.ApertureError, SearchError, SizeError, EvaluationError,
-            OffsetError, StepError, ToolError, symmetry.SymmetryError) as error:
+            OffsetError, StepError, ToolError, symmetry.SymmetryError, decisions.DecisionError) as error:
         print(f"shoalfit: error: {error}", file=sys.stderr)
         return EXIT_ERROR
     except (KeyboardInterrupt, Interrupted):
