@@ -197,8 +197,8 @@ The runs are ``shoalfit sim benches/transient.sp --corner ss_cold --stage stages
 
 At ss_cold the switches do not settle the comparator's sampling network, and the comparator fails the stage. The transmission gates pass signals near 0.9 V on a 1.6 V supply, where neither of their devices is far above its threshold:
 
-- In track the input plates lag the MDAC's network. With the switches held closed, a 1 mV differential step on the pins has moved 90% of its charge onto the capacitors 176 ns after the step, where a first-order network with the MDAC's time constant, Cs (R_SWG + R_SWI) = 11.4 ns at ss_cold, takes 26 ns (design run on the schematic).
-- In compare the bottom-plate shorts pass only part of the charge before the latch strobe, so the mismatch of the switches becomes offset. The offset bench at ss_cold over samples 1 to 16 on the schematic gives a sigma of 12.3 mV (-24.7 to +17.3 mV), and 2.0 mV with a t_pre of 150 ns. A track phase of 740 ns (12.9 mV) or auto-zero gates four times wider (12.9 mV) leave it (design runs on copies of the clock file and the netlist).
+- In track the input plates lag the MDAC's network. With the switches held closed, a 1 mV differential step on the pins has moved 90% of its charge onto the capacitors 176 ns after the step, where a first-order network with the MDAC's time constant, Cs (R_SWG + R_SWI) = 11.4 ns at ss_cold, takes 26 ns. The figure is from a design run on the schematic at commit 7c891d5 with p1 and p1e held high.
+- In compare the bottom-plate shorts pass only part of the charge before the latch strobe, so the mismatch of the switches becomes offset. The offset bench at ss_cold over mismatch samples 1 to 16 on the schematic at commit 7c891d5 gives a sigma of 12.3 mV (-24.7 to +17.3 mV), and 2.0 mV with a t_pre of 150 ns. A track phase of 740 ns (12.9 mV) or auto-zero gates four times wider (12.9 mV) leave it. These are design runs on copies of the clock file and of the netlist.
 
 ``shoalfit decisions build/extracted/comparator.spice`` runs ``sim/sine_decisions.sp``: both comparators of the stage, at +125 and -125 mV, and the MDAC's sampling network of the stage file on one pair of pins, with a 1 MHz full-scale sine whose zero crossings fall 22 to 14 ns before the fall of p1e on alternate slopes, over signoff's mismatch samples 1 to 40 at ss_cold with typical and with high resistors and capacitors. Each decision is judged against the MDAC's own sample. On the extracted layout of commit 7c891d5 sample 38 decides 129.5 mV from its threshold with typical resistors and capacitors, and samples 7, 13, 17, 24 and 38 up to 137.1 mV with high ones, outside the ±125 mV correction range. This fails, and the miss is listed in ``tests/test_decisions.py`` with its row in ``signoff/pending``. A design run with every switch four times wider (12/0.15 and 8/0.15 µm in four fingers) makes no wrong decision at either corner, but its layout takes 2052 µm², against the 1500 µm² row.
 

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from shoalfit import spice
+from shoalfit.latch import VALID_LOW
 
 DECK = spice.ROOT / "sim" / "sine_decisions.sp"
 INSTANCES = (("a", 1), ("b", -1))
@@ -14,7 +15,6 @@ OUTPUTS = ("outp", "outn")
 SAMPLE = re.compile(r"^sample_mv_(\d+)$")
 # a decision is high when outp is above vdd/2 and outn below vdd/10, as in the benches
 HIGH_SHARE = 0.5
-LOW_SHARE = 0.1
 
 
 class DecisionError(RuntimeError):
@@ -54,9 +54,9 @@ class Judgement:
 
 
 def decided(up, down, vdd):
-    if up > HIGH_SHARE * vdd and down < LOW_SHARE * vdd:
+    if up > HIGH_SHARE * vdd and down < VALID_LOW * vdd:
         return 1
-    if down > HIGH_SHARE * vdd and up < LOW_SHARE * vdd:
+    if down > HIGH_SHARE * vdd and up < VALID_LOW * vdd:
         return -1
     return 0
 
