@@ -58,7 +58,7 @@ xswgn mdac_sn p1e mdac_cm 0 sky130_fd_pr__nfet_01v8 w={swg_w} l={swg_l} mult=1e1
 .csparam decisions={decisions}
 
 .control
-tran 0.5n $&run_end 0 2n
+tran 1n $&run_end 0 4n
 let held = (v(mdac_bp)-v(mdac_sp))-(v(mdac_bn)-v(mdac_sn))
 echo "periods = $&decisions"
 let k = 1

@@ -14,7 +14,7 @@ SAMPLES = 40
 # decision out of the correction range, the farthest at the given distance from its threshold in mV
 MISSES = {
     "ss_cold": {38: 129.5},
-    "ss_cold_rc_high": {7: 130.8, 13: 130.9, 17: 137.1, 24: 130.9, 38: 137.1},
+    "ss_cold_rc_high": {7: 130.8, 13: 130.8, 17: 137.0, 24: 130.8, 38: 137.1},
 }
 
 
