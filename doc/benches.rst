@@ -239,7 +239,7 @@ The sampling kick on a single pin, the load on the MDAC's common-mode budget, is
 
 The rise of p1 kicks the pins by 9.2 mV differentially at tt and 12.0 mV at ff, and they are back within 0.1 mV 12 ns (tt), 18 ns (ss) and 9 ns (ff) after p1 starts to rise, more than 210 ns before the next sampling instant.
 
-No row is judged at the margin corner ss_cold (ss at 1.60 V and -40 °C), where the comparator fails. With ``shoalfit sim benches/transient.sp --corner ss_cold --stage stages/stage_1p5b_2msps.toml`` the schematic decides correctly at 1 mV in 34.8 ns, and the extracted layout (``--netlist build/extracted/comparator.spice``) trips at 125.90 mV but decides wrongly 1 mV from the trip after the opposite decision (``doc/layout.rst``). On a 1 MHz full-scale sine some mismatch samples decide outside the correction range (``doc/first_cut.rst``, Bias at ss_cold). Both are listed misses.
+No row is judged at the margin corner ss_cold (ss at 1.60 V and -40 °C). With ``shoalfit sim benches/transient.sp --corner ss_cold --stage stages/stage_1p5b_2msps.toml`` the schematic trips at 124.95 mV and decides at 1 mV in 31.98 ns, and the extracted layout (``--netlist build/extracted/comparator.spice``) trips at 123.34 mV and decides in 36.60 ns. On a 1 MHz full-scale sine no mismatch sample decides outside the correction range, while the offset there has a sigma of 15.3 mV on the extracted layout (``doc/first_cut.rst``, Bias at ss_cold).
 
 Cost of the trip search
 -----------------------

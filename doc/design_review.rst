@@ -345,10 +345,10 @@ A review of the plan for the search found that the search could not size the com
    * - L6
      - On the extracted hand layout with Cband the nominal trip point was 126.3, 129.2 and 125.1 mV at tt, ss and ff and 150.8 mV at ss_cold, against 125.7 mV on the schematic at ss_cold. The Cinf and Crf bottom plates differed from their twins by 2.4 and 1.8 fF, on clock nets among others (bn to lat_b 1.80 fF, bp none; bp to p1e and to p1_b 1.06 fF each, bn none). The search holds the trip at ss_cold within 8 mV, so it would have rejected this cut, and no sizing repairs a routing asymmetry.
      - high
-     - The layout mirrors every net about the axis opposite its own twin, gives the plates twists of equal length and mirrored drops, shields the plates from the clock buffers with grounded columns, gives the clocks that reach both halves a column on each side, and splits the band capacitor into two antiparallel halves (doc/layout.rst, Twin nets). ``shoalfit symmetry`` reports the twins' couplings and totals, and the search holds the largest twin coupling difference to a clock net within 0.1 fF on every drawn candidate before any run. On the signed-off cut it is 0.089 fF, the totals agree within 1.57%, and the trip lies within 2 mV of the threshold at tt, ss, ff and ss_cold (123.70, 123.86, 123.58 and 125.90 mV). The balance of the input plates against the reference plates, which the twin limits do not catch, moved the trip at ss_cold to 137.1 mV on an intermediate layout and is printed by the report. At ss_cold the extracted comparator keeps 3 to 5 mV of its previous decision, so it decides wrongly 1 mV from its trip after the opposite decision, a listed miss that goes with the slow switches at that corner (row L7). 15 of the 24 drawing-test points of the space (every corner and 11 of the 20 samples) and the small block miss the report's limits and are listed misses with their figures.
-     - ``tests/test_symmetry.py`` (planted couplings just inside and past 0.1 fF and 2%, the larger difference and imbalance in both orders, the twin of a twin, missing and garbled netlists, the signed-off cut). ``tests/test_evaluation.py``: ``test_clock_coupling_of_the_twins_just_inside_and_past_its_limit``. ``tests/test_trip_extracted.py`` (the trip at four corners, the decision at ss_cold a listed miss). ``tests/test_layout_space.py``. ``make signoff`` with SIGNOFF PASS on the symmetric layout (doc/layout.rst).
+     - The layout mirrors every net about the axis opposite its own twin, gives the plates twists of equal length and mirrored drops, shields the plates from the clock buffers with grounded columns, gives the clocks that reach both halves a column on each side, and splits the band capacitor into two antiparallel halves (doc/layout.rst, Twin nets). ``shoalfit symmetry`` reports the twins' couplings and totals, and the search holds the largest twin coupling difference to a clock net within 0.1 fF on every drawn candidate before any run. On the signed-off cut it is 0.082 fF, the totals agree within 1.57%, and the trip lies within 2 mV of the threshold at tt, ss, ff and ss_cold (123.70, 123.79, 123.55 and 123.34 mV). The balance of the input plates against the reference plates, which the twin limits do not catch, moved the trip at ss_cold to 137.1 mV on an intermediate layout and is printed by the report. At ss_cold the extracted comparator decides 1 mV from its trip after the opposite decision since the switch wells (row L7). 16 of the 24 drawing-test points of the space (every corner and 12 of the 20 samples) and the small block miss the report's limits and are listed misses with their figures.
+     - ``tests/test_symmetry.py`` (planted couplings just inside and past 0.1 fF and 2%, the larger difference and imbalance in both orders, the twin of a twin, missing and garbled netlists, the signed-off cut). ``tests/test_evaluation.py``: ``test_clock_coupling_of_the_twins_just_inside_and_past_its_limit``. ``tests/test_trip_extracted.py`` (the trip at four corners and the decision at ss_cold). ``tests/test_layout_space.py``. ``make signoff`` with SIGNOFF PASS on the symmetric layout (doc/layout.rst).
    * - L7
-     - At ss, 1.60 V, -40 °C some mismatch samples decide up to 137.1 mV from the threshold on a 1 MHz full-scale sine.
+     - At ss, 1.60 V, -40 °C mismatch samples decided up to 137.1 mV from the threshold on a 1 MHz full-scale sine.
      - high
-     - Open: the switches need about four times their conductance.
-     - ``tests/test_decisions.py``, listed misses.
+     - Switch pfets in wells on the input pins: no sample out of range.
+     - ``tests/test_decisions.py``, ``tests/test_decisions_rc_high.py``.

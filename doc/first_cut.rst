@@ -60,7 +60,7 @@ Sizes
      - input, reference and bottom-plate switches
      - 3/0.15, 2/0.15
      - 1/0.15, 2/0.15
-     - a wider nfet for the bottom plates at ss_cold, where they still settle too slowly (Bias at ss_cold)
+     - a wider nfet for the bottom plates at ss_cold; the pfets of the input and reference switches stand in wells on the input pins (Bias at ss_cold)
    * - az_n, az_p
      - auto-zero transmission gates
      - 2/0.15, 2/0.15
@@ -178,7 +178,7 @@ Operating point in track, ``shoalfit sim sim/bias.sp --flat`` at each corner (ss
 
 Over the ten fixed-seed mismatch samples that the sizing search confirms with (``sim/candidate.sp`` at tt with seeds 1 to 10), the least diode share of either half is 0.105, in sample 7, against the search's floor of 0.1. The first cut's least share in the short form of the search was 0.011. ``tests/test_evaluation.py`` holds the floor over the same samples and the working order at ss_cold.
 
-On static inputs the schematic decides correctly 1 mV from its trip point at ss_cold, and the first cut's schematic does not:
+On static inputs the schematic and the extracted layout decide correctly 1 mV from their trip points at ss_cold, and so does the first cut's schematic, more slowly:
 
 .. list-table::
    :header-rows: 1
@@ -187,20 +187,22 @@ On static inputs the schematic decides correctly 1 mV from its trip point at ss_
      - Trip point (mV)
      - Decision time at 1 mV (ns)
    * - present cut, schematic
-     - 125.7
-     - 34.8
+     - 124.95
+     - 31.98
+   * - present cut, extracted layout
+     - 123.34
+     - 36.60
    * - first cut, schematic (``tests/cases/sizing_first_cut.toml``)
-     - 136.4
-     - none, instance B decides wrongly
+     - 124.53
+     - 54.59
 
-The runs are ``shoalfit sim benches/transient.sp --corner ss_cold --stage stages/stage_1p5b_2msps.toml`` on each rendered netlist. The extracted layout trips at 125.90 mV, but decides wrongly 1 mV from the trip after the opposite decision (``doc/layout.rst``, a listed miss).
+The runs are ``shoalfit sim benches/transient.sp --corner ss_cold --stage stages/stage_1p5b_2msps.toml`` on each rendered netlist and on make extract of the present layout.
 
-At ss_cold the switches do not settle the comparator's sampling network, and the comparator fails the stage. The transmission gates pass signals near 0.9 V on a 1.6 V supply, where neither of their devices is far above its threshold:
+The input and reference switches are transmission gates that pass signals near 0.9 V on a 1.6 V supply, where at ss_cold neither device is far above its threshold. The two switch pfets of each side stand in an n-well of their own tied to that side's input pin (doc/layout.rst, Floorplan), so that the input pfet has no body bias and the reference pfet at most the input's swing, where a well on vdd gave both 0.7 V. In track a 1 mV differential step on the pins, with the switches held closed, has moved 90% of its charge onto the capacitors 39 ns after the step, against 176 ns with the wells on vdd, where a first-order network with the MDAC's time constant, Cs (R_SWG + R_SWI) = 11.4 ns at ss_cold, takes 26 ns. These are design runs on the schematic with p1 and p1e held high.
 
-- In track the input plates lag the MDAC's network. With the switches held closed, a 1 mV differential step on the pins has moved 90% of its charge onto the capacitors 176 ns after the step, where a first-order network with the MDAC's time constant, Cs (R_SWG + R_SWI) = 11.4 ns at ss_cold, takes 26 ns. The figure is from a design run on the schematic at commit 7c891d5 with p1 and p1e held high.
-- In compare the bottom-plate shorts pass only part of the charge before the latch strobe, so the mismatch of the switches becomes offset. The offset bench at ss_cold over mismatch samples 1 to 16 on the schematic at commit 7c891d5 gives a sigma of 12.3 mV (-24.7 to +17.3 mV), and 2.0 mV with a t_pre of 150 ns. A track phase of 740 ns (12.9 mV) or auto-zero gates four times wider (12.9 mV) leave it. These are design runs on copies of the clock file and of the netlist.
+``shoalfit decisions build/extracted/comparator.spice`` runs ``sim/sine_decisions.sp``: both comparators of the stage, at +125 and -125 mV, and the MDAC's sampling network of the stage file on one pair of pins, with a 1 MHz full-scale sine whose zero crossings fall 22 to 14 ns before the fall of p1e on alternate slopes, over signoff's mismatch samples 1 to 40 at ss_cold with typical and with high resistors and capacitors. Each decision is judged against the MDAC's own sample. On the extracted layout no sample makes a wrong decision at either corner. ``tests/test_decisions.py`` and ``tests/test_decisions_rc_high.py`` hold the 80 cases.
 
-``shoalfit decisions build/extracted/comparator.spice`` runs ``sim/sine_decisions.sp``: both comparators of the stage, at +125 and -125 mV, and the MDAC's sampling network of the stage file on one pair of pins, with a 1 MHz full-scale sine whose zero crossings fall 22 to 14 ns before the fall of p1e on alternate slopes, over signoff's mismatch samples 1 to 40 at ss_cold with typical and with high resistors and capacitors. Each decision is judged against the MDAC's own sample. On the extracted layout of commit 7c891d5 sample 38 decides 129.5 mV from its threshold with typical resistors and capacitors, and samples 7, 13, 17, 24 and 38 up to 137.1 mV with high ones, outside the ±125 mV correction range. This fails, and the miss is listed in ``tests/test_decisions.py`` with its row in ``signoff/pending``. A design run with every switch four times wider (12/0.15 and 8/0.15 µm in four fingers) makes no wrong decision at either corner, but its layout takes 2052 µm², against the 1500 µm² row.
+The bottom-plate shorts are still transmission gates in the vdd well, beside the latch, and at ss_cold they pass only part of the plates' difference before the strobe: at the threshold, 52% of the 125 mV of each pair on the schematic and 42% on the extracted layout, where at tt they pass all of it. The mismatch of the two shorts then sets how much each passes, and so the threshold. The offset bench at ss_cold gives a sigma of 15.3 mV over signoff's samples 1 to 40 on the extracted layout (-45.1 to +35.7 mV) and 14.7 mV over samples 1 to 16 on the schematic, against 2.0 mV at tt on the schematic over samples 1 to 40. No row is judged at ss_cold. With the well of each switch pfet on its own plate the schematic gives 2.3 mV at ss_cold, because the edge of each pfet's gate then lifts its plate, and with it the common mode of the shorts. That takes two wells a side, 1.35 µm more of each switch row on either side, and was not drawn. One well a side on the input plate lifts the input plates alone, and moves the nominal trip of its extracted layout at ss_cold to 101.8 mV. These are design runs of ``benches/offset.sp`` and ``benches/transient.sp`` on copies of the netlist and of the layout.
 
 The wider switches also speed up the comparator's sampling network, and the aperture study now gives ε of -0.062 at tt, inside the bound of 0.199 (``make study`` on this sizing), where the first cut gave +0.294.
 

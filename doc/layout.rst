@@ -40,7 +40,8 @@ Row     Kind   Contents
                latch tail transistor on the axis
 2       pfet   the p-channel halves of the same circuits in the same places,
                with the axis between the two precharge transistors of qp
-               and qn
+               and qn; the switch pfets of each side stand in a well of
+               their own (Switch wells)
 3       nfet   auto-zero switch, tail transistor, input pair in its guard
                ring, bias mirror, auto-zero switch
 4       pfet   auto-zero switch, bleed transistor, load with its dummy,
@@ -88,9 +89,86 @@ metal 4 strap. Its plate stands 1.2 um above the end of the dp column.
 Each row has a tap strip below it, a source-drain routing channel between
 the tap strip and the transistors, and a gate routing channel above the
 transistors. The tap strips of the nfet rows are p-tap tied to vss, and
-those of the pfet rows are n-tap inside an nwell that covers the whole row,
-tied to vdd. The vss rails end on a metal 1 spine along the left edge and
-the vdd rails on a metal 1 spine along the right edge.
+those of the pfet rows are n-tap inside an nwell that covers the row, tied
+to vdd, but for the wells of the switch pfets. The vss rails end on a metal
+1 spine along the left edge and the vdd rails on a metal 1 spine along the
+right edge.
+
+Switch wells
+------------
+
+The pfets of the input and reference switches of each side, ``xsinpp`` and
+``xsrfpp`` on the left and ``xsinnp`` and ``xsrfnp`` on the right, stand
+in an nwell of their own whose body is that side's input pin, vinp or vinn.
+With a body on vdd the switches pass signals near 0.9 V with 0.7 V of body
+bias, and at ss, 1.60 V and -40 °C they left the plates far behind the
+MDAC's network in track (doc/first_cut.rst, Bias at ss_cold). On the pin
+the input pfet has no body bias, and the reference pfet has at most the
+input's swing of 0.25 V either way, so no junction of the well is more than
+0.25 V forward. The edges of their gates kick the pin, which the driver of
+the stage holds, rather than a plate.
+
+The row list marks a well with ``well:NET`` before its first device and
+``well`` after its last, and its tap with ``tap`` at the end that faces the
+buffers. A device in the well stands 1.63 um from any device outside it
+(0.18 um of enclosure on each side, nwell.5, and 1.27 um between the wells,
+nwell.2a), and the well stops 0.18 um above its devices. The tap is a
+0.41 um square of n-tap on the rail of the row, 0.3 um beyond the last
+device, with the row's tap strip stopping 1.45 um short of the well and the
+vdd rail running on over it in metal 1. Its local interconnect rises under
+the rail to a contact 0.14 um above the rail's metal 1, where a stub of
+metal 1 from the pin's track in the source-drain channel lands, so the
+tap takes no room in the row. The two wells are mirror images, and the
+script stops if a well is left open, holds no device, or has no mirror
+image on its body's twin.
+
+Each well takes 1.35 um more of the p row on either side. The grounded
+column beside the clock buffers lands on the rail of the n row in that
+row's space, and takes the slot nearest the switches that stays clear of
+the buffers of both rows and reaches into the space of the p row; it passes
+over the outer 0.1 um of the outer switch's diffusion in the p row. The
+block keeps its 37.925 by 38.645 um.
+
+The sign-off rows of ``make signoff`` with the switch wells, against the
+run of the symmetric layout with the wells on vdd at commit 7bcb65b:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Wells on vdd
+     - Wells on the input pins
+   * - supply current
+     - at most 20 uA
+     - 9.33 uA (ff)
+     - 9.30 uA (ff)
+   * - offset, 3 sigma of 40 samples at tt
+     - within ±10 mV
+     - -7.84 to +5.79 mV
+     - -9.27 to +6.74 mV
+   * - noise
+     - at most 1 mV
+     - 0.748 mV (ss)
+     - 0.754 mV (ss)
+   * - decision time
+     - at most 50 ns
+     - 30.63 ns (ss)
+     - 30.58 ns (ss)
+   * - kickback
+     - at most 2 mV
+     - 0.746 mV (ff)
+     - 0.370 mV (ff)
+   * - area
+     - at most 1500 um\ :sup:`2`
+     - 1465.6 um\ :sup:`2`
+     - 1465.6 um\ :sup:`2`
+
+The extraction numbers the devices afresh, so signoff's seeds draw other
+mismatch on the two layouts. On the schematic, whose devices keep their
+order, the offset bench at tt over samples 1 to 40 gives a sigma of 1.99 mV
+with the wells on the input pins and 1.98 mV with them on vdd, with every
+sample within 0.2 mV of its twin (design runs of ``benches/offset.sp``).
 
 Transistors have their gate contacts on the gate channel side only. A
 transistor with more than one finger and a length under 0.26 um is drawn as
@@ -462,9 +540,8 @@ each reference plate and 0.14 fF to each input plate, and the trip read
 137.1 mV at ss_cold, while tt, ss and ff were within 0.2 mV of 125 mV.
 Removing every plate-to-clock coupling from that extracted netlist gave
 126.9 mV, and making every coupling of the twins equal gave 137.8 mV. The
-symmetric wiring of the bottom plates still moves the trip at ss_cold by
-about 1.4 mV, because the extracted netlist without any wiring gives
-125.8 mV and the schematic 125.7 mV.
+present layout trips at 123.34 mV at ss_cold on its extracted netlist and
+at 124.95 mV on the schematic.
 
 The layout was changed so that each twin pair matches:
 
@@ -566,24 +643,11 @@ make extract at commit e8877b1 gave 126.27 mV) and after (``shoalfit sim benches
      - 150.8 mV
      - 125.90 mV
 
-Each lies within 2 mV of the 125 mV threshold. At ss_cold the bench's
-instance B, which comes from the opposite decision, decides the wrong way
-at the trip less 1 mV. In copies of the bench it decided correctly at the
-trip less 5 mV and wrongly at less 3 mV, so the extracted comparator keeps
-3 to 5 mV of the previous decision at that corner, where the hand layout
-decided correctly 1 mV on both sides of its 150.8 mV trip. With the wiring
-capacitance of the four bottom plates removed from the extracted netlist,
-instance B decides correctly (trip 124.83 mV, 38.99 ns), while removing
-only the plates' couplings to the clocks, to the bias nets (tail, pbias,
-ibias), to the latch and output nets, to the supplies, to the pins, to dp,
-dn, xp and xn, or to each other leaves the wrong decision, in design runs
-of ``shoalfit sim benches/transient.sp --corner ss_cold`` on copies of the
-netlist. On the layout of a sizing with every switch four times wider, the
-same bench decides correctly (trip 123.49 mV, 38.2 ns), so the memory goes
-with the switches, which do not settle the plates at that corner
-(doc/first_cut.rst, Bias at ss_cold). ``tests/test_trip_extracted.py``
-holds the trip at the four corners, and the decision at ss_cold is a listed
-miss there.
+Each lies within 2 mV of the 125 mV threshold. With the switch wells on the
+input pins the same runs give 123.70, 123.79, 123.55 and 123.34 mV, and the
+bench decides 1 mV from the trip at every corner, ss_cold included (36.60
+ns there). ``tests/test_trip_extracted.py`` holds the trip and the decision
+at the four corners.
 
 The sign-off rows of ``make signoff`` on the symmetric layout, against the
 hand layout's run at commit e8877b1:
@@ -630,9 +694,10 @@ shields, and the area by 36.8 um\ :sup:`2` with the wider core, the grounded
 columns and the split band capacitor.
 
 ``tests/test_layout_space.py`` also holds the report at the 24 points of the
-space and at ``tests/cases/sizing_small_block.toml``. Nine samples meet it.
-The others are listed misses with their figures in
+space and at ``tests/cases/sizing_small_block.toml``. Eight points meet it
+(``pytest --runxfail tests/test_layout_space.py`` with the switch wells on
+the input pins). The others are listed misses with their figures in
 ``tests/layout_points.py``: the twin coupling to p2_b of bp and bn at up to
-0.163 fF, where the script gives the two plates' drops columns of their own,
-and totals of up to 5.35% (bp/bn) where small capacitors leave the plate
+0.195 fF, where the script gives the two plates' drops columns of their own,
+and totals of up to 5.16% (bp/bn) where small capacitors leave the plate
 columns of unequal length.

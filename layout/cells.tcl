@@ -50,6 +50,17 @@ proc tap_row {kind x1 x2 yc} {
     rect m1 [expr {$x1 + 12}] [expr {$yc - 34}] [expr {$x2 - 12}] [expr {$yc + 34}]
 }
 
+# A tap on the rail of a row, in a well of another body: its local
+# interconnect rises under the rail to a contact 0.14 um above the rail's
+# metal 1, where the stub of its pin lands.
+proc rail_tap {kind xc yc} {
+    lassign [tap_types $kind] diffusion contact
+    rect $diffusion [expr {$xc - 41}] [expr {$yc - 41}] [expr {$xc + 41}] [expr {$yc + 41}]
+    rect $contact [expr {$xc - 17}] [expr {$yc - 17}] [expr {$xc + 17}] [expr {$yc + 17}]
+    rect li [expr {$xc - 33}] [expr {$yc - 33}] [expr {$xc + 33}] [expr {$yc + 108}]
+    rect mcon [expr {$xc - 17}] [expr {$yc + 74}] [expr {$xc + 17}] [expr {$yc + 108}]
+}
+
 proc tap_column {kind xc y1 y2} {
     lassign [tap_types $kind] diffusion contact
     rect $diffusion [expr {$xc - 41}] $y1 [expr {$xc + 41}] $y2

@@ -139,13 +139,19 @@ array set diodes {xloadp sd xloadn sd xbias g xbiasp g}
 # are centred on the marker "axis".  The guard-ringed pair row is centred on
 # the ring, and the load row on the bias transistor marked with a caret,
 # which stands between the two loads.
+#
+# The pfets of the input and reference switches of each side stand in an
+# n-well of their own, from well:NET to well, whose body is NET, the input
+# pin of that side, and whose tap stands at tap.  With the body at the pin
+# in place of vdd the switches keep their conductance at 1.60 V and -40 C,
+# and the edges of their gates kick the pin rather than a plate.
 set rows {
     n {xip1ea xip1ec xip1a xip1c space -xsrfpn -xsinpn -xonpb xonpa -xoivn xshinn
        xlxnp xlinp xltail -xlinn -xlxnn xshrfn xoivp -xonna xonnb xsinnn
        xsrfnn space xip2c xip2a xilatc xilata}
-    p {xip1eb xip1ed xip1b xip1d space -xsrfpp -xsinpp xonpd xonpc -xoivnp -xlxpp
-       xlprsp xshinp -xlprqp axis xlprqn xshrfp -xlprsn xlxpn xoivpp -xonnc
-       -xonnd xsinnp xsrfnp space xip2d xip2b xilatd xilatb}
+    p {xip1eb xip1ed xip1b xip1d space well:vinp tap -xsrfpp -xsinpp well xonpd xonpc
+       -xoivnp -xlxpp xlprsp xshinp -xlprqp axis xlprqn xshrfp -xlprsn xlxpn xoivpp
+       -xonnc -xonnd well:vinn xsinnp xsrfnp tap well space xip2d xip2b xilatd xilatb}
     n {xazpn xtail ring xbias xbiasn -xaznn}
     p {xazpp xbleedp xloadd1 -xloadp ^xbiasp xloadn xloadd2 -xbleedn -xaznp}
 }
@@ -360,6 +366,13 @@ set pinned_distance [expr {-$block_left + [dict get $side_columns ap] + 34}]
 set gap 56
 set buffer_space 390
 set ring_gap 80
+# Diffusions in two wells stand 0.18 + 1.27 + 0.18 um apart (nwell.5,
+# nwell.2a).  A well's tap stands on the rail, 0.3 um beyond the devices
+# at the end of the well that it names.
+set well_enclosure 36
+set well_spacing 254
+set tap_offset 60
+set tap_reach [expr {$tap_offset + 41 + $well_enclosure}]
 set row_index 0
 set placed {}
 foreach {kind items} $rows {
@@ -369,7 +382,37 @@ foreach {kind items} $rows {
     set anchor ""
     set members {}
     set spaces {}
+    set islands($row) {}
+    set well_taps($row) {}
+    set last_edge ""
+    set well_edge ""
     foreach item $items {
+        if {[regexp {^well:(\w+)$} $item -> body]} {
+            set opened [dict create body $body left "" tap ""]
+            continue
+        }
+        if {$item eq "tap"} {
+            if {![info exists opened]} {
+                error "row $row has a tap outside a well"
+            }
+            dict set opened tap [expr {[dict get $opened left] eq "" ? "first" : "last"}]
+            continue
+        }
+        if {$item eq "well"} {
+            if {![info exists opened] || [dict get $opened left] eq ""} {
+                error "row $row closes a well that it did not open or fill"
+            }
+            set body [dict get $opened body]
+            if {[dict get $opened tap] eq "last"} {
+                lappend well_taps($row) [list $body [expr {$cursor + $tap_offset}]]
+                set well_edge [expr {$cursor + $tap_reach}]
+            } else {
+                set well_edge [expr {$cursor + $well_enclosure}]
+            }
+            lappend islands($row) [list $body [dict get $opened left] $well_edge]
+            unset opened
+            continue
+        }
         if {$item eq "space"} {
             lappend spaces [list $cursor [expr {$cursor + $buffer_space + $gap}]]
             incr cursor $buffer_space
@@ -410,6 +453,17 @@ foreach {kind items} $rows {
         if {[lindex $device($name) 0] ne $kind} {
             error "device $name does not belong in a $kind row"
         }
+        # a device that opens a well, or follows one, keeps the wells apart
+        set margin ""
+        if {[info exists opened] && [dict get $opened left] eq ""} {
+            set margin [expr {[dict get $opened tap] eq "first" ? $tap_reach : $well_enclosure}]
+            if {$last_edge ne ""} {
+                set cursor [expr {max($cursor, $last_edge + $well_enclosure + $well_spacing + $margin - $gap)}]
+            }
+        } elseif {$well_edge ne ""} {
+            set cursor [expr {max($cursor, $well_edge + $well_spacing + $well_enclosure - $gap)}]
+        }
+        set well_edge ""
         set start $cursor
         foreach part [draw_device $name $name $flip] {
             set core [dict get $part terminals core]
@@ -417,6 +471,14 @@ foreach {kind items} $rows {
             set cursor [expr {[dict get $part x] + [lindex $core 2]}]
             lappend members $part
         }
+        if {$margin ne ""} {
+            set left [expr {$cursor - [lindex $core 2] + [lindex $core 0]}]
+            dict set opened left [expr {$left - $margin}]
+            if {[dict get $opened tap] eq "first"} {
+                lappend well_taps($row) [list [dict get $opened body] [expr {$left - $tap_offset}]]
+            }
+        }
+        set last_edge $cursor
         if {$centred} {
             set anchor [expr {($start + $gap + $cursor) / 2}]
         }
@@ -465,6 +527,17 @@ foreach {kind items} $rows {
         lassign $ring($row) left right
         lappend spans [list [expr {$left - 41}] [expr {$right + 41}] ring]
     }
+    if {[info exists opened]} {
+        error "row $row leaves a well open"
+    }
+    set islands($row) [lmap well $islands($row) {
+        lassign $well body left right
+        list $body [expr {$left - $anchor}] [expr {$right - $anchor}]
+    }]
+    set well_taps($row) [lmap tap $well_taps($row) {
+        lassign $tap body x
+        list $body [expr {$x - $anchor}]
+    }]
     set spans [lsort -integer -index 0 $spans]
     for {set k 1} {$k < [llength $spans]} {incr k} {
         if {[lindex $spans $k 0] < [lindex $spans [expr {$k - 1}] 1] + $gap} {
@@ -506,6 +579,13 @@ foreach index $mirrored_rows {
         lassign $outline x1 x2 y1 y2
         if {[lsearch $outlines [list [expr {-$x2}] [expr {-$x1}] $y1 $y2]] < 0} {
             error "row r$index is not a mirror image about x = 0 at $x1..$x2"
+        }
+    }
+    foreach island $islands(r$index) {
+        lassign $island body x1 x2
+        if {![info exists partner($body)]
+                || [lsearch $islands(r$index) [list $partner($body) [expr {-$x2}] [expr {-$x1}]]] < 0} {
+            error "the well of $body in row r$index has no mirror image"
         }
     }
 }
@@ -607,6 +687,14 @@ foreach row $row_names {
     }
 }
 
+# Each well tap is a pin of its body in the source-drain channel.
+foreach row $row_names {
+    foreach tap $well_taps($row) {
+        lassign $tap body x
+        add_pin $body $row.sd $x 0 tap $row tap_$body
+    }
+}
+
 # columns
 
 set keepouts {}
@@ -658,18 +746,22 @@ lappend keepouts [list [expr {$block_left - $slot - $column_pitch}] [expr {$bloc
 lappend keepouts [list [expr {$block_right + $slot - $column_pitch}] [expr {$block_right + $slot + $column_pitch}] 0 99]
 
 # Each switch row leaves a space between its switches and its clock
-# buffers.  A grounded column stands where the spaces of both rows overlap,
-# and when they do not, the columns of twin nets still keep to the switch
-# side of the buffers.
-set low -1e9
-set high 1e9
-foreach row {r0 r1} {
-    lassign [lindex $row_spaces($row) end] from to
-    set low [expr {max($low, $from)}]
-    set high [expr {min($high, $to)}]
+# buffers.  A grounded column lands on the rail of the n row in its space,
+# on the slot nearest the switches that keeps clear of the buffers of both
+# rows and reaches into the space of the p row, so that it may pass over
+# the edge of the p row's switch well.  Without such a slot the columns of
+# twin nets still keep to the switch side of the buffers.
+lassign [lindex $row_spaces(r0) end] low high
+lassign [lindex $row_spaces(r1) end] p_from p_to
+set high [expr {min($high, $p_to)}]
+set shielded 0
+for {set x [expr {$column_pitch / 2}]} {$x + 34 <= $high} {incr x $column_pitch} {
+    if {$x - 34 >= $low && $x + 34 > $p_from} {
+        set buffer_shield $x
+        set shielded 1
+        break
+    }
 }
-set buffer_shield [expr {$column_pitch / 2 + int(($low + $high) / 2 / $column_pitch) * $column_pitch}]
-set shielded [expr {$buffer_shield - 34 >= $low && $buffer_shield + 34 <= $high}]
 if {!$shielded} {
     set buffer_shield [expr {$column_pitch / 2 + int(min($low, $high) / $column_pitch) * $column_pitch}]
 }
@@ -960,11 +1052,43 @@ foreach row $row_names {
             rail_via1_at $ring_right $yc
             rail_via1_at [expr {$ring_right + 140}] $yc
         }
-    } else {
+    } elseif {$islands($row) eq ""} {
         tap_row $row_kind($row) $x1 $x2 $yc
+    } else {
+
+        # The rail runs on over the wells of other bodies, and its tap strip
+        # stops short of them.
+        set from $x1
+        foreach island [lsort -integer -index 1 $islands($row)] {
+            lassign $island body left right
+            tap_row $row_kind($row) $from [expr {$left - $well_spacing - $well_enclosure}] $yc
+            set from [expr {$right + $well_spacing + $well_enclosure}]
+        }
+        tap_row $row_kind($row) $from $x2 $yc
+        rect m1 [expr {$x1 + 12}] [expr {$yc - 34}] [expr {$x2 - 12}] [expr {$yc + 34}]
     }
     if {$row_kind($row) eq "p"} {
-        rect nwell [expr {$x1 - 36}] [expr {$yc - 77}] [expr {$x2 + 36}] $channel_top($row)
+        set from [expr {$x1 - $well_enclosure}]
+        foreach island [lsort -integer -index 1 $islands($row)] {
+            lassign $island body left right
+
+            # a well of another body stops 0.18 um above its devices
+            set top $row_base($row)
+            foreach part $row_members($row) {
+                if {[dict get $part x] > $left && [dict get $part x] < $right} {
+                    lassign [dict get $part terminals core] - - - cy2
+                    set top [expr {max($top, $row_base($row) - [dict get $part base] + $cy2 + $well_enclosure)}]
+                }
+            }
+            rect nwell $from [expr {$yc - 77}] [expr {$left - $well_spacing}] $channel_top($row)
+            rect nwell $left [expr {$yc - 77}] $right $top
+            set from [expr {$right + $well_spacing}]
+        }
+        rect nwell $from [expr {$yc - 77}] [expr {$x2 + $well_enclosure}] $channel_top($row)
+    }
+    foreach tap $well_taps($row) {
+        lassign $tap body x
+        rail_tap $row_kind($row) $x $yc
     }
 }
 

@@ -646,6 +646,9 @@ proc draw_pin {pin} {
     set x [dict get $pin x]
     set edge [expr {$row_base([dict get $pin row]) + [dict get $pin edge]}]
     set channel [dict get $pin channel]
+    if {[dict get $pin kind] eq "tap"} {
+        set edge [expr {$rail_y($channel) + 62}]
+    }
     if {[dict get $pin kind] eq "rail"} {
         stub $x $rail_y($channel) $edge
         return

@@ -10,11 +10,12 @@ STAGE = load_stage(ROOT / "stages" / "stage_1p5b_2msps.toml")
 EXTRACTED = ROOT / "build" / "extracted" / "comparator.spice"
 SAMPLES = 40
 
-# shoalfit decisions build/extracted/comparator.spice on make extract at 7c891d5: the samples listed here make a
-# decision out of the correction range, the farthest at the given distance from its threshold in mV
+# samples that make a decision out of the correction range, the farthest at the given distance from its threshold
+# in mV; shoalfit decisions build/extracted/comparator.spice on the layout with the switch wells on the input pins
+# made no wrong decision at either corner
 MISSES = {
-    "ss_cold": {38: 129.5},
-    "ss_cold_rc_high": {7: 130.8, 13: 130.8, 17: 137.0, 24: 130.8, 38: 137.1},
+    "ss_cold": {},
+    "ss_cold_rc_high": {},
 }
 
 

@@ -270,8 +270,9 @@ def test_sampling_delay_against_the_hand_model(first_cut):
                                           figures["load_gds"], figures["bleed_gds"], figures["az_g"])
     hand = figures["c_input"] / figures["input_g"] + figures["c_summing"] * impedance
     assert figures["tau_comparator"] == pytest.approx(hand, rel=0.1)
-    # the aperture study's step gave 5.515 ns at tt for these sizes without Cband (make study at 18a39e7)
-    assert figures["tau_comparator"] == pytest.approx(5.515e-9, rel=0.05)
+    # the step of sim/aperture_networks.sp gave 5.107 ns at tt for these sizes in this test's run with the switch
+    # wells on the input pins, 5.515 ns with the wells on vdd (make study at 18a39e7)
+    assert figures["tau_comparator"] == pytest.approx(5.107e-9, rel=0.05)
 
 
 def test_autozero_time_constant_against_the_aperture_deck(first_cut):

@@ -333,16 +333,17 @@ WORKING = {"load_id": 0.5e-6, "pair_id": 2.5e-6, "load_n_id": 0.5e-6, "pair_n_id
            "tail_vdsat": 0.1}
 
 
-def test_first_cut_decides_wrongly_at_ss_cold_on_its_schematic(tmp_path):
-    # shoalfit sim benches/transient.sp --corner ss_cold on tests/cases/sizing_first_cut.toml: trip 136.4 mV, no
-    # winning edge of B
+def test_first_cut_decides_at_ss_cold_on_its_schematic(tmp_path):
+    # shoalfit sim benches/transient.sp --corner ss_cold on tests/cases/sizing_first_cut.toml: trip 124.53 mV,
+    # decision 54.59 ns, since the switch wells are on the input pins (with them on vdd: trip 136.4 mV and no winning
+    # edge of B)
     netlist = render_comparator(ROOT / "tests" / "cases" / "sizing_first_cut.toml", tmp_path)
     figures = candidate.margin_transient(tmp_path, MARGINS[0], netlist, STAGE.clocks)
-    assert figures["trip_mv"] == pytest.approx(136.4, abs=0.5)
-    assert "decision_ns" not in figures
+    assert figures["trip_mv"] == pytest.approx(124.53, abs=0.5)
+    assert figures["decision_ns"] == pytest.approx(54.59, abs=0.5)
     found = comparator.margin_constraints("ss_cold", {**figures, **WORKING}, STAGE, comparator.spec_rows())
-    assert not comparator.worst(found, "decision_1mv").met
-    assert not comparator.worst(found, "trip_point").met
+    assert comparator.worst(found, "decision_1mv").met
+    assert comparator.worst(found, "trip_point").met
 
 
 def candidate_runs(folder, settings):
@@ -373,11 +374,11 @@ def test_signed_off_bias_keeps_its_working_order_at_ss_cold(tmp_path):
 
 
 def test_signed_off_sizing_decides_at_ss_cold_on_its_schematic(tmp_path):
-    # shoalfit sim benches/transient.sp --corner ss_cold on the rendered sizing: trip 125.7 mV, decision 34.8 ns
+    # shoalfit sim benches/transient.sp --corner ss_cold on the rendered sizing: trip 124.95 mV, decision 31.98 ns
     netlist = render_comparator(ROOT / "sizing" / "comparator.toml", tmp_path)
     figures = candidate.margin_transient(tmp_path, MARGINS[0], netlist, STAGE.clocks)
-    assert figures["trip_mv"] == pytest.approx(125.7, abs=0.5)
-    assert figures["decision_ns"] == pytest.approx(34.8, abs=0.5)
+    assert figures["trip_mv"] == pytest.approx(124.95, abs=0.5)
+    assert figures["decision_ns"] == pytest.approx(31.98, abs=0.5)
     found = comparator.margin_constraints("ss_cold", {**figures, **WORKING}, STAGE, comparator.spec_rows())
     assert comparator.worst(found, "decision_1mv").met
     assert comparator.worst(found, "trip_point").met

@@ -86,7 +86,7 @@ The renderer can be run on its own:
 
     make test
 
-The tests run with pytest after a full build and an extraction, because the layout tests read the built GDS and some bench tests read signoff's extracted netlist. They run in parallel with pytest-xdist, one worker for each core that the machine gives the process (`nproc`), and each test file on one worker (`--dist loadfile`), so that the simulations which the tests of a file share are run once. Every ngspice run has one thread and its own folder. The renderer tests take their inputs from tests/cases/. The guard-ring tests run the rule deck on the built layout and on copies of it with the ring broken in known ways, which tests/cases/guard_ring_cases.py writes into a temporary folder. doc/layout.rst lists them. The stage and aperture tests take the stage file and the review's stage, tests/cases/stage_r1_swg.toml, and run the aperture decks at tt. The bench tests run each bench at tt on the rendered schematic netlist, on variants of it, on the extracted netlist and on a stand-in comparator (tests/cases/offset_stub.spice), and tests/test_kickback.py runs the kickback script on synthetic waveforms. tests/test_clocks.py checks the clock file and runs the clock sources of every deck at a t_pre of 10 and 40 ns, where p1, p1e and p2 must pulse in every deck and lat in each deck that strobes the latch. tests/test_faults.py applies the two fault patches to a copy of the tracked files, and tests/test_setup.py makes .venv in a copy that has none. tests/test_symmetry.py checks the report of twin-net wiring on planted netlists and on the extracted layout, and tests/test_trip_extracted.py runs the transient bench on the extracted layout at tt, ss, ff and ss_cold. tests/test_decisions.py judges planted figures of the sine deck (a wrong decision just inside and just past the correction range, the farthest of two in either order, a missing decision, missing and extra figures), compares the MDAC's sample at tt with a first-order hand calculation from the MDAC's time constant, and runs the sine deck on the extracted layout for each of the 40 samples at both corners of `shoalfit decisions`. The sizing-search tests check the space file (tests/test_space.py), every constraint of the search just inside and just past its limit and the candidate deck against hand calculations at tt (tests/test_comparator.py), the offset model against a simulated trip shift (tests/test_offset_model.py), the order of a candidate's steps and runs and the working order at the margin corner (tests/test_evaluation.py), the drawing, area, extraction and sources of a candidate in its trial folder (tests/test_candidate.py), the drawing, match and twin-net wiring of the four corners of the space and of 20 points of a fixed-seed sample (tests/test_layout_space.py), and the search itself on a small space with a cheap bench (tests/test_search.py): the same seed gives the same trials, a study stopped inside a trial by Ctrl-C, SIGTERM or SIGKILL resumes as one run straight through, and two worker processes on one study, on SQLite and on a throw-away PostgreSQL server, never run a candidate twice. The listed misses are marked `xfail` with their reasons, which `pytest -rx` prints: the offset model at the signed-off sizing, and the aperture models of the step time constant and the summing-node capacitance at the same sizing, each with its row in signoff/pending; the decision 1 mV from the trip at ss_cold on the extracted layout; the decisions on a sine at ss_cold of sample 38 with typical and of samples 7, 13, 17, 24 and 38 with high resistors and capacitors, with their row in signoff/pending; and the twin-net wiring of 15 points of the space and of tests/cases/sizing_small_block.toml (doc/layout.rst, Twin nets). The marks are strict and take only a failed assertion. For the models, the decision at ss_cold and the decisions on a sine the figures of the miss are checked first, so a run that crashes, a model that comes to hold, or a miss of another size fails the tests, and a listed point of the space fails the tests when it comes to meet the report. In the clean-clone run of .ci/run at commit ac9faea on 2026-12-21, limited to two cores with `taskset -c 0,1` while a test file ran on two other cores for five of its minutes, `make test` ran 798 tests and 25 listed misses on two workers in 28.1 minutes, with the extraction, `make study` took 149 s, the short form of the sizing search 76 s (three trials from sizing/comparator.toml, of which the first, the signed-off cut, ran tt and the other two were drawn and stopped by the area row), `make signoff` 14.5 minutes (40 offset samples on the clean design and on each fault) and the whole run 47.7 minutes, over the 35 minutes that the run should take. The 80 sine cases of tests/test_decisions.py and tests/test_decisions_rc_high.py take about 15 s each there and about 14 of the 28.1 minutes of `make test`, which took 13.7 minutes before them (commit b08681a). The file tests/cases/first_cut.spice is the expected netlist for tests/cases/first_cut.toml and is compared byte for byte, so `make golden` must be run after an intended change to the renderer or to that case.
+The tests run with pytest after a full build and an extraction, because the layout tests read the built GDS and some bench tests read signoff's extracted netlist. They run in parallel with pytest-xdist, one worker for each core that the machine gives the process (`nproc`), and each test file on one worker (`--dist loadfile`), so that the simulations which the tests of a file share are run once. Every ngspice run has one thread and its own folder. The renderer tests take their inputs from tests/cases/. The guard-ring tests run the rule deck on the built layout and on copies of it with the ring broken in known ways, which tests/cases/guard_ring_cases.py writes into a temporary folder. doc/layout.rst lists them. The stage and aperture tests take the stage file and the review's stage, tests/cases/stage_r1_swg.toml, and run the aperture decks at tt. The bench tests run each bench at tt on the rendered schematic netlist, on variants of it, on the extracted netlist and on a stand-in comparator (tests/cases/offset_stub.spice), and tests/test_kickback.py runs the kickback script on synthetic waveforms. tests/test_clocks.py checks the clock file and runs the clock sources of every deck at a t_pre of 10 and 40 ns, where p1, p1e and p2 must pulse in every deck and lat in each deck that strobes the latch. tests/test_faults.py applies the two fault patches to a copy of the tracked files, and tests/test_setup.py makes .venv in a copy that has none. tests/test_symmetry.py checks the report of twin-net wiring on planted netlists and on the extracted layout, and tests/test_trip_extracted.py runs the transient bench on the extracted layout at tt, ss, ff and ss_cold. tests/test_decisions.py judges planted figures of the sine deck (a wrong decision just inside and just past the correction range, the farthest of two in either order, a missing decision, missing and extra figures), compares the MDAC's sample at tt with a first-order hand calculation from the MDAC's time constant, and runs the sine deck on the extracted layout for each of the 40 samples at both corners of `shoalfit decisions`. The sizing-search tests check the space file (tests/test_space.py), every constraint of the search just inside and just past its limit and the candidate deck against hand calculations at tt (tests/test_comparator.py), the offset model against a simulated trip shift (tests/test_offset_model.py), the order of a candidate's steps and runs and the working order at the margin corner (tests/test_evaluation.py), the drawing, area, extraction and sources of a candidate in its trial folder (tests/test_candidate.py), the drawing, match and twin-net wiring of the four corners of the space and of 20 points of a fixed-seed sample (tests/test_layout_space.py), and the search itself on a small space with a cheap bench (tests/test_search.py): the same seed gives the same trials, a study stopped inside a trial by Ctrl-C, SIGTERM or SIGKILL resumes as one run straight through, and two worker processes on one study, on SQLite and on a throw-away PostgreSQL server, never run a candidate twice. The listed misses are marked `xfail` with their reasons, which `pytest -rx` prints: the offset model at the signed-off sizing, and the aperture models of the step time constant and the summing-node capacitance at the same sizing, each with its row in signoff/pending, and the twin-net wiring of 15 points of the space and of tests/cases/sizing_small_block.toml (doc/layout.rst, Twin nets). The marks are strict and take only a failed assertion. For the models the figures of the miss are checked first, so a run that crashes, a model that comes to hold, or a miss of another size fails the tests, and a listed point of the space fails the tests when it comes to meet the report. In the clean-clone run of .ci/run at commit ac9faea on 2026-12-21, limited to two cores with `taskset -c 0,1` while a test file ran on two other cores for five of its minutes, `make test` ran 798 tests and 25 listed misses on two workers in 28.1 minutes, with the extraction, `make study` took 149 s, the short form of the sizing search 76 s (three trials from sizing/comparator.toml, of which the first, the signed-off cut, ran tt and the other two were drawn and stopped by the area row), `make signoff` 14.5 minutes (40 offset samples on the clean design and on each fault) and the whole run 47.7 minutes, over the 35 minutes that the run should take. The 80 sine cases of tests/test_decisions.py and tests/test_decisions_rc_high.py take about 15 s each there and about 14 of the 28.1 minutes of `make test`, which took 13.7 minutes before them (commit b08681a). The file tests/cases/first_cut.spice is the expected netlist for tests/cases/first_cut.toml and is compared byte for byte, so `make golden` must be run after an intended change to the renderer or to that case.
 
 ## Design runs
 
@@ -118,7 +118,7 @@ A design run takes its corner by name. The specification corners (tt, ss and ff)
 
 Design runs apply the resistor and capacitor corners, except the aperture study. The kit's library sky130.lib.spice pairs each transistor corner with typical resistors and capacitors, and offers its resistor and capacitor corners (sections ll, hh, hl and lh) only with typical transistors. At a corner that gives `res` and `cap`, the deck header therefore writes out the process section of the library with its typical resistor and capacitor files replaced by those of the corner, as signoff does. In this comparator only the MIM capacitors change, because nfet_01v8 and pfet_01v8 take nothing from those files while cap_mim_m3_1 takes its area capacitance and edge growth from them. A 10 µm by 10 µm cap_mim_m3_1 measures 206.0 fF at tt, 234.1 fF at ss (high) and 180.0 fF at ff (low) in tests/cases/kit_devices.sp, run by tests/test_spice.py. The aperture study runs the process, supply and temperature of each corner with typical resistors and capacitors, because the MDAC's sampling capacitors are ideal in its decks. The capacitor corner would move the comparator's capacitors alone and show a mismatch of time constants that an MDAC built from MIM capacitors would not have.
 
-The stage file also names margin corners, which design runs can use and which gate nothing. ss_cold (ss at 1.60 V and -40 °C) is the corner where the diode current and the tail headroom of the preamplifier are smallest. The comparator fails at ss_cold, where some mismatch samples decide outside the ±125 mV correction range of the stage with a full-scale input near the Nyquist rate (`shoalfit decisions`, below). This is a listed miss with its row in signoff/pending until the comparator is mended. `shoalfit sim` reaches the margin corners of the stage file given with `--stage`:
+The stage file also names margin corners, which design runs can use and which gate nothing. ss_cold (ss at 1.60 V and -40 °C) is the corner where the diode current and the tail headroom of the preamplifier are smallest. At ss_cold every mismatch sample decides within the ±125 mV correction range of the stage on a full-scale input near the Nyquist rate (`shoalfit decisions`, below), while its offset there is several times that of the specification corners (doc/first_cut.rst, Bias at ss_cold). `shoalfit sim` reaches the margin corners of the stage file given with `--stage`:
 
     shoalfit sim sim/trip.sp --corner ss_cold --stage stages/stage_1p5b_2msps.toml
 
