@@ -198,13 +198,13 @@ On static inputs the schematic and the extracted layout decide correctly 1 mV fr
 
 The runs are ``shoalfit sim benches/transient.sp --corner ss_cold --stage stages/stage_1p5b_2msps.toml`` on each rendered netlist and on make extract of the present layout.
 
-The input and reference switches are transmission gates that pass signals near 0.9 V on a 1.6 V supply, where at ss_cold neither device is far above its threshold. The two switch pfets of each side stand in an n-well of their own tied to that side's input pin (doc/layout.rst, Floorplan), so that the input pfet has no body bias and the reference pfet at most the input's swing, where a well on vdd gave both 0.7 V. In track a 1 mV differential step on the pins, with the switches held closed, has moved 90% of its charge onto the capacitors 39 ns after the step, against 176 ns with the wells on vdd, where a first-order network with the MDAC's time constant, Cs (R_SWG + R_SWI) = 11.4 ns at ss_cold, takes 26 ns. These are design runs on the schematic with p1 and p1e held high.
+The input and reference switches are transmission gates that pass signals near 0.9 V on a 1.6 V supply, where at ss_cold neither device is far above its threshold. The two switch pfets of each side stand in an n-well of their own tied to that side's input pin (doc/layout.rst, Switch wells), so that the input pfet has no body bias and the reference pfet at most the input's swing, where a well on vdd gave both 0.7 V. In track a 1 mV differential step on the pins, with the switches held closed, has moved 90% of its charge onto the capacitors 39 ns after the step, against 176 ns with the wells on vdd, where a first-order network with the MDAC's time constant, Cs (R_SWG + R_SWI) = 11.4 ns at ss_cold, takes 26 ns. These are design runs on the schematic with p1 and p1e held high.
 
 ``shoalfit decisions build/extracted/comparator.spice`` runs ``sim/sine_decisions.sp``: both comparators of the stage, at +125 and -125 mV, and the MDAC's sampling network of the stage file on one pair of pins, with a 1 MHz full-scale sine whose zero crossings fall 22 to 14 ns before the fall of p1e on alternate slopes, over signoff's mismatch samples 1 to 40 at ss_cold with typical and with high resistors and capacitors. Each decision is judged against the MDAC's own sample. On the extracted layout no sample makes a wrong decision at either corner. ``tests/test_decisions.py`` and ``tests/test_decisions_rc_high.py`` hold the 80 cases.
 
-The bottom-plate shorts are still transmission gates in the vdd well, beside the latch, and at ss_cold they pass only part of the plates' difference before the strobe: at the threshold, 52% of the 125 mV of each pair on the schematic and 42% on the extracted layout, where at tt they pass all of it. The mismatch of the two shorts then sets how much each passes, and so the threshold. The offset bench at ss_cold gives a sigma of 15.3 mV over signoff's samples 1 to 40 on the extracted layout (-45.1 to +35.7 mV) and 14.7 mV over samples 1 to 16 on the schematic, against 2.0 mV at tt on the schematic over samples 1 to 40. No row is judged at ss_cold. With the well of each switch pfet on its own plate the schematic gives 2.3 mV at ss_cold, because the edge of each pfet's gate then lifts its plate, and with it the common mode of the shorts. That takes two wells a side, 1.35 µm more of each switch row on either side, and was not drawn. One well a side on the input plate lifts the input plates alone, and moves the nominal trip of its extracted layout at ss_cold to 101.8 mV. These are design runs of ``benches/offset.sp`` and ``benches/transient.sp`` on copies of the netlist and of the layout.
+The bottom-plate shorts are still transmission gates in the vdd well, beside the latch, and at ss_cold they pass only part of the plates' difference before the strobe: at the threshold, 52% of the 125 mV of each pair on the schematic and 42% on the extracted layout, where at tt they pass all of it. The mismatch of the two shorts then sets how much each passes, and so the threshold. The offset bench at ss_cold gives a sigma of 15.3 mV over signoff's samples 1 to 40 on the extracted layout (-45.1 to +35.7 mV) and 14.7 mV over samples 1 to 16 on the schematic, against 2.0 mV at tt on the schematic over samples 1 to 40. No row is judged at ss_cold. With the well of each switch pfet on its own plate the schematic gives 2.3 mV at ss_cold over samples 1 to 16, because the edge of each pfet's gate then lifts its plate, and with it the common mode of the shorts. That takes two wells a side, 1.35 µm more of each switch row on either side, and was not drawn. One well a side on the input plate lifts the input plates alone, and moves the nominal trip of its extracted layout at ss_cold to 101.8 mV. These are design runs of ``benches/offset.sp`` and ``benches/transient.sp`` on copies of the netlist and of the layout.
 
-The wider switches also speed up the comparator's sampling network, and the aperture study now gives ε of -0.062 at tt, inside the bound of 0.199 (``make study`` on this sizing), where the first cut gave +0.294.
+The wider switches also speed up the comparator's sampling network, and the aperture study now gives ε of -0.073 at tt, inside the bound of 0.199 (``make study`` on this sizing), where the first cut gave +0.294.
 
 First cut at 8b92389
 --------------------

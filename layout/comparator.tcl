@@ -388,6 +388,9 @@ foreach {kind items} $rows {
     set well_edge ""
     foreach item $items {
         if {[regexp {^well:(\w+)$} $item -> body]} {
+            if {[info exists opened]} {
+                error "row $row opens a well inside another"
+            }
             set opened [dict create body $body left "" tap ""]
             continue
         }

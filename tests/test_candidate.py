@@ -96,6 +96,33 @@ def test_script_that_stops_gives_its_message_as_the_reason(tmp_path):
     assert str(caught.value) == "draw: planted stop"
 
 
+# deliberate test bugs: each edits the p row of a copy of the layout script
+@pytest.mark.parametrize("old, new, message", [
+    # the left switch well is never closed, so the right one opens inside it
+    ("-xsinpp well xonpd", "-xsinpp xonpd", "row r1 opens a well inside another"),
+    # the tap of the left switch well stands before the well opens
+    ("space well:vinp tap -xsrfpp", "space tap well:vinp -xsrfpp", "row r1 has a tap outside a well"),
+    # the left switch well closes before its first device
+    ("well:vinp tap -xsrfpp -xsinpp well xonpd", "well:vinp tap well -xsrfpp -xsinpp xonpd",
+     "row r1 closes a well that it did not open or fill"),
+    # the right switch well is never closed
+    ("xsrfnp tap well space", "xsrfnp tap space", "row r1 leaves a well open"),
+    # the right switch well takes refp, which is not the twin of vinp
+    ("well:vinn xsinnp", "well:refp xsinnp", "the well of vinp in row r1 has no mirror image"),
+])
+def test_switch_well_that_is_drawn_wrong_stops_the_script(tmp_path, old, new, message):
+    layout = tmp_path / "layout"
+    shutil.copytree(ROOT / "layout", layout)
+    script = layout / "comparator.tcl"
+    text = script.read_text()
+    assert text.count(old) == 1, old
+    script.write_text(text.replace(old, new))
+    cell = replace(candidate.COMPARATOR, layout=str(script))
+    with pytest.raises(candidate.StepError) as caught:
+        candidate.drawn(GROUPS, tmp_path / "trial", cell)
+    assert str(caught.value) == f"draw: {message}"
+
+
 def test_layout_that_does_not_match_gives_the_match_message_as_the_reason(tmp_path):
     # deliberate test bug: a template whose pair is twice as wide as the sizing that the layout draws
     template = tmp_path / "comparator.spice.in"

@@ -118,7 +118,7 @@ A design run takes its corner by name. The specification corners (tt, ss and ff)
 
 Design runs apply the resistor and capacitor corners, except the aperture study. The kit's library sky130.lib.spice pairs each transistor corner with typical resistors and capacitors, and offers its resistor and capacitor corners (sections ll, hh, hl and lh) only with typical transistors. At a corner that gives `res` and `cap`, the deck header therefore writes out the process section of the library with its typical resistor and capacitor files replaced by those of the corner, as signoff does. In this comparator only the MIM capacitors change, because nfet_01v8 and pfet_01v8 take nothing from those files while cap_mim_m3_1 takes its area capacitance and edge growth from them. A 10 µm by 10 µm cap_mim_m3_1 measures 206.0 fF at tt, 234.1 fF at ss (high) and 180.0 fF at ff (low) in tests/cases/kit_devices.sp, run by tests/test_spice.py. The aperture study runs the process, supply and temperature of each corner with typical resistors and capacitors, because the MDAC's sampling capacitors are ideal in its decks. The capacitor corner would move the comparator's capacitors alone and show a mismatch of time constants that an MDAC built from MIM capacitors would not have.
 
-The stage file also names margin corners, which design runs can use and which gate nothing. ss_cold (ss at 1.60 V and -40 °C) is the corner where the diode current and the tail headroom of the preamplifier are smallest. At ss_cold every mismatch sample decides within the ±125 mV correction range of the stage on a full-scale input near the Nyquist rate (`shoalfit decisions`, below), while its offset there is several times that of the specification corners (doc/first_cut.rst, Bias at ss_cold). `shoalfit sim` reaches the margin corners of the stage file given with `--stage`:
+The stage file also names margin corners, which design runs can use and which gate nothing. ss_cold (ss at 1.60 V and -40 °C) is the corner where the diode current and the tail headroom of the preamplifier are smallest. At ss_cold every mismatch sample decides within the ±125 mV correction range of the stage on a full-scale input near the Nyquist rate (`shoalfit decisions`, below), while the comparator's offset there is several times that at the specification corners (doc/first_cut.rst, Bias at ss_cold). `shoalfit sim` reaches the margin corners of the stage file given with `--stage`:
 
     shoalfit sim sim/trip.sp --corner ss_cold --stage stages/stage_1p5b_2msps.toml
 
