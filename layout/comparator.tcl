@@ -468,14 +468,17 @@ foreach {kind items} $rows {
         }
         set well_edge ""
         set start $cursor
+        set left ""
         foreach part [draw_device $name $name $flip] {
             set core [dict get $part terminals core]
             dict set part x [expr {$cursor + ([llength $members] == 0 ? 0 : $gap) - [lindex $core 0]}]
             set cursor [expr {[dict get $part x] + [lindex $core 2]}]
+            if {$left eq ""} {
+                set left [expr {[dict get $part x] + [lindex $core 0]}]
+            }
             lappend members $part
         }
         if {$margin ne ""} {
-            set left [expr {$cursor - [lindex $core 2] + [lindex $core 0]}]
             dict set opened left [expr {$left - $margin}]
             if {[dict get $opened tap] eq "first"} {
                 lappend well_taps($row) [list [dict get $opened body] [expr {$left - $tap_offset}]]
