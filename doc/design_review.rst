@@ -285,7 +285,7 @@ A reading of the tests added since commit c9b7f83 found six that passed with the
    * - U3
      - ``test_models_of_the_signed_off_sizing`` was an xfail that was not strict and named no exception, so a crash of the study was reported as the listed miss, a model that came to hold was not reported, and the figures of the miss were never checked. ``signoff/pending`` had no row for it.
      - medium
-     - The mark is strict and takes only an ``AssertionError``. ``test_listed_figures_of_the_signed_off_sizing`` holds the step time constant (4.00 ns), its model (4.50 ns) and the summing-node capacitance (256 fF) within 3%. ``release:aperture-models:signed-off`` is listed.
+     - The mark is strict and takes only an ``AssertionError``. ``test_listed_figures_of_the_signed_off_sizing`` holds the step time constant (3.95 ns), its model (4.47 ns) and the summing-node capacitance (257 fF) within 3%. ``release:aperture-models:signed-off`` is listed.
      - The two tests. A missing key in the study's figures made both end in an error, models planted to meet both bounds made the listed miss pass, which the strict mark fails, and a summing-node capacitance 10% high failed the figures.
    * - U4
      - ``test_signed_off_bias_holds_the_diode_share_in_every_mismatch_sample`` asserted only the least share, which the nominal netlist already meets (0.160), and read ``build/netlist/comparator.spice``, which is only as new as the last build.

@@ -111,8 +111,8 @@ the stage holds, rather than a plate.
 The row list marks a well with ``well:NET`` before its first device and
 ``well`` after its last, and its tap with ``tap`` at the end that faces the
 buffers. A device in the well stands 1.63 um from any device outside it
-(0.18 um of enclosure on each side, nwell.5, and 1.27 um between the wells,
-nwell.2a), and the well stops 0.18 um above its devices. The tap is a
+(0.18 um of enclosure on each side, difftap.8, and 1.27 um between the
+wells, nwell.2a), and the well stops 0.18 um above its devices. The tap is a
 0.41 um square of n-tap on the rail of the row, 0.3 um beyond the last
 device, with the row's tap strip stopping 1.45 um short of the well and the
 vdd rail running on over it in metal 1. Its local interconnect rises under

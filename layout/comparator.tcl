@@ -366,9 +366,9 @@ set pinned_distance [expr {-$block_left + [dict get $side_columns ap] + 34}]
 set gap 56
 set buffer_space 390
 set ring_gap 80
-# Diffusions in two wells stand 0.18 + 1.27 + 0.18 um apart (nwell.5,
-# nwell.2a).  A well's tap stands on the rail, 0.3 um beyond the devices
-# at the end of the well that it names.
+# Diffusions in two wells stand 0.18 + 1.27 + 0.18 um apart (difftap.8,
+# nwell.2a).  A well's tap stands on the rail, 0.3 um beyond the devices,
+# at the end of the well where the row list puts it.
 set well_enclosure 36
 set well_spacing 254
 set tap_offset 60
