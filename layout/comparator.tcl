@@ -1058,8 +1058,6 @@ foreach row $row_names {
             rail_via1_at $ring_right $yc
             rail_via1_at [expr {$ring_right + 140}] $yc
         }
-    } elseif {$islands($row) eq ""} {
-        tap_row $row_kind($row) $x1 $x2 $yc
     } else {
 
         # The rail runs on over the wells of other bodies, and its tap strip

@@ -44,7 +44,7 @@ def test_sample_of_the_space_is_drawn_matched_and_even(values, tmp_path):
 
 def test_first_cut_with_5_um_capacitors_is_drawn_and_matches(tmp_path):
     # it stopped on "no room for a column between channels 0 and 2" before the core could widen; 1468.5 um2 since
-    # the switch wells, whose 1.35 um a side widen its switch rows past the capacitor block
+    # the switch wells (1422.4 um2 before), in this test's run
     groups = load_sizing(ROOT / "tests" / "cases" / "sizing_small_block.toml")
     netlist, area, extracted = candidate.drawn(groups, tmp_path / "trial")
     assert area == pytest.approx(1468.5, abs=0.1)
