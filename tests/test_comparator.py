@@ -162,8 +162,19 @@ def test_violation_is_a_fraction_of_the_limit():
 def test_spec_rows_carry_the_margin_and_leave_the_stretch_row():
     # the area row is held to the row itself, because the area is measured on the drawn layout
     limits = {row.name: row.limit for row in ROWS}
-    assert limits == pytest.approx({"supply_current": 16.0, "offset_3sigma": 8.0, "noise": 0.8,
-                                    "decision_time": 40.0, "kickback": 1.6, "area": 1500.0}, abs=1e-9)
+    assert limits == pytest.approx({"supply_current": 16.0, "offset_3sigma": 8.0, "offset_3sigma_extremes": 8.0,
+                                    "noise": 0.8, "decision_time": 40.0, "kickback": 1.6, "area": 1500.0}, abs=1e-9)
+    assert {row.name: row.corners for row in ROWS}["offset_3sigma_extremes"] == ("ss", "ff")
+
+
+@pytest.mark.parametrize("corner, judged", [("tt", False), ("ss", True), ("ff", True)])
+def test_row_with_corners_is_judged_at_those_corners_only(monkeypatch, corner, judged):
+    monkeypatch.setattr(comparator.offset, "offset_model", lambda *arguments: offset.OffsetTerms(8.01e-3 / 3, 0.0, 0.0))
+    found = comparator.corner_constraints(corner, dict(BASE), STAGE, ROWS, GROUPS, T_PRE, TAU_MDAC)
+    extremes = [item for item in found if item.key == "offset_3sigma_extremes"]
+    assert len(extremes) == int(judged)
+    assert all(not item.met for item in extremes)
+    assert not comparator.worst(found, "offset_3sigma").met
 
 
 @pytest.mark.parametrize("text, message", [
@@ -171,6 +182,8 @@ def test_spec_rows_carry_the_margin_and_leave_the_stretch_row():
     ('[[spec]]\nname = "noise"\nmin = 1\n', "takes a positive max"),
     ('[[spec]]\nname = "offset_3sigma"\nmin = -5\nmax = 10\n', "must mirror the max"),
     ('[[spec]]\nname = "noise"\nmax = "1"\n', "takes a positive max"),
+    ('[[spec]]\nname = "noise"\nmax = 1\ncorners = "ss"\n', "corners must be a list of corner names"),
+    ('[[spec]]\nname = "noise"\nmax = 1\ncorners = ["ss", 3]\n', "corners must be a list of corner names"),
     ("kind = 'analog'\n", "holds no binding row"),
     ("[[spec]\n", "cannot read the limits"),
 ])

@@ -26,6 +26,7 @@ AC_FREQUENCY = 1e6
 ROW_FIGURES = {
     "supply_current": "supply_ua",
     "offset_3sigma": "offset_model_mv",
+    "offset_3sigma_extremes": "offset_model_mv",
     "noise": "noise_mv",
     "decision_time": "decision_ns",
     "kickback": "kickback_mv",
@@ -51,6 +52,7 @@ class Row:
     figure: str
     limit: float
     unit: str
+    corners: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -109,8 +111,12 @@ def spec_rows(limits=None):
             raise EvaluationError(f"{path}: row {name}: the search takes a positive max, got {high!r}")
         if low is not None and low != -high:
             raise EvaluationError(f"{path}: row {name}: a min must mirror the max, got {low!r}")
+        corners = entry.get("corners", [])
+        if not isinstance(corners, list) or not all(isinstance(corner, str) and corner for corner in corners):
+            raise EvaluationError(f"{path}: row {name}: corners must be a list of corner names, got {corners!r}")
         margin = 0.0 if ROW_FIGURES[name] in CORNERLESS else SPEC_MARGIN
-        rows.append(Row(name, entry.get("about", name), ROW_FIGURES[name], high * (1 - margin), entry.get("unit", "")))
+        rows.append(Row(name, entry.get("about", name), ROW_FIGURES[name], high * (1 - margin), entry.get("unit", ""),
+                        tuple(corners)))
     if not rows:
         raise EvaluationError(f"{path}: holds no binding row")
     return rows
@@ -185,7 +191,7 @@ def corner_constraints(corner, figures, stage, rows, groups, t_pre, tau_mdac):
 
     found = []
     for row in rows:
-        if row.figure in CORNERLESS:
+        if row.figure in CORNERLESS or (row.corners and corner not in row.corners):
             continue
         found.append(Constraint(row.name, corner, figures[row.figure], row.limit, "max", row.unit, row.about))
     budget = figures["offset_model_mv"] + 3 * figures["noise_mv"] + figures["kickback_mv"]
