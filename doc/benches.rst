@@ -1,7 +1,7 @@
 Sign-off benches
 ================
 
-Every row of the specification is measured by a bench in ``benches/`` on the comparator that Magic extracts from the layout. ``signoff run signoff/comparator.toml`` runs the benches at tt, ss and ff, and the offset bench over 40 fixed-seed mismatch samples at tt. Each bench is a plain ngspice deck that instantiates ``comparator`` by name and is fed from ``{vdd}``. Every input and reference pin is driven from an ideal source through 1 kΩ, and vinp and vinn are loaded with the MDAC's 1 pF to ground. p1 and p1e are already high at the operating point, so that the input switches are closed when the operating point is solved.
+Every row of the specification is measured by a bench in ``benches/`` on the comparator that Magic extracts from the layout. ``signoff run signoff/comparator.toml`` runs the benches at tt, ss and ff, and the offset bench over 40 fixed-seed mismatch samples at each of tt, ss and ff. At ff the samples give a 3-sigma offset of -10.47 to +7.75 mV (mean -1.36 mV, sigma 3.04 mV), which fails the ±10 mV row, a listed miss in ``signoff/pending``; at tt they give -9.27 to +6.74 mV and at ss -9.33 to +6.97 mV (``make signoff`` on the layout of commit bcaf0dc with the limits file of the lock). The faults run the offset row at tt alone. Each bench is a plain ngspice deck that instantiates ``comparator`` by name and is fed from ``{vdd}``. Every input and reference pin is driven from an ideal source through 1 kΩ, and vinp and vinn are loaded with the MDAC's 1 pF to ground. p1 and p1e are already high at the operating point, so that the input switches are closed when the operating point is solved.
 
 Clock timing
 ------------

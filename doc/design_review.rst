@@ -54,7 +54,7 @@ Findings of the first review
      - An nfet auto-zero switch at the summing-node voltage measures about 350 kΩ at ss, so the auto-zero loop settles only to about 5% inside p1e.
      - high
      - The auto-zero switches are transmission gates, and the tool checks at every corner that the loop settles in ten time constants inside p1e.
-     - The transmission gates are in ``cells/comparator.spice.in``. The aperture study checks ten time constants inside p1e at every corner (``aperture:autozero``, ``make study``), and took 86.6, 187.6 and 54.4 ns of the 236 ns at tt, ss and ff at commit 18a39e7. ``tests/test_aperture.py``: ``test_autozero_loop_just_past_ten_time_constants_fails``, ``test_preamplifier_impedance_against_a_hand_figure`` and ``test_preamplifier_model_against_the_ac_impedance``. signoff runs the offset bench at tt only. A nominal run of it at ss on the extracted netlist gave +0.78 mV (``benches/offset.sp`` through ``spice.run``). The sizing search checks the same ten time constants for every candidate at every corner (``autozero`` in ``src/shoalfit/comparator.py``, ``tests/test_comparator.py``: ``test_autozero_takes_ten_time_constants_within_p1e`` and ``test_autozero_time_constant_against_the_aperture_deck``).
+     - The transmission gates are in ``cells/comparator.spice.in``. The aperture study checks ten time constants inside p1e at every corner (``aperture:autozero``, ``make study``), and took 86.6, 187.6 and 54.4 ns of the 236 ns at tt, ss and ff at commit 18a39e7. ``tests/test_aperture.py``: ``test_autozero_loop_just_past_ten_time_constants_fails``, ``test_preamplifier_impedance_against_a_hand_figure`` and ``test_preamplifier_model_against_the_ac_impedance``. signoff runs the offset bench over 40 samples at tt, ss and ff; at ff they miss the row (L8). The sizing search checks the same ten time constants for every candidate at every corner (``autozero`` in ``src/shoalfit/comparator.py``, ``tests/test_comparator.py``: ``test_autozero_takes_ten_time_constants_within_p1e`` and ``test_autozero_time_constant_against_the_aperture_deck``).
 
 Cases of the second review
 --------------------------
@@ -352,3 +352,8 @@ A review of the plan for the search found that the search could not size the com
      - high
      - Switch pfets in wells on the input pins: no sample out of range.
      - ``tests/test_decisions.py``, ``tests/test_decisions_rc_high.py``.
+   * - L8
+     - At ff, signoff's 40 offset samples span -10.47 to +7.75 mV against ±10 mV.
+     - high
+     - Not mended: three recorded attempts broke the area row or the aperture model; listed in ``signoff/pending``.
+     - ``spec:offset_3sigma_extremes`` in ``make signoff``.

@@ -130,7 +130,11 @@ over the outer 0.1 um of the outer switch's diffusion in the p row. The
 block keeps its 37.925 by 38.645 um.
 
 The sign-off rows of ``make signoff`` with the switch wells, against the
-run of the symmetric layout with the wells on vdd at commit 7bcb65b:
+run of the symmetric layout with the wells on vdd at commit 7bcb65b. The
+offset rows at ss and ff are from ``signoff sim signoff/comparator.toml
+offset --corner CORNER --samples 40`` at 7bcb65b with the wells on vdd, and
+from ``make signoff`` with the present limits file at bcaf0dc with the wells
+on the input pins:
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +151,14 @@ run of the symmetric layout with the wells on vdd at commit 7bcb65b:
      - within ±10 mV
      - -7.84 to +5.79 mV
      - -9.27 to +6.74 mV
+   * - offset, 3 sigma of 40 samples at ss
+     - within ±10 mV
+     - -8.04 to +6.33 mV
+     - -9.33 to +6.97 mV
+   * - offset, 3 sigma of 40 samples at ff
+     - within ±10 mV
+     - -8.68 to +6.45 mV
+     - -10.47 to +7.75 mV, a listed miss
    * - noise
      - at most 1 mV
      - 0.748 mV (ss)

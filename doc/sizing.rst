@@ -131,7 +131,7 @@ The runs of a step go to ``--jobs`` workers at once. A run that fails, a deck th
 Constraints
 -----------
 
-Every constraint except ε and the area is evaluated at every corner of the limits file, and the summary shows the worst corner of each. Unlike the aperture study, the search runs the comparator's MIM capacitors at the capacitor corner of ss and ff, so its ε at those corners differs from the study's.
+Every constraint except ε and the area is evaluated at every corner of the limits file, or at the corners that a row of the limits file names, and the summary shows the worst corner of each. Unlike the aperture study, the search runs the comparator's MIM capacitors at the capacitor corner of ss and ff, so its ε at those corners differs from the study's.
 
 .. list-table::
    :header-rows: 1
@@ -142,9 +142,9 @@ Every constraint except ε and the area is evaluated at every corner of the limi
    * - ``supply_current``, ``noise``, ``decision_time``, ``kickback``
      - 16 µA, 0.8 mV, 40 ns, 1.6 mV
      - the rows of the limits file, each at 80% of its limit
-   * - ``offset_3sigma``
+   * - ``offset_3sigma``, ``offset_3sigma_extremes``
      - 8 mV
-     - three times the offset model's sigma at the pins
+     - three times the offset model's sigma at the pins, the second at ss and ff only as its row names
    * - ``area``
      - 1500 µm²
      - the area row itself, held to the area of the drawn layout as KLayout reads it

@@ -67,7 +67,7 @@ This builds everything under build/ and then runs `signoff run signoff/comparato
 
 ### Benches
 
-signoff simulates the extracted comparator with the benches in benches/, at tt, ss and ff, and the offset bench over 40 mismatch samples at tt. Each bench drives every input and reference pin from an ideal source through 1 kΩ, loads vinp and vinn with 1 pF, clocks the comparator with the timing of benches/clocks.sp (t_pre = 25 ns in the present sizing), and prints its figures as `name = value` in the unit of the row. Every bench and design deck includes benches/clocks.sp, and the tool reads the same file, so a change of an edge or of t_pre reaches them all. doc/benches.rst gives the measurements and the figures of the last sign-off run.
+signoff simulates the extracted comparator with the benches in benches/, at tt, ss and ff, and the offset bench over 40 mismatch samples at each of tt, ss and ff. At ff these samples give a 3-sigma offset of -10.47 to +7.75 mV, which fails the ±10 mV row; it is a listed miss in signoff/pending. Each bench drives every input and reference pin from an ideal source through 1 kΩ, loads vinp and vinn with 1 pF, clocks the comparator with the timing of benches/clocks.sp (t_pre = 25 ns in the present sizing), and prints its figures as `name = value` in the unit of the row. Every bench and design deck includes benches/clocks.sp, and the tool reads the same file, so a change of an edge or of t_pre reaches them all. doc/benches.rst gives the measurements and the figures of the last sign-off run.
 
 | bench | row figures | further figures |
 | --- | --- | --- |
