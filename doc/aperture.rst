@@ -116,7 +116,7 @@ A missed check fails the study with exit status 1, unless ``--pending`` names a 
 Results
 -------
 
-The table below is the output of ``make study`` on the present netlist, with the switch wells on the input pins, with the kit's ngspice setting ``ngbehavior=hsa``. Resistances are in kΩ except R_SWI in Ω, times in ns, errors in mV.
+The table below is the output of ``make study`` on the present netlist, with the switch wells on the input pins, the kick neutralisers and the 5 µm latch input pair, with the kit's ngspice setting ``ngbehavior=hsa``. Resistances are in kΩ except R_SWI in Ω, times in ns, errors in mV.
 
 .. list-table::
    :header-rows: 1
@@ -145,8 +145,8 @@ The table below is the output of ``make study`` on the present netlist, with the
      - 3.951
      - -0.073
      - -0.981
-     - -0.987
-     - 52.0
+     - -0.988
+     - 52.8
    * - ss
      - 11.22
      - 9.88
@@ -158,8 +158,8 @@ The table below is the output of ``make study`` on the present netlist, with the
      - 5.063
      - -0.561
      - -20.359
-     - -20.197
-     - 60.5
+     - -20.198
+     - 61.4
    * - ff
      - 2.24
      - 2.15
@@ -172,9 +172,9 @@ The table below is the output of ``make study`` on the present netlist, with the
      - +0.412
      - +3.078
      - +3.077
-     - 46.0
+     - 46.8
 
-The aperture error is at most 20.4 mV (ss) against the 62.5 mV share, because fin τ is 0.012 at most, far below the 0.1 of the paper's bound. The simulated sine agrees with equation (2) within 1% at every corner. The auto-zero loop settles in ten time constants at every corner, with the least room at ss (60 ns of 236 ns).
+The aperture error is at most 20.4 mV (ss) against the 62.5 mV share, because fin τ is 0.012 at most, far below the 0.1 of the paper's bound. The simulated sine agrees with equation (2) within 1% at every corner. The auto-zero loop settles in ten time constants at every corner, with the least room at ss (61 ns of 236 ns).
 
 ε at tt is -0.073, inside the sizing bound of 0.199. The wider input and auto-zero switches of the present cut make its sampling network faster than the first cut's, whose ε at tt was +0.294 (``make study`` at commit 18a39e7, with τ comparator 5.515 ns), so ``release:aperture:epsilon:tt`` has left ``signoff/pending``. The MDAC's τ is set by SWG, whose overdrive falls with the supply and rises with the cold, while the preamplifier impedance moves less, so ε swings from -0.56 at ss to +0.41 at ff. The sizing search holds ε at tt. The spread over the corners follows from the two different devices and stays inside the share. At ss_cold, a margin corner outside this study, the comparator's plates reach 90% of a step on the pins in 39 ns against the MDAC's 26 ns, and on a 1 MHz full-scale sine no mismatch sample decides outside the ±125 mV correction range in the run of ``shoalfit decisions`` on the extracted layout (``doc/first_cut.rst``, Bias at ss_cold).
 

@@ -1,7 +1,7 @@
 Sign-off benches
 ================
 
-Every row of the specification is measured by a bench in ``benches/`` on the comparator that Magic extracts from the layout. ``signoff run signoff/comparator.toml`` runs the benches at tt, ss and ff, and the offset bench over 40 fixed-seed mismatch samples at each of tt, ss and ff. At ff the samples give a 3-sigma offset of -10.47 to +7.75 mV (mean -1.36 mV, sigma 3.04 mV), which fails the ±10 mV row, a listed miss in ``signoff/pending``; at tt they give -9.27 to +6.74 mV and at ss -9.33 to +6.97 mV (``make signoff`` on the layout of commit bcaf0dc with the limits file of the lock). The faults run the offset row at tt alone. Each bench is a plain ngspice deck that instantiates ``comparator`` by name and is fed from ``{vdd}``. Every input and reference pin is driven from an ideal source through 1 kΩ, and vinp and vinn are loaded with the MDAC's 1 pF to ground. p1 and p1e are already high at the operating point, so that the input switches are closed when the operating point is solved.
+Every row of the specification is measured by a bench in ``benches/`` on the comparator that Magic extracts from the layout. ``signoff run signoff/comparator.toml`` runs the benches at tt, ss and ff, and the offset bench over 40 fixed-seed mismatch samples at each of tt, ss and ff. The 3-sigma offset is -7.13 to +4.32 mV at tt, -7.31 to +4.97 mV at ss and -7.76 to +4.45 mV at ff (mean -1.66 mV, sigma 2.04 mV), within the ±10 mV row (``make signoff`` on the present layout). The faults run the offset row at tt alone. Each bench is a plain ngspice deck that instantiates ``comparator`` by name and is fed from ``{vdd}``. Every input and reference pin is driven from an ideal source through 1 kΩ, and vinp and vinn are loaded with the MDAC's 1 pF to ground. p1 and p1e are already high at the operating point, so that the input switches are closed when the operating point is solved.
 
 Clock timing
 ------------
@@ -239,7 +239,7 @@ The sampling kick on a single pin, the load on the MDAC's common-mode budget, is
 
 The rise of p1 kicks the pins by 9.2 mV differentially at tt and 12.0 mV at ff, and they are back within 0.1 mV 12 ns (tt), 18 ns (ss) and 9 ns (ff) after p1 starts to rise, more than 210 ns before the next sampling instant.
 
-No row is judged at the margin corner ss_cold (ss at 1.60 V and -40 °C). With ``shoalfit sim benches/transient.sp --corner ss_cold --stage stages/stage_1p5b_2msps.toml`` the schematic trips at 124.95 mV and decides at 1 mV in 31.98 ns, and the extracted layout (``--netlist build/extracted/comparator.spice``) trips at 123.34 mV and decides in 36.60 ns. On a 1 MHz full-scale sine no mismatch sample decides outside the correction range, while the offset there has a sigma of 15.3 mV on the extracted layout (``doc/first_cut.rst``, Bias at ss_cold).
+No row is judged at the margin corner ss_cold (ss at 1.60 V and -40 °C). With ``shoalfit sim benches/transient.sp --corner ss_cold --stage stages/stage_1p5b_2msps.toml`` the schematic trips at 124.89 mV and decides at 1 mV in 30.08 ns, and the extracted layout (``--netlist build/extracted/comparator.spice``) trips at 123.40 mV and decides in 35.32 ns. On a 1 MHz full-scale sine no mismatch sample decides outside the correction range, while the offset there has a sigma of 13.3 mV on the extracted layout (Comparator sizing, Bias at ss_cold).
 
 Cost of the trip search
 -----------------------

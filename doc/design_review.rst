@@ -24,7 +24,7 @@ Findings of the first review
      - The offset budget left out the divider α = Cinf/(Cinf + Crf + Cp) at the summing node, so 2 mV sigma at the node is 4.4 mV at the pins and 3 sigma misses the 10 mV row.
      - high
      - Every offset and noise term is referred to the pins through α. A preamplifier gain of at least 8 at every corner, from the bleed sources, and a latch pair sized for 6 mV sigma give about 5.7 mV at 3 sigma.
-     - ``src/shoalfit/offset.py``, the offset model of the sizing search, and ``tests/test_offset_model.py``: ``test_known_latch_offset_comes_back_at_the_pins`` puts 30 mV in series with the gate of the latch input device on dp and compares the simulated trip shift at tt with the shift referred through the preamplifier gain and α, within 20%. It is run on two sizings. At ``tests/cases/sizing_large_output.toml``, with larger diode loads and latch pair and a t_pre of 38 ns, the model gives -7.7 mV against -9.0 mV simulated and passes. At the signed-off sizing it is a listed miss (-11.9 mV simulated against -8.9 mV through the gain and α), as it was at the first cut (-10.3 mV against -6.6 mV from a gain of 11.0 and α of 0.411), because the latch's edge kicks dp and dn, and ``signoff/pending`` holds ``release:offset-model:latch-kick``. The test checks the sign and both shifts, within 0.5 mV, before it marks the miss, so a shift of the other sign or another size fails. ``test_factor_of_two_in_the_model_is_caught`` shows that a doubled gain or α misses by more than 20%. It runs at ``tests/cases/sizing_large_output.toml`` alone, because at the signed-off sizing the undoubled model is already 25% off and a doubled one would miss whatever the model's fault. The search also runs its best candidates over 10 mismatch samples of the offset bench, which do not rely on the model.
+     - ``src/shoalfit/offset.py``, the offset model of the sizing search, and ``tests/test_offset_model.py``: ``test_known_latch_offset_comes_back_at_the_pins`` puts 30 mV in series with the gate of the latch input device on dp and compares the simulated trip shift at tt with the shift referred through the preamplifier gain and α, within 20%. It is run on two sizings: at the signed-off sizing the model gives -8.94 mV against -9.25 mV simulated, and at ``tests/cases/sizing_large_output.toml`` -7.88 against -7.45 mV. Before the kick neutralisers it was a listed miss at the signed-off sizing (-11.9 mV simulated against -8.9 mV), as at the first cut (-10.3 against -6.6 mV), because the latch's edge kicked dp and dn (Comparator sizing, Kick of the latch). ``test_factor_of_two_in_the_model_is_caught`` shows at both sizings that a doubled gain or α misses by more than 20%. The search also runs its best candidates over 10 mismatch samples of the offset bench, which do not rely on the model.
    * - R3
      - ``.noise`` in the compare state has no path from the input and no DC path at the summing nodes, so every design fails the noise row.
      - high
@@ -54,7 +54,7 @@ Findings of the first review
      - An nfet auto-zero switch at the summing-node voltage measures about 350 kΩ at ss, so the auto-zero loop settles only to about 5% inside p1e.
      - high
      - The auto-zero switches are transmission gates, and the tool checks at every corner that the loop settles in ten time constants inside p1e.
-     - The transmission gates are in ``cells/comparator.spice.in``. The aperture study checks ten time constants inside p1e at every corner (``aperture:autozero``, ``make study``), and took 86.6, 187.6 and 54.4 ns of the 236 ns at tt, ss and ff at commit 18a39e7. ``tests/test_aperture.py``: ``test_autozero_loop_just_past_ten_time_constants_fails``, ``test_preamplifier_impedance_against_a_hand_figure`` and ``test_preamplifier_model_against_the_ac_impedance``. signoff runs the offset bench over 40 samples at tt, ss and ff; at ff they miss the row (L8). The sizing search checks the same ten time constants for every candidate at every corner (``autozero`` in ``src/shoalfit/comparator.py``, ``tests/test_comparator.py``: ``test_autozero_takes_ten_time_constants_within_p1e`` and ``test_autozero_time_constant_against_the_aperture_deck``).
+     - The transmission gates are in ``cells/comparator.spice.in``. The aperture study checks ten time constants inside p1e at every corner (``aperture:autozero``, ``make study``), and took 86.6, 187.6 and 54.4 ns of the 236 ns at tt, ss and ff at commit 18a39e7. ``tests/test_aperture.py``: ``test_autozero_loop_just_past_ten_time_constants_fails``, ``test_preamplifier_impedance_against_a_hand_figure`` and ``test_preamplifier_model_against_the_ac_impedance``. signoff runs the offset bench over 40 samples at tt, ss and ff (row L8). The sizing search checks the same ten time constants for every candidate at every corner (``autozero`` in ``src/shoalfit/comparator.py``, ``tests/test_comparator.py``: ``test_autozero_takes_ten_time_constants_within_p1e`` and ``test_autozero_time_constant_against_the_aperture_deck``).
 
 Cases of the second review
 --------------------------
@@ -285,7 +285,7 @@ A reading of the tests added since commit c9b7f83 found six that passed with the
    * - U3
      - ``test_models_of_the_signed_off_sizing`` was an xfail that was not strict and named no exception, so a crash of the study was reported as the listed miss, a model that came to hold was not reported, and the figures of the miss were never checked. ``signoff/pending`` had no row for it.
      - medium
-     - The mark is strict and takes only an ``AssertionError``. ``test_listed_figures_of_the_signed_off_sizing`` holds the step time constant (3.95 ns), its model (4.47 ns) and the summing-node capacitance (257 fF) within 3%. ``release:aperture-models:signed-off`` is listed.
+     - The mark is strict and takes only an ``AssertionError``. ``test_listed_figures_of_the_signed_off_sizing`` holds the step time constant (3.95 ns), its model (4.54 ns) and the summing-node capacitance (261.1 fF) within 3%. ``release:aperture-models:signed-off`` is listed.
      - The two tests. A missing key in the study's figures made both end in an error, models planted to meet both bounds made the listed miss pass, which the strict mark fails, and a summing-node capacitance 10% high failed the figures.
    * - U4
      - ``test_signed_off_bias_holds_the_diode_share_in_every_mismatch_sample`` asserted only the least share, which the nominal netlist already meets (0.160), and read ``build/netlist/comparator.spice``, which is only as new as the last build.
@@ -345,7 +345,7 @@ A review of the plan for the search found that the search could not size the com
    * - L6
      - On the extracted hand layout with Cband the nominal trip point was 126.3, 129.2 and 125.1 mV at tt, ss and ff and 150.8 mV at ss_cold, against 125.7 mV on the schematic at ss_cold. The Cinf and Crf bottom plates differed from their twins by 2.4 and 1.8 fF, on clock nets among others (bn to lat_b 1.80 fF, bp none; bp to p1e and to p1_b 1.06 fF each, bn none). The search holds the trip at ss_cold within 8 mV, so it would have rejected this cut, and no sizing repairs a routing asymmetry.
      - high
-     - The layout mirrors every net about the axis opposite its own twin, gives the plates twists of equal length and mirrored drops, shields the plates from the clock buffers with grounded columns, gives the clocks that reach both halves a column on each side, and splits the band capacitor into two antiparallel halves (doc/layout.rst, Twin nets). ``shoalfit symmetry`` reports the twins' couplings and totals, and the search holds the largest twin coupling difference to a clock net within 0.1 fF on every drawn candidate before any run. On the signed-off cut it is 0.082 fF, the totals agree within 1.57%, and the trip lies within 2 mV of the threshold at tt, ss, ff and ss_cold (123.70, 123.79, 123.55 and 123.34 mV). The balance of the input plates against the reference plates, which the twin limits do not catch, moved the trip at ss_cold to 137.1 mV on an intermediate layout and is printed by the report. At ss_cold the extracted comparator decides 1 mV from its trip after the opposite decision since the switch wells (row L7). 16 of the 24 drawing-test points of the space (every corner and 12 of the 20 samples) and the small block miss the report's limits and are listed misses with their figures.
+     - The layout mirrors every net about the axis opposite its own twin, gives the plates twists of equal length and mirrored drops, shields the plates from the clock buffers with grounded columns, gives the clocks that reach both halves a column on each side, and splits the band capacitor into two antiparallel halves (doc/layout.rst, Twin nets). ``shoalfit symmetry`` reports the twins' couplings and totals, and the search holds the largest twin coupling difference to a clock net within 0.1 fF on every drawn candidate before any run. On the signed-off cut it is 0.081 fF, the totals agree within 1.53%, and the trip lies within 2 mV of the threshold at tt, ss, ff and ss_cold (124.19, 124.41, 123.95 and 123.40 mV). The balance of the input plates against the reference plates, which the twin limits do not catch, moved the trip at ss_cold to 137.1 mV on an intermediate layout and is printed by the report. At ss_cold the extracted comparator decides 1 mV from its trip after the opposite decision since the switch wells (row L7). 15 of the 24 drawing-test points of the space (three corners and 12 of the 20 samples) and the small block miss the report's limits and are listed misses with their figures.
      - ``tests/test_symmetry.py`` (planted couplings just inside and past 0.1 fF and 2%, the larger difference and imbalance in both orders, the twin of a twin, missing and garbled netlists, the signed-off cut). ``tests/test_evaluation.py``: ``test_clock_coupling_of_the_twins_just_inside_and_past_its_limit``. ``tests/test_trip_extracted.py`` (the trip at four corners and the decision at ss_cold). ``tests/test_layout_space.py``. ``make signoff`` with SIGNOFF PASS on the symmetric layout (doc/layout.rst).
    * - L7
      - At ss, 1.60 V, -40 °C mismatch samples decided up to 137.1 mV from the threshold on a 1 MHz full-scale sine.
@@ -353,7 +353,7 @@ A review of the plan for the search found that the search could not size the com
      - Switch pfets in wells on the input pins: no sample out of range.
      - ``tests/test_decisions.py``, ``tests/test_decisions_rc_high.py``.
    * - L8
-     - At ff, signoff's 40 offset samples span -10.47 to +7.75 mV against ±10 mV.
+     - At ff, signoff's 40 offset samples spanned -10.47 to +7.75 mV against ±10 mV.
      - high
-     - Not mended: three recorded attempts broke the area row or the aperture model; listed in ``signoff/pending``.
+     - Kick neutralisers on dp and dn beside a 5 µm latch pair: -7.76 to +4.45 mV at ff.
      - ``spec:offset_3sigma_extremes`` in ``make signoff``.

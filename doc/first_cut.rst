@@ -10,6 +10,8 @@ Each side has an input capacitor Cinf and a reference capacitor Crf on its summi
 
 The latch is a StrongARM stage clocked by lat, whose four inner nodes are precharged to vdd while lat is low. Each output is a NOR of its own latch node and the inverse of the other node. The NOR has strong nfets and weak series pfets, and the inverters have strong pfets and a weak nfet, so an output rises only when its own node is well below the other one. Both outputs are low while lat is low. Every clock input drives two local inverters, which give the true and complementary phases.
 
+Beside each input device of the latch stands a kick neutraliser, an nfet with its gate on dp (dn) and its source and drain on lat_d (Kick of the latch).
+
 Sizes
 -----
 
@@ -48,9 +50,14 @@ Sizes
      - 1.05 units of the 2 µA pfet bias branch a side, long devices in strong inversion for a close match to the tail
    * - latch_in
      - xlinp, xlinn
-     - 4/0.5, 2
+     - 5/0.5, 2
      - 2/0.5, 1
-     - 2 µm² of gate area for a lower latch offset
+     - 2.5 µm² of gate area for a lower latch offset (Kick of the latch)
+   * - latch_neut
+     - xlnup, xlnun
+     - 3/0.15, 1
+     - none
+     - a channel that the rise of lat_d empties while the latch pair's fills, the 3 µm height of the switch row (Kick of the latch)
    * - latch_xn, latch_xp
      - cross-coupled pairs
      - 2/0.5, 1
@@ -178,7 +185,7 @@ Operating point in track, ``shoalfit sim sim/bias.sp --flat`` at each corner (ss
 
 Over the ten fixed-seed mismatch samples that the sizing search confirms with (``sim/candidate.sp`` at tt with seeds 1 to 10), the least diode share of either half is 0.105, in sample 7, against the search's floor of 0.1. The first cut's least share in the short form of the search was 0.011. ``tests/test_evaluation.py`` holds the floor over the same samples and the working order at ss_cold.
 
-On static inputs the schematic and the extracted layout decide correctly 1 mV from their trip points at ss_cold, and so does the first cut's schematic, more slowly:
+On static inputs the schematic and the extracted layout decide correctly 1 mV from their trip points at ss_cold, and so does the first cut's schematic with the kick neutralisers of the present cut, which its case file now holds (54.59 ns without them):
 
 .. list-table::
    :header-rows: 1
@@ -187,14 +194,14 @@ On static inputs the schematic and the extracted layout decide correctly 1 mV fr
      - Trip point (mV)
      - Decision time at 1 mV (ns)
    * - present cut, schematic
-     - 124.95
-     - 31.98
+     - 124.89
+     - 30.08
    * - present cut, extracted layout
-     - 123.34
-     - 36.60
+     - 123.40
+     - 35.32
    * - first cut, schematic (``tests/cases/sizing_first_cut.toml``)
-     - 124.53
-     - 54.59
+     - 124.22
+     - 30.56
 
 The runs are ``shoalfit sim benches/transient.sp --corner ss_cold --stage stages/stage_1p5b_2msps.toml`` on each rendered netlist and on make extract of the present layout.
 
@@ -202,9 +209,82 @@ The input and reference switches are transmission gates that pass signals near 0
 
 ``shoalfit decisions build/extracted/comparator.spice`` runs ``sim/sine_decisions.sp``: both comparators of the stage, at +125 and -125 mV, and the MDAC's sampling network of the stage file on one pair of pins, with a 1 MHz full-scale sine whose zero crossings fall 22 to 14 ns before the fall of p1e on alternate slopes, over signoff's mismatch samples 1 to 40 at ss_cold with typical and with high resistors and capacitors. Each decision is judged against the MDAC's own sample. On the extracted layout no sample makes a wrong decision at either corner. ``tests/test_decisions.py`` and ``tests/test_decisions_rc_high.py`` hold the 80 cases.
 
-The bottom-plate shorts are still transmission gates in the vdd well, beside the latch, and at ss_cold they pass only part of the plates' difference before the strobe: at the threshold, 52% of the 125 mV of each pair on the schematic and 42% on the extracted layout, where at tt they pass all of it. The mismatch of the two shorts then sets how much each passes, and so the threshold. The offset bench at ss_cold gives a sigma of 15.3 mV over signoff's samples 1 to 40 on the extracted layout (-45.1 to +35.7 mV) and 14.7 mV over samples 1 to 16 on the schematic, against 2.0 mV at tt on the schematic over samples 1 to 40. No row is judged at ss_cold. With the well of each switch pfet on its own plate the schematic gives 2.3 mV at ss_cold over samples 1 to 16, because the edge of each pfet's gate then lifts its plate, and with it the common mode of the shorts. That takes two wells a side, 1.35 µm more of each switch row on either side, and was not drawn. One well a side on the input plate lifts the input plates alone, and moves the nominal trip of its extracted layout at ss_cold to 101.8 mV. These are design runs of ``benches/offset.sp`` and ``benches/transient.sp`` on copies of the netlist and of the layout.
+The bottom-plate shorts are still transmission gates in the vdd well, beside the latch, and at ss_cold they pass only part of the plates' difference before the strobe: at the threshold, 52% of the 125 mV of each pair on the schematic and 42% on the extracted layout, where at tt they pass all of it. The mismatch of the two shorts then sets how much each passes, and so the threshold. The offset bench at ss_cold gives a sigma of 13.3 mV over the kit's mismatch seeds 1 to 40 on the extracted layout (-33.8 to +27.6 mV, 15.5 mV and -45.1 to +35.7 mV on the layout before the kick neutralisers, in the same design runs), where signoff's samples at tt give 1.9 mV. On the schematic before the neutralisers it gave 14.7 mV over samples 1 to 16. No row is judged at ss_cold. With the well of each switch pfet on its own plate the schematic gives 2.3 mV at ss_cold over samples 1 to 16, because the edge of each pfet's gate then lifts its plate, and with it the common mode of the shorts. That takes two wells a side, 1.35 µm more of each switch row on either side, and was not drawn. One well a side on the input plate lifts the input plates alone, and moves the nominal trip of its extracted layout at ss_cold to 101.8 mV. These are design runs of ``benches/offset.sp`` and ``benches/transient.sp`` on copies of the netlist and of the layout.
 
 The wider switches also speed up the comparator's sampling network, and the aperture study now gives ε of -0.073 at tt, inside the bound of 0.199 (``make study`` on this sizing), where the first cut gave +0.294.
+
+Kick of the latch
+-----------------
+
+While lat is low the latch's tail node lt floats up to about 0.9 V, a threshold below dp and dn, and the channels of the latch pair are empty. When lat_d rises, lt falls to ground within a nanosecond and the pair's channels fill from their gates, which pulls dp and dn down together: on the schematic at ff without the neutralisers dp fell from 1.287 to 1.007 V, and on the extracted layout by 164 mV. The diode loads pull the two outputs back in strong inversion, where the Vt mismatch of the short loads (7.6 mV sigma each) sets how fast each side recovers while the latch decides. The auto-zero stores none of it. Over one sigma of the kit's mismatch on one device at a time (a source in series with its gate, design runs of ``benches/offset.sp`` at ff on the schematic), the loads gave 39% of the offset variance and the latch pair 44%, for a root sum of 2.86 mV.
+
+Each neutraliser is an nfet whose gate is dp (dn) and whose source and drain are lat_d. While lat_d is low its channel is full; the rise of lat_d empties it and pushes the charge of its gate back onto dp, while the latch pair's channel fills. On the extracted layout at ff, with the 5 µm latch pair of the present cut (below), dp now rises by 97 mV and then falls by 141 mV below its level before the edge. The neutraliser is 3 by 0.15 µm, the height of the switch row, and stands between the latch pair and the latch tail; a 4 µm one lowered the root sum of the sensitivities at ff on the extracted layout only from 2.29 to 2.26 mV, and its taller finger made the block 1503.5 µm². In track its channel adds 3.3 fF to each summing node through the closed auto-zero switch (the aperture study at tt: 260.3 fF against 257.0 fF).
+
+The offset of the offset bench over signoff's samples 1 to 40, 3 sigma about the mean (``make signoff`` on the extracted layouts, ``signoff sim signoff/comparator.toml offset --corner CORNER --samples 40 --schematic`` on the schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - tt (mV)
+     - ss (mV)
+     - ff (mV)
+   * - schematic, without neutralisers (commit bcaf0dc)
+     - -6.22 to +5.86 (sigma 2.01)
+     - -6.06 to +5.92 (sigma 2.00)
+     - -7.23 to +6.90 (sigma 2.36)
+   * - schematic, with neutralisers and the 4 µm latch pair
+     - -4.47 to +3.98 (sigma 1.41)
+     - -4.84 to +4.53 (sigma 1.56)
+     - -4.66 to +4.22 (sigma 1.48)
+   * - schematic, with neutralisers and the 5 µm latch pair (present)
+     - -4.14 to +3.63 (sigma 1.29)
+     - -4.42 to +4.12 (sigma 1.42)
+     - -4.41 to +3.92 (sigma 1.39)
+   * - extracted layout, without neutralisers (commit bcaf0dc)
+     - -9.27 to +6.74 (sigma 2.67)
+     - -9.33 to +6.97 (sigma 2.72)
+     - -10.47 to +7.75 (sigma 3.04)
+   * - extracted layout, with neutralisers and the 4 µm latch pair
+     - -7.74 to +4.85 (sigma 2.10)
+     - -8.02 to +5.58 (sigma 2.27)
+     - -8.37 to +4.99 (sigma 2.23)
+   * - extracted layout, with neutralisers and the 5 µm latch pair (present)
+     - -7.13 to +4.32 (sigma 1.91)
+     - -7.31 to +4.97 (sigma 2.05)
+     - -7.76 to +4.45 (sigma 2.04)
+
+With the kick neutralised, the latch pair's own mismatch gave the largest term on the extracted layout at ff, 1.19 mV a device for its 2.8 mV sigma at 4 µm, so the pair was widened to 5 µm in two fingers of 2.5 µm (2.2 mV sigma), which the switch row holds without growing. A wider pair lowers the offset further but loads the summing node in track through the closed auto-zero switch, whose excess over the two capacitors is a listed miss of the aperture models (Stage model and aperture study, Results): 52.5 fF before the neutralisers, 55.8 fF with them, 56.6 fF with the 5 µm pair and 57.5 fF with a 6 µm pair (the aperture study at tt). Over signoff's samples 1 to 240 at ff on the extracted layout (``signoff sim signoff/comparator.toml offset --corner ff --samples 240``), each set of 40 taken in order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Sigma (mV)
+     - 3 sigma about the mean (mV)
+     - Sets of 40 outside ±10 mV
+     - Worst set (mV)
+   * - without neutralisers (commit bcaf0dc)
+     - 2.70
+     - -9.50 to +6.68
+     - 3 of 6
+     - -11.04
+   * - neutralisers, 4 µm latch pair
+     - 2.53
+     - -8.72 to +6.43
+     - 1 of 6
+     - -10.05
+   * - neutralisers, 5 µm latch pair (present)
+     - 2.34
+     - -8.15 to +5.86
+     - none
+     - -9.46
+   * - neutralisers, 6 µm latch pair
+     - 2.23
+     - -7.83 to +5.52
+     - none
+     - -9.12
+
 
 First cut at 8b92389
 --------------------

@@ -37,7 +37,8 @@ Row     Kind   Contents
 1       nfet   clock buffers of p1e and p1 at the left end and of p2 and lat
                at the right end, input and reference switches, then the
                output stage, the bottom-plate shorts and the latch, with the
-               latch tail transistor on the axis
+               latch tail transistor on the axis between the two kick
+               neutralisers
 2       pfet   the p-channel halves of the same circuits in the same places,
                with the axis between the two precharge transistors of qp
                and qn; the switch pfets of each side stand in a well of
@@ -123,18 +124,22 @@ script stops if a well is left open, holds no device, or has no mirror
 image on its body's twin.
 
 Each well takes 1.35 um more of the p row on either side. The grounded
-column beside the clock buffers lands on the rail of the n row in that
-row's space, and takes the slot nearest the switches that stays clear of
-the buffers of both rows and reaches into the space of the p row; it passes
-over the outer 0.1 um of the outer switch's diffusion in the p row. The
-block keeps its 37.925 by 38.645 um.
+column beside the clock buffers lands on the rail of the n row, on the slot
+nearest the switches that reaches into the space of the p row and stays
+clear of the buffers of both rows; it passes over the outer 0.1 um of the
+outer switch's diffusion in the p row and, since the kick neutralisers
+lengthen the n row by 1.0 um a side, over the outer edge of the n row's
+outer switch. Held to the n row's space, the column moved one slot out, the
+clock columns beside the buffers lost theirs, and the block grew to 39.225
+um wide (1515.8 um\ :sup:`2`, a design run of the layout script). The block
+keeps its 37.925 by 38.645 um.
 
-The sign-off rows of ``make signoff`` with the switch wells, against the
-run of the symmetric layout with the wells on vdd at commit 7bcb65b. The
-offset rows at ss and ff are from ``signoff sim signoff/comparator.toml
-offset --corner CORNER --samples 40`` at 7bcb65b with the wells on vdd, and
-from ``make signoff`` with the present limits file at bcaf0dc with the wells
-on the input pins:
+The sign-off rows of ``make signoff`` with the switch wells at bcaf0dc and
+on the present layout, which adds the kick neutralisers of the latch and
+widens the latch input pair (Comparator sizing, Kick of the latch), against the run of the symmetric
+layout with the wells on vdd at commit 7bcb65b. The offset rows at ss and ff
+of the layout with the wells on vdd are from ``signoff sim
+signoff/comparator.toml offset --corner CORNER --samples 40`` at 7bcb65b:
 
 .. list-table::
    :header-rows: 1
@@ -143,36 +148,45 @@ on the input pins:
      - Limit
      - Wells on vdd
      - Wells on the input pins
+     - Kick neutralisers, 5 um latch pair
    * - supply current
      - at most 20 uA
      - 9.33 uA (ff)
      - 9.30 uA (ff)
+     - 9.37 uA (ff)
    * - offset, 3 sigma of 40 samples at tt
      - within ±10 mV
      - -7.84 to +5.79 mV
      - -9.27 to +6.74 mV
+     - -7.13 to +4.32 mV
    * - offset, 3 sigma of 40 samples at ss
      - within ±10 mV
      - -8.04 to +6.33 mV
      - -9.33 to +6.97 mV
+     - -7.31 to +4.97 mV
    * - offset, 3 sigma of 40 samples at ff
      - within ±10 mV
      - -8.68 to +6.45 mV
-     - -10.47 to +7.75 mV, a listed miss
+     - -10.47 to +7.75 mV, missed
+     - -7.76 to +4.45 mV
    * - noise
      - at most 1 mV
      - 0.748 mV (ss)
      - 0.754 mV (ss)
+     - 0.750 mV (ss)
    * - decision time
      - at most 50 ns
      - 30.63 ns (ss)
      - 30.58 ns (ss)
+     - 31.04 ns (ss)
    * - kickback
      - at most 2 mV
      - 0.746 mV (ff)
      - 0.370 mV (ff)
+     - 0.886 mV (ff)
    * - area
      - at most 1500 um\ :sup:`2`
+     - 1465.6 um\ :sup:`2`
      - 1465.6 um\ :sup:`2`
      - 1465.6 um\ :sup:`2`
 
@@ -181,6 +195,12 @@ mismatch on the two layouts. On the schematic, whose devices keep their
 order, the offset bench at tt over samples 1 to 40 gives a sigma of 1.99 mV
 with the wells on the input pins and 1.98 mV with them on vdd, with every
 sample within 0.2 mV of its twin (design runs of ``benches/offset.sp``).
+
+With the kick neutralisers the kickback at ff rises from 0.370 to 0.886 mV,
+and the part that depends on the decision (``kickback_decision_mv``, the
+difference of the two instances) from 0.74 to 1.77 mV (``signoff sim
+signoff/comparator.toml transient --corner ff`` at bcaf0dc, and ``make
+signoff`` on the present layout). Its cause was not traced.
 
 Transistors have their gate contacts on the gate channel side only. A
 transistor with more than one finger and a length under 0.26 um is drawn as
@@ -383,11 +403,17 @@ pair changes track through a metal 3 jog and the second through a short
 metal 2 jog. sp and sn have one column for their own side and one for the
 gates across the axis, and the two meet only in the twist.
 
-In the switch rows ap is drawn as the mirror image of bn, and an as that of
-bp, because the two bottom plates that p2 shorts together belong to opposite
-sides. A net drawn symmetric about the axis then couples to ap as to bn and
-to an as to bp, which gives the same kick to xp and xn as long as Cinf equals
-Crf.
+In the source-drain channel of row 1 the latch clock lat_d takes the track
+next to the transistors, beside the twist of the input plates, so that the
+stubs of the kick neutralisers, whose source and drain are lat_d, cross no
+plate. Its rise kicks each plate as it kicks the plate's twin: make extract
+of the present layout gives 2.403 fF from lat_d to each input plate and
+0.986 fF to each reference plate. With lat_d on the track between the two
+twists, the neutralisers' stubs crossed the input plates' twist and each
+plate took about 0.65 fF more from lat_d. With the latch input pair at 4 um
+the extracted layout then tripped at 122.88 mV at ss_cold, 2.12 mV from the
+threshold, and with lat_d next to the transistors at 123.46 mV (design runs
+of the transient bench).
 
 The edge of p1e is the sampling instant. Any difference between the two
 sides in the coupling of p1e_b and p1e_d to the summing nodes, to dp and dn,
@@ -552,16 +578,15 @@ each reference plate and 0.14 fF to each input plate, and the trip read
 137.1 mV at ss_cold, while tt, ss and ff were within 0.2 mV of 125 mV.
 Removing every plate-to-clock coupling from that extracted netlist gave
 126.9 mV, and making every coupling of the twins equal gave 137.8 mV. The
-present layout trips at 123.34 mV at ss_cold on its extracted netlist and
-at 124.95 mV on the schematic.
+present layout trips at 123.40 mV at ss_cold on its extracted netlist and
+at 124.89 mV on the schematic.
 
 The layout was changed so that each twin pair matches:
 
 - Every net is drawn opposite its own twin. The switch rows had drawn ap
   opposite bn and an opposite bp.
 - ap/an and bp/bn cross the axis in twists of their own, stretched to the
-  same length, so that lat_d, which runs between them, sees the same wiring
-  of both pairs.
+  same length.
 - The plate columns stop above the switch rows, and each plate reaches its
   switches on a mirrored column of its own. The input plates take a metal 4
   jog, which passes no clock track.
@@ -656,9 +681,10 @@ make extract at commit e8877b1 gave 126.27 mV) and after (``shoalfit sim benches
      - 125.90 mV
 
 Each lies within 2 mV of the 125 mV threshold. With the switch wells on the
-input pins the same runs give 123.70, 123.79, 123.55 and 123.34 mV, and the
-bench decides 1 mV from the trip at every corner, ss_cold included (36.60
-ns there). ``tests/test_trip_extracted.py`` holds the trip and the decision
+input pins the same runs gave 123.70, 123.79, 123.55 and 123.34 mV, and
+with the kick neutralisers and the wider latch input pair they give 124.19,
+124.41, 123.95 and 123.40 mV. The bench decides 1 mV from the trip at every
+corner, ss_cold included (35.32 ns there). ``tests/test_trip_extracted.py`` holds the trip and the decision
 at the four corners.
 
 The sign-off rows of ``make signoff`` on the symmetric layout, against the
@@ -706,10 +732,11 @@ shields, and the area by 36.8 um\ :sup:`2` with the wider core, the grounded
 columns and the split band capacitor.
 
 ``tests/test_layout_space.py`` also holds the report at the 24 points of the
-space and at ``tests/cases/sizing_small_block.toml``. Eight points meet it
-(``pytest --runxfail tests/test_layout_space.py`` with the switch wells on
-the input pins). The others are listed misses with their figures in
-``tests/layout_points.py``: the twin coupling to p2_b of bp and bn at up to
-0.195 fF, where the script gives the two plates' drops columns of their own,
-and totals of up to 5.16% (bp/bn) where small capacitors leave the plate
-columns of unequal length.
+space and at ``tests/cases/sizing_small_block.toml``. Nine points meet it
+(each point drawn, extracted and reported with the kick neutralisers, in a
+design run of the drawing tests' steps). The others are listed misses with
+their figures in ``tests/layout_points.py``: the twin coupling to p2_b of bp
+and bn at up to 0.183 fF, where the script gives the two plates' drops
+columns of their own, the twin coupling of a plate pair to lat_d at up to
+0.156 fF, and totals of up to 4.70% (bp/bn) where small capacitors leave the
+plate columns of unequal length.

@@ -68,7 +68,7 @@ The space file names groups of the sizing file. A transistor group takes ``wf`` 
      -
      -
 
-The bleed and the tail keep the 4 µm and 2 µm lengths of the devices they mirror (bias_p, and mirror and bias_n, which are not searched), so their widths alone set the bleed and tail currents. The diode loads are at most 1 µm long, because a longer diode at ss and 1.6 V leaves the tail out of saturation. The clock buffers and the output stage keep their sizes. An unknown group or key, a group of the wrong kind, a follow that names a missing group or loops, a range that is garbled, reversed or off the grid, a range past the device limits of the sizing rules (finger width 0.42 µm, length 0.15 µm, capacitor side 2 to 30 µm, at least one finger), and a t_pre above the stage's 40 ns stop the tool with a message that names the file and the key.
+The bleed and the tail keep the 4 µm and 2 µm lengths of the devices they mirror (bias_p, and mirror and bias_n, which are not searched), so their widths alone set the bleed and tail currents. The diode loads are at most 1 µm long, because a longer diode at ss and 1.6 V leaves the tail out of saturation. The clock buffers, the output stage and the kick neutralisers (``latch_neut``, 3 by 0.15 µm) keep their sizes. An unknown group or key, a group of the wrong kind, a follow that names a missing group or loops, a range that is garbled, reversed or off the grid, a range past the device limits of the sizing rules (finger width 0.42 µm, length 0.15 µm, capacitor side 2 to 30 µm, at least one finger), and a t_pre above the stage's 40 ns stop the tool with a message that names the file and the key.
 
 Cband, the band capacitor across dp and dn, is searched by its length (``[cap.cband] l``) from 2 to 8 µm at the 2 µm width of the sizing file. The layout turns it across the gap of the capacitor block, which widens with its length (doc/layout.rst).
 
@@ -207,7 +207,7 @@ Mismatch enters through three terms, each a sigma at the pins:
 
 The threshold difference of two equal devices is A_VT sqrt(2/(W L)) with W the width of all fingers. A_VT is read from the kit (3.356 mV µm for nfet_01v8, 5.856 mV µm for pfet_01v8), and so is the kit's scaling of the nfet threshold shift with l and w (1.285 for 2 by 0.5 µm, 4.15 for 0.42 by 0.15 µm), which also scales its mismatch. Cox comes from the kit's toxe (4.148 nm and 4.23 nm, 8.33 and 8.16 fF/µm²).
 
-The model is checked against a simulated trip shift in ``tests/test_offset_model.py``. A 30 mV source in series with the gate of the latch input device on dp moves the trip point of the first cut at tt by -10.3 mV, while the model refers it to -6.6 mV through the gain of 11.0 and α of 0.411 that the noise bench measures. That is 36% short, outside the 20% of the test, which is therefore a listed miss (``xfail``), and ``signoff/pending`` holds ``release:offset-model:latch-kick``. When lat rises the latch's tail node falls by about 0.65 V in 0.5 ns and kicks dp and dn through the gates of the latch pair, about 160 mV in common mode and 16 mV differentially, so the preamplifier must supply about 1.6 times the source. With ideal unity buffers between the preamplifier and the latch the shift is -6.52 mV, 1.5% from the model. The same test on ``tests/cases/sizing_large_output.toml``, the sizes of a trial of an earlier search with diode loads of 3.435 by 1.535 µm, a latch input pair of 6.22 by 0.165 µm and a t_pre of 38 ns, gives -9.0 mV simulated against -7.7 mV from the model (gain 10.0, α 0.387), 16% short and inside the 20%. A doubled gain or α misses the simulated shift by more than 20% at both sizings. The model is optimistic for the latch term where the preamplifier outputs are lightly loaded, which is why the best candidates are also run over mismatch samples.
+The model is checked against a simulated trip shift in ``tests/test_offset_model.py``. A 30 mV source in series with the gate of the latch input device on dp moves the trip point of the signed-off sizing at tt by -9.25 mV, and the model refers it to -8.94 mV through the gain of 8.00 and α of 0.419 that the noise bench measures, within the 20% of the test. On ``tests/cases/sizing_large_output.toml``, the sizes of a trial of an earlier search with diode loads of 3.435 by 1.535 µm, a latch input pair of 6.22 by 0.165 µm and a t_pre of 38 ns, it gives -7.45 mV simulated against -7.88 mV from the model (gain 9.86, α 0.386). A doubled gain or α misses the simulated shift by more than 20% at both sizings. Before the kick neutralisers the signed-off sizing gave -11.9 mV against -8.9 mV and the first cut -10.3 against -6.6 mV, because the fall of the latch's tail node kicked dp and dn by about 160 mV in common mode and the diode loads, restoring them, carried the mismatch of the latch's edge to its input (Comparator sizing, Kick of the latch). The model stays optimistic where the preamplifier outputs are lightly loaded, which is why the best candidates are also run over mismatch samples.
 
 Mismatch confirmation
 ---------------------

@@ -64,6 +64,8 @@ set devices {
     xltail  n latch_tail lt     lat_d  vss
     xlinp   n latch_in   qp     dp     lt
     xlinn   n latch_in   qn     dn     lt
+    xlnup   n latch_neut lat_d  dp     lat_d
+    xlnun   n latch_neut lat_d  dn     lat_d
     xlxnp   n latch_xn   sp     sn     qp
     xlxnn   n latch_xn   sn     sp     qn
     xlxpp   p latch_xp   sp     sn     vdd
@@ -124,7 +126,7 @@ set mirrored_columns {lat_d p1_b p1_d p2_b p2_d}
 # Any other net with a track in the latch, in the switch rows, is drawn
 # symmetric too, because it loads the latch nodes.
 set latch {
-    xltail xlinp xlinn xlxnp xlxnn xlxpp xlxpn xlprsp xlprsn xlprqp xlprqn
+    xltail xlinp xlinn xlnup xlnun xlxnp xlxnn xlxpp xlxpn xlprsp xlprsn xlprqp xlprqn
     xoivp xoivpp xoivn xoivnp xonpa xonpb xonpc xonpd xonna xonnb xonnc xonnd
     xshinn xshrfn xshinp xshrfp
 }
@@ -147,7 +149,7 @@ array set diodes {xloadp sd xloadn sd xbias g xbiasp g}
 # and the edges of their gates kick the pin rather than a plate.
 set rows {
     n {xip1ea xip1ec xip1a xip1c space -xsrfpn -xsinpn -xonpb xonpa -xoivn xshinn
-       xlxnp xlinp xltail -xlinn -xlxnn xshrfn xoivp -xonna xonnb xsinnn
+       xlxnp xlinp xlnup xltail -xlnun -xlinn -xlxnn xshrfn xoivp -xonna xonnb xsinnn
        xsrfnn space xip2c xip2a xilatc xilata}
     p {xip1eb xip1ed xip1b xip1d space well:vinp tap -xsrfpp -xsinpp well xonpd xonpc
        -xoivnp -xlxpp xlprsp xshinp -xlprqp axis xlprqn xshrfp -xlprsn xlxpn xoivpp
@@ -193,10 +195,11 @@ set clock_bridges {p1e_d r1.g p1e_b r1.g p1_b r1.g p1_d r0.g p2_b r1.g p2_d r0.g
 set track_order(r2.g) {ibias xn xp}
 
 # The plate twists in the switch-row channel are drawn to one length, and
-# the reference pair has its wide half on the near track.  The track between
-# the two twists, which the latch clock takes, then lies beside the wide
-# half of both pairs.
+# the reference pair has its wide half on the near track.  The latch clock
+# takes the track next to the transistors, so that the stubs of the kick
+# neutralisers, whose source and drain are lat_d, cross no plate.
 set near_wide(r0.sd) {bp}
+set near_tracks(r0.sd) {lat_d}
 set equal_twists(r0.sd) {an ap bn bp}
 set track_order(r2.sd) {tail dn dp tail pbias}
 set overlap_hull {r2.sd}
@@ -752,17 +755,17 @@ lappend keepouts [list [expr {$block_left - $slot - $column_pitch}] [expr {$bloc
 lappend keepouts [list [expr {$block_right + $slot - $column_pitch}] [expr {$block_right + $slot + $column_pitch}] 0 99]
 
 # Each switch row leaves a space between its switches and its clock
-# buffers.  A grounded column lands on the rail of the n row in its space,
-# on the slot nearest the switches that keeps clear of the buffers of both
-# rows and reaches into the space of the p row, so that it may pass over
-# the edge of the p row's switch well.  Without such a slot the columns of
-# twin nets still keep to the switch side of the buffers.
+# buffers.  A grounded column lands on the rail of the n row, on the slot
+# nearest the switches that reaches into the space of the p row and keeps
+# clear of the buffers of both rows, so that it may pass over the edge of
+# the outer switch of either row.  Without such a slot the columns of twin
+# nets still keep to the switch side of the buffers.
 lassign [lindex $row_spaces(r0) end] low high
 lassign [lindex $row_spaces(r1) end] p_from p_to
 set high [expr {min($high, $p_to)}]
 set shielded 0
 for {set x [expr {$column_pitch / 2}]} {$x + 34 <= $high} {incr x $column_pitch} {
-    if {$x - 34 >= $low && $x + 34 > $p_from} {
+    if {$x + 34 > $p_from} {
         set buffer_shield $x
         set shielded 1
         break

@@ -318,7 +318,7 @@ proc fits {track low high} {
 # for x > 0.
 proc plan_channel {channel} {
     global tracks twists track_count bridges symmetric_nets track_order overlap_hull anchors
-    global symmetric_zone symmetric_channels near_wide equal_twists
+    global symmetric_zone symmetric_channels near_wide equal_twists near_tracks
     set intervals [channel_intervals $channel]
 
     # Symmetric images.  A net with a single column becomes one interval
@@ -448,8 +448,9 @@ proc plan_channel {channel} {
         set units $stretched
     }
 
-    # Twists first, then the nets with a fixed track, then the rest by
-    # length, each on the first track with room.
+    # The nets of near_tracks first, next to the transistors, then twists,
+    # then the nets with a fixed track, then the rest by length, each on the
+    # first track with room.
     set packing {}
     set order {}
     if {[info exists track_order($channel)]} {
@@ -473,7 +474,9 @@ proc plan_channel {channel} {
         if {$kind eq "again"} {
             set rank [lindex [lsearch -all $order $net] end]
         }
-        if {$kind eq "twist"} {
+        if {[info exists near_tracks($channel)] && $net in $near_tracks($channel) && $kind eq "single"} {
+            set key [list -1 [lsearch $near_tracks($channel) $net] 0]
+        } elseif {$kind eq "twist"} {
             set key [list 0 0 0]
         } elseif {$rank >= 0} {
             set key [list 1 $rank 0]

@@ -15,22 +15,21 @@ MISSES = {}
 
 # points whose twins see unequal wiring, with the figures that miss
 UNEVEN = {
-    "devices_low_capacitors_low": "totals 2.16% (bp/bn)",
-    "devices_low_capacitors_high": "totals 5.16% (bp/bn)",
-    "devices_high_capacitors_low": "clock coupling 0.195 fF (bp/bn to p2_b)",
-    "devices_high_capacitors_high": "clock coupling 0.159 fF (bp/bn to p2_b)",
-    "sample_01": "totals 2.53% (ap/an)",
-    "sample_02": "clock coupling 0.129 fF (bp/bn to p2_b), totals 2.25% (bp/bn)",
-    "sample_03": "clock coupling 0.117 fF (bp/bn to p2_b)",
-    "sample_04": "clock coupling 0.117 fF (bp/bn to p2_b), totals 2.04% (bp/bn)",
-    "sample_05": "totals 2.24% (ap/an)",
-    "sample_08": "clock coupling 0.125 fF (bp/bn to p2_b), totals 2.90% (bp/bn)",
+    "devices_low_capacitors_high": "totals 4.70% (bp/bn)",
+    "devices_high_capacitors_low": "clock coupling 0.183 fF (bp/bn to p2_b)",
+    "devices_high_capacitors_high": "clock coupling 0.156 fF (bp/bn to lat_d)",
+    "sample_01": "totals 2.48% (ap/an)",
+    "sample_02": "clock coupling 0.122 fF (bp/bn to p2_b), totals 2.01% (bp/bn)",
+    "sample_03": "clock coupling 0.110 fF (bp/bn to p2_b)",
+    "sample_04": "clock coupling 0.110 fF (bp/bn to p2_b)",
+    "sample_05": "totals 2.19% (ap/an)",
+    "sample_07": "clock coupling 0.114 fF (ap/an to lat_d)",
+    "sample_08": "clock coupling 0.125 fF (bp/bn to p2_b), totals 2.89% (bp/bn)",
     "sample_09": "totals 2.73% (bp/bn)",
-    "sample_12": "clock coupling 0.112 fF (bp/bn to p2_b)",
-    "sample_13": "totals 2.75% (xp/xn)",
-    "sample_15": "clock coupling 0.143 fF (bp/bn to p2_b)",
-    "sample_16": "clock coupling 0.133 fF (bp/bn to p2_b)",
-    "sample_17": "clock coupling 0.103 fF (bp/bn to p2_b)",
+    "sample_12": "clock coupling 0.106 fF (bp/bn to p2_b)",
+    "sample_13": "totals 2.70% (xp/xn)",
+    "sample_14": "clock coupling 0.107 fF (bp/bn to lat_d)",
+    "sample_16": "clock coupling 0.126 fF (bp/bn to p2_b)",
 }
 
 

@@ -316,16 +316,16 @@ def signed_off_tt(tmp_path_factory):
 
 
 def test_listed_figures_of_the_signed_off_sizing(signed_off_tt):
-    # the figures that the listed miss below names, so that a change of them is seen; 3.95 ns, 4.47 ns and 257 fF in
-    # this test's run with the switch wells on the input pins
+    # the figures that the listed miss below names, so that a change of them is seen; 3.95 ns, 4.54 ns and 261.1 fF
+    # in the aperture study at tt with the switch wells on the input pins, the kick neutralisers and the 5 um latch pair
     assert signed_off_tt.tau_comparator == pytest.approx(3.95e-9, rel=0.03)
-    assert signed_off_tt.tau_comparator_model == pytest.approx(4.47e-9, rel=0.03)
-    assert signed_off_tt.c_summing == pytest.approx(257e-15, rel=0.03)
+    assert signed_off_tt.tau_comparator_model == pytest.approx(4.54e-9, rel=0.03)
+    assert signed_off_tt.c_summing == pytest.approx(261.1e-15, rel=0.03)
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss (release:aperture-models:signed-off): on the signed-off sizing the step gives 3.95 ns against 4.47 ns "
-    "from the model (-12%), and the summing node carries 257 fF, 52 fF above its two capacitors, where the first "
+    "listed miss (release:aperture-models:signed-off): on the signed-off sizing the step gives 3.95 ns against 4.54 ns "
+    "from the model (-13%), and the summing node carries 261.1 fF, 56.6 fF above its two capacitors, where the first "
     "cut's bound allows 40 fF"))
 def test_models_of_the_signed_off_sizing(signed_off_tt):
     assert signed_off_tt.tau_comparator == pytest.approx(signed_off_tt.tau_comparator_model, rel=0.1)

@@ -299,7 +299,8 @@ def test_autozero_time_constant_against_the_aperture_deck(first_cut):
 
 
 def test_settling_time_is_where_the_output_reaches_95_percent(first_cut):
-    # 29.7 ns at tt since the band capacitor of the case is two 2 by 2 um halves, twice its single 2 by 2 um before
+    # 33.1 ns at tt with the band capacitor of the case in two 2 by 2 um halves and the kick neutralisers, whose
+    # channels load dp and dn until lat rises (29.7 ns without them)
     figures, _, again = first_cut
-    assert figures["settling_time"] == pytest.approx(29.74e-9, rel=0.02)
+    assert figures["settling_time"] == pytest.approx(33.10e-9, rel=0.02)
     assert again["settled_fraction"] == pytest.approx(0.95, abs=0.01)

@@ -334,13 +334,13 @@ WORKING = {"load_id": 0.5e-6, "pair_id": 2.5e-6, "load_n_id": 0.5e-6, "pair_n_id
 
 
 def test_first_cut_decides_at_ss_cold_on_its_schematic(tmp_path):
-    # shoalfit sim benches/transient.sp --corner ss_cold on tests/cases/sizing_first_cut.toml: trip 124.53 mV,
-    # decision 54.59 ns, since the switch wells are on the input pins (with them on vdd: trip 136.4 mV and no winning
-    # edge of B)
+    # shoalfit sim benches/transient.sp --corner ss_cold on tests/cases/sizing_first_cut.toml: trip 124.22 mV,
+    # decision 30.56 ns with the switch wells on the input pins and the kick neutralisers (54.59 ns without them; with
+    # the wells on vdd: trip 136.4 mV and no winning edge of B)
     netlist = render_comparator(ROOT / "tests" / "cases" / "sizing_first_cut.toml", tmp_path)
     figures = candidate.margin_transient(tmp_path, MARGINS[0], netlist, STAGE.clocks)
-    assert figures["trip_mv"] == pytest.approx(124.53, abs=0.5)
-    assert figures["decision_ns"] == pytest.approx(54.59, abs=0.5)
+    assert figures["trip_mv"] == pytest.approx(124.22, abs=0.5)
+    assert figures["decision_ns"] == pytest.approx(30.56, abs=0.5)
     found = comparator.margin_constraints("ss_cold", {**figures, **WORKING}, STAGE, comparator.spec_rows())
     assert comparator.worst(found, "decision_1mv").met
     assert comparator.worst(found, "trip_point").met
@@ -374,11 +374,11 @@ def test_signed_off_bias_keeps_its_working_order_at_ss_cold(tmp_path):
 
 
 def test_signed_off_sizing_decides_at_ss_cold_on_its_schematic(tmp_path):
-    # shoalfit sim benches/transient.sp --corner ss_cold on the rendered sizing: trip 124.95 mV, decision 31.98 ns
+    # shoalfit sim benches/transient.sp --corner ss_cold on the rendered sizing: trip 124.89 mV, decision 30.08 ns
     netlist = render_comparator(ROOT / "sizing" / "comparator.toml", tmp_path)
     figures = candidate.margin_transient(tmp_path, MARGINS[0], netlist, STAGE.clocks)
-    assert figures["trip_mv"] == pytest.approx(124.95, abs=0.5)
-    assert figures["decision_ns"] == pytest.approx(31.98, abs=0.5)
+    assert figures["trip_mv"] == pytest.approx(124.89, abs=0.5)
+    assert figures["decision_ns"] == pytest.approx(30.08, abs=0.5)
     found = comparator.margin_constraints("ss_cold", {**figures, **WORKING}, STAGE, comparator.spec_rows())
     assert comparator.worst(found, "decision_1mv").met
     assert comparator.worst(found, "trip_point").met

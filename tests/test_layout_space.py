@@ -43,13 +43,15 @@ def test_sample_of_the_space_is_drawn_matched_and_even(values, tmp_path):
 
 
 def test_first_cut_with_5_um_capacitors_is_drawn_and_matches(tmp_path):
-    # it stopped on "no room for a column between channels 0 and 2" before the core could widen; 1468.5 um2 since
-    # the switch wells (1422.4 um2 before), in this test's run
+    # it stopped on "no room for a column between channels 0 and 2" before the core could widen; 1488.7 um2 with the
+    # switch wells and the kick neutralisers, whose latch clock takes the track next to the n switch row (1470.0 um2
+    # with that track between the plate twists, 1468.5 um2 without the neutralisers, 1422.4 um2 before the wells), in
+    # the runs of this test
     groups = load_sizing(ROOT / "tests" / "cases" / "sizing_small_block.toml")
     netlist, area, extracted = candidate.drawn(groups, tmp_path / "trial")
-    assert area == pytest.approx(1468.5, abs=0.1)
+    assert area == pytest.approx(1488.7, abs=0.1)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: totals 3.56% (bp/bn)")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: totals 3.42% (bp/bn)")
 def test_first_cut_with_5_um_capacitors_is_even(tmp_path):
     check_drawn(load_sizing(ROOT / "tests" / "cases" / "sizing_small_block.toml"), tmp_path / "trial")

@@ -199,26 +199,18 @@ def prediction(gain, alpha):
     return -latch_referred(SOURCE, gain, alpha)
 
 
-def test_known_latch_offset_comes_back_at_the_pins(latch_offset, request):
+def test_known_latch_offset_comes_back_at_the_pins(latch_offset):
+    # signed-off sizing: -9.25 mV simulated against -8.94 mV from gain and alpha, since the kick neutralisers (-11.9
+    # against -8.9 mV without them); tests/cases/sizing_large_output.toml: -7.45 against -7.88 mV
     case, simulated, gain, alpha = latch_offset
     predicted = prediction(gain, alpha)
     assert simulated < 0
-    if case == "signed_off":
-        # the figures of the listed miss, checked before it is marked so that another miss is seen
-        assert simulated == pytest.approx(-11.9e-3, abs=0.5e-3)
-        assert predicted == pytest.approx(-8.9e-3, abs=0.5e-3)
-        request.applymarker(pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-            "listed miss (release:offset-model:latch-kick): at the signed-off sizing the simulated shift is -11.9 mV "
-            "against -8.9 mV through gain and alpha, because the latch's edge kicks dp and dn; the first cut missed "
-            "in the same way, -10.3 against -6.6 mV")))
     assert abs(predicted - simulated) <= TOLERANCE * abs(simulated), (
         f"{case}: simulated {simulated * 1000:.2f} mV, predicted {predicted * 1000:.2f} mV "
         f"from gain {gain:.3f} and alpha {alpha:.4f}"
     )
 
 
-# Only the sizing where the model holds decides this: at the signed-off sizing the model is already 25% off.
-@pytest.mark.parametrize("latch_offset", ["large_output"], indirect=True)
 @pytest.mark.parametrize("gain_factor, alpha_factor", [(1, 2), (2, 1)])
 def test_factor_of_two_in_the_model_is_caught(latch_offset, gain_factor, alpha_factor):
     _, simulated, gain, alpha = latch_offset

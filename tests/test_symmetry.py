@@ -130,25 +130,24 @@ def test_netlist_without_a_twin_fails(tmp_path):
 
 
 def test_signed_off_cut_meets_the_limits(capsys):
-    # make extract on the layout with the switch wells on the input pins: twin clock couplings at most 0.082 fF
-    # (bp/bn to p2_d), totals within 1.57% (dp/dn, 29.61 and 29.16 fF, with the band capacitor in two antiparallel
-    # halves)
+    # make extract on the layout with the kick neutralisers: twin clock couplings at most 0.081 fF (bp/bn to p2_d),
+    # totals within 1.53% (dp/dn, 30.26 and 29.80 fF, with the band capacitor in two antiparallel halves)
     found = symmetry.report(ROOT / "build" / "extracted" / "comparator.spice")
     clock = found.worst(clock_only=True)
-    assert (clock.pair, clock.net, clock.difference_ff) == (("bp", "bn"), "p2_d", pytest.approx(0.082, abs=0.002))
+    assert (clock.pair, clock.net, clock.difference_ff) == (("bp", "bn"), "p2_d", pytest.approx(0.081, abs=0.002))
     pair, (first, second, share) = found.worst_total()
-    assert (pair, share) == (("dp", "dn"), pytest.approx(0.0157, abs=0.0005))
+    assert (pair, share) == (("dp", "dn"), pytest.approx(0.0153, abs=0.0005))
     assert main(["symmetry", str(ROOT / "build" / "extracted" / "comparator.spice")]) == 0
-    assert "| largest clock coupling difference | 0.082 fF" in capsys.readouterr().out
+    assert "| largest clock coupling difference | 0.081 fF" in capsys.readouterr().out
 
 
 def test_command_exits_1_when_a_clock_coupling_differs(tmp_path, capsys):
-    # the signed-off extraction with 0.2 fF more from bn to p2_d: 0.166 against 0.448 fF
+    # the signed-off extraction with 0.2 fF more from bn to p2_d: 0.156 against 0.437 fF
     text = (ROOT / "build" / "extracted" / "comparator.spice").read_text()
     path = tmp_path / "comparator.spice"
     path.write_text(text.replace(".ends", "Cplanted bn p2_d 0.2f\n.ends", 1))
     assert main(["symmetry", str(path)]) == 1
-    assert "| largest clock coupling difference | 0.282 fF" in capsys.readouterr().out
+    assert "| largest clock coupling difference | 0.281 fF" in capsys.readouterr().out
 
 
 def test_command_exits_2_on_a_missing_netlist(tmp_path, capsys):

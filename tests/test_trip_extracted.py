@@ -9,9 +9,9 @@ EXTRACTED = ROOT / "build" / "extracted" / "comparator.spice"
 THRESHOLD_MV = 125.0
 
 
-# shoalfit sim benches/transient.sp on make extract of the layout with the switch wells on the input pins: trip
-# 123.70, 123.79 and 123.55 mV
-@pytest.mark.parametrize("corner, trip_mv", [("tt", 123.70), ("ss", 123.79), ("ff", 123.55)])
+# shoalfit sim benches/transient.sp on make extract of the layout with the kick neutralisers: trip 124.19, 124.41 and
+# 123.95 mV
+@pytest.mark.parametrize("corner, trip_mv", [("tt", 124.19), ("ss", 124.41), ("ff", 123.95)])
 def test_extracted_layout_trips_within_2_mv_of_the_threshold(tmp_path, corner, trip_mv):
     figures = candidate.run_bench("transient", spice.corner(corner), tmp_path, EXTRACTED, STAGE.clocks)
     assert figures["trip_mv"] == pytest.approx(trip_mv, abs=0.3)
@@ -20,9 +20,9 @@ def test_extracted_layout_trips_within_2_mv_of_the_threshold(tmp_path, corner, t
 
 
 # shoalfit sim benches/transient.sp --corner ss_cold --stage stages/stage_1p5b_2msps.toml on the same extraction:
-# trip 123.34 mV, decision 36.60 ns at 1 mV
+# trip 123.40 mV, decision 35.32 ns at 1 mV
 def test_extracted_layout_at_ss_cold_trips_within_2_mv_and_decides_at_1_mv(tmp_path):
     figures = candidate.margin_transient(tmp_path, STAGE.margin_corners[0], EXTRACTED, STAGE.clocks)
-    assert figures["trip_mv"] == pytest.approx(123.34, abs=0.3)
+    assert figures["trip_mv"] == pytest.approx(123.40, abs=0.3)
     assert abs(figures["trip_mv"] - THRESHOLD_MV) <= 2.0
-    assert figures["decision_ns"] == pytest.approx(36.60, abs=0.5)
+    assert figures["decision_ns"] == pytest.approx(35.32, abs=0.5)

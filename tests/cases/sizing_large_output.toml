@@ -87,6 +87,12 @@ w = 6.22
 l = 0.165
 nf = 2
 
+# the kick neutralisers of the signed-off cut, which the template now needs
+[mos.latch_neut]
+w = 3.0
+l = 0.15
+nf = 1
+
 [mos.latch_xn]
 w = 1.395
 l = 0.29

@@ -86,6 +86,12 @@ w = 2.0
 l = 0.5
 nf = 1
 
+# the kick neutralisers of the signed-off cut, which the template now needs
+[mos.latch_neut]
+w = 3.0
+l = 0.15
+nf = 1
+
 [mos.latch_xn]
 w = 1.0
 l = 0.3
