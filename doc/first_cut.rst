@@ -218,7 +218,7 @@ Kick of the latch
 
 While lat is low the latch's tail node lt floats up to about 0.9 V, a threshold below dp and dn, and the channels of the latch pair are empty. When lat_d rises, lt falls to ground within a nanosecond and the pair's channels fill from their gates, which pulls dp and dn down together: on the schematic at ff without the neutralisers dp fell from 1.287 to 1.007 V, and on the extracted layout by 164 mV. The diode loads pull the two outputs back in strong inversion, where the Vt mismatch of the short loads (7.6 mV sigma each) sets how fast each side recovers while the latch decides. The auto-zero stores none of it. Over one sigma of the kit's mismatch on one device at a time (a source in series with its gate, design runs of ``benches/offset.sp`` at ff on the schematic), the loads gave 39% of the offset variance and the latch pair 44%, for a root sum of 2.86 mV.
 
-Each neutraliser is an nfet whose gate is dp (dn) and whose source and drain are lat_d. While lat_d is low its channel is full; the rise of lat_d empties it and pushes the charge of its gate back onto dp, while the latch pair's channel fills. On the extracted layout at ff, with the 5 µm latch pair of the present cut (below), dp now rises by 97 mV and then falls by 141 mV below its level before the edge. The neutraliser is 3 by 0.15 µm, the height of the switch row, and stands between the latch pair and the latch tail; a 4 µm one lowered the root sum of the sensitivities at ff on the extracted layout only from 2.29 to 2.26 mV, and its taller finger made the block 1503.5 µm². In track its channel adds 3.3 fF to each summing node through the closed auto-zero switch (the aperture study at tt: 260.3 fF against 257.0 fF).
+Each neutraliser is an nfet whose gate is dp (dn) and whose source and drain are lat_d. While lat_d is low its channel is full; the rise of lat_d empties it and pushes the charge of its gate back onto dp, while the latch pair's channel fills. On the extracted layout at ff, with the 5 µm latch pair of the present cut (below), dp now rises by 97 mV and then falls by 141 mV below its level before the edge. The neutraliser is 3 by 0.15 µm, the height of the switch row, and stands between the latch pair and the latch tail; in design runs with the 4 µm latch pair a 4 µm neutraliser lowered the root sum of the sensitivities at ff on the extracted layout only from 2.29 to 2.26 mV, and its taller finger made the block 1503.5 µm². In track its channel adds 3.3 fF to each summing node through the closed auto-zero switch (the aperture study at tt: 260.3 fF against 257.0 fF).
 
 The offset of the offset bench over signoff's samples 1 to 40, 3 sigma about the mean (``make signoff`` on the extracted layouts, ``signoff sim signoff/comparator.toml offset --corner CORNER --samples 40 --schematic`` on the schematics):
 
@@ -254,7 +254,7 @@ The offset of the offset bench over signoff's samples 1 to 40, 3 sigma about the
      - -7.31 to +4.97 (sigma 2.05)
      - -7.76 to +4.45 (sigma 2.04)
 
-With the kick neutralised, the latch pair's own mismatch gave the largest term on the extracted layout at ff, 1.19 mV a device for its 2.8 mV sigma at 4 µm, so the pair was widened to 5 µm in two fingers of 2.5 µm (2.2 mV sigma), which the switch row holds without growing. A wider pair lowers the offset further but loads the summing node in track through the closed auto-zero switch, whose excess over the two capacitors is a listed miss of the aperture models (Stage model and aperture study, Results): 52.5 fF before the neutralisers, 55.8 fF with them, 56.6 fF with the 5 µm pair and 57.5 fF with a 6 µm pair (the aperture study at tt). Over signoff's samples 1 to 240 at ff on the extracted layout (``signoff sim signoff/comparator.toml offset --corner ff --samples 240``), each set of 40 taken in order:
+With the kick neutralised, the latch pair's own mismatch gave the largest term on the extracted layout at ff, 1.19 mV a device for its 2.8 mV sigma at 4 µm, so the pair was widened to 5 µm in two fingers of 2.5 µm (2.5 mV sigma), which the switch row holds without growing. A wider pair lowers the offset further but loads the summing node in track through the closed auto-zero switch, whose excess over the two capacitors is a listed miss of the aperture models (Stage model and aperture study, Results): 52.5 fF before the neutralisers, 55.8 fF with them, 56.6 fF with the 5 µm pair and 57.5 fF with a 6 µm pair (the aperture study at tt on each rendered netlist). Over signoff's samples 1 to 240 at ff on the extracted layout (``signoff sim signoff/comparator.toml offset --corner ff --samples 240``), each set of 40 taken in order:
 
 .. list-table::
    :header-rows: 1

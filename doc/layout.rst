@@ -136,10 +136,11 @@ keeps its 37.925 by 38.645 um.
 
 The sign-off rows of ``make signoff`` with the switch wells at bcaf0dc and
 on the present layout, which adds the kick neutralisers of the latch and
-widens the latch input pair (Comparator sizing, Kick of the latch), against the run of the symmetric
-layout with the wells on vdd at commit 7bcb65b. The offset rows at ss and ff
-of the layout with the wells on vdd are from ``signoff sim
-signoff/comparator.toml offset --corner CORNER --samples 40`` at 7bcb65b:
+widens the latch input pair (Comparator sizing, Kick of the latch), against
+the run of the symmetric layout with the wells on vdd at commit 7bcb65b.
+The offset rows at ss and ff of the layout with the wells on vdd are from
+``signoff sim signoff/comparator.toml offset --corner CORNER --samples 40``
+at 7bcb65b:
 
 .. list-table::
    :header-rows: 1
