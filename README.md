@@ -86,7 +86,7 @@ The renderer can be run on its own:
 
     make test
 
-The tests run with pytest after a full build and an extraction, because the layout tests read the built GDS and some bench tests read signoff's extracted netlist. They run in parallel with pytest-xdist, one worker for each core that the machine gives the process (`nproc`), and each test file on one worker (`--dist loadfile`), so that the simulations which the tests of a file share are run once. Every ngspice run has one thread and its own folder. The renderer tests take their inputs from tests/cases/. The guard-ring tests run the rule deck on the built layout and on copies of it with the ring broken in known ways, which tests/cases/guard_ring_cases.py writes into a temporary folder. doc/layout.rst lists them. The stage and aperture tests take the stage file and the review's stage, tests/cases/stage_r1_swg.toml, and run the aperture decks at tt. The bench tests run each bench at tt on the rendered schematic netlist, on variants of it, on the extracted netlist and on a stand-in comparator (tests/cases/offset_stub.spice), and tests/test_kickback.py runs the kickback script on synthetic waveforms. tests/test_clocks.py checks the clock file and runs the clock sources of every deck at a t_pre of 10 and 40 ns, where p1, p1e and p2 must pulse in every deck and lat in each deck that strobes the latch. tests/test_faults.py applies the two fault patches to a copy of the tracked files, and tests/test_setup.py makes .venv in a copy that has none. tests/test_symmetry.py checks the report of twin-net wiring on planted netlists and on the extracted layout, and tests/test_trip_extracted.py runs the transient bench on the extracted layout at tt, ss, ff and ss_cold. tests/test_decisions.py judges planted figures of the sine deck (a wrong decision just inside and just past the correction range, the farthest of two in either order, a missing decision, missing and extra figures), compares the MDAC's sample at tt with a first-order hand calculation from the MDAC's time constant, and runs the sine deck on the extracted layout for each of the 40 samples at both corners of `shoalfit decisions`. The sizing-search tests check the space file (tests/test_space.py), every constraint of the search just inside and just past its limit and the candidate deck against hand calculations at tt (tests/test_comparator.py), the offset model against a simulated trip shift (tests/test_offset_model.py), the order of a candidate's steps and runs and the working order at the margin corner (tests/test_evaluation.py), the drawing, area, extraction and sources of a candidate in its trial folder (tests/test_candidate.py), the drawing, match and twin-net wiring of the four corners of the space and of 20 points of a fixed-seed sample (tests/test_layout_space.py), and the search itself on a small space with a cheap bench (tests/test_search.py): the same seed gives the same trials, a study stopped inside a trial by Ctrl-C, SIGTERM or SIGKILL resumes as one run straight through, and two worker processes on one study, on SQLite and on a throw-away PostgreSQL server, never run a candidate twice. The listed misses are marked `xfail` with their reasons, which `pytest -rx` prints: the aperture models of the step time constant and the summing-node capacitance at the signed-off sizing, with their row in signoff/pending, and the twin-net wiring of 15 points of the space and of tests/cases/sizing_small_block.toml (doc/layout.rst, Twin nets). The marks are strict and take only a failed assertion. For the models the figures of the miss are checked first, so a run that crashes, a model that comes to hold, or a miss of another size fails the tests, and a listed point of the space fails the tests when it comes to meet the report. In the clean-clone run of .ci/run at commit 4d6813d on 2026-12-21, limited to two cores with `taskset -c 0,1` while the other cores were idle, `make test` ran 809 tests and 19 listed misses on two workers in 17.8 minutes, with the extraction, `make study` took 96 s, the short form of the sizing search 63 s (three trials from sizing/comparator.toml, of which the first, the signed-off cut, ran tt and the other two were drawn and stopped by the area row), `make signoff` 9.8 minutes (40 offset samples on the clean design and on each fault) and the whole run 31.2 minutes. The file tests/cases/first_cut.spice is the expected netlist for tests/cases/first_cut.toml and is compared byte for byte, so `make golden` must be run after an intended change to the renderer or to that case.
+The tests run with pytest after a full build and an extraction, because the layout tests read the built GDS and some bench tests read signoff's extracted netlist. They run in parallel with pytest-xdist, one worker for each core that the machine gives the process (`nproc`), and each test file on one worker (`--dist loadfile`), so that the simulations which the tests of a file share are run once. Every ngspice run has one thread and its own folder. The renderer tests take their inputs from tests/cases/. The guard-ring tests run the rule deck on the built layout and on copies of it with the ring broken in known ways, which tests/cases/guard_ring_cases.py writes into a temporary folder. doc/layout.rst lists them. The stage and aperture tests take the stage file and the review's stage, tests/cases/stage_r1_swg.toml, and run the aperture decks at tt. The bench tests run each bench at tt on the rendered schematic netlist, on variants of it, on the extracted netlist and on a stand-in comparator (tests/cases/offset_stub.spice), and tests/test_kickback.py runs the kickback script on synthetic waveforms. tests/test_clocks.py checks the clock file and runs the clock sources of every deck at a t_pre of 10 and 40 ns, where p1, p1e and p2 must pulse in every deck and lat in each deck that strobes the latch. tests/test_faults.py applies the two fault patches to a copy of the tracked files, and tests/test_setup.py makes .venv in a copy that has none. tests/test_symmetry.py checks the report of twin-net wiring on planted netlists and on the extracted layout, and tests/test_trip_extracted.py runs the transient bench on the extracted layout at tt, ss, ff and ss_cold. tests/test_decisions.py judges planted figures of the sine deck (a wrong decision just inside and just past the correction range, the farthest of two in either order, a missing decision, missing and extra figures), compares the MDAC's sample at tt with a first-order hand calculation from the MDAC's time constant, and runs the sine deck on the extracted layout for each of the 40 samples at both corners of `shoalfit decisions`. The sizing-search tests check the space file (tests/test_space.py), every constraint of the search just inside and just past its limit and the candidate deck against hand calculations at tt (tests/test_comparator.py), the offset model against a simulated trip shift (tests/test_offset_model.py), the order of a candidate's steps and runs and the working order at the margin corner (tests/test_evaluation.py), the drawing, area, extraction and sources of a candidate in its trial folder (tests/test_candidate.py), the drawing, match and twin-net wiring of the four corners of the space and of 20 points of a fixed-seed sample (tests/test_layout_space.py), and the search itself on a small space with a cheap bench (tests/test_search.py): the same seed gives the same trials, a study stopped inside a trial by Ctrl-C, SIGTERM or SIGKILL resumes as one run straight through, and two worker processes on one study, on SQLite and on a throw-away PostgreSQL server, never run a candidate twice. The listed misses are marked `xfail` with their reasons, which `pytest -rx` prints: the aperture models of the step time constant and the summing-node capacitance at the signed-off sizing, with their row in signoff/pending, and the twin-net wiring of 15 points of the space and of tests/cases/sizing_small_block.toml (doc/layout.rst, Twin nets). The marks are strict and take only a failed assertion. For the models the figures of the miss are checked first, so a run that crashes, a model that comes to hold, or a miss of another size fails the tests, and a listed point of the space fails the tests when it comes to meet the report. In the clean-clone run of .ci/run at commit 1b2f69d on 2026-12-22, limited to two cores with `taskset -c 0,1`, `make test` ran 818 tests and 17 listed misses on two workers in 18.8 minutes, with the extraction, `make study` took 79 s, the short form of the sizing search 45 s (three trials from sizing/comparator.toml, of which the first, the signed-off cut, ran tt and the other two were drawn and stopped by the area row), `make signoff` 18.2 minutes (40 offset samples at each of tt, ss and ff on the clean design, 10.4 minutes for the rows, and 40 at tt on each fault, 7.8 minutes) and the whole run 39.8 minutes, above the 35 minutes that a run should take and within the 60 that it must. The file tests/cases/first_cut.spice is the expected netlist for tests/cases/first_cut.toml and is compared byte for byte, so `make golden` must be run after an intended change to the renderer or to that case.
 
 ## Design runs
 
