@@ -205,6 +205,9 @@ def test_known_latch_offset_comes_back_at_the_pins(latch_offset):
     case, simulated, gain, alpha = latch_offset
     predicted = prediction(gain, alpha)
     assert simulated < 0
+    if case == "signed_off":
+        assert simulated == pytest.approx(-9.25e-3, abs=0.5e-3)
+        assert predicted == pytest.approx(-8.94e-3, abs=0.5e-3)
     assert abs(predicted - simulated) <= TOLERANCE * abs(simulated), (
         f"{case}: simulated {simulated * 1000:.2f} mV, predicted {predicted * 1000:.2f} mV "
         f"from gain {gain:.3f} and alpha {alpha:.4f}"
